@@ -1,0 +1,50 @@
+* crdl_xor2: charge-recycling differential XOR, X = A ^ B while CK is low.
+* Written by hand: the authority on pins and topology. Sizes are hand sizes until the loop chooses them.
+*
+* Topology (CRDL paper, Figure 1; plan, section 1):
+*   pass     CPL pass network; every source is an input signal, never VSS (DR-3)
+*   pair     MP1/MP2 cross-coupled sg13_hv_pmos, raised threshold, so the precharge stops near VDD/2
+*   eq       MN1 equalises X and X_N while CK is high
+*   sense    MN2/MN3 cross-coupled NMOS sense pair
+*   tail     MN4 on EI enables the sense pair
+*   eo_p     MP3/MP4 pull EO up once X or X_N has fallen
+*   eo_n     MN5 holds EO low while CK is high
+*   eo_hold  MN6/MN7, in series from EO to VSS with gates X and X_N, hold EO low while both outputs
+*            stay near the precharge level
+*
+* EO must not rise before evaluation (DR-1). Option and detector, both:
+*   - MP3/MP4 are sg13_hv_pmos. With sg13_lv_pmos they conduct at the precharge level and EO rose to
+*     VDD during an idle evaluation phase in the pre-layout probe (reports/first_cell.md, section 1).
+*   - the hold stack MN6/MN7 makes EO a NAND of X and X_N whose switching point lies below the
+*     precharge level: while both outputs sit at the precharge level the stack conducts and holds EO
+*     low for as long as CK stays low. Without it, the hv MP3/MP4's subthreshold current lifted an
+*     idle EO past 10 % of VDD within a 50 ns evaluation phase at slow (same report).
+* The hold stack turns off once the falling output is below the NMOS threshold, so EO rises only after
+* one output has fallen.
+*
+*.PININFO A:I A_N:I B:I B_N:I CK:I EI:I EO:O X:O X_N:O VDD:P VSS:G
+* group pass: XMNA XMNB XMNC XMND
+* group pair: XMP1 XMP2
+* group eq: XMN1
+* group sense: XMN2 XMN3
+* group tail: XMN4
+* group eo_p: XMP3 XMP4
+* group eo_n: XMN5
+* group eo_hold: XMN6 XMN7
+.SUBCKT crdl_xor2 A A_N B B_N CK EI EO X X_N VDD VSS
+XMNA X B A_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNB X B_N A VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNC X_N B A VSS sg13_lv_nmos w=0.5u l=0.13u
+XMND X_N B_N A_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP1 X X_N VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XMP2 X_N X VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XMN1 X CK X_N VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN2 X X_N T VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN3 X_N X T VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN4 T EI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP3 EO X VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XMP4 EO X_N VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XMN5 EO CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN6 EO X H VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN7 H X_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS crdl_xor2

@@ -1,0 +1,1 @@
+"""yacrdl: charge-recycling differential logic cells for IHP SG13G2."""

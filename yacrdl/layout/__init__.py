@@ -1,0 +1,1 @@
+"""Layout paths: the klayout.db generator (fallback) and, later, lclayout."""
