@@ -48,7 +48,7 @@ class Cell:
 
 
 def _um(text, where):
-    m = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(u|n)?", text.strip().lower())
+    m = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)(u|n)", text.strip().lower())
     if not m:
         raise NetlistError(f"{where}: size '{text}' is not a number with u or n")
     value = float(m.group(1))

@@ -36,8 +36,8 @@ XMNA X B A_N VSS sg13_lv_nmos w=0.5u l=0.13u
 XMNB X B_N A VSS sg13_lv_nmos w=0.5u l=0.13u
 XMNC X_N B A VSS sg13_lv_nmos w=0.5u l=0.13u
 XMND X_N B_N A_N VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP1 X X_N VDD VDD sg13_hv_pmos w=0.3u l=0.45u
-XMP2 X_N X VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+XMP1 X X_N VDD VDD sg13_hv_pmos w=0.5u l=0.45u
+XMP2 X_N X VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 XMN1 X CK X_N VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN2 X X_N T VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN3 X_N X T VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -122,9 +122,12 @@ class Generator:
         t, k = self.t, self.k
         if kind == "n":
             return t["psd_tie"][1] + k["pSD_j"], t["nwell_y"][0] - k["NW_d"]
+        # The PMOS gate contacts sit above the row, with their Metal1 M1.e below the VDD rail.
+        gate_room = t["rails"]["VDD"][0] - k["M1_e"] - min_height(k, route_rules(k).m1_pad[0]) // 2 \
+            - k["Cnt_e"] - k["Cnt_a"] // 2
         if hv:
-            return t["nwell_y"][0] + k["NW_c1"], t["tgo_top_max"] - k["TGO_c"]
-        return t["nwell_y"][0] + k["NW_c"], t["tie_top"][0] - k["Act_b"]
+            return t["nwell_y"][0] + k["NW_c1"], min(t["tgo_top_max"] - k["TGO_c"], gate_room)
+        return t["nwell_y"][0] + k["NW_c"], min(t["tie_top"][0] - k["Act_b"], gate_room)
 
     def draw(self):
         rows = self.rows()
@@ -133,11 +136,16 @@ class Generator:
         x0 = {"n": 0, "p": 0}
         placed = {"n": [], "p": []}
         contacts = {"n": [], "p": []}                   # (x, net, chain width)
-        margin = max(self.t["tgo_edge_in"] + k["TGO_a"], k["Act_b"]) if any(d.hv for d in self.cell.devices) \
-            else k["Act_b"]
+        self.hv_chains = []
         for kind, chains in rows.items():
-            x = margin + end
+            x, prev = None, None
             for chain in chains:
+                hv = chain[0].hv
+                if prev is None:
+                    x = self._edge_gap(hv) + end
+                else:
+                    # Activ to Activ: Act.b, or across a ThickGateOx edge TGO.a + TGO.b.
+                    x += (k["Act_b"] if hv == prev else k["TGO_a"] + k["TGO_b"]) + 2 * end
                 nets = self.orient(chain)
                 xs = [x]
                 for dev, (left, right) in zip(chain, nets):
@@ -148,8 +156,10 @@ class Generator:
                 for cx, net in zip(xs, col_nets):
                     contacts[kind].append((cx, net, nm(chain[0].w)))
                 self._activ(kind, chain, xs[0] - end, xs[-1] + end)
-                x = xs[-1] + end + k["Act_b"] + end
-            x0[kind] = x - end - k["Act_b"] - end + end + margin
+                if hv:
+                    self.hv_chains.append((xs[0] - end, xs[-1] + end))
+                x, prev = xs[-1], hv
+            x0[kind] = x + end + self._edge_gap(prev)
         site = self.t["site_width"]
         width = -(-max(x0.values()) // site) * site
         self.width = width
@@ -163,8 +173,7 @@ class Generator:
         return width
 
     def _activ(self, kind, chain, x1, x2):
-        hv = chain[0].hv
-        y1, ymax = self.row_limits(kind, hv)
+        y1, ymax = self.row_limits(kind, self.row_hv(kind))
         w = nm(chain[0].w)
         if y1 + w > ymax:
             raise LayoutError(f"the generator cannot place {chain[0].name}: W {chain[0].w} um is over the "
@@ -174,8 +183,11 @@ class Generator:
             self.fixed.append(("pSD", Box(x1 - self.k["pSD_c"], y1 - self.k["pSD_c"],
                                           x2 + self.k["pSD_c"], y1 + w + self.k["pSD_c"])))
 
+    def row_hv(self, kind):
+        return any(d.hv for d in self.cell.devices if d.kind == kind)
+
     def _ybounds(self, kind, dev):
-        y1, _ = self.row_limits(kind, dev.hv)
+        y1, _ = self.row_limits(kind, self.row_hv(kind))
         return y1, y1 + nm(dev.w)
 
     def _gate(self, p):
@@ -201,7 +213,7 @@ class Generator:
 
     def _contact_column(self, kind, cx, net, w):
         k = self.k
-        y1, _ = self.row_limits(kind, any(d.hv for d in self.cell.devices if d.kind == kind))
+        y1, _ = self.row_limits(kind, self.row_hv(kind))
         n = max(1, (w - 2 * k["Cnt_c"] + k["Cnt_b"]) // (k["Cnt_a"] + k["Cnt_b"]))
         span = n * k["Cnt_a"] + (n - 1) * k["Cnt_b"]
         cy0 = y1 + (w - span) // 2
@@ -249,13 +261,26 @@ class Generator:
         self.fixed.append(("pSD", Box(-ov, t["psd_tie"][0], width + ov, t["psd_tie"][1])))
         self.fixed.append(("prBoundary", Box(0, 0, width, t["height"])))
 
+    def _edge_gap(self, hv):
+        """Activ to the cell's side: Act.b for thin oxide; for thick, ThickGateOx (TGO.a beyond the Activ)
+        stays the template's side inset inside the side (DR-9)."""
+        return self.t["tgo_edge_in"] + self.k["TGO_a"] if hv else self.k["Act_b"]
+
     def _tgo(self, pplaced, width):
         hv = [p for p in pplaced if p.dev.hv]
         if not hv:
             return
         y1, y2 = self._ybounds("p", hv[0].dev)
-        box = Box(self.t["tgo_edge_in"], y1 - self.k["TGO_c"], width - self.t["tgo_edge_in"], y2 + self.k["TGO_c"])
-        self.fixed.append(("ThickGateOx", box))
+        boxes = []
+        for x1, x2 in self.hv_chains:
+            x1 = max(self.t["tgo_edge_in"], x1 - self.k["TGO_a"])
+            x2 = min(width - self.t["tgo_edge_in"], x2 + self.k["TGO_a"])
+            if boxes and x1 - boxes[-1][1] < self.k["TGO_e"]:
+                boxes[-1] = (boxes[-1][0], x2)      # TGO.e: closer regions merge
+            else:
+                boxes.append((x1, x2))
+        for x1, x2 in boxes:
+            self.fixed.append(("ThickGateOx", Box(x1, y1 - self.k["TGO_c"], x2, y2 + self.k["TGO_c"])))
 
 
 def row_template(t):
@@ -345,10 +370,18 @@ def _write(gen, width):
     for name, b in gen.fixed:
         regions.setdefault(name, db.Region()).insert(db.Box(b.x1, b.y1, b.x2, b.y2))
     for layer, name in (("m1", "Metal1"), ("m2", "Metal2"), ("v1", "Via1")):
+        nets = {}
         for b, net in gen.shapes.layer(layer):
             if layer == "m1" and net in ("VDD", "VSS") and b.x1 == 0 and b.x2 == width:
                 continue  # the rail's keep-out; the rail itself is in gen.fixed
-            regions.setdefault(name, db.Region()).insert(db.Box(b.x1, b.y1, b.x2, b.y2))
+            nets.setdefault(net, db.Region()).insert(db.Box(b.x1, b.y1, b.x2, b.y2))
+        space = {"m1": gen.k["M1_b"], "m2": gen.k["Mn_b"]}.get(layer)
+        for region in nets.values():
+            if space:
+                # The router keeps other nets apart; a gap within one net narrower than the spacing is a
+                # notch (M1.b, Mn.b), so fill it: grow by half the spacing and shrink back.
+                region = region.sized(space // 2).sized(-(space // 2))
+            regions.setdefault(name, db.Region()).insert(region)
     for name, region in regions.items():
         top.shapes(idx[name]).insert(region.merged())
     for layer_name, text, x, y in gen.labels + _port_labels(gen):
@@ -380,6 +413,8 @@ def build(cdl, layout_toml, out_gds):
     netlist.check_pins(cell, conf.get("ports", "").split())
     if conf.get("path") != "fallback":
         raise LayoutError(f"{layout_toml}: path is '{conf.get('path')}', not fallback")
+    if "placement" not in conf:
+        raise LayoutError(f"{layout_toml}: no placement file named")
     placement = _read_toml(conf["placement"])
     gen = Generator(cell, placement, row_template(template.load()), kit_rules())
     layout = draw(gen)
@@ -387,7 +422,7 @@ def build(cdl, layout_toml, out_gds):
     tmp = out_gds.with_name(out_gds.name + ".tmp")
     layout.write(str(tmp), db.SaveLayoutOptions())
     tmp.rename(out_gds)
-    return gen.width
+    return gen
 
 
 def _read_toml(path):
@@ -404,11 +439,11 @@ def main(argv=None):
         print("usage: python3 -m yacrdl.layout.fallback CDL LAYOUT_TOML OUT_GDS", file=sys.stderr)
         return 2
     try:
-        width = build(*argv)
+        gen = build(*argv)
     except (LayoutError, netlist.NetlistError, template.TemplateError) as e:
         print(f"yacrdl.layout.fallback: error: {e}", file=sys.stderr)
         return 1
-    print(f"{argv[2]}: width {width / 1000:.2f} um")
+    print(f"{argv[2]}: width {gen.width / 1000:.2f} um, {gen.route_rounds} router rounds")
     return 0
 
 

@@ -192,10 +192,10 @@ class Router:
         left = nodes_of[1:]
         while left:
             targets = {n: k for k, t in enumerate(left) for n in t}
-            path, _ = self._search(tree, targets, net)
+            path, end = self._search(tree, targets, net)
             if path is None:
                 raise RouteError(f"net {net}: no path to {len(left)} terminal(s)")
-            reached = None
+            reached = targets[end] if not path else None   # a terminal on the tree already
             for res in path:
                 used.append(res)
                 for n in self._ends(res):
@@ -214,6 +214,8 @@ class Router:
 
     def route_all(self, terminals, rounds):
         """terminals: net -> list of terminals, each a list of (layer, x, y). Returns net -> resources."""
+        if rounds < 1:
+            raise RouteError(f"route_rounds is {rounds}; it must be a count of at least 1")
         self.used = defaultdict(set)
         self.hist = defaultdict(int)
         self.pres = 0.5

@@ -1,0 +1,38 @@
+# yacrdl: build the cell library's views and sign them off. `make` is the main job; `make test` is CI's.
+PYTHON ?= python3
+CELLS := crdl_xor2_1
+SOURCES := $(wildcard yacrdl/*.py yacrdl/layout/*.py) tech/template.toml
+# A cell's family: its name without the drive suffix.
+family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
+
+.PHONY: all views signoff test unit update-lef clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md
+
+.SECONDEXPANSION:
+build/gds/%.gds: $$(wildcard cells/$$(call family,$$*)/*) $(SOURCES)
+	$(PYTHON) -m yacrdl.cli gds $*
+
+build/lef/%.lef: build/gds/%.gds
+	$(PYTHON) -m yacrdl.cli lef $*
+
+reports/layout_paths.md: $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m yacrdl.cli paths $(CELLS)
+
+# The committed LEF is the built one; signoff's rebuilt check compares them.
+update-lef: $(CELLS:%=build/lef/%.lef)
+	cp $^ lef/
+
+signoff: views
+	signoff run signoff/yacrdl.toml
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit all
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+# yacrdl
+
+A sizing and layout loop for charge-recycling differential logic (CRDL) arithmetic cells on IHP SG13G2,
+and the cell library it makes: crdl_xor2, crdl_and2, crdl_mux2, crdl_mcc, crdl_fas, crdl_fac, crdl_s2d and
+crdl_d2s at drives _1 and _2, in 3.78 um rows beside the kit's sg13g2_stdcell, judged on post-layout
+delay, energy and area at 1.2 V. The plan is "yacrdl architecture"; its design review, DR-1 to DR-14,
+is answered in [docs/review.md](docs/review.md).
+
+Drawn so far: crdl_xor2_1. Everything not built yet is a row of [signoff/pending](signoff/pending).
+
+## Commands
+
+On a fresh machine of this kind, from the project's root:
+
+    make          # builds the library (layout, LEF, reports) and runs signoff: the main job
+    make test     # the unit tests, then the same build and signoff; CI runs this (.ci/run)
+
+`make update-lef` copies the built LEF over the committed one after an intended layout change.
+`.ci/run` installs what the project uses (Debian packages where missing, the pinned Python packages
+into `.venv/` in the clone) and then runs `make test`.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). It judges DRC, LVS, extraction, abutment,
+  LEF, originality, models and the specification rows; the project writes no check of its own for those.
+  Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is a row of
+  signoff/pending.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`; KLayout with its Python module, ngspice, Magic,
+  Netgen and OpenROAD on PATH.
+- Python 3.11 with the packages pinned in pyproject.toml (klayout, pytest).
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| tech/ | `measure_template.py` and the row template it writes, `template.toml` |
+| cells/FAMILY/ | the hand CDL, the generated sized CDL of each drive, `layout.toml` (the committed layout path) and the placement file |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, cli |
+| benches/ | plain ngspice decks; benches/probe/ holds the first cell's probes |
+| signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
+| lef/ reports/ | committed, generated, small |
+| tests/ | pytest |
+
+## Measured times
+
+| command | wall time | run |
+|---|---|---|
+| `make` (clean build folder) | see below | |
+| `make test` | see below | |

@@ -1,0 +1,38 @@
+# Review table
+
+Each finding of "Design review of the yacrdl plan" (DR-1 to DR-14), and each case of the second review
+of the plan (second-review cases 1 to 5), with the test or run that answers it and its state. "Answered"
+means the named test or run exists and passes in CI; "partly" says which part stands; "open" names the
+part of the plan or the issue that will answer it and the row of signoff/pending that holds it.
+
+## Design review, DR-1 to DR-14
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| DR-1 | EO rises on its own when the precharge level is low | crdl_xor2's CDL: MP3/MP4 are sg13_hv_pmos and the hold stack MN6/MN7 holds EO low while X and X_N sit at the precharge level (the CDL's header says why); reports/first_cell.md, sections "chain" and "ck_width", EO idle peak on the pre-layout and extracted netlists | partly: the cell answers it in the probe; the locked row `eo_idle` waits for the signoff precharge bench (`yacrdl:spec:eo_idle`, s2d/d2s issue) |
+| DR-2 | a 50 % delay is undefined for the hv pair's precharge level | reports/first_cell.md measures delays at 20 % (fall) and 80 % (rise) of VDD | open: the bench rules (void run, target before trigger is an error, with tests) come with the chain-state bench and the characteriser (`brief:bench:chain_state`, `brief:view:liberty`) |
+| DR-3 | crdl_mcc's pull-downs collapse the precharge | crdl_xor2's pass network has input signals as every source and no device from an output to VSS (its CDL) | open for crdl_mcc (`brief:cell:crdl_mcc_1`) |
+| DR-4 | crdl_d2s as a CK-transparent latch glitches and races | not built | open (`brief:cell:crdl_d2s_1`) |
+| DR-5 | the G/P fault can't be caught if logic is a 'tool:' row | signoff's logic check reads `precharge = "CK"` and `legal` from crdl_xor2_1's entry (its run notes say so) but needs Liberty and Verilog to run | open: settled on crdl_xor2_1 in the characterisation issue (`yacrdl:logic`) |
+| DR-6 | chains entered as library cells would be sampled by logic and arcs | signoff/yacrdl.toml lists row cells only | open until the chains exist (`brief:chain:*`, release 0.2) |
+| DR-7 | no bench drives an input at the precharge level | reports/first_cell.md, section "chain": inputs sit at the precharge level while CK is high, from ideal sources set to the level the cell itself reaches | partly: the driver-stage bench is `brief:bench:chain_state` |
+| DR-8 | the EI-to-EO arc does not exist with inputs at the rails | reports/first_cell.md, section "chain", measures EI to EO only in the two-stage state | partly: Liberty comes with the characterisation issue |
+| DR-9 | thick oxide near a cell edge fails abutment | tech/template.toml `[thick_oxide]` (measured and derived by tech/measure_template.py, test `tests/test_template.py`); yacrdl/layout/fallback.py keeps ThickGateOx `side_inset_min` inside the sides and its top under `top_max`; signoff's abutment and drc pass on crdl_xor2_1 in CI | answered for crdl_xor2_1 |
+| DR-10 | the loop writes committed paths, collides, and survives an empty front | not built | open (`brief:loop`) |
+| DR-11 | Liberty re-characterised in every CI run overruns the budget | CI runs no characterisation; there is no Liberty yet | open (`brief:view:liberty`) |
+| DR-12 | lclayout retried before the fallback in every build | cells/crdl_xor2/layout.toml commits the path; `yacrdl.cli gds` runs only that path, with the router's rounds a count in the placement file; reports/layout_paths.md; `tests/test_layout.py` (a build with too few rounds fails, the full build reproduces the committed LEF) | answered for the fallback; the lclayout path is `brief:layout:lclayout` |
+| DR-13 | fault builds redo whole flows in their copies | no fault yet | open (`brief:fault:*`) |
+| DR-14 | transistor-level chain runs overrun signoff's per-run limit | not built | open (`brief:chain:*`) |
+
+## Second review, cases 1 to 5
+
+The second review read the plan and the specification; the cases below are entered where a simulation
+showed them holding for the plan. Figures are in reports/first_cell.md.
+
+| case | what holds | answered by | state |
+|---|---|---|---|
+| 1 | EI can fire the sense pair before a late data input has split | see below | see below |
+| 2 | Liberty times only CK, so a carry ripple is not timed | not built: no Liberty and no crdl_mcc yet | open (`review2:data_arcs`) |
+| 3 | energy per evaluation leaves out what the cell draws through its inputs and CK | see below | see below |
+| 4 | the precharge and EO rows hold only at an unstated CK width | see below | see below |
+| 5 | crdl_d2s can lose its value in the equalisation dip when CK rises | not built: crdl_d2s does not exist yet | open (`review2:d2s_equalisation_dip`) |
