@@ -43,41 +43,25 @@ def test_hand_cdl_reads_whole():
                                "VDD": "POWER", "VSS": "GROUND"}
 
 
-def test_unknown_model(tmp_path):
-    path = variant(tmp_path, "XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx")
-    assert "unknown device model 'sg13_lv_nmosx'" in refused(path)
-
-
-def test_port_missing_from_pininfo(tmp_path):
-    path = variant(tmp_path, " EI:I", "")
-    assert "missing ['EI']" in refused(path)
-
-
-def test_extra_pin_in_pininfo(tmp_path):
-    path = variant(tmp_path, " VSS:G", " VSS:G Y:O")
-    assert "extra ['Y']" in refused(path)
-
-
-def test_device_without_group(tmp_path):
-    path = variant(tmp_path, "* group tail: XMN4\n", "")
-    assert "XMN4 has no sizing group" in refused(path)
-
-
-def test_garbled_size(tmp_path):
-    path = variant(tmp_path, "XMN4 T EI VSS VSS sg13_lv_nmos w=0.5u", "XMN4 T EI VSS VSS sg13_lv_nmos w=abc")
-    assert "size 'abc'" in refused(path)
-
-
-def test_size_with_two_points(tmp_path):
+# Each bad hand CDL: (text to replace, its replacement, what the message must say).
+BAD = {
+    "unknown_model": ("XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx",
+                      "unknown device model 'sg13_lv_nmosx'"),
+    "port_missing_from_pininfo": (" EI:I", "", "missing ['EI']"),
+    "extra_pin_in_pininfo": (" VSS:G", " VSS:G Y:O", "extra ['Y']"),
+    "device_without_group": ("* group tail: XMN4\n", "", "XMN4 has no sizing group"),
+    "garbled_size": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=abc", "size 'abc'"),
     # A size the pattern half accepts must still be refused as a NetlistError, not escape as a ValueError.
-    path = variant(tmp_path, "XMN4 T EI VSS VSS sg13_lv_nmos w=0.5u", "XMN4 T EI VSS VSS sg13_lv_nmos w=0.5.5u")
-    assert "0.5.5u" in refused(path)
-
-
-def test_size_without_unit(tmp_path):
+    "size_with_two_points": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=0.5.5u", "0.5.5u"),
     # In SPICE a bare number is metres; the project asks for u or n rather than guess.
-    path = variant(tmp_path, "XMN4 T EI VSS VSS sg13_lv_nmos w=0.5u", "XMN4 T EI VSS VSS sg13_lv_nmos w=0.5")
-    assert "'0.5'" in refused(path)
+    "size_without_unit": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=0.5 ", "'0.5'"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_cdl_is_refused(tmp_path, case):
+    old, new, says = BAD[case]
+    assert says in refused(variant(tmp_path, old, new))
 
 
 def test_missing_file(tmp_path):

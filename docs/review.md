@@ -31,8 +31,31 @@ showed them holding for the plan. Figures are in reports/first_cell.md.
 
 | case | what holds | answered by | state |
 |---|---|---|---|
-| 1 | EI can fire the sense pair before a late data input has split | see below | see below |
-| 2 | Liberty times only CK, so a carry ripple is not timed | not built: no Liberty and no crdl_mcc yet | open (`review2:data_arcs`) |
-| 3 | energy per evaluation leaves out what the cell draws through its inputs and CK | see below | see below |
-| 4 | the precharge and EO rows hold only at an unstated CK width | see below | see below |
-| 5 | crdl_d2s can lose its value in the equalisation dip when CK rises | not built: crdl_d2s does not exist yet | open (`review2:d2s_equalisation_dip`) |
+| 1 | EI fires the sense pair before a late data input has split | reports/first_cell.md, ei_early: B held at its precharge level while A has evaluated; both outputs of crdl_xor2_1 fall below 20 % and EO rises, so a later stage is enabled on invalid data. The CPL pass network alone pulls both outputs down when its gate pair sits at the precharge level, before EI arrives | still open (`review2:ei_before_late_input`); rule below |
+| 2 | Liberty times only CK, so a carry ripple is not timed | not built: no Liberty and no crdl_mcc yet | not built yet (`review2:data_arcs`); rule below |
+| 3 | energy per evaluation leaves out what the cell draws through its inputs and CK | reports/first_cell.md, pin_energy, measures both counts on crdl_xor2_1 | not built yet for the loop, rederive and kit-comparison benches (`review2:pin_energy`); rule below |
+| 4 | the precharge and EO rows hold only at an unstated CK width | reports/first_cell.md, ck_width: the precharge level follows the CK-high time, and EO's idle peak passes 10 % of VDD at short phases; the hold stack MN6/MN7 keeps an idle EO low through a 50 ns CK-low phase | still open (`review2:ck_width`); limits below |
+| 5 | crdl_d2s can lose its value in the equalisation dip when CK rises | not built: crdl_d2s does not exist yet | not built yet (`review2:d2s_equalisation_dip`); rule below |
+
+### Rules the cases add, for the parts that are not built yet
+
+- **EI and late inputs (case 1).** Every data pair of a CRDL cell must have split by a characterised
+  margin before EI rises. EI is wired from the EO of the driver whose data arrives last (in crdl_fas, the
+  carry's). Liberty gets a data-to-EI setup constraint at both corners; the chains' bench checks it.
+- **Data arcs (case 2).** Liberty carries data-to-output and data-to-EO arcs measured with CK low and
+  the inputs leaving their precharge level, beside the CK arcs; where signoff's arcs check cannot judge
+  them, a 'tool:' row and the chain-state bench stand in.
+- **Energy (case 3).** Energy per evaluation counts the net energy through every pin over one CK period
+  (VDD, each data input, CK and EI), and the kit cells of the comparison are counted the same way; the
+  CK pin's share is also given as the energy a clock driver spends charging the pin (VDD times the
+  charge it takes), which the net count leaves out.
+- **CK width (case 4).** Each CRDL cell states its shortest CK-high and CK-low times and its longest
+  CK-high time at both corners; the precharge bench runs the locked rows at those extremes, and Liberty
+  and the datasheets publish them (min_pulse_width). The limits of crdl_xor2_1 are in its section below.
+- **crdl_d2s thresholds (case 5).** The set and reset thresholds lie below the lowest rail voltage during
+  equalisation for a stated worst load imbalance (2 to 1), not below the end-of-phase level; a bench checks
+  that Q holds through CK rising for both stored values and both imbalance directions at both corners.
+
+### crdl_xor2_1 CK limits (case 4)
+
+To be filled from reports/first_cell.md, ck_width.
