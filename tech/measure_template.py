@@ -276,9 +276,10 @@ def thick_oxide(rules, t, site_w, act_side, gate_side, dbu):
     # Top: TGO.e/2 against the row flipped about VDD (mirror at y = height); TGO.b to
     # the VDD tie Activ. The smallest wins.
     top = min(down(height - half_e), vdd_tie - nm["TGO_b"])
-    # hv PMOS finger: NWell encloses P+Activ inside ThickGateOx by NW.c1 (bottom edge)
-    # and ThickGateOx extends over Activ by TGO.a (top edge).
-    lo, hi = nwell + nm["NW_c1"], top - nm["TGO_a"]
+    # hv PMOS finger: NWell encloses P+Activ inside ThickGateOx by NW.c1 (bottom edge);
+    # at the top edge ThickGateOx extends over Activ by TGO.a and over the gate (whose edge
+    # there is the Activ's) by TGO.c; the larger wins.
+    lo, hi = nwell + nm["NW_c1"], top - max(nm["TGO_a"], nm["TGO_c"])
     # Cell width: the ThickGateOx left between both side insets is at least TGO.f.
     width = math.ceil((nm["TGO_f"] + 2 * side) / site) * site
     return {
@@ -296,9 +297,9 @@ def thick_oxide(rules, t, site_w, act_side, gate_side, dbu):
             formula="min(height - TGO.e/2, VDD_tie_Activ_bottom - TGO.b)",
             inputs={**r("TGO_e", "TGO_b"), "height": height, "VDD_tie_Activ_bottom": vdd_tie}),
         "hv_pmos_finger_width_max": dict(
-            value=hi - lo, rules=["NW.c1", "TGO.a", "TGO.e", "TGO.b"],
-            formula="(top_max - TGO.a) - (NWell_bottom + NW.c1)",
-            inputs={**r("NW_c1", "TGO_a"), "NWell_bottom": nwell, "top_max": top},
+            value=hi - lo, rules=["NW.c1", "TGO.a", "TGO.c", "TGO.e", "TGO.b"],
+            formula="(top_max - max(TGO.a, TGO.c)) - (NWell_bottom + NW.c1)",
+            inputs={**r("NW_c1", "TGO_a", "TGO_c"), "NWell_bottom": nwell, "top_max": top},
             Activ_y=[lo, hi]),
         "hv_to_lv_gate_min": dict(
             value=nm["TGO_c"] + nm["TGO_d"], rules=["TGO.c", "TGO.d"],

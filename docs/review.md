@@ -17,7 +17,7 @@ part of the plan or the issue that will answer it and the row of signoff/pending
 | DR-6 | chains entered as library cells would be sampled by logic and arcs | signoff/yacrdl.toml lists row cells only | open until the chains exist (`brief:chain:*`, release 0.2) |
 | DR-7 | no bench drives an input at the precharge level | reports/first_cell.md, section "chain": inputs sit at the precharge level while CK is high, from ideal sources set to the level the cell itself reaches | partly: the driver-stage bench is `brief:bench:chain_state` |
 | DR-8 | the EI-to-EO arc does not exist with inputs at the rails | reports/first_cell.md, section "chain", measures EI to EO only in the two-stage state | partly: Liberty comes with the characterisation issue |
-| DR-9 | thick oxide near a cell edge fails abutment | tech/template.toml `[thick_oxide]` (measured and derived by tech/measure_template.py, test `tests/test_template.py`); yacrdl/layout/fallback.py keeps ThickGateOx `side_inset_min` inside the sides and its top under `top_max`; signoff's abutment and drc pass on crdl_xor2_1 in CI | answered for crdl_xor2_1 |
+| DR-9 | thick oxide near a cell edge fails abutment | tech/template.toml `[thick_oxide]` (measured and derived by tech/measure_template.py, test `tests/test_template.py`); yacrdl/layout/fallback.py keeps ThickGateOx `side_inset_min` inside the sides and its top under `top_max`; signoff's abutment and drc pass on crdl_xor2_1 in CI. Two limits differ from the plan's table: the hv finger is at most 0.64 um, not 0.71, because TGO.c (0.34 um over the gate, whose top edge is the Activ's) outweighs TGO.a; and an sg13_hv_nmos gate needs Gat.a3 (0.45 um), Gat.a4 being the PFET's. With its gate contacts above the PMOS row the generator allows hv W up to 0.535 um | answered for crdl_xor2_1 |
 | DR-10 | the loop writes committed paths, collides, and survives an empty front | not built | open (`brief:loop`) |
 | DR-11 | Liberty re-characterised in every CI run overruns the budget | CI runs no characterisation; there is no Liberty yet | open (`brief:view:liberty`) |
 | DR-12 | lclayout retried before the fallback in every build | cells/crdl_xor2/layout.toml commits the path; `yacrdl.cli gds` runs only that path, with the router's rounds a count in the placement file; reports/layout_paths.md; `tests/test_layout.py` (a build with too few rounds fails, the full build reproduces the committed LEF) | answered for the fallback; the lclayout path is `brief:layout:lclayout` |
