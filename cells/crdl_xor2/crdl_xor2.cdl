@@ -13,15 +13,19 @@
 *            stay near the precharge level
 *
 * EO must not rise before evaluation (DR-1). Option and detector, both:
-*   - MP3/MP4 are sg13_hv_pmos. With sg13_lv_pmos they conduct at the precharge level and EO rose to
-*     VDD during an idle evaluation phase in the pre-layout probe (reports/first_cell.md, section 1).
-*   - the hold stack MN6/MN7 makes EO a NAND of X and X_N whose switching point lies below the
-*     precharge level: while both outputs sit at the precharge level the stack conducts and holds EO
-*     low for as long as CK stays low. Without it, the hv MP3/MP4's subthreshold current lifted an
-*     idle EO past 10 % of VDD within a 50 ns evaluation phase at slow (same report).
+*   - MP3/MP4 are sg13_hv_pmos. With sg13_lv_pmos (l 0.13 um) in their place, EO rose to 96 % of VDD during
+*     an idle evaluation phase of 2.5 ns at typ ("First-cell probes", section dr1, pre-layout).
+*   - the hold stack MN6/MN7 makes EO a NAND of X and X_N whose switching point lies below the precharge
+*     level: while both outputs sit at the precharge level the stack conducts and holds EO low for as
+*     long as CK stays low. Without it, an idle EO rose to 18.8 % of VDD at typ and 16.5 % at slow within
+*     a 50 ns evaluation phase (same section).
 * The hold stack turns off once the falling output is below the NMOS threshold, so EO rises only after
-* one output has fallen.
-*
+* one output has fallen. MP1/MP2 are 0.5 um wide, near the widest hv finger the row takes (0.535 um), to
+* restore the rising output as fast as the pair can at slow.
+* CK limits (second-review case 4): CK high and CK low each 10 ns to 50 ns, the range over which the
+* extracted cell holds the locked precharge and EO rows at both corners ("First-cell probes", section
+* ck_width). At 2.5 ns they hold at typ only: at slow the idle EO peaks at 12.1 % of VDD and the rising
+* output stops below 80 %.
 *.PININFO A:I A_N:I B:I B_N:I CK:I EI:I EO:O X:O X_N:O VDD:P VSS:G
 * group pass: XMNA XMNB XMNC XMND
 * group pair: XMP1 XMP2
