@@ -43,7 +43,15 @@ into `.venv/` in the clone) and then runs `make test`.
 
 ## Measured times
 
-| command | wall time | run |
-|---|---|---|
-| `make` (clean build folder) | see below | |
-| `make test` | see below | |
+Measured on 2026-12-19 on commit f8388a1, in a fresh clone with an empty build folder, on this
+machine (8 cores, nothing else running); the 2-core row pins the same run to two cores with taskset.
+
+| command | wall time |
+|---|---|
+| `make` | 25 s |
+| `make test` | 48 s |
+| `make test`, two cores | 58 s |
+| `.ci/run` (venv, pip install, `make test`) | 64 s |
+
+`bash benches/probe/run.sh` (the first-cell probes, not part of CI) took 11 min on the hand CDL and
+12 min on the extraction, four ngspice runs at once.
