@@ -13,7 +13,7 @@ import pytest
 from yacrdl.lef import LefError, write_lef
 
 REPO = Path(__file__).resolve().parents[1]
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"  # an unset PDK_ROOT fails below
 PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "POWER", "VSS": "GROUND"}
 
 # A clean cell, in nm: rails, VSS finger, pins A and Y, one Metal1 and one Metal2 OBS shape.

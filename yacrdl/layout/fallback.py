@@ -18,6 +18,7 @@ from yacrdl import netlist, template
 from yacrdl.layout.route import Box, Router, Rules, Shapes, RouteError, around
 
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+Y_STEP = 130   # nm between the router's rows: a third of a Metal2 pitch, so tracks can land on either side
 
 
 class LayoutError(Exception):
@@ -337,11 +338,16 @@ def draw(gen):
     rails = gen.t["rails"]
     lo = rails["VSS"][1] + k["M1_e"] + gen.rules.m1_pad[1] // 2
     hi = rails["VDD"][0] - k["M1_e"] - gen.rules.m1_pad[1] // 2
-    ys = set(y for y in gen.ys if lo <= y <= hi) | set(range(lo - lo % 10, hi, 130))
+    # The grid: every terminal's x and y, rows every Y_STEP between the rails' keep-outs, and a column
+    # midway across any gap wider than a column pitch. The router's spacing checks decide what fits.
+    off_grid = sorted(y for y in gen.ys if not lo <= y <= hi)
+    if off_grid:
+        raise LayoutError(f"terminals at y {off_grid} nm lie in the rails' keep-out ({lo} to {hi} nm is free)")
+    ys = set(gen.ys) | set(range(lo - lo % 10, hi, Y_STEP))
     xs = set(gen.xs)
     srt = sorted(xs)
     for a, b in zip(srt, srt[1:]):
-        if b - a > 400:
+        if b - a > column_pitch(k):
             xs.add((a + b) // 2 // 5 * 5)
     nets = {n: t for n, t in gen.terms.items() if len(t) > 1}
     router = Router(xs, ys, gen.rules, gen.shapes)
