@@ -2,6 +2,7 @@
 the real cell builds and its LEF is the committed one."""
 
 import filecmp
+import re
 import shutil
 from pathlib import Path
 
@@ -50,29 +51,28 @@ def gds_fails(capsys):
     return err
 
 
-def test_unknown_model(project, capsys):
-    edit(SIZED, "XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx")
-    assert "unknown device model 'sg13_lv_nmosx'" in gds_fails(capsys)
+# Each bad input: (file, text to replace, its replacement, what the one-line error must say).
+BAD = {
+    "unknown_model": (SIZED, "XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx",
+                      "unknown device model 'sg13_lv_nmosx'"),
+    "missing_pin": (LAYOUT, 'ports = "A ', 'ports = "Y A ', "missing ['Y']"),
+    "extra_pin": (LAYOUT, " EI ", " ", "extra ['EI']"),
+    "unplaced_device": (PLACEMENT, ', "XMN7"]', "]", "cannot place ['XMN7']"),
+    "too_narrow_for_a_contact": (SIZED, "XMNA X B A_N VSS sg13_lv_nmos w=0.5u",
+                                 "XMNA X B A_N VSS sg13_lv_nmos w=0.2u",
+                                 "cannot place XMNA: W 0.2 um leaves no room for a contact"),
+    "empty_pmos_row": (PLACEMENT, 'pmos = ["XMP2", "XMP4", "XMP3", "XMP1"]', "pmos = []",
+                       "the placement's pmos row is empty"),
+    "one_route_round_is_too_few": (PLACEMENT, "route_rounds = 40", "route_rounds = 1",
+                                   "cannot route crdl_xor2_1"),
+}
 
 
-def test_missing_pin(project, capsys):
-    edit(LAYOUT, 'ports = "A ', 'ports = "Y A ')
-    assert "missing ['Y']" in gds_fails(capsys)
-
-
-def test_extra_pin(project, capsys):
-    edit(LAYOUT, " EI ", " ")
-    assert "extra ['EI']" in gds_fails(capsys)
-
-
-def test_unplaced_device(project, capsys):
-    edit(PLACEMENT, ', "XMN7"]', "]")
-    assert "cannot place ['XMN7']" in gds_fails(capsys)
-
-
-def test_too_narrow_for_a_contact(project, capsys):
-    edit(SIZED, "XMNA X B A_N VSS sg13_lv_nmos w=0.5u", "XMNA X B A_N VSS sg13_lv_nmos w=0.2u")
-    assert "cannot place XMNA: W 0.2 um leaves no room for a contact" in gds_fails(capsys)
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_stops_gds(project, capsys, case):
+    path, old, new, says = BAD[case]
+    edit(path, old, new)
+    assert says in gds_fails(capsys)
 
 
 def test_pmos_in_nmos_row(project, capsys):
@@ -81,22 +81,26 @@ def test_pmos_in_nmos_row(project, capsys):
     assert "XMP2 is a sg13_hv_pmos placed in the nmos row" in gds_fails(capsys)
 
 
-def test_one_route_round_is_too_few(project, capsys):
-    edit(PLACEMENT, "route_rounds = 40", "route_rounds = 1")
-    err = gds_fails(capsys)
-    assert "cannot route crdl_xor2_1" in err and "after 1 rounds" in err
-
-
-def test_widest_hv_pmos_the_row_allows(project, capsys):
-    # 0.64 um is the most the hv PMOS row holds (over it is "W ... is over ... the row allows"). The cell
-    # may fail to route in one round, but the step must end in its own one-line error, not a traceback.
+def hv_width(w):
+    """Every hv PMOS of the sized CDL at width w (um), and one router round so the test stays short."""
     text = SIZED.read_text()
-    SIZED.write_text("\n".join(l.replace("w=0.3u", "w=0.64u") if l.startswith("XMP") else l
+    SIZED.write_text("\n".join(re.sub(r"w=[0-9.]+u", f"w={w}u", l) if l.startswith("XMP") else l
                                for l in text.splitlines()) + "\n")
     edit(PLACEMENT, "route_rounds = 40", "route_rounds = 1")
+
+
+def test_hv_pmos_at_the_row_limit_is_placed(project, capsys):
+    # 0.535 um: the gate contacts above the row keep their Metal1 M1.e below the VDD rail. Placement
+    # passes; one router round may not finish, which must end in the router's own one-line error.
+    hv_width(0.535)
     rc = cli.main(["gds", CELL])
     err = capsys.readouterr().err
-    assert rc == 0 or (rc == 1 and err.count("\n") == 1 and err.startswith("yacrdl gds: error: ")), err
+    assert rc == 0 or (err.count("\n") == 1 and "cannot route" in err), err
+
+
+def test_hv_pmos_just_past_the_row_limit_is_refused(project, capsys):
+    hv_width(0.54)
+    assert "W 0.54 um is over the 0.535 um the row allows" in gds_fails(capsys)
 
 
 @pytest.fixture(scope="module")

@@ -1,13 +1,12 @@
 """The klayout.db layout generator (plan, section 3): one NMOS row and one PMOS row on the kit's row template,
 diffusion shared where neighbours share a net, Metal1 and Metal2 routing by yacrdl.layout.route.
 
-    python3 -m yacrdl.layout.fallback CDL LAYOUT_TOML OUT_GDS
+    build(CDL, LAYOUT_TOML, OUT_GDS); `python3 -m yacrdl.cli gds CELL` runs it for a cell.
 
 Rule values come from the kit's DRC rule table and the row from tech/template.toml; nothing is typed twice.
 """
 import json
 import os
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -84,6 +83,9 @@ class Generator:
             if chain:
                 chains.append(chain)
             rows[row[0]] = chains
+        empty = [row for row in ("nmos", "pmos") if not rows[row[0]]]
+        if empty:
+            raise LayoutError(f"the placement's {' and '.join(empty)} row is empty; the generator draws two rows")
         unplaced = sorted(set(names) - set(seen))
         if unplaced:
             raise LayoutError(f"the generator cannot place {unplaced}: not in the placement file")
@@ -384,8 +386,9 @@ def _write(gen, width):
         space = {"m1": gen.k["M1_b"], "m2": gen.k["Mn_b"]}.get(layer)
         for region in nets.values():
             if space:
-                # The router keeps other nets apart; a gap within one net narrower than the spacing is a
-                # notch (M1.b, Mn.b), so fill it: grow by half the spacing and shrink back.
+                # A gap within one net narrower than the spacing is a notch (M1.b, Mn.b), so fill it: grow
+                # by half the spacing and shrink back. The fill can come within half a spacing of another
+                # net only where the router left exactly the spacing; the kit's DRC judges the result.
                 region = region.sized(space // 2).sized(-(space // 2))
             regions.setdefault(name, db.Region()).insert(region)
     for name, region in regions.items():
@@ -437,21 +440,3 @@ def _read_toml(path):
             return tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise LayoutError(f"{path}: {e}")
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m yacrdl.layout.fallback CDL LAYOUT_TOML OUT_GDS", file=sys.stderr)
-        return 2
-    try:
-        gen = build(*argv)
-    except (LayoutError, netlist.NetlistError, template.TemplateError) as e:
-        print(f"yacrdl.layout.fallback: error: {e}", file=sys.stderr)
-        return 1
-    print(f"{argv[2]}: width {gen.width / 1000:.2f} um, {gen.route_rounds} router rounds")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
