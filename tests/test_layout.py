@@ -1,20 +1,18 @@
-"""The gds and lef steps on a copy of the project: bad inputs fail in one line and leave no views behind;
-the real cell builds and its LEF is the committed one."""
-
 import filecmp
-import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from yacrdl import cli
+from yacrdl.netlist import sized_text
 
 REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests/cases/layout"
 CELL = "crdl_xor2_1"
+HAND = Path("cells/crdl_xor2/crdl_xor2.cdl")
 SIZED = Path("cells/crdl_xor2/crdl_xor2_1.cdl")
-LAYOUT = Path("cells/crdl_xor2/layout.toml")
-PLACEMENT = Path("cells/crdl_xor2/placement.toml")
 GDS = Path("build/gds/crdl_xor2_1.gds")
 LEF = Path("build/lef/crdl_xor2_1.lef")
 
@@ -33,10 +31,20 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+def use_case(name):
+    """Put a case file in place of the project file it stands for: a CDL, or the kind its second suffix names."""
+    case = CASES / name
+    kind = case.suffixes[-2] if case.suffix == ".toml" else case.suffix
+    if kind == ".cdl":
+        shutil.copy(case, SIZED)
+    elif kind == ".sizes":
+        with case.open("rb") as f:
+            sizes = {device: tuple(wl) for device, wl in tomllib.load(f).items()}
+        SIZED.write_text(sized_text(HAND, CELL, sizes, source=f"the sizes of {name}"))
+    elif kind in (".layout", ".placement"):
+        shutil.copy(case, Path("cells/crdl_xor2", kind[1:] + ".toml"))
+    else:
+        raise ValueError(f"{name}: no project file of kind {kind}")
 
 
 def gds_fails(capsys):
@@ -51,56 +59,39 @@ def gds_fails(capsys):
     return err
 
 
-# Each bad input: (file, text to replace, its replacement, what the one-line error must say).
+# Bad inputs: case files, what the one-line error must say
 BAD = {
-    "unknown_model": (SIZED, "XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx",
-                      "unknown device model 'sg13_lv_nmosx'"),
-    "missing_pin": (LAYOUT, 'ports = "A ', 'ports = "Y A ', "missing ['Y']"),
-    "extra_pin": (LAYOUT, " EI ", " ", "extra ['EI']"),
-    "unplaced_device": (PLACEMENT, ', "XMN7"]', "]", "cannot place ['XMN7']"),
-    "too_narrow_for_a_contact": (SIZED, "XMNA X B A_N VSS sg13_lv_nmos w=0.5u",
-                                 "XMNA X B A_N VSS sg13_lv_nmos w=0.2u",
+    "unknown_model": (["../netlist/unknown_model.cdl"], "unknown device model 'sg13_lv_nmosx'"),
+    "missing_pin": (["missing_pin.layout.toml"], "missing ['Y']"),
+    "extra_pin": (["extra_pin.layout.toml"], "extra ['EI']"),
+    "unplaced_device": (["unplaced_device.placement.toml"], "cannot place ['XMN7']"),
+    "too_narrow_for_a_contact": (["too_narrow_for_a_contact.sizes.toml"],
                                  "cannot place XMNA: W 0.2 um leaves no room for a contact"),
-    "empty_pmos_row": (PLACEMENT, 'pmos = ["XMP2", "XMP4", "XMP3", "XMP1"]', "pmos = []",
-                       "the placement's pmos row is empty"),
-    "one_route_round_is_too_few": (PLACEMENT, "route_rounds = 40", "route_rounds = 1",
-                                   "cannot route crdl_xor2_1"),
+    "empty_pmos_row": (["empty_pmos_row.placement.toml"], "the placement's pmos row is empty"),
+    "one_route_round": (["one_route_round.placement.toml"], "cannot route crdl_xor2_1"),
+    "pmos_in_nmos_row": (["pmos_in_nmos_row.placement.toml"], "XMP2 is a sg13_hv_pmos placed in the nmos row"),
+    # One router round keeps the case short; placement refuses the width first.
+    "hv_pmos_past_row_limit": (["hv_pmos_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
+                               "W 0.54 um is over the 0.535 um the row allows"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
 def test_bad_input_stops_gds(project, capsys, case):
-    path, old, new, says = BAD[case]
-    edit(path, old, new)
+    files, says = BAD[case]
+    for name in files:
+        use_case(name)
     assert says in gds_fails(capsys)
-
-
-def test_pmos_in_nmos_row(project, capsys):
-    edit(PLACEMENT, '"XMP2", ', "")
-    edit(PLACEMENT, 'nmos = ["XMN2"', 'nmos = ["XMP2", "XMN2"')
-    assert "XMP2 is a sg13_hv_pmos placed in the nmos row" in gds_fails(capsys)
-
-
-def hv_width(w):
-    """Every hv PMOS of the sized CDL at width w (um), and one router round so the test stays short."""
-    text = SIZED.read_text()
-    SIZED.write_text("\n".join(re.sub(r"w=[0-9.]+u", f"w={w}u", l) if l.startswith("XMP") else l
-                               for l in text.splitlines()) + "\n")
-    edit(PLACEMENT, "route_rounds = 40", "route_rounds = 1")
 
 
 def test_hv_pmos_at_the_row_limit_is_placed(project, capsys):
     # 0.535 um: the gate contacts above the row keep their Metal1 M1.e below the VDD rail. Placement
     # passes; one router round may not finish, which must end in the router's own one-line error.
-    hv_width(0.535)
+    use_case("hv_pmos_at_row_limit.sizes.toml")
+    use_case("one_route_round.placement.toml")
     rc = cli.main(["gds", CELL])
     err = capsys.readouterr().err
     assert rc == 0 or (err.count("\n") == 1 and "cannot route" in err), err
-
-
-def test_hv_pmos_just_past_the_row_limit_is_refused(project, capsys):
-    hv_width(0.54)
-    assert "W 0.54 um is over the 0.535 um the row allows" in gds_fails(capsys)
 
 
 @pytest.fixture(scope="module")

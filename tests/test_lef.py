@@ -1,5 +1,3 @@
-"""LEF abstract from GDS: text, determinism, read-back, failures, OpenROAD."""
-
 import os
 import re
 import shutil
@@ -10,40 +8,22 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import layouts
 from yacrdl.lef import LefError, write_lef
 
 REPO = Path(__file__).resolve().parents[1]
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"  # an unset PDK_ROOT fails below
-PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "POWER", "VSS": "GROUND"}
-
-# A clean cell, in nm: rails, VSS finger, pins A and Y, one Metal1 and one Metal2 OBS shape.
-CLEAN = {
-    "width": 1440,
-    "height": 3780,
-    "m1": [(0, -220, 1440, 220), (0, 3560, 1440, 4000), (330, -220, 590, 1210),
-           (310, 1520, 625, 1850), (855, 610, 1085, 3175), (330, 2200, 590, 3300)],
-    "m2": [(200, 2500, 1300, 2700)],
-    "via1": [(365, 2505, 555, 2695)],
-    "m1_labels": [("VSS", 700, 0), ("VDD", 700, 3780), ("A", 450, 1680), ("Y", 970, 2000)],
-    "m2_labels": [],
-}
+CASES = layouts.CASES / "lef"
+CLEAN = layouts.read(CASES / "clean_cell.toml")
+PINS = CLEAN["pins"]
 
 
-def build(path, cell="crdl_t", boundary=True, **change):
-    spec = {**CLEAN, **change}
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    if boundary:
-        top.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, spec["width"], spec["height"]))
-    for key, layer in (("m1", (8, 0)), ("m2", (10, 0)), ("via1", (19, 0))):
-        for box in spec[key]:
-            top.shapes(layout.layer(*layer)).insert(db.Box(*box))
-    for key, layer in (("m1_labels", (8, 25)), ("m2_labels", (10, 25))):
-        for text, x, y in spec[key]:
-            top.shapes(layout.layer(*layer)).insert(db.Text(text, x, y))
-    layout.write(str(path))
-    return path
+def variant(name):
+    return layouts.read(CASES / name, base=CASES / "clean_cell.toml")
+
+
+def build(path, spec=CLEAN):
+    return layouts.write_gds(spec, path)
 
 
 def lef_shapes(text):
@@ -103,8 +83,8 @@ def test_klayout_reads_back_labelled_metal1(tmp_path):
     got = {}
     for shape in top.shapes(layout.find_layer(db.LayerInfo("Metal1.PIN"))).each():
         got.setdefault(shape.property(1), db.Region()).insert(shape.polygon)
-    m1 = region(CLEAN["m1"]).merged()
-    for name, x, y in CLEAN["m1_labels"]:
+    m1 = region(layouts.boxes(CLEAN, "metal1")).merged()
+    for name, x, y in layouts.labels(CLEAN, "metal1"):
         want = db.Region([p for p in m1.each() if p.inside(db.Point(x, y))])
         assert (got[name] ^ want).is_empty(), name
     pins = db.Region()
@@ -115,8 +95,7 @@ def test_klayout_reads_back_labelled_metal1(tmp_path):
 
 
 def test_metal2_label_gives_metal2_pin(tmp_path):
-    gds = build(tmp_path / "t.gds", m2_labels=[("A", 700, 2600)],
-                m1_labels=[("VSS", 700, 0), ("VDD", 700, 3780), ("Y", 970, 2000)])
+    gds = build(tmp_path / "t.gds", variant("pin_a_on_metal2.toml"))
     text = write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text()
     shapes = lef_shapes(text)
     assert shapes["PIN A"] == {"Metal2": [(200, 2500, 1300, 2700)]}
@@ -125,9 +104,9 @@ def test_metal2_label_gives_metal2_pin(tmp_path):
 
 
 def test_l_shaped_pin_decomposes_exactly(tmp_path):
-    l_shape = [(855, 610, 1085, 3175), (855, 610, 1300, 900), (600, 2900, 1085, 3175)]
-    m1 = CLEAN["m1"][:4] + l_shape
-    gds = build(tmp_path / "t.gds", m1=m1, via1=[], m2=[])
+    spec = variant("l_shaped_pin_y.toml")
+    l_shape = spec["metal1"]["y"]
+    gds = build(tmp_path / "t.gds", spec)
     rects = lef_shapes(write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text())["PIN Y"]["Metal1"]
     assert len(rects) > 1
     polygon = region(l_shape).merged()
@@ -135,39 +114,38 @@ def test_l_shaped_pin_decomposes_exactly(tmp_path):
     assert (region(rects) ^ polygon).is_empty()
 
 
-def _short_through_via1(tmp_path):
-    m2 = [(310, 1600, 1085, 1800)]
-    via1 = [(350, 1620, 540, 1780), (870, 1620, 1060, 1780)]
-    return build(tmp_path / "t.gds", m2=m2, via1=via1), PINS
-
-
+# FAILING CELLS
 FAILURES = {
-    "missing GDS": (lambda p: (p / "none.gds", PINS), "GDS not found"),
-    "unreadable GDS": (lambda p: ((p / "t.gds").write_bytes(b"not a gds") and p / "t.gds", PINS),
-                       "cannot read GDS"),
-    "cell not in GDS": (lambda p: (build(p / "t.gds", cell="other"), PINS), "cell crdl_t not in"),
-    "no prBoundary": (lambda p: (build(p / "t.gds", boundary=False), PINS), "no prBoundary"),
-    "port without label": (lambda p: (build(p / "t.gds"), {**PINS, "B": "INPUT"}),
-                           "port B has no label"),
-    "label over no Metal1": (lambda p: (build(p / "t.gds", m1_labels=CLEAN["m1_labels"] + [("A", 1300, 1000)]),
-                                        PINS), "has no Metal1 under it"),
-    "label names no port": (lambda p: (build(p / "t.gds", m1_labels=CLEAN["m1_labels"] + [("n1", 450, 2500)]),
-                                       PINS), "label n1 at (0.45, 2.5) on Metal1 names no port"),
-    "short on Metal1": (lambda p: (build(p / "t.gds", m1_labels=CLEAN["m1_labels"] + [("Y", 450, 1600)]),
-                                   PINS), "short: labels A and Y"),
-    "short through Via1": (_short_through_via1, "short: labels A and Y"),
-    "width off site grid": (lambda p: (build(p / "t.gds", width=1500), PINS),
+    "missing GDS": (None, "GDS not found"),
+    "unreadable GDS": ("unreadable_gds.bin", "cannot read GDS"),
+    "cell not in GDS": ("cell_not_in_gds.toml", "cell crdl_t not in"),
+    "no prBoundary": ("no_prboundary.toml", "no prBoundary"),
+    "port without label": ("port_without_label.toml", "port B has no label"),
+    "label over no Metal1": ("label_over_no_metal1.toml", "has no Metal1 under it"),
+    "label names no port": ("label_names_no_port.toml",
+                            "label n1 at (0.45, 2.5) on Metal1 names no port"),
+    "short on Metal1": ("short_on_metal1.toml", "short: labels A and Y"),
+    "short through Via1": ("short_through_via1.toml", "short: labels A and Y"),
+    "width off site grid": ("width_off_site_grid.toml",
                             "width 1.5 is not a multiple of the site width 0.48"),
-    "height not row": (lambda p: (build(p / "t.gds", height=3900), PINS),
-                       "height 3.9 is not the row height 3.78"),
-    "unknown direction": (lambda p: (build(p / "t.gds"), {**PINS, "A": "IN"}), "direction IN is not"),
+    "height not row": ("height_not_row.toml", "height 3.9 is not the row height 3.78"),
+    "unknown direction": ("unknown_direction.toml", "direction IN is not"),
 }
+
+
+def failing_input(tmp_path, name):
+    if name is None:
+        return tmp_path / "none.gds", PINS
+    if name.endswith(".bin"):
+        return CASES / name, PINS
+    spec = variant(name)
+    return build(tmp_path / "t.gds", spec), spec["pins"]
 
 
 @pytest.mark.parametrize("case", FAILURES)
 def test_failure_raises_and_leaves_no_lef(tmp_path, case):
-    make, message = FAILURES[case]
-    gds, pins = make(tmp_path)
+    name, message = FAILURES[case]
+    gds, pins = failing_input(tmp_path, name)
     out = tmp_path / "t.lef"
     out.write_text("stale\n")
     with pytest.raises(LefError, match=re.escape(message)):

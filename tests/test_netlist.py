@@ -1,5 +1,3 @@
-"""Reading the hand CDL of crdl_xor2: the sized CDL reproduces, the cell reads whole, bad CDLs are refused."""
-
 from pathlib import Path
 
 import pytest
@@ -8,16 +6,8 @@ from yacrdl.netlist import NetlistError, check_pins, read, sized_text
 
 REPO = Path(__file__).resolve().parents[1]
 HAND = REPO / "cells/crdl_xor2/crdl_xor2.cdl"
+CASES = REPO / "tests/cases/netlist"
 PORTS = "A A_N B B_N CK EI EO X X_N VDD VSS".split()
-
-
-def variant(tmp_path, old, new):
-    """The hand CDL with one edit, written to tmp_path."""
-    text = HAND.read_text()
-    assert old in text
-    path = tmp_path / "crdl_xor2.cdl"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def refused(path):
@@ -43,25 +33,29 @@ def test_hand_cdl_reads_whole():
                                "VDD": "POWER", "VSS": "GROUND"}
 
 
-# Each bad hand CDL: (text to replace, its replacement, what the message must say).
+def test_valid_case_reads():
+    # Each bad case is this cell with one fault.
+    cell = read(CASES / "valid_cell.cdl")
+    assert [d.group for d in cell.devices] == ["pass", "tail", "pair"]
+
+
+# Bad hand CDL: case file, what the message must say
 BAD = {
-    "unknown_model": ("XMNA X B A_N VSS sg13_lv_nmos", "XMNA X B A_N VSS sg13_lv_nmosx",
-                      "unknown device model 'sg13_lv_nmosx'"),
-    "port_missing_from_pininfo": (" EI:I", "", "missing ['EI']"),
-    "extra_pin_in_pininfo": (" VSS:G", " VSS:G Y:O", "extra ['Y']"),
-    "device_without_group": ("* group tail: XMN4\n", "", "XMN4 has no sizing group"),
-    "garbled_size": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=abc", "size 'abc'"),
+    "unknown_model": "unknown device model 'sg13_lv_nmosx'",
+    "port_missing_from_pininfo": "missing ['EI']",
+    "extra_pin_in_pininfo": "extra ['Y']",
+    "device_without_group": "XMN4 has no sizing group",
+    "garbled_size": "size 'abc'",
     # A size the pattern half accepts must still be refused as a NetlistError, not escape as a ValueError.
-    "size_with_two_points": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=0.5.5u", "0.5.5u"),
+    "size_with_two_points": "0.5.5u",
     # In SPICE a bare number is metres; the project asks for u or n rather than guess.
-    "size_without_unit": ("EI VSS VSS sg13_lv_nmos w=0.5u", "EI VSS VSS sg13_lv_nmos w=0.5 ", "'0.5'"),
+    "size_without_unit": "'0.5'",
 }
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
-def test_bad_cdl_is_refused(tmp_path, case):
-    old, new, says = BAD[case]
-    assert says in refused(variant(tmp_path, old, new))
+def test_bad_cdl_is_refused(case):
+    assert BAD[case] in refused(CASES / f"{case}.cdl")
 
 
 def test_missing_file(tmp_path):

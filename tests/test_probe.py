@@ -1,5 +1,3 @@
-"""benches/probe/tables.py, the judge of the probe runs, on synthetic run folders (no ngspice)."""
-
 import importlib.util
 import subprocess
 import sys
@@ -13,9 +11,17 @@ spec = importlib.util.spec_from_file_location("probe_tables", SCRIPT)
 tables = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tables)
 
+CASES = Path(__file__).parent / "cases" / "probe"
 VDD, TH = 1.2, 2.5e-9
-RAILS = {"lx": 0.6, "lxn": 0.6, "split": 0.0, "ivdd": 1e-6, "eo_pre": 0.01, "eo_eval": 1.2,
-         "d_ckeo": 7.6e-10, "ex": 0.0, "exn": 1.19}
+
+
+def read_meas(path):
+    return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines())}
+
+
+RAILS = read_meas(CASES / "rails_meas.txt")
+GARBLED = ["two_values", "equals_sign", "no_value", "volt_suffix", "milli_suffix", "nan", "bad_name",
+           "repeated_name"]
 
 
 def write_run(folder, name, meas, params="th=2.5n", lines=None):
@@ -103,9 +109,10 @@ def test_void_10_mv_either_side_of_20_percent(tmp_path, dv, void, which):
     assert not void or f"{which} =" in out
 
 
-@pytest.mark.parametrize("line", ["lx 0.6 0.7", "lx=0.6", "lx", "lx 0.6V", "lx 0.6m", "lx nan", "LX! 0.6", "lx 0.6\nlx 0.6"])
-def test_garbled_line_fails(tmp_path, line):
-    text = "".join(f"{k} {v}\n" for k, v in RAILS.items() if k != "lx") + line + "\n"
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_line_fails(tmp_path, fault):
+    bad = (CASES / "garbled" / f"{fault}.txt").read_text()
+    text = "".join(f"{k} {v}\n" for k, v in RAILS.items() if k != "lx") + bad
     rc, out, err = cli("check", write_run(tmp_path, "rails_00", None, lines=text))
     assert rc == 1 and "garbled" in err
 
@@ -118,7 +125,7 @@ def test_value_of_a_missing_or_failed_measure_prints_no_number(tmp_path):
 
 
 def test_garbled_run_gives_no_number(tmp_path):
-    d = write_run(tmp_path, "rails_00", None, lines="lx 0.6\nlxn 0,6\n")
+    d = write_run(tmp_path, "rails_00", None, lines=(CASES / "decimal_comma_meas.txt").read_text())
     rc, out, err = cli("value", d, "lx")
     assert rc == 1 and out == ""
 

@@ -1,17 +1,17 @@
-"""tech/measure_template.py reproduces tech/template.toml and fails cleanly on bad kit files."""
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+import layouts
 from yacrdl import template
 
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "tech" / "measure_template.py"
 COMMITTED = REPO / "tech" / "template.toml"
+CASES = layouts.CASES / "template"
 
 
 @pytest.fixture(scope="module")
@@ -51,24 +51,17 @@ def test_missing_gds(kit, tmp_path):
 
 
 def test_garbled_gds(kit, tmp_path):
-    gds = tmp_path / "junk.gds"
-    gds.write_bytes(b"this is no GDS\x00\xff\x13" * 100)
+    gds = CASES / "garbled_gds.bin"
     assert_clean_failure(run(tmp_path, "--gds", str(gds)), str(gds), "not a readable GDS")
 
 
 def test_lef_without_site(kit, tmp_path):
-    lef = tmp_path / "nosite.lef"
-    lef.write_text("VERSION 5.8 ;\nMACRO sg13g2_inv_1\n  SITE CoreSite ;\n"
-                   "  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\nEND LIBRARY\n")
+    lef = CASES / "lef_without_site.lef"
     assert_clean_failure(run(tmp_path, "--lef", str(lef)), str(lef), "no SITE")
 
 
 def test_gds_without_inv_1(kit, tmp_path):
-    gds = tmp_path / "other.gds"
-    ly = db.Layout()
-    ly.dbu = 0.001
-    ly.create_cell("other").shapes(ly.layer(1, 0)).insert(db.Box(0, 0, 480, 3780))
-    ly.write(str(gds))
+    gds = layouts.write_gds(layouts.read(CASES / "no_inv_1_cell.toml"), tmp_path / "other.gds")
     assert_clean_failure(run(tmp_path, "--gds", str(gds)), str(gds), "sg13g2_inv_1")
 
 
@@ -80,7 +73,6 @@ def test_loader(tmp_path):
     missing = tmp_path / "none.toml"
     with pytest.raises(template.TemplateError, match="none.toml"):
         template.load(missing)
-    bad = tmp_path / "bad.toml"
-    bad.write_text("height = = 3\n")
-    with pytest.raises(template.TemplateError, match="bad.toml.*not valid TOML"):
+    bad = CASES / "not_valid_toml.toml"
+    with pytest.raises(template.TemplateError, match="not_valid_toml.toml.*not valid TOML"):
         template.load(bad)

@@ -1,0 +1,255 @@
+Design review
+=============
+
+The plan ("yacrdl architecture") was reviewed before any cell was drawn, and again after the first
+cell, by reviewers who had only the requirements and the plan. Their findings are DR-1 to DR-19 of
+"Design review of the yacrdl plan". Five further cases came from a reading of the plan and the
+specification without simulation, and are numbered here as second-review cases 1 to 5. We keep one
+row for each, with the test or run that covers it today. A fix that is not built yet is a row of the
+pending list (signoff/pending), named below by its key.
+
+Severity is high when the cell or a check fails in use, medium when a figure is wrong or a limit holds
+only under a stated condition, and low when the fault costs run time or convenience.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The hv pair precharges to 0.60 V. With sg13_lv_pmos MP3/MP4 the pair's level turns them on
+       (15 uA against MN5), and EO reaches 0.6 V 159 ps after CK falls without any evaluation, so
+       the next stage fires on offset.
+     - high
+     - MP3/MP4 are sg13_hv_pmos, and the hold stack MN6/MN7 holds EO low while X and X_N sit at the
+       precharge level (crdl_xor2 CDL). The locked row eo_idle keeps an idle EO at most 10 % of VDD.
+     - "First-cell probes", sections dr1 and ck_width: idle EO at most 1.69 % of VDD with 10 ns CK
+       phases at both corners, 11.1 % at slow with 2.5 ns phases. The signoff row waits for the
+       precharge bench (``yacrdl:spec:eo_idle``).
+   * - DR-2
+     - The hv pair precharges to 50 % of VDD, so a 50 % measure from CK to X finds the crossing of
+       the period before (-5.00 ns at typ) or none at all.
+     - medium
+     - Falling outputs are timed at 20 % and rising outputs at 80 % of VDD in every bench and in
+       Liberty. A run is void when an output is already past its threshold at the CK edge, and a
+       target before its trigger is an error.
+     - ``tests/test_probe.py`` on the probe judge: 10 mV either side of 20 %, the -5 ns case fails, a
+       delay at each end of the CK-low phase. The bench and characteriser rules are pending
+       (``brief:bench:chain_state``, ``brief:view:liberty``).
+   * - DR-3
+     - G of crdl_mcc is driven at 0.60 V through precharge. Its generate and kill pull-downs take CO
+       and CO_N to 0.23 V and 0.22 V in 2 ns, while the split stays near 10 mV and passes.
+     - high
+     - crdl_mcc is a CPL mux (CO = P ? CI : G) whose every source is a dual-rail signal. The locked
+       rows precharge_level_low and precharge_level_high catch a collapsed level.
+     - crdl_xor2's CDL has no device from an output to VSS. crdl_mcc is not drawn
+       (``brief:cell:crdl_mcc_1``).
+   * - DR-4
+     - A CK-transparent crdl_d2s reads A precharged at 0.75 V as 1 and pulses Q in every cycle where
+       A = 0. At 0.57 V its inverter draws crowbar current, and closing on CK rising races MN1, which
+       moves the rail within 32 ps.
+     - high
+     - A set/reset latch opened by the falling rail, with thresholds below the precharge level less a
+       margin at both corners, judged with a real CRDL driver on the same CK.
+     - Not built (``brief:cell:crdl_d2s_1``).
+   * - DR-5
+     - If signoff's logic check cannot judge a precharged crdl_mcc, the logic item fails on the clean
+       copy, and the G/P planted patch cannot turn a pass into a failure.
+     - high
+     - The logic check is settled on crdl_xor2_1 first (precharge, legal, x_function). Where it cannot
+       serve, a 'tool:' row and a second fault entry whose command is the project's own stand-in
+       bench.
+     - crdl_xor2_1's signoff entry carries precharge and legal, and signoff reads them. The check
+       needs Verilog and Liberty (``yacrdl:logic``, ``brief:fault:mcc_generate_propagate_swapped``).
+   * - DR-6
+     - A chain entered as a library cell is sampled by the logic check at every corner over 36 inputs,
+       at about 0.9 s per ns of transient.
+     - low
+     - The chains have their own analog configuration (signoff/chains.toml), judged by drc, lvs and
+       the chains bench.
+     - The library configuration lists row cells only. Chains are not built (``brief:chain:*``).
+   * - DR-7
+     - Every stimulus drives the data inputs from the rails, so the mcc collapse (DR-3) and the d2s
+       glitch (DR-4) would first show in the release 0.2 chains.
+     - high
+     - The loop, precharge and rederive benches drive the data inputs through a driver stage on the
+       same CK, and EI from that driver's EO.
+     - "First-cell probes", section chain, holds the inputs at the cell's own precharge level from
+       ideal sources. The driver-stage bench is pending (``brief:bench:chain_state``).
+   * - DR-8
+     - With rail inputs crdl_xor2_1 evaluates without EI, and EO is high before EI rises. EI to EO is
+       then CK to EO less an offset, and nothing stops the loop shrinking MN2 to MN4.
+     - medium
+     - EI to EO is a figure of the two-stage chain state only. EO's Liberty function is in CK alone,
+       and EI has only a capacitance.
+     - "First-cell probes", section chain, measures EI to EO in the two-stage state. Liberty is
+       pending (``brief:view:liberty``).
+   * - DR-9
+     - Thick oxide near a side fails beside an hv cell (TGO.e, 0.86 um), beside a kit cell whose
+       Activ lies 0.11 um in (TGO.b, 0.27 um), in a row flipped about VDD, with a wide finger (NW.c1),
+       or with an hv gate two pitches from an lv gate (0.67 um against 0.68 um).
+     - high
+     - The limits, with the rules that set them, are in the row template, and the generator keeps to
+       them. We measured two that differ from the plan: the hv finger is at most 0.64 um because
+       TGO.c outweighs TGO.a, and sg13_hv_nmos needs Gat.a3 (0.45 um).
+     - ``tests/test_template.py``, ``tests/test_layout.py`` (hv PMOS at 0.535 um placed, at 0.54 um
+       refused), and signoff's drc and abutment on crdl_xor2_1 in CI.
+   * - DR-10
+     - CI's small loop rewrites chosen.toml and reports/loop, so the proof compares against a record
+       CI has just written. Two workers write one GDS, and an empty front leaves a stale chosen.toml.
+     - high
+     - Candidates live in build/loop/CELL/ID/. Committed files are written only with ``--commit``.
+       CI runs the loop twice into build/loop_ci/ and compares. An empty front exits non-zero with its
+       reasons.
+     - Not built (``brief:loop``).
+   * - DR-11
+     - Liberty at both corners in every CI run costs about 110 min on two cores before layout and
+       signoff.
+     - low
+     - Liberty is committed and rebuilt by ``make lib``. CI's arcs check simulates it again.
+     - CI runs no characterisation. Liberty is pending (``brief:view:liberty``).
+   * - DR-12
+     - A non-converging lclayout runs 1,000 router iterations (about 17 min a cell) in every build
+       before the fallback, and an hv cell that it finishes lacks ThickGateOx.
+     - low
+     - Each cell's path is committed with a counted router limit. A build runs that path only and
+       fails if it does not reproduce.
+     - cells/crdl_xor2/layout.toml, ``tests/test_layout.py`` (one router round fails, the full build
+       reproduces the committed LEF) and the "Layout paths" report. The lclayout path is pending
+       (``brief:layout:lclayout``).
+   * - DR-13
+     - Fault builds that redo the loop, Liberty or three blocks in their copies take 30 to 270 CPU-min.
+     - low
+     - The loop fault scores one committed point again before layout. The mcc faults rebuild
+       crdl_mcc_1's GDS only.
+     - No fault is built (``brief:fault:*``).
+   * - DR-14
+     - At about 3.6 s per operand pair and chain, an unbounded operand set over four chains and two
+       corners passes signoff's 30-minute limit for one run.
+     - low
+     - 16 fixed-seed operand pairs and the worst-ripple pair, per-add rows at typ_1p20V_25C, and each
+       run under 10 minutes.
+     - Chains are not built (``brief:chain:*``).
+   * - DR-15
+     - An lv_long pair with MN1 at 0.5 um splits 221 mV at the end of a 2.5 ns CK high and 400 mV at
+       10 ns. With MN1 at 1 um it holds at 2.5 ns but splits 68 mV at 10 ns.
+     - high
+     - Each cell states its shortest and longest CK-high and CK-low times. The loop and the precharge
+       bench apply the locked rows at both ends, and a run is also void when the rising output is
+       above 80 % at the CK edge.
+     - crdl_xor2_1 (hv pair) states 10 ns to 50 ns from "First-cell probes", section ck_width. The
+       bench at both ends is pending (``brief:bench:precharge``, ``review2:ck_width``).
+   * - DR-16
+     - A pin that only feeds gates returns its charge, so its net term is 0.3 fJ while the clock
+       driver spends 2.7 fJ to 9.3 fJ. The energy on the front falls as MN1 grows.
+     - medium
+     - Energy per evaluation counts VDD, the net terms of the data inputs, and for CK and EI the
+       supply voltage times the charge into the pin. The all-net figure is kept as a column.
+     - "First-cell probes", section pin_energy, counts VDD alone and every pin net. The driver's term
+       is pending (``review2:pin_energy``).
+   * - DR-17
+     - With the hold stack, EO rises once the falling output turns MN6 or MN7 off, 94 ps to 126 ps
+       before the rising output at typ. "EO follows both outputs" keeps only EOs slower than the
+       pair's restore.
+     - medium
+     - EO must cross 80 % after the falling output crosses 20 %, in every vector at both corners. EO
+       against the rising output is a recorded column.
+     - Not built (``brief:loop``).
+   * - DR-18
+     - The lv variant looked sound with ideal inputs but splits 221 mV in the chain state. The falling
+       input rail is a third of CK to the falling output, so benches with different drivers disagree
+       by more than 3 % on a clean copy.
+     - medium
+     - The chain-state bench and the precharge deck come before the loop. The loop, precharge and
+       rederive benches share one driver, a copy of the cell under test from the same netlist.
+     - Not built (``brief:bench:chain_state``, ``brief:loop``).
+   * - DR-19
+     - EI (the driver's EO) and EO race. EI to EO reads -26 ps to 117 ps at typ on the hand point, and
+       at slow with MN4 at 2 um EI never reaches 80 %. The target-before-trigger error drops every
+       such candidate.
+     - medium
+     - The error rule binds the CK-to-output delays only. EI to EO is a signed figure and never a drop
+       reason, and a missing EI crossing is recorded with its reason.
+     - Not built. The first-cell probe still counts a negative EI to EO as an error
+       (``probe:first_cell``), and the bench is pending (``brief:bench:chain_state``).
+   * - case 1
+     - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
+       while CI is still at its precharge level, the sense pair latches on offset, and EO reports a
+       sum that may be wrong.
+     - high
+     - Every data pair must split by a characterised margin before EI rises, EI comes from the EO of
+       the latest driver, and Liberty carries a data-to-EI setup constraint that the chains check.
+     - "First-cell probes", section ei_early: with B held at its precharge level both outputs of
+       crdl_xor2_1 fall below 20 % and EO rises. Open (``review2:ei_before_late_input``).
+   * - case 2
+     - Liberty times only CK. Eight crdl_mcc with P = 1 ripple through seven stages, but static timing
+       sees one CK-to-CO delay and the datapath is clocked too fast.
+     - high
+     - Liberty gains data-to-output and data-to-EO arcs measured with CK low and the inputs leaving
+       the precharge level. Where signoff cannot judge them, a 'tool:' row and the chain-state bench
+       stand in.
+     - Not built (``review2:data_arcs``).
+   * - case 3
+     - The pass network charges X partly through the data inputs, and CK costs its driver energy.
+       Neither is counted, so CRDL is favoured against kit cells and the loop can move charge out of
+       the count.
+     - medium
+     - Every pin is counted (VDD, the data inputs, and for CK and EI what their drivers spend, as in
+       DR-16), for kit cells the same way.
+     - "First-cell probes", section pin_energy: on crdl_xor2_1 the net terms of every pin add 2 %,
+       mostly at CK, and the CK driver's charge, in neither count, is 17 % of the VDD figure
+       (extracted, typ). The loop, rederive and comparison benches are pending
+       (``review2:pin_energy``).
+   * - case 4
+     - The precharge level follows the CK-high time. A bench with 5 ns phases passes eo_idle where a
+       user with 0.5 ns starts evaluation near 0.6 V and EO rises, and a clock stopped high lets
+       leakage lift the outputs past 80 %.
+     - medium
+     - Each cell states its shortest and longest CK-high and CK-low times, the rows are run at both,
+       and Liberty (min_pulse_width) and the datasheets publish them.
+     - "First-cell probes", section ck_width, and the crdl_xor2_1 limits below. The rest is open
+       (``review2:ck_width``).
+   * - case 5
+     - Q = 1 with A at 1.2 V on 5 fF and A_N at 0 V on 10 fF. MN1 shares both rails down to 0.4 V,
+       below a 0.45 V threshold, so set and reset act together and Q can flip.
+     - high
+     - The thresholds lie below the lowest rail voltage during equalisation for a 2 to 1 load
+       imbalance, and a bench checks that Q holds through CK rising for both values, both imbalances
+       and both corners.
+     - Not built (``review2:d2s_equalisation_dip``).
+
+Rules for parts not built yet
+-----------------------------
+
+- **EI and late inputs (case 1).** Every data pair of a CRDL cell must have split by a characterised
+  margin before EI rises. EI is wired from the EO of the driver whose data arrives last (in crdl_fas,
+  the carry's). Liberty carries a data-to-EI setup constraint at both corners, and the chains bench
+  checks it.
+- **Data arcs (case 2).** Liberty carries data-to-output and data-to-EO arcs, measured with CK low and
+  the inputs leaving their precharge level, beside the CK arcs.
+- **Energy (case 3, DR-16).** Energy per evaluation is taken over one CK period. It counts the energy
+  from VDD, the net energy through each data input, and for CK and EI the supply voltage times the
+  charge into the pin while it rises and is high. The all-net count is kept as a column, and the kit
+  cells of the comparison are counted the same way.
+- **CK width (case 4, DR-15).** Each CRDL cell states its shortest and longest CK-high and CK-low
+  times at both corners. The precharge bench runs the locked rows at both ends, and Liberty and the
+  datasheets publish them.
+- **crdl_d2s thresholds (case 5).** The set and reset thresholds lie below the lowest rail voltage
+  during equalisation for a 2 to 1 load imbalance, not below the level at the end of precharge. A
+  bench checks that Q holds through CK rising for both stored values and both imbalance directions at
+  both corners.
+
+crdl_xor2_1 CK limits
+---------------------
+
+CK high and CK low must each last 10 ns to 50 ns. Over that range the extracted cell meets the four
+locked precharge and EO rows at both corners, in the chain state of "First-cell probes", section
+ck_width. With 2.5 ns phases the rows hold at typ only. At slow the idle EO then peaks at 12.1 % of
+VDD and the rising output stops below 80 %. The cell's CDL states the same limits.

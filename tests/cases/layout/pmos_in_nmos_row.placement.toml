@@ -1,0 +1,3 @@
+nmos = ["XMP2", "XMN2", "XMNA", "XMND", "XMNC", "XMNB", "XMN1", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7"]
+pmos = ["XMP4", "XMP3", "XMP1"]
+route_rounds = 40

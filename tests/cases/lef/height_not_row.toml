@@ -1,0 +1,2 @@
+[prboundary]
+outline = [[0, 0, 1440, 3900]]

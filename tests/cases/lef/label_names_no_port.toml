@@ -1,0 +1,2 @@
+[labels.metal1]
+n1 = [[450, 2500]]

@@ -1,0 +1,2 @@
+[prboundary]
+outline = []

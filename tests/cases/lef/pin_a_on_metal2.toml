@@ -1,0 +1,5 @@
+[labels.metal1]
+A = []
+
+[labels.metal2]
+A = [[700, 2600]]

@@ -1,0 +1,2 @@
+[labels.metal1]
+Y = [[970, 2000], [450, 1600]]

@@ -1,0 +1,2 @@
+[pins]
+A = "IN"

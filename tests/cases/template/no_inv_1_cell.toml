@@ -1,0 +1,4 @@
+cell = "other"
+
+[activ]
+area = [[0, 0, 480, 3780]]

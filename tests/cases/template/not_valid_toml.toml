@@ -1,0 +1,1 @@
+height = = 3

@@ -3,8 +3,9 @@
 A sizing and layout loop for charge-recycling differential logic (CRDL) arithmetic cells on IHP SG13G2,
 and the cell library it makes: crdl_xor2, crdl_and2, crdl_mux2, crdl_mcc, crdl_fas, crdl_fac, crdl_s2d and
 crdl_d2s at drives _1 and _2, in 3.78 um rows beside the kit's sg13g2_stdcell, judged on post-layout
-delay, energy and area at 1.2 V. The plan is "yacrdl architecture"; its design review, DR-1 to DR-14,
-is answered in [docs/review.md](docs/review.md).
+delay, energy and area at 1.2 V. The plan is "yacrdl architecture". The review table "Design review"
+([doc/design_review.rst](doc/design_review.rst)) gives each finding of the plan's design review with its
+severity, its fix and the test or run that covers it.
 
 Drawn so far: crdl_xor2_1. Everything not built yet is a row of [signoff/pending](signoff/pending).
 
@@ -39,7 +40,8 @@ into `.venv/` in the clone) and then runs `make test`.
 | benches/ | plain ngspice decks; benches/probe/ holds the first cell's probes |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ reports/ | committed, generated, small |
-| tests/ | pytest |
+| doc/ | the review table |
+| tests/ | pytest; `cases/` holds the test inputs the project writes, `fixtures/` the files taken from elsewhere |
 
 ## Measured times
 

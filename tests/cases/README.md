@@ -1,0 +1,17 @@
+# Test cases
+
+The inputs that the project's tests read are written here by hand, a folder for each part under test.
+A file's name says what is wrong with it. Files taken from elsewhere belong in tests/fixtures.
+
+| folder | read by | holds |
+|---|---|---|
+| netlist | test_netlist.py, test_layout.py | small hand CDLs; `valid_cell.cdl` reads, and each other file is that cell with one fault |
+| layout | test_layout.py | replacements for one file of a copy of crdl_xor2: `*.layout.toml` and `*.placement.toml` take the place of layout.toml and placement.toml, and `*.sizes.toml` gives W and L in um per device, from which the sized CDL is written by `yacrdl.netlist.sized_text` |
+| lef | test_lef.py | synthetic cells for the LEF writer, each merged over `clean_cell.toml` and drawn by tests/layouts.py, and one file of junk bytes |
+| template | test_template.py | bad kit inputs for tech/measure_template.py and a row template that is not TOML |
+| probe | test_probe.py | measure files of the probe judge; `garbled/` holds the bad lines that are added to `rails_meas.txt` |
+
+GDS is never committed, so a layout case is a TOML description of its boxes and labels in nm, and the
+test draws the GDS into its own temporary folder. Values that a test sweeps, such as 10 mV either side
+of a threshold, and the arguments of code that reads no file, such as the router's synthetic grids,
+stay in the test.
