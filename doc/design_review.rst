@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan ("yacrdl architecture") was reviewed before any cell was drawn, and again after the first
-cell, by reviewers who had only the requirements and the plan. Their findings are DR-1 to DR-19 of
-"Design review of the yacrdl plan". Five further cases came from a reading of the plan and the
+cell, by reviewers who had no part in it. Their findings are DR-1 to DR-19 of "Design review of the
+yacrdl plan". Five further cases came from a reading of the plan and the
 specification without simulation, and are numbered here as second-review cases 1 to 5. We keep one
 row for each, with the test or run that covers it today. A fix that is not built yet is a row of the
 pending list (signoff/pending), named below by its key.
