@@ -2,15 +2,16 @@
 PYTHON ?= python3
 CELLS := crdl_xor2_1
 SOURCES := $(wildcard yacrdl/*.py yacrdl/layout/*.py) tech/template.toml
+DECK_SOURCES := yacrdl/bench.py benches/chain_state.toml signoff/yacrdl.toml $(wildcard cells/*/ck_phases.toml)
 # A cell's family: its name without the drive suffix.
 family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 
-.PHONY: all views signoff test unit update-lef clean
+.PHONY: all views signoff test unit update-lef update-decks clean
 .DELETE_ON_ERROR:
 
 all: views signoff
 
-views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md build/benches/precharge.sp
 
 .SECONDEXPANSION:
 build/gds/%.gds: $$(wildcard cells/$$(call family,$$*)/*) $(SOURCES)
@@ -22,9 +23,16 @@ build/lef/%.lef: build/gds/%.gds
 reports/layout_paths.md: $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) -m yacrdl.cli paths $(CELLS)
 
-# The committed LEF is the built one; signoff's rebuilt check compares them.
+# The precharge bench over every cell of signoff/yacrdl.toml that precharges on CK.
+build/benches/precharge.sp: $(DECK_SOURCES)
+	$(PYTHON) -m yacrdl.cli decks build/benches
+
+# The committed LEF and deck are the built ones; signoff's rebuilt check compares them.
 update-lef: $(CELLS:%=build/lef/%.lef)
 	cp $^ lef/
+
+update-decks: build/benches/precharge.sp
+	cp $^ benches/
 
 signoff: views
 	signoff run signoff/yacrdl.toml

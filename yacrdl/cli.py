@@ -4,12 +4,17 @@
     python3 -m yacrdl.cli gds CELL       build/gds/CELL.gds by the cell's committed layout path
     python3 -m yacrdl.cli lef CELL       build/lef/CELL.lef from the GDS
     python3 -m yacrdl.cli paths CELL...  reports/layout_paths.md
+    python3 -m yacrdl.cli decks DIR      DIR/precharge.sp, the precharge bench over every CRDL cell
+    python3 -m yacrdl.cli chain CELL NETLIST CORNER [DIR]
+                                         the chain-state bench of CELL on NETLIST at both ends of its
+                                         CK phases; DIR defaults to build/chain/NETLIST-STEM/CORNER
 """
+import json
 import sys
 import tomllib
 from pathlib import Path
 
-from yacrdl import lef, netlist, template
+from yacrdl import bench, chain, lef, netlist, report, sim, template
 from yacrdl.layout import fallback
 
 STEPS = {}
@@ -101,6 +106,55 @@ def paths(*cells):
     Path("reports/layout_paths.md").write_text(text)
 
 
+def crdl_cells(config=Path("signoff/yacrdl.toml")):
+    """The cells of signoff's configuration that precharge on CK."""
+    try:
+        with config.open("rb") as f:
+            conf = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise StepError(f"{config}: {e}")
+    return [c["name"] for c in conf.get("cell", []) if c.get("precharge")]
+
+
+@step
+def decks(folder):
+    out = Path(folder)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "precharge.sp").write_text(bench.precharge_deck(crdl_cells()))
+
+
+def subckt_of(path):
+    names = [line.split()[1] for line in Path(path).read_text().splitlines()
+             if line.strip().lower().startswith(".subckt") and len(line.split()) > 1]
+    if len(names) != 1:
+        raise StepError(f"{path}: {len(names)} subcircuits; the chain-state bench takes a netlist of one cell")
+    return names[0]
+
+
+@step
+def chain_(cell, path, corner, folder=""):
+    key, _ = sim.corner(corner)
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"{path}: no netlist")
+    folder = Path(folder or Path("build/chain", path.stem, key))
+    conf = bench.settings()
+    deck = bench.chain_deck(cell, bench.phases(cell), conf, subckt=subckt_of(path))
+    log = sim.run(deck, path, folder, key)
+    found = chain.figures(log, conf, {"c1": cell})["c1"]
+    found.update(netlist=str(path), corner=key)
+    (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
+    text = report.chain_tables(found)
+    (folder / "tables.md").write_text(text)
+    print(text, end="")
+    bad = [e for end in found["ends"].values() for e in end["errors"]]
+    if bad:
+        raise StepError("; ".join(bad))
+
+
+STEPS["chain"] = STEPS.pop("chain_")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in STEPS or len(argv) < 2:
@@ -108,7 +162,8 @@ def main(argv=None):
         return 2
     try:
         STEPS[argv[0]](*argv[1:])
-    except (StepError, netlist.NetlistError, fallback.LayoutError, lef.LefError, template.TemplateError) as e:
+    except (StepError, netlist.NetlistError, fallback.LayoutError, lef.LefError, template.TemplateError,
+            bench.BenchError, chain.ChainError, sim.SimError) as e:
         print(f"yacrdl {argv[0]}: error: {e}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,73 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from yacrdl import bench
+
+CASES = Path(__file__).parent / "cases" / "bench"
+
+
+def claims(tmp_path, case):
+    folder = tmp_path / "cells" / "crdl_xor2"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / case, folder / "ck_phases.toml")
+    return tmp_path
+
+
+def test_committed_phases():
+    assert bench.phases("crdl_xor2_1") == ((10, 10), (50, 50))
+
+
+@pytest.mark.parametrize("case", ["ck_phases_reversed.toml", "ck_phases_other_drive.toml",
+                                  "ck_phases_garbled.toml", "ck_phases_zero.toml",
+                                  "ck_phases_one_value.toml"])
+def test_bad_phases(tmp_path, case):
+    with pytest.raises(bench.BenchError):
+        bench.phases("crdl_xor2_1", claims(tmp_path, case))
+
+
+def test_missing_phases(tmp_path):
+    with pytest.raises(bench.BenchError, match="ck_phases.toml"):
+        bench.phases("crdl_xor2_1", tmp_path)
+
+
+@pytest.mark.parametrize("case", ["settings_no_passes.toml", "settings_zero_passes.toml"])
+def test_bad_settings(case):
+    with pytest.raises(bench.BenchError, match="passes"):
+        bench.settings(CASES / case)
+
+
+def test_unknown_family():
+    with pytest.raises(bench.BenchError, match="no family"):
+        bench.chain_deck("crdl_nand9_1", ((10, 10),))
+
+
+def test_precharge_deck_is_the_chain_deck_less_delays():
+    # One driver and one stimulus for the loop and signoff: the precharge deck may only drop the
+    # delay and energy measures and their integrators.
+    chain = bench.chain_deck("crdl_xor2_1", bench.phases("crdl_xor2_1")).splitlines()[1:]
+    pre = bench.precharge_deck(["crdl_xor2_1"]).splitlines()[1:]
+    assert set(pre) <= set(chain)
+    kept = {"c1_vdd", "c1_lx", "c1_lxn", "c1_eo_idle", "c1_ei_idle"}
+    for line in set(chain) - set(pre):
+        if line.startswith(".meas"):
+            name = line.split()[2]
+            assert not any(name == k or name.startswith(k + "_") and name[len(k) + 1:].isdigit() for k in kept)
+        elif line.startswith(".ic"):
+            assert all(v.startswith(("v(c1_q_", "v(c1_e_")) for v in line.split()[1:])
+        else:
+            assert line.split()[2].startswith(("c1_q_", "c1_e_")) or line.split()[1].startswith(("c1_q_", "c1_e_"))
+
+
+def test_drivers_are_copies_of_the_cell():
+    deck = bench.chain_deck("crdl_xor2_1", ((10, 10),), subckt="crdl_xor2")
+    instances = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
+    assert instances == ["crdl_xor2"] * 3
+
+
+def test_committed_deck_is_generated(tmp_path):
+    subprocess.run([sys.executable, "-m", "yacrdl.cli", "decks", str(tmp_path)], check=True)
+    assert (tmp_path / "precharge.sp").read_text() == Path("benches/precharge.sp").read_text()

@@ -1,0 +1,166 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from yacrdl import bench, chain
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "bench"
+TYP = (CASES / "xor2_1_typ.log").read_text()
+CONF = bench.settings(REPO / bench.SETTINGS)
+VDD = 1.2
+BROKEN = ["garbled_number", "missing_measure", "failed_level", "truncated", "two_passes"]
+
+
+def edit(text, end, **values):
+    """The log with measures of the last pass of a phase end replaced."""
+    lines, inside, left = text.splitlines(), False, set(values)
+    for i, line in enumerate(lines):
+        if line.startswith("chain: c1 "):
+            inside = f" end {end} " in line and f" pass {CONF['passes']} " in line
+        elif line.startswith("chain: "):
+            inside = False
+        elif inside and line.split(" ")[0][3:] in values:
+            name = line.split(" ")[0][3:]
+            lines[i] = f"{'c1_' + name:<20}=  {values[name]:.6e}"
+            left.discard(name)
+    assert not left, f"no measure {left} in the last pass of end {end}"
+    return "\n".join(lines) + "\n"
+
+
+def mean_level(text, end):
+    _, passes = chain.parse(text)
+    last = [p for p in passes if p.end == end][-1]
+    levels = [last.meas[f"c1_{side}_{k}"] for k in range(1, 5) for side in ("lx", "lxn")]
+    return sum(levels) / len(levels)
+
+
+def drivers_at(text, end, level):
+    """The log with the drivers' level of the last pass of a phase end set to level in volts."""
+    mark = re.compile(rf"^(chain: c1 \S+ end {end} .* pass {CONF['passes']} vpf )\S+$", re.M)
+    return mark.sub(lambda m: m.group(1) + repr(level / VDD), text)
+
+
+def settled(text, end):
+    return drivers_at(text, end, mean_level(text, end))
+
+
+def vectors(text, end=1):
+    return chain.figures(text, CONF)["c1"]["ends"][end]["vectors"]
+
+
+# CLEAN RUN
+
+def test_typ_log_is_clean():
+    found = chain.figures(TYP, CONF)["c1"]
+    assert found["cell"] == "crdl_xor2_1"
+    assert sorted(found["ends"]) == [1, 2]
+    for entry in found["ends"].values():
+        assert entry["void"] == [] and entry["errors"] == []
+        assert all(v["notes"] == [] and v["eieo"] is not None for v in entry["vectors"])
+
+
+# VOID RUNS
+
+@pytest.mark.parametrize("side", ["lx", "lxn"])
+@pytest.mark.parametrize("level, void", [(0.23, True), (0.25, False)])
+def test_output_at_20_percent(side, level, void):
+    vec = vectors(settled(edit(TYP, 1, **{f"{side}_1": level}), 1))[0]
+    assert bool(vec["void"]) == void
+    if void:
+        assert "below 20 %" in vec["void"][0]
+
+
+# vector 1 (A=0, B=0) raises X_N, vector 2 (A=0, B=1) raises X
+@pytest.mark.parametrize("k, name", [(1, "lxn_1"), (2, "lx_2")])
+@pytest.mark.parametrize("level, void", [(0.97, True), (0.95, False)])
+def test_rising_output_at_80_percent(k, name, level, void):
+    vec = vectors(settled(edit(TYP, 1, **{name: level}), 1))[k - 1]
+    assert bool(vec["void"]) == void
+    if void:
+        assert "above 80 %" in vec["void"][0]
+
+
+@pytest.mark.parametrize("k, name", [(1, "lx_1"), (2, "lxn_2")])
+def test_falling_output_above_80_percent_is_not_void(k, name):
+    vec = vectors(settled(edit(TYP, 1, **{name: 0.97}), 1))[k - 1]
+    assert vec["void"] == []
+
+
+# CK TO OUTPUTS
+
+@pytest.mark.parametrize("key", ["fall", "rise", "eo"])
+def test_crossing_before_ck_is_an_error(key):
+    entry = chain.figures(edit(TYP, 1, **{f"{key}_2": -50e-12}), CONF)["c1"]["ends"][1]
+    assert len(entry["errors"]) == 1 and entry["errors"][0].startswith("01: ")
+    assert entry["vectors"][1][key] is None
+
+
+def test_crossing_before_ck_of_a_void_vector_is_no_error():
+    text = settled(edit(TYP, 1, lx_2=0.97, fall_2=-50e-12), 1)
+    entry = chain.figures(text, CONF)["c1"]["ends"][1]
+    assert entry["void"] and entry["errors"] == []
+
+
+@pytest.mark.parametrize("delay, kept", [(9.5e-9, 9500.0), (10.5e-9, None)])
+def test_delay_against_ck_low(delay, kept):
+    vec = vectors(edit(TYP, 1, rise_3=delay))[2]
+    if kept is None:
+        assert vec["rise"] is None and len(vec["notes"]) == 1
+    else:
+        assert vec["rise"] == pytest.approx(kept) and vec["notes"] == []
+    assert vec["errors"] == []
+
+
+def test_failed_rising_output_is_a_note():
+    entry = chain.figures((CASES / "failed_rise.log").read_text(), CONF)["c1"]["ends"][1]
+    vec = entry["vectors"][2]
+    assert vec["rise"] is None and vec["stage"] is None
+    assert len(vec["notes"]) == 1
+    assert entry["errors"] == []
+
+
+# EI TO EO
+
+def test_ei_after_eo_gives_a_negative_figure():
+    vec = vectors(edit(TYP, 1, ei_2=1.9e-9))[1]
+    assert vec["eieo"] == pytest.approx(1780.876 - 1900.0)
+    assert vec["errors"] == [] and vec["notes"] == []
+
+
+def test_failed_ei_gives_no_figure():
+    vec = vectors((CASES / "failed_ei.log").read_text())[1]
+    assert vec["ei"] is None and vec["eieo"] is None
+    assert vec["eieo_reason"]
+    assert vec["eo"] is not None and vec["errors"] == []
+
+
+# ENERGY
+
+def test_energy_by_hand():
+    text = edit(TYP, 1, qvdd_1=-25e-15, qck_1=2.5e-15, qei_1=1e-15, eck_1=0.5e-15, eei_1=-0.1e-15,
+                ein_a_1=1e-15, ein_a_n_1=-0.5e-15, ein_b_1=0.0, ein_b_n_1=0.5e-15)
+    vec = vectors(text)[0]
+    assert vec["e_vdd"] == pytest.approx(30.0)
+    assert vec["energy_vdd"] == pytest.approx(30.0)
+    assert vec["energy"] == pytest.approx(30.0 + 1.0 + 3.0 + 1.2)
+    assert vec["energy_allnet"] == pytest.approx(30.0 + 1.0 + 0.5 - 0.1)
+
+
+# LOGS THAT CANNOT STAND
+
+@pytest.mark.parametrize("name", BROKEN)
+def test_broken_log_is_an_error(name):
+    with pytest.raises(chain.ChainError):
+        chain.figures((CASES / f"{name}.log").read_text(), CONF)
+
+
+@pytest.mark.parametrize("apart_mv, ok", [(4, True), (6, False)])
+def test_drivers_level_settled(apart_mv, ok):
+    text = drivers_at(TYP, 2, mean_level(TYP, 2) + apart_mv * 1e-3)
+    if ok:
+        assert chain.figures(text, CONF)["c1"]["ends"][2]["precharge"]["settle_mv"] == pytest.approx(apart_mv)
+    else:
+        with pytest.raises(chain.ChainError, match="not settled"):
+            chain.figures(text, CONF)

@@ -1,0 +1,228 @@
+"""Figures of the chain-state bench, read from the ngspice log of a deck that yacrdl.bench wrote."""
+import re
+from dataclasses import dataclass, field
+
+from yacrdl import bench
+
+MARK = re.compile(r"^chain: (c\d+) (\S+) end (\d+) high (\S+)n low (\S+)n pass (\d+) vpf (\S*)\s*$")
+VALUE = re.compile(r"^\s*(c\d+_\w+)\s*=\s*(\S+)")
+FAILED = re.compile(r"^\s*\.meas\s+tran\s+(c\d+_\w+)\s.*failed!?\s*$", re.I)
+
+
+class ChainError(Exception):
+    """A log or a figure that cannot stand, with the reason; no number is given for it."""
+
+
+@dataclass
+class Pass:
+    end: int
+    number: int
+    high_ns: float
+    low_ns: float
+    vpf: dict = field(default_factory=dict)
+    meas: dict = field(default_factory=dict)     # name -> float, or None where ngspice failed it
+
+
+def _float(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise ChainError(f"{where}: '{text}' is not a number")
+
+
+def parse(log):
+    """The passes of a log: stage prefix -> subckt, and every pass with its measures."""
+    stages, passes, current, done = {}, [], None, False
+    for no, line in enumerate(log.splitlines(), 1):
+        where = f"log line {no}"
+        if line.startswith("chain: done"):
+            done = True
+            break
+        m = MARK.match(line)
+        if m:
+            prefix, subckt, end, high, low, number, vpf = m.groups()
+            if stages.setdefault(prefix, subckt) != subckt:
+                raise ChainError(f"{where}: stage {prefix} names two cells")
+            key = (int(end), int(number))
+            if current is None or (current.end, current.number) != key:
+                current = Pass(int(end), int(number), _float(high, where), _float(low, where))
+                passes.append(current)
+            current.vpf[prefix] = _float(vpf, where)
+            continue
+        if line.startswith("chain: end of pass"):
+            if current is None:
+                raise ChainError(f"{where}: end of a pass that never started")
+            current = None
+            continue
+        if current is None:
+            continue
+        m = FAILED.match(line)
+        if m:
+            current.meas[m.group(1).lower()] = None
+            continue
+        m = VALUE.match(line)
+        if m:
+            name = m.group(1).lower()
+            if name in current.meas and current.meas[name] is not None:
+                continue
+            current.meas[name] = _float(m.group(2), f"{where} ({name})")
+    if not done:
+        raise ChainError("the log ends before 'chain: done'; the run did not finish")
+    if not passes:
+        raise ChainError("the log holds no pass")
+    return stages, passes
+
+
+def final_passes(passes, count):
+    """The last pass of each phase end, after checking that each end ran exactly count passes."""
+    ends = {}
+    for p in passes:
+        ends.setdefault(p.end, []).append(p)
+    out = {}
+    for end, got in sorted(ends.items()):
+        numbers = sorted(p.number for p in got)
+        if numbers != list(range(1, count + 1)):
+            raise ChainError(f"end {end}: passes {numbers}, not 1 to {count}")
+        out[end] = max(got, key=lambda p: p.number)
+    return out
+
+
+def need(p, name):
+    if name not in p.meas:
+        raise ChainError(f"end {p.end}, pass {p.number}: no measure {name} in the log")
+    if p.meas[name] is None:
+        raise ChainError(f"end {p.end}, pass {p.number}: measure {name} failed")
+    return p.meas[name]
+
+
+def maybe(p, name):
+    """A delay measure that may fail (the event did not happen); missing from the log is an error."""
+    if name not in p.meas:
+        raise ChainError(f"end {p.end}, pass {p.number}: no measure {name} in the log")
+    return p.meas[name]
+
+
+def precharge(p, prefix, family, settle_mv):
+    """The precharge figures of one stage in one final pass."""
+    vdd = need(p, f"{prefix}_vdd")
+    if vdd <= 0:
+        raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")
+    keys = [str(k) for k in range(1, len(family.vectors) + 1)] + ["idle"]
+    levels = {k: (need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")) for k in keys}
+    vector_levels = [v for k in keys[:-1] for v in levels[k]]
+    mean = sum(vector_levels) / len(vector_levels)
+    given = p.vpf.get(prefix)
+    if given is None:
+        raise ChainError(f"end {p.end}: no driver level for {prefix}")
+    settle = abs(mean - given * vdd) * 1e3
+    if settle > settle_mv:
+        raise ChainError(f"end {p.end}: {prefix} not settled: the drivers' level {given * vdd * 1e3:.1f} mV "
+                         f"and the mean precharge level {mean * 1e3:.1f} mV differ by {settle:.1f} mV "
+                         f"after the last pass (at most {settle_mv} mV)")
+    flat = [v for pair in levels.values() for v in pair]
+    return {
+        "vdd": vdd,
+        "levels": levels,
+        "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
+        "min_level_pct": min(flat) / vdd * 100,
+        "max_level_pct": max(flat) / vdd * 100,
+        "eo_idle_pct": need(p, f"{prefix}_eo_idle") / vdd * 100,
+        "ei_idle_pct": need(p, f"{prefix}_ei_idle") / vdd * 100,
+        "level_mv": mean * 1e3,
+        "settle_mv": settle,
+    }
+
+
+def vector(p, prefix, family, k, vec, vdd):
+    """The figures of one legal vector: delays in ps, energy in fJ, currents in uA."""
+    x_value = family.function(*vec)
+    low_ns = p.low_ns
+    lx, lxn = need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")
+    rising = lx if x_value else lxn
+    out = {"vector": "".join(map(str, vec)), "void": [], "errors": [], "notes": []}
+
+    # VOID RUNS
+    if min(lx, lxn) < 0.2 * vdd:
+        out["void"].append(f"an output is at {min(lx, lxn) / vdd * 100:.1f} % of VDD at the CK edge, below 20 %")
+    if rising > 0.8 * vdd:
+        out["void"].append(f"the rising output is at {rising / vdd * 100:.1f} % of VDD at the CK edge, above 80 %")
+
+    # CK TO OUTPUTS
+    for key, what in (("fall", "the falling output through 20 %"), ("rise", "the rising output through 80 %"),
+                      ("eo", "EO through 80 %")):
+        d = maybe(p, f"{prefix}_{key}_{k}")
+        if d is None:
+            out[key] = None
+            out["notes"].append(f"{what} is not reached before the run ends")
+        elif d < 0:
+            out[key] = None
+            if not out["void"]:
+                out["errors"].append(f"{what} crosses {-d * 1e12:.0f} ps before CK falls")
+        elif d > low_ns * 1e-9:
+            out[key] = None
+            out["notes"].append(f"{what} is not reached within CK low ({d * 1e12:.0f} ps)")
+        else:
+            out[key] = d * 1e12
+    have = out["fall"] is not None and out["rise"] is not None
+    out["stage"] = max(out["fall"], out["rise"]) if have else None
+    out["eo_minus_fall"] = out["eo"] - out["fall"] if out["eo"] is not None and out["fall"] is not None else None
+    out["eo_minus_rise"] = out["eo"] - out["rise"] if out["eo"] is not None and out["rise"] is not None else None
+
+    # EI TO EO, signed: both follow the same falling rail and race (DR-19)
+    ei = maybe(p, f"{prefix}_ei_{k}")
+    out["ei"] = ei * 1e12 if ei is not None else None
+    if ei is None:
+        out["eieo"] = None
+        out["eieo_reason"] = "EI does not reach 80 % before the run ends"
+    elif out["eo"] is None:
+        out["eieo"] = None
+        out["eieo_reason"] = "EO does not reach 80 % within CK low"
+    else:
+        out["eieo"] = out["eo"] - ei * 1e12
+        out["eieo_reason"] = ""
+
+    # ENERGY over the period, CK rise to CK rise
+    e_vdd = -vdd * need(p, f"{prefix}_qvdd_{k}")
+    e_data = sum(need(p, f"{prefix}_ein_{q.lower()}_{k}") for pair in family.pairs for q in pair)
+    e_ck = vdd * need(p, f"{prefix}_qck_{k}")
+    e_ei = vdd * need(p, f"{prefix}_qei_{k}")
+    e_ck_net, e_ei_net = need(p, f"{prefix}_eck_{k}"), need(p, f"{prefix}_eei_{k}")
+    out.update({
+        "e_vdd": e_vdd * 1e15, "e_data": e_data * 1e15, "e_ck": e_ck * 1e15, "e_ei": e_ei * 1e15,
+        "e_ck_net": e_ck_net * 1e15, "e_ei_net": e_ei_net * 1e15,
+        "energy": (e_vdd + e_data + e_ck + e_ei) * 1e15,
+        "energy_vdd": e_vdd * 1e15,
+        "energy_allnet": (e_vdd + e_data + e_ck_net + e_ei_net) * 1e15,
+        "i_pre": need(p, f"{prefix}_ipre_{k}") * 1e6,
+        "i_eval": need(p, f"{prefix}_ieval_{k}") * 1e6,
+        "level_x": lx * 1e3, "level_xn": lxn * 1e3,
+        "hi": need(p, f"{prefix}_hi_{k}") * 1e3,
+    })
+    return out
+
+
+def figures(log, conf, cells=None):
+    """Every stage of a chain-state log: {prefix: {"cell", "ends": {end: {...}}}}. Errors raise."""
+    stages, passes = parse(log)
+    finals = final_passes(passes, conf["passes"])
+    out = {}
+    for prefix, subckt in stages.items():
+        cell = (cells or {}).get(prefix, subckt)
+        family = bench.FAMILIES[bench.family_of(cell)]
+        ends = {}
+        for end, p in finals.items():
+            if prefix not in p.vpf:
+                raise ChainError(f"end {end}: stage {prefix} did not run")
+            pre = precharge(p, prefix, family, conf["settle_mv"])
+            entry = {"high_ns": p.high_ns, "low_ns": p.low_ns, "precharge": pre}
+            if f"{prefix}_fall_1" in p.meas:
+                vecs = [vector(p, prefix, family, k, vec, pre["vdd"])
+                        for k, vec in enumerate(family.vectors, 1)]
+                entry["vectors"] = vecs
+                entry["void"] = [f"{v['vector']}: {r}" for v in vecs for r in v["void"]]
+                entry["errors"] = [f"{v['vector']}: {r}" for v in vecs for r in v["errors"]]
+                entry["i_pre_idle"] = need(p, f"{prefix}_ipre_idle") * 1e6
+                entry["i_eval_idle"] = need(p, f"{prefix}_ieval_idle") * 1e6
+            ends[end] = entry
+        out[prefix] = {"cell": cell, "subckt": subckt, "ends": ends}
+    return out

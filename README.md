@@ -16,7 +16,25 @@ On a fresh machine of this kind, from the project's root:
     make          # builds the library (layout, LEF, reports) and runs signoff: the main job
     make test     # the unit tests, then the same build and signoff; CI runs this (.ci/run)
 
-`make update-lef` copies the built LEF over the committed one after an intended layout change.
+`make update-lef` copies the built LEF over the committed one after an intended layout change, and
+`make update-decks` the built precharge deck over `benches/precharge.sp` after a change of the cells,
+their CK phases or the bench settings.
+
+## Benches
+
+The chain-state bench drives the cell under test from two copies of itself on the same CK, so that its
+data inputs sit at a CRDL output's precharge level while CK is high and EI is a driver's EO. It runs
+at both ends of the CK phases the cell claims in `cells/FAMILY/ck_phases.toml`, and each end takes the
+fixed number of passes set in `benches/chain_state.toml`.
+
+    python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ
+    python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow
+
+Any netlist of the cell will do (hand CDL, sized CDL, extraction). The run folder is
+build/chain/NETLIST-STEM/CORNER/ and holds the deck, the ngspice log, `figures.json` and `tables.md`.
+Signoff's `precharge` bench runs the same deck, generated over every cell that precharges on CK, as
+`benches/precharge.sp` on its own extraction, and `yacrdl.precharge` picks the four figures of the
+locked rows. The figures and their rules are in the report "Chain-state and precharge benches".
 `.ci/run` installs what the project uses (Debian packages where missing, the pinned Python packages
 into `.venv/` in the clone) and then runs `make test`.
 
@@ -36,8 +54,8 @@ into `.venv/` in the clone) and then runs `make test`.
 |---|---|
 | tech/ | `measure_template.py` and the row template it writes, `template.toml` |
 | cells/FAMILY/ | the hand CDL, the generated sized CDL of each drive, `layout.toml` (the committed layout path) and the placement file |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, cli |
-| benches/ | plain ngspice decks; benches/probe/ holds the first cell's probes |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), report, cli |
+| benches/ | the chain-state bench settings, the generated precharge deck and the hand-check decks |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ reports/ | committed, generated, small |
 | doc/ | the review table |
@@ -55,5 +73,5 @@ machine (8 cores, nothing else running); the 2-core row pins the same run to two
 | `make test`, two cores | 58 s |
 | `.ci/run` (venv, pip install, `make test`) | 64 s |
 
-`bash benches/probe/run.sh` (the first-cell probes, not part of CI) took 11 min on the hand CDL and
-12 min on the extraction, four ngspice runs at once.
+The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
+extraction, four ngspice runs at once.

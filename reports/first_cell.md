@@ -1,7 +1,9 @@
 # First-cell probes
 
-Plain ngspice probes of the first cell, crdl_xor2 (the decks of benches/probe/), run on two netlists
-and kept apart:
+Plain ngspice probes of the first cell, crdl_xor2, run on two netlists and kept apart. The chain-state
+and precharge benches (report "Chain-state and precharge benches") have since replaced them, and the
+probe decks, `run.sh` and `tables.py` were removed from benches/probe/. They can be read at commit
+4416100 (`git show 4416100:benches/probe/run.sh`). The figures below are those runs' record.
 
 | set | command | netlist | sha256 | what it is |
 |---|---|---|---|---|
@@ -45,33 +47,10 @@ periods come first; the first starts from the DC point, whose outputs sit higher
 leaves them. In an idle period neither driver evaluates, so the data inputs stay at their precharge
 level and EI stays low.
 
-## Key figures, side by side
+## Key figures
 
-Chain state, CK 5 ns (section 2), over the four vectors; the idle period for EO.
-
-| figure | typ, pre-layout | typ, extracted | slow, pre-layout | slow, extracted |
-|---|---|---|---|---|
-| precharge level, X and X_N (mV) | 569 to 593 | 551 to 558 | 499 to 512 | 444 to 455 |
-| same (% of VDD) | 47.4 to 49.4 | 45.9 to 46.5 | 46.2 to 47.4 | 41.1 to 42.1 |
-| worst split, vectors and idle (uV) | 0.305 | 19.9 | 1.10 | 33.4 |
-| EO idle peak (% of VDD) | 0.851 | 4.06 | 2.05 | 11.1 |
-| CK to falling output 20 % (ps), range; mean | 416 to 444; 430 | 531 to 576; 549 | 673 to 709; 690 | 859 to 950; 895 |
-| CK to rising output 80 % (ps), range; mean | 1090 to 1190; 1150 | 1560 to 1650; 1610 | 1840 to 1990; 1920 | failed in all four |
-| rising output at the end of CK low (mV) | 1196 to 1199 | 1169 to 1172 | 981 to 1015 | 764 to 812 |
-| CK to EO 80 % (ps) | 1200 to 1270 | 1640 to 1730 | 2080 to 2220 | failed in all four |
-| EI 80 % to EO 80 % (ps) | -26.3 (A B = 1 1, an error) to 117 | 46.5 to 226 | -47.8 (A B = 1 1, an error) to 224 | failed in all four |
-| energy per evaluation, mean of 4 (fJ) | 15.8 | 22.6 | 12.1 | 14.8 |
-
-The locked rows of the specification, with the probe's figures (the table "chain against the locked
-limits" of section 2; signoff's own precharge bench is not written yet, so these are not signoff's
-judgement):
-
-| row | limit | typ, pre-layout | typ, extracted | slow, pre-layout | slow, extracted |
-|---|---|---|---|---|---|
-| precharge_split (mV) | at most 50 | 0.000305 | 0.0199 | 0.00110 | 0.0334 |
-| precharge_level_low (% of VDD) | at least 30 | 47.4 | 45.9 | 46.2 | 41.1 |
-| precharge_level_high (% of VDD) | at most 80 | 49.4 | 46.5 | 47.4 | 42.1 |
-| eo_idle (% of VDD) | at most 10 | 0.851 | 4.06 | 2.05 | **11.1, not met** |
+The key tables of this report (chain state, CK 5 ns) are replaced by the chain-state bench's figures
+at the cell's claimed CK phases of 10 ns and 50 ns, in the report "Chain-state and precharge benches".
 
 ## 1. dr1: EO in an idle evaluation phase, on the cell as drawn and two variants
 
@@ -549,5 +528,5 @@ extracted cell meets the four rows at both corners in section 3 (at 10 ns, slow:
 Not measured here: the drivers are copies of the cell with ideal inputs, not crdl_s2d; the
 extraction has no resistance; the hold stack's turning off below the NMOS threshold is not measured
 directly (EO crosses 80 % 780 to 1520 ps after the falling output crosses 20 % wherever both are
-measured); and these are probe figures, not signoff's, whose precharge bench is a row of
-signoff/pending.
+measured); and these are probe figures, not signoff's. Signoff's precharge bench now judges the
+four rows.
