@@ -30,9 +30,9 @@ Findings
      - high
      - MP3/MP4 are sg13_hv_pmos, and the hold stack MN6/MN7 holds EO low while X and X_N sit at the
        precharge level (crdl_xor2 CDL). The locked row eo_idle keeps an idle EO at most 10 % of VDD.
-     - "First-cell probes", sections dr1 and ck_width: idle EO at most 1.69 % of VDD with 10 ns CK
-       phases at both corners, 11.1 % at slow with 2.5 ns phases. The signoff row waits for the
-       precharge bench (``yacrdl:spec:eo_idle``).
+     - Signoff's precharge bench on the extracted crdl_xor2_1 at 10 ns and 50 ns CK phases: idle EO
+       at most 1.64 % of VDD ("Chain-state and precharge benches"). "First-cell probes", section dr1,
+       shows the lv MP3/MP4 and the missing hold stack failing.
    * - DR-2
      - The hv pair precharges to 50 % of VDD, so a 50 % measure from CK to X finds the crossing of
        the period before (-5.00 ns at typ) or none at all.
@@ -40,9 +40,9 @@ Findings
      - Falling outputs are timed at 20 % and rising outputs at 80 % of VDD in every bench and in
        Liberty. A run is void when an output is already past its threshold at the CK edge, and a
        target before its trigger is an error.
-     - ``tests/test_probe.py`` on the probe judge: 10 mV either side of 20 %, the -5 ns case fails, a
-       delay at each end of the CK-low phase. The bench and characteriser rules are pending
-       (``brief:bench:chain_state``, ``brief:view:liberty``).
+     - ``tests/test_chain.py`` on the chain-state bench: 10 mV either side of 20 % and of 80 % at the
+       CK edge, a crossing before CK falls is an error, a delay past CK low is none. The
+       characteriser's rules are pending (``brief:view:liberty``).
    * - DR-3
      - G of crdl_mcc is driven at 0.60 V through precharge. Its generate and kill pull-downs take CO
        and CO_N to 0.23 V and 0.22 V in 2 ns, while the split stays near 10 mV and passes.
@@ -81,16 +81,17 @@ Findings
      - high
      - The loop, precharge and rederive benches drive the data inputs through a driver stage on the
        same CK, and EI from that driver's EO.
-     - "First-cell probes", section chain, holds the inputs at the cell's own precharge level from
-       ideal sources. The driver-stage bench is pending (``brief:bench:chain_state``).
+     - The chain-state bench (``yacrdl/bench.py``) and signoff's precharge bench feed crdl_xor2_1 from
+       two copies of itself on the same CK, whose own inputs settle at the cell's precharge level in
+       three passes (``tests/test_bench.py``, report "Chain-state and precharge benches").
    * - DR-8
      - With rail inputs crdl_xor2_1 evaluates without EI, and EO is high before EI rises. EI to EO is
        then CK to EO less an offset, and nothing stops the loop shrinking MN2 to MN4.
      - medium
      - EI to EO is a figure of the two-stage chain state only. EO's Liberty function is in CK alone,
        and EI has only a capacitance.
-     - "First-cell probes", section chain, measures EI to EO in the two-stage state. Liberty is
-       pending (``brief:view:liberty``).
+     - The chain-state bench measures EI to EO with EI from a driver's EO, and reports it signed
+       ("Chain-state and precharge benches"). Liberty is pending (``brief:view:liberty``).
    * - DR-9
      - Thick oxide near a side fails beside an hv cell (TGO.e, 0.86 um), beside a kit cell whose
        Activ lies 0.11 um in (TGO.b, 0.27 um), in a row flipped about VDD, with a wide finger (NW.c1),
@@ -144,16 +145,18 @@ Findings
      - Each cell states its shortest and longest CK-high and CK-low times. The loop and the precharge
        bench apply the locked rows at both ends, and a run is also void when the rising output is
        above 80 % at the CK edge.
-     - crdl_xor2_1 (hv pair) states 10 ns to 50 ns from "First-cell probes", section ck_width. The
-       bench at both ends is pending (``brief:bench:precharge``, ``review2:ck_width``).
+     - crdl_xor2_1 states 10 ns to 50 ns in ``cells/crdl_xor2/ck_phases.toml``, which both benches
+       read. Signoff's precharge bench runs both ends and passes the four rows. The 80 % void rule is
+       tested in ``tests/test_chain.py``. The loop's 2.5 ns aim is open (``design:ck_phase_range``).
    * - DR-16
      - A pin that only feeds gates returns its charge, so its net term is 0.3 fJ while the clock
        driver spends 2.7 fJ to 9.3 fJ. The energy on the front falls as MN1 grows.
      - medium
      - Energy per evaluation counts VDD, the net terms of the data inputs, and for CK and EI the
        supply voltage times the charge into the pin. The all-net figure is kept as a column.
-     - "First-cell probes", section pin_energy, counts VDD alone and every pin net. The driver's term
-       is pending (``review2:pin_energy``).
+     - The chain-state bench reports the sum with VDD-only and all-net columns. ``tests/test_hand.py``
+       checks each term on a switched-capacitor cell (C V^2 within 2 %) and the CK term against the
+       gate charge of MN1 and MN5.
    * - DR-17
      - With the hold stack, EO rises once the falling output turns MN6 or MN7 off, 94 ps to 126 ps
        before the rising output at typ. "EO follows both outputs" keeps only EOs slower than the
@@ -161,7 +164,8 @@ Findings
      - medium
      - EO must cross 80 % after the falling output crosses 20 %, in every vector at both corners. EO
        against the rising output is a recorded column.
-     - Not built (``brief:loop``).
+     - The chain-state bench records EO less each output's delay ("Chain-state and precharge
+       benches"). The drop rule is the loop's (``brief:loop``).
    * - DR-18
      - The lv variant looked sound with ideal inputs but splits 221 mV in the chain state. The falling
        input rail is a third of CK to the falling output, so benches with different drivers disagree
@@ -169,7 +173,8 @@ Findings
      - medium
      - The chain-state bench and the precharge deck come before the loop. The loop, precharge and
        rederive benches share one driver, a copy of the cell under test from the same netlist.
-     - Not built (``brief:bench:chain_state``, ``brief:loop``).
+     - The chain-state bench is built, and the precharge deck is the same deck less its delay and
+       energy measures (``tests/test_bench.py``). The loop is pending (``brief:loop``).
    * - DR-19
      - EI (the driver's EO) and EO race. EI to EO reads -26 ps to 117 ps at typ on the hand point, and
        at slow with MN4 at 2 um EI never reaches 80 %. The target-before-trigger error drops every
@@ -177,8 +182,8 @@ Findings
      - medium
      - The error rule binds the CK-to-output delays only. EI to EO is a signed figure and never a drop
        reason, and a missing EI crossing is recorded with its reason.
-     - Not built. The first-cell probe still counts a negative EI to EO as an error
-       (``probe:first_cell``), and the bench is pending (``brief:bench:chain_state``).
+     - ``tests/test_chain.py``: a negative EI to EO is kept with no error, and a failed EI crossing
+       gives no figure and a reason. On the hand CDL at typ, A B = 1 1 reads -18 ps.
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a
@@ -203,10 +208,8 @@ Findings
      - medium
      - Every pin is counted (VDD, the data inputs, and for CK and EI what their drivers spend, as in
        DR-16), for kit cells the same way.
-     - "First-cell probes", section pin_energy: on crdl_xor2_1 the net terms of every pin add 2 %,
-       mostly at CK, and the CK driver's charge, in neither count, is 17 % of the VDD figure
-       (extracted, typ). The loop, rederive and comparison benches are pending
-       (``review2:pin_energy``).
+     - The chain-state bench counts every pin ("Chain-state and precharge benches"). The loop,
+       rederive and comparison benches are pending (``review2:pin_energy``).
    * - case 4
      - The precharge level follows the CK-high time. A bench with 5 ns phases passes eo_idle where a
        user with 0.5 ns starts evaluation near 0.6 V and EO rises, and a clock stopped high lets
@@ -214,8 +217,8 @@ Findings
      - medium
      - Each cell states its shortest and longest CK-high and CK-low times, the rows are run at both,
        and Liberty (min_pulse_width) and the datasheets publish them.
-     - "First-cell probes", section ck_width, and the crdl_xor2_1 limits below. The rest is open
-       (``review2:ck_width``).
+     - Signoff's precharge bench at both ends of crdl_xor2_1's CK phases. Liberty and the datasheet
+       are open (``review2:ck_width``).
    * - case 5
      - Q = 1 with A at 1.2 V on 5 fF and A_N at 0 V on 10 fF. MN1 shares both rails down to 0.4 V,
        below a 0.45 V threshold, so set and reset act together and Q can flip.
@@ -249,7 +252,7 @@ Rules for parts not built yet
 crdl_xor2_1 CK limits
 ---------------------
 
-CK high and CK low must each last 10 ns to 50 ns. Over that range the extracted cell meets the four
-locked precharge and EO rows at both corners, in the chain state of "First-cell probes", section
-ck_width. With 2.5 ns phases the rows hold at typ only. At slow the idle EO then peaks at 12.1 % of
-VDD and the rising output stops below 80 %. The cell's CDL states the same limits.
+CK high and CK low must each last 10 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for
+the benches. Signoff's precharge bench holds the four locked rows at both ends and both corners on
+the extraction. With 2.5 ns phases the rows held at typ only in "First-cell probes", section
+ck_width. At slow the idle EO then peaked at 12.1 % of VDD and the rising output stopped below 80 %.

@@ -32,9 +32,9 @@ fixed number of passes set in `benches/chain_state.toml`.
 
 Any netlist of the cell will do (hand CDL, sized CDL, extraction). The run folder is
 build/chain/NETLIST-STEM/CORNER/ and holds the deck, the ngspice log, `figures.json` and `tables.md`.
-Signoff's `precharge` bench runs the same deck, generated over every cell that precharges on CK, as
-`benches/precharge.sp` on its own extraction, and `yacrdl.precharge` picks the four figures of the
-locked rows. The figures and their rules are in the report "Chain-state and precharge benches".
+Signoff's `precharge` bench runs `benches/precharge.sp` on its own extraction. That deck has the same
+drivers, stimulus and passes, for every cell that precharges on CK, without the delay and energy
+measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log. The figures and their rules are in the report "Chain-state and precharge benches".
 `.ci/run` installs what the project uses (Debian packages where missing, the pinned Python packages
 into `.venv/` in the clone) and then runs `make test`.
 
@@ -72,6 +72,11 @@ machine (8 cores, nothing else running); the 2-core row pins the same run to two
 | `make test` | 48 s |
 | `make test`, two cores | 58 s |
 | `.ci/run` (venv, pip install, `make test`) | 64 s |
+
+The chain-state bench (`python3 -m yacrdl.cli chain`, both phase ends, three passes each) took 116
+to 129 s per cell and corner on commit 4f8692a, four runs at once. In the CI run of the same commit
+(8 cores) the unit tests took 149 s, of which the hand checks of tests/test_hand.py take about 140 s,
+signoff's spec check with the precharge bench at both corners 168 s, and `.ci/run` 364 s.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once.

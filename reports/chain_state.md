@@ -1,0 +1,145 @@
+# Chain-state and precharge benches
+
+A CRDL cell in a chain never sees rail inputs while CK is high. Its data inputs sit at the driving
+stage's precharge level, they leave it only after CK falls, and EI is the driving stage's EO. The
+chain-state bench (`yacrdl/bench.py`) puts the cell under test in exactly that state. Two drivers,
+copies of the cell from the same netlist, make the A and B pairs, and driver A's EO is the cell's EI.
+The loop will judge its candidates with this bench, and signoff's precharge bench runs the same deck
+with its delay and energy measures left out.
+
+## The bench
+
+Each driver's own inputs are ideal sources. They sit at a level vp while CK is high, leave it 50 ps
+after CK starts to fall and reach the rails 100 ps later. The driver's EI rises 150 ps after CK starts
+to fall. The drivers are set so that each one's X equals the bit it carries. vp starts at VDD/2, and
+after each pass it is set to the mean precharge level of the cell under test over the four vectors.
+Every phase end runs three passes (`benches/chain_state.toml`). The last pass must land within 5 mV
+of the level it was given, or the run is an error. In every run below it landed within 0.01 mV.
+
+A transient has two warm-up periods, the vectors A B = 00, 01, 10, 11 in that order, and an idle
+period in which neither driver evaluates. X and X_N of every copy carry 5 fF and EO carries 2 fF. CK
+has 30 ps edges, and the time step is at most 20 ps. The bench runs at both ends of the CK phases that
+the cell claims in `cells/crdl_xor2/ck_phases.toml`, which is 10 ns and 50 ns for CK high and CK low
+alike.
+
+| figure | definition |
+|---|---|
+| CK to fall, CK to rise | CK falling through 50 % to the falling output through 20 % or the rising output through 80 % of VDD |
+| stage delay | the later of the two |
+| CK to EO | CK falling through 50 % to EO through 80 % |
+| EO less fall, EO less rise | CK to EO less each output's delay (the loop drops a point whose EO leads the falling output, DR-17) |
+| EI to EO | CK to EO less CK to EI (EI through 80 %), signed, where negative means that EO came first (DR-19) |
+| energy | over one period from CK rising: the energy from VDD, plus the net energy into each data input, plus VDD times the charge into CK while it rises and is high, plus VDD times the charge into EI from CK falling to the period's end (DR-16) |
+| VDD only, all-net | the VDD term alone, and VDD plus the net energy of every pin |
+| static current | VDD current at the end of CK high and of CK low |
+| level, split | X and X_N at the end of CK high, in the vector periods and the idle one |
+| EO idle | the highest EO during the idle CK-low phase |
+
+A vector is void, with its reason, when an output is below 20 % of VDD at the CK edge or the output
+that is to rise is above 80 % there (DR-2, DR-15). A CK-to-output crossing before CK falls is an
+error. A delay whose crossing never comes, or comes after CK low has ended, is left as none with a
+note. Charges and energies are integrated by 1 F capacitors inside the circuit, so the solver's own
+step rule balances them. `.meas integ` of the sampled pin current read the CK term of a switched
+capacitor 2.1 % low, because it loses part of each step where the current jumps.
+
+## crdl_xor2_1 as it stands
+
+Hand sizes, commit 4f8692a, in a fresh clone. The extraction is `signoff extract
+signoff/yacrdl.toml` of build/gds/crdl_xor2_1.gds (sha256 `bd078417691f` for the netlist, as in
+"First-cell probes"). No vector is void and no run has an error. Each table row takes the range over
+the four vectors.
+
+    python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ    # and slow
+    python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl typ        # and slow
+
+Extracted:
+
+| corner | CK phases (ns) | level (% VDD) | split (mV) | EO idle (% VDD) | CK to fall (ps) | CK to rise (ps) | worst stage (ps) | CK to EO (ps) | EI to EO (ps) | energy, mean (fJ) | VDD only (fJ) | all-net (fJ) | CK term (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 10 | 51.5 to 51.8 | 0.0174 | 1.06 | 555 to 593 | 1510 to 1591 | 1591 | 1691 to 1781 | 71 to 263 | 30.2 | 24.8 | 25.3 | 4.16 |
+| typ | 50 | 57.9 to 58.0 | 0.0171 | 0.201 | 574 to 609 | 1447 to 1520 | 1520 | 1730 to 1835 | 84 to 293 | 33.0 | 27.8 | 28.0 | 4.01 |
+| slow | 10 | 51.4 to 51.8 | 0.0515 | 1.64 | 942 to 1012 | 2546 to 2693 | 2693 | 2972 to 3148 | 118 to 493 | 24.2 | 20.0 | 20.3 | 3.31 |
+| slow | 50 | 60.1 to 60.2 | 0.105 | 0.231 | 968 to 1037 | 2384 to 2519 | 2519 | 3043 to 3255 | 132 to 546 | 26.9 | 22.8 | 23.0 | 3.14 |
+
+Pre-layout (the hand CDL):
+
+| corner | CK phases (ns) | level (% VDD) | split (mV) | EO idle (% VDD) | CK to fall (ps) | CK to rise (ps) | worst stage (ps) | CK to EO (ps) | EI to EO (ps) | energy, mean (fJ) | VDD only (fJ) | all-net (fJ) | CK term (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 10 | 52.6 to 53.4 | 0.0001 | 0.299 | 428 to 449 | 1054 to 1146 | 1146 | 1219 to 1304 | -18 to 135 | 21.2 | 17.4 | 17.8 | 2.53 |
+| typ | 50 | 58.8 to 59.1 | 0.0000 | 0.0551 | 434 to 448 | 992 to 1075 | 1075 | 1237 to 1333 | -25 to 149 | 23.4 | 19.7 | 20.0 | 2.47 |
+| slow | 10 | 52.9 to 54.0 | 0.0004 | 0.459 | 684 to 724 | 1720 to 1861 | 1861 | 2111 to 2275 | -44 to 261 | 16.9 | 14.0 | 14.3 | 1.95 |
+| slow | 50 | 61.5 to 61.8 | 0.0003 | 0.0706 | 677 to 702 | 1551 to 1672 | 1672 | 2126 to 2314 | -75 to 275 | 19.0 | 16.2 | 16.4 | 1.89 |
+
+- The four locked rows hold with wide margins at both phase ends. The level rises from 51 % to 58 to
+  60 % of VDD as CK high grows from 10 ns to 50 ns, well inside 30 % to 80 %.
+- EI to EO is negative pre-layout for A B = 1 1 (-18 to -75 ps). Under the old probe rule that was an
+  error, and the bench now keeps it as a signed figure (DR-19).
+- EI arrives late. Driver A's EO crosses 80 % 0.93 to 1.07 ns (typ) and 1.64 to 1.93 ns (slow) after
+  the cell's falling output crosses 20 % on the extraction, so MN4 enables the sense pair only after
+  the evaluation it is meant to speed up (`design:late_acceleration`).
+- The stage delay is the rising output's, 1.51 to 1.59 ns at typ on the extraction against 134 ps for
+  sg13g2_xor2_1 at 0.1 ns slew and 5 fF. The rise is limited by the hv pair. One sg13_hv_pmos of W 0.5 um
+  and L 0.45 um charges the rising output, 13.7 fF with its load on the extraction ("First-cell
+  probes", section 8).
+- Energy per evaluation on the extraction is 30.2 fJ at typ with 10 ns phases. VDD is 82 % of it, the
+  CK driver 14 % and the EI driver 5 %, while the data inputs return 0.003 to 0.32 fJ. The all-net count
+  is 16 % below the sum, which is the charge that DR-16 says a net count misses.
+- The static current on the extraction is 0.20 uA at the end of a 10 ns CK high and 0.04 uA after
+  50 ns, and below 0.01 uA at the end of an evaluating CK low. In the idle period, with both outputs
+  still near the precharge level, it stays at 0.05 to 0.24 uA. The longer phase costs more energy
+  per evaluation (33.0 against 30.2 fJ at typ), because the cell draws that current for longer.
+- EO is pulled up by the hv MP3/MP4 (W 0.3 um), which are weak. On the extraction it crosses 80 % at
+  least 1.13 ns after the falling output crosses 20 %, and at least 159 ps after the rising output
+  (84 ps pre-layout), so it meets the loop's rule of DR-17 with room to spare.
+
+## Signoff's precharge bench
+
+`signoff run signoff/yacrdl.toml` runs `benches/precharge.sp` at each corner on its own extraction,
+and `python3 -m yacrdl.precharge` picks the worst over every cell and phase end. The deck is written
+by `python3 -m yacrdl.cli decks` from the cells of signoff/yacrdl.toml that precharge on CK, and the
+rebuilt check holds it equal to the built one. The run below is the CI run of commit 4f8692a.
+
+| row | limit | typ_1p20V_25C | slow_1p08V_125C | where the worst is |
+|---|---|---|---|---|
+| precharge_split (mV) | at most 50 | 0.0174 | 0.1046 | 10 ns (typ), 50 ns (slow) |
+| precharge_level_low (% VDD) | at least 30 | 51.49 | 51.41 | 10 ns |
+| precharge_level_high (% VDD) | at most 80 | 57.95 | 60.20 | 50 ns |
+| eo_idle (% VDD) | at most 10 | 1.062 | 1.638 | 10 ns |
+
+All four rows pass. The split is printed in mV and is far below the row's limit, so the bench lists
+it under `as_printed`, which tells signoff that the unit is right.
+
+## Hand checks
+
+`tests/test_hand.py`, one point each at typ with 10 ns phases, vector A B = 00. Each runs in CI.
+
+| check | bench | hand or second simulation | agreement |
+|---|---|---|---|
+| energy of a switched-capacitor cell (`tests/cases/bench/cap_cell.sp`): VDD term against 20 fF switched from VDD, C V^2 | 28.800 fJ | 28.80 fJ | within 0.01 % (limit 2 %) |
+| same cell, CK term against 6 fF on CK | 8.640 fJ | 8.64 fJ | within 0.01 % (limit 2 %) |
+| same cell, EI term against 2 fF on EI | 2.880 fJ | 2.88 fJ | within 0.01 % (limit 2 %) |
+| same cell, data inputs' net term, four 1.5 fF capacitors | 0.061 fJ | 0 | 0.7 % of their C V^2 (limit 2 %) |
+| CK term of the hand CDL against VDD^2 times the gate capacitance of MN1 and MN5 (Cox W L and both overlaps, from `toxo` 2.2404 nm and `lov` 29.4 nm of sg13g2_lv_nmos_psp) | 2.53 fJ | 4.19 fJ | 0.60 (band 0.45 to 0.85) |
+| precharge level of the hand CDL against a diode-connected sg13_hv_pmos (W 0.5 um, L 0.45 um) charging 5 fF plus the cell's own 3.3 fF from 0.6 V for 10 ns (`benches/hand/diode_precharge.sp`) | 636.2 mV | 651.7 mV | 15.5 mV (limit 20 mV) |
+| stage delay of the hand CDL, 20 ps step against 2 ps, one pass each | 1146.6 ps | 1147.2 ps | 0.06 % (limit 2 %) |
+
+The CK term reads 0.6 of the gate-capacitance figure because neither channel takes the full Cox W L
+VDD. MN1's source and drain sit at the precharge level, so it barely inverts, and MN5 inverts only by
+VDD less its threshold. The diode check is 4.5 mV inside its limit. In the bench X equalises to about
+0.58 V, not 0.6 V, and vectors 3 and 4 settle about 10 mV lower than 1 and 2.
+
+## Run time
+
+On this machine, with four runs at once, `python3 -m yacrdl.cli chain` takes 116 to 129 s per cell
+and corner (both phase ends, three passes each, one ngspice thread), on the extraction and on the hand
+CDL alike. In the CI run of commit 4f8692a, signoff's spec check, which is the precharge bench at
+both corners, took 168 s, and the whole of `.ci/run` took 364 s on eight cores.
+
+## What the first-cell probes showed
+
+The probe decks are removed, and their record is "First-cell probes". There, with 5 ns CK and ideal
+sources at the precharge level for inputs, the extracted cell missed `eo_idle` at slow with 2.5 ns
+phases (11.1 % of VDD) and never restored its rising output to 80 % within CK low (section 2). lv
+MP3/MP4 lift an idle EO to VDD, and without the hold stack an idle EO creeps past 10 % (section 1).
+Rail inputs collapse the precharge (section 4), and EI before a late input makes both outputs fall
+(section 5). Those results set the cell's claimed CK phases and the design rows of signoff/pending.
