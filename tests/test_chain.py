@@ -164,3 +164,11 @@ def test_drivers_level_settled(apart_mv, ok):
     else:
         with pytest.raises(chain.ChainError, match="not settled"):
             chain.figures(text, CONF)
+
+
+def test_missing_first_delay_is_an_error():
+    # The precharge deck has no delay measures, so a chain-state log must not pass for one.
+    text = (CASES / "missing_first_delay.log").read_text()
+    with pytest.raises(chain.ChainError, match="c1_fall_1"):
+        chain.figures(text, CONF)
+    assert chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]["split_mv"] >= 0

@@ -8,7 +8,8 @@ from yacrdl import precharge
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "bench"
 TYP = CASES / "xor2_1_typ.log"
-BROKEN = ["garbled_number", "missing_measure", "failed_level", "truncated", "two_passes"]
+# The post script reads only the precharge measures, so the missing one is a level here.
+BROKEN = ["garbled_number", "missing_level", "failed_level", "truncated", "two_passes"]
 FIGURES = ["worst_split_mv", "min_level_pct", "max_level_pct", "worst_eo_idle_pct"]
 
 

@@ -201,8 +201,9 @@ def vector(p, prefix, family, k, vec, vdd):
     return out
 
 
-def figures(log, conf, cells=None):
-    """Every stage of a chain-state log: {prefix: {"cell", "ends": {end: {...}}}}. Errors raise."""
+def figures(log, conf, cells=None, full=True):
+    """Every stage of a chain-state log: {prefix: {"cell", "ends": {end: {...}}}}. Errors raise.
+    full is False for the precharge deck, which has no delay or energy measures."""
     stages, passes = parse(log)
     finals = final_passes(passes, conf["passes"])
     out = {}
@@ -215,7 +216,7 @@ def figures(log, conf, cells=None):
                 raise ChainError(f"end {end}: stage {prefix} did not run")
             pre = precharge(p, prefix, family, conf["settle_mv"])
             entry = {"high_ns": p.high_ns, "low_ns": p.low_ns, "precharge": pre}
-            if f"{prefix}_fall_1" in p.meas:
+            if full:
                 vecs = [vector(p, prefix, family, k, vec, pre["vdd"])
                         for k, vec in enumerate(family.vectors, 1)]
                 entry["vectors"] = vecs

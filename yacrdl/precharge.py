@@ -28,7 +28,7 @@ def pick(entries):
 
 
 def entries_of(log, conf):
-    found = chain.figures(log, conf)
+    found = chain.figures(log, conf, full=False)
     return [(stage["cell"], end["high_ns"], end["low_ns"], end["precharge"])
             for stage in found.values() for end in stage["ends"].values()]
 
