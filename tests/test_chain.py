@@ -7,7 +7,7 @@ from yacrdl import bench, chain
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "bench"
-TYP = (CASES / "xor2_1_typ.log").read_text()
+TYP = (CASES / "xor2_1_typ.txt").read_text()
 CONF = bench.settings(REPO / bench.SETTINGS)
 VDD = 1.2
 BROKEN = ["garbled_number", "missing_measure", "failed_level", "truncated", "two_passes"]
@@ -114,7 +114,7 @@ def test_delay_against_ck_low(delay, kept):
 
 
 def test_failed_rising_output_is_a_note():
-    entry = chain.figures((CASES / "failed_rise.log").read_text(), CONF)["c1"]["ends"][1]
+    entry = chain.figures((CASES / "failed_rise.txt").read_text(), CONF)["c1"]["ends"][1]
     vec = entry["vectors"][2]
     assert vec["rise"] is None and vec["stage"] is None
     assert len(vec["notes"]) == 1
@@ -130,7 +130,7 @@ def test_ei_after_eo_gives_a_negative_figure():
 
 
 def test_failed_ei_gives_no_figure():
-    vec = vectors((CASES / "failed_ei.log").read_text())[1]
+    vec = vectors((CASES / "failed_ei.txt").read_text())[1]
     assert vec["ei"] is None and vec["eieo"] is None
     assert vec["eieo_reason"]
     assert vec["eo"] is not None and vec["errors"] == []
@@ -153,7 +153,7 @@ def test_energy_by_hand():
 @pytest.mark.parametrize("name", BROKEN)
 def test_broken_log_is_an_error(name):
     with pytest.raises(chain.ChainError):
-        chain.figures((CASES / f"{name}.log").read_text(), CONF)
+        chain.figures((CASES / f"{name}.txt").read_text(), CONF)
 
 
 @pytest.mark.parametrize("apart_mv, ok", [(4, True), (6, False)])
@@ -168,7 +168,7 @@ def test_drivers_level_settled(apart_mv, ok):
 
 def test_missing_first_delay_is_an_error():
     # The precharge deck has no delay measures, so a chain-state log must not pass for one.
-    text = (CASES / "missing_first_delay.log").read_text()
+    text = (CASES / "missing_first_delay.txt").read_text()
     with pytest.raises(chain.ChainError, match="c1_fall_1"):
         chain.figures(text, CONF)
     assert chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]["split_mv"] >= 0

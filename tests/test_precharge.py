@@ -7,7 +7,7 @@ from yacrdl import precharge
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "bench"
-TYP = CASES / "xor2_1_typ.log"
+TYP = CASES / "xor2_1_typ.txt"
 # The post script reads only the precharge measures, so the missing one is a level here.
 BROKEN = ["garbled_number", "missing_level", "failed_level", "truncated", "two_passes"]
 FIGURES = ["worst_split_mv", "min_level_pct", "max_level_pct", "worst_eo_idle_pct"]
@@ -82,7 +82,7 @@ def test_typ_log(capsys):
 
 @pytest.mark.parametrize("name", BROKEN)
 def test_broken_log_gives_no_number(name, capsys):
-    assert precharge.main([str(CASES / f"{name}.log")]) == 1
+    assert precharge.main([str(CASES / f"{name}.txt")]) == 1
     out, err = capsys.readouterr()
     assert "=" not in out
     assert err.startswith("precharge: ")

@@ -95,7 +95,7 @@ class Stage:
 
 
 def _times(st, conf):
-    """Per-period bit sequences of each driver: warm-up, vectors, then idle."""
+    """The vector of each period before the idle one: warm-up, then the legal vectors."""
     fam = st.family
     seq = list(fam.warmup[:conf["warmup"]]) + list(fam.vectors)
     if len(seq) != conf["warmup"] + len(fam.vectors):
@@ -187,8 +187,7 @@ def integrators(st):
     # balances exactly; .meas integ of the sampled current loses part of each step where it jumps.
     lines = [f"F{p}_q_vdd 0 {p}_q_vdd VDDC_{p} 1", f"F{p}_q_ck 0 {p}_q_ck VI{p}_ck 1",
              f"F{p}_q_ei 0 {p}_q_ei VI{p}_ei 1"]
-    pins = {"ck": "ck", "ei": "ei"}
-    pins.update({q.lower(): q.lower() for pair in fam.pairs for q in pair})
+    pins = ["ck", "ei"] + [q.lower() for pair in fam.pairs for q in pair]
     for n in pins:
         lines.append(f"B{p}_e_{n} 0 {p}_e_{n} i = v({p}_{n}c)*i(VI{p}_{n})")
     nodes = [f"{p}_q_{n}" for n in ("vdd", "ck", "ei")] + [f"{p}_e_{n}" for n in pins]
@@ -200,7 +199,7 @@ def integrators(st):
 def measures(st, conf, full):
     """The .meas lines of one stage: precharge figures, and with full also delays and energy."""
     p, fam = st.prefix, st.family
-    th, tl, per = f"{p}_th", f"{p}_tl", f"{p}_per"
+    th, per = f"{p}_th", f"{p}_per"
     first = conf["warmup"]
     lines = [f".meas tran {p}_vdd find v({p}_vddc) at={{{th}/2}}"]
     if full:

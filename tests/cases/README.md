@@ -9,7 +9,7 @@ A file's name says what is wrong with it. Files taken from elsewhere belong in t
 | layout | test_layout.py | replacements for one file of a copy of crdl_xor2: `*.layout.toml` and `*.placement.toml` take the place of layout.toml and placement.toml, and `*.sizes.toml` gives W and L in um per device, from which the sized CDL is written by `yacrdl.netlist.sized_text` |
 | lef | test_lef.py | synthetic cells for the LEF writer, each merged over `clean_cell.toml` and drawn by tests/layouts.py, and one file of junk bytes |
 | template | test_template.py | bad kit inputs for tech/measure_template.py and a row template that is not TOML |
-| bench | test_chain.py, test_precharge.py, test_bench.py, test_hand.py | ngspice logs of the chain-state deck. `xor2_1_typ.log` is the log of a run of crdl_xor2_1 at commit 4f8692a (extracted netlist, typ corner, phase ends of 10 ns and 50 ns, three passes each), filtered to its `chain:` marker lines, its measure lines and any failed-measure lines by `grep -E "^(chain: \|c[0-9]+_[a-z0-9_]+ +=\|\s*\.meas .*failed)" run.log`, and each other `.log` is that log with the one fault its name gives (`missing_first_delay.log` lacks the first delay of the last pass of the first end, `missing_level.log` a level of the last pass of the second end). `ck_phases_*.toml` and `settings_*.toml` are bad CK-phase claims and bench settings for test_bench.py, and `cap_cell.sp` is the switched-capacitor cell of the energy hand check in test_hand.py |
+| bench | test_chain.py, test_precharge.py, test_bench.py, test_hand.py | measure listings of the chain-state deck, bad CK-phase claims and bench settings, and a switched-capacitor cell. `xor2_1_typ.txt` is taken from the ngspice log of a run of crdl_xor2_1 at commit 4f8692a (extracted netlist, typ corner, phase ends of 10 ns and 50 ns, three passes each) by `grep -E "^(chain: \|c[0-9]+_[a-z0-9_]+ +=\|\s*\.meas .*failed)" run.log`, which keeps its `chain:` marker lines, its measure lines and any failed-measure lines. Each other `.txt` is that listing with the one fault its name gives (`missing_first_delay.txt` lacks the first delay of the last pass of the first end, `missing_level.txt` a level of the last pass of the second end). `ck_phases_*.toml` and `settings_*.toml` are read by test_bench.py, and `cap_cell.sp` is the cell of the energy hand check in test_hand.py |
 
 GDS is never committed, so a layout case is a TOML description of its boxes and labels in nm, and the
 test draws the GDS into its own temporary folder. Values that a test sweeps, such as 10 mV either side
