@@ -76,7 +76,9 @@ machine (8 cores, nothing else running); the 2-core row pins the same run to two
 The chain-state bench (`python3 -m yacrdl.cli chain`, both phase ends, three passes each) took 116
 to 129 s per cell and corner on commit 4f8692a, four runs at once. In the CI run of the same commit
 (8 cores) the unit tests took 149 s, of which the hand checks of tests/test_hand.py take about 140 s,
-signoff's spec check with the precharge bench at both corners 168 s, and `.ci/run` 364 s.
+signoff's spec check with the precharge bench at both corners 168 s, and `.ci/run` 364 s. Pinned to
+two cores with `taskset -c 0,1`, `.ci/run` of commit 59856b9 took 385 s, its unit tests 158 s and
+its spec check 181 s.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once.
