@@ -7,7 +7,8 @@
     python3 -m yacrdl.cli decks DIR      DIR/precharge.sp, the precharge bench over every CRDL cell
     python3 -m yacrdl.cli chain CELL NETLIST CORNER [DIR]
                                          the chain-state bench of CELL on NETLIST at both ends of its
-                                         CK phases; DIR defaults to build/chain/NETLIST-STEM/CORNER
+                                         CK phases; DIR defaults to build/chain/PARENT-STEM/CORNER,
+                                         e.g. build/chain/extracted-crdl_xor2_1/typ
 """
 import json
 import sys
@@ -137,7 +138,8 @@ def chain_(cell, path, corner, folder=""):
     path = Path(path)
     if not path.is_file():
         raise StepError(f"{path}: no netlist")
-    folder = Path(folder or Path("build/chain", path.stem, key))
+    # The sized CDL and the extraction share a stem, so the netlist's folder is in the run folder's name.
+    folder = Path(folder or Path("build/chain", f"{path.resolve().parent.name}-{path.stem}", key))
     conf = bench.settings()
     deck = bench.chain_deck(cell, bench.phases(cell), conf, subckt=subckt_of(path))
     log = sim.run(deck, path, folder, key)

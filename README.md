@@ -31,7 +31,8 @@ fixed number of passes set in `benches/chain_state.toml`.
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow
 
 Any netlist of the cell will do (hand CDL, sized CDL, extraction). The run folder is
-build/chain/NETLIST-STEM/CORNER/ and holds the deck, the ngspice log, `figures.json` and `tables.md`.
+build/chain/PARENT-STEM/CORNER/, for example build/chain/extracted-crdl_xor2_1/typ/ for the first
+command, and holds the deck, the ngspice log, `figures.json` and `tables.md`.
 Signoff's `precharge` bench runs `benches/precharge.sp` on its own extraction. That deck has the same
 drivers, stimulus and passes, for every cell that precharges on CK, without the delay and energy
 measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log. The figures and their rules are in the report "Chain-state and precharge benches".
