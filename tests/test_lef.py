@@ -189,3 +189,22 @@ def test_openroad_reads_lef_after_kit(tmp_path):
     # OpenROAD reports an undefined layer or site as a WARNING with "error:" in it.
     assert "[ERROR" not in log and "[WARNING" not in log and "error" not in log.lower(), log
     assert f"LEF file: {out}, created 1 library cells" in log
+
+
+# ROW SITE FROM THE TEMPLATE
+def test_site_name_and_width_come_from_the_template(tmp_path):
+    text = write_lef(build(tmp_path / "t.gds"), "crdl_t", PINS, tmp_path / "t.lef",
+                     CASES / "site_0p72.template.toml").read_text()
+    assert "  SIZE 1.44 BY 3.78 ;\n  SYMMETRY X Y ;\n  SITE WideSite ;\n" in text
+
+
+@pytest.mark.parametrize("name, message", [
+    ("site_0p96.template.toml", "width 1.44 is not a multiple of the site width 0.96"),
+    ("site_no_height.template.toml", "[site] needs name, width and height"),
+    ("no_such.template.toml", "template not found"),
+    ("../template/not_valid_toml.toml", "not valid TOML"),
+])
+def test_template_site_that_does_not_fit_fails(tmp_path, name, message):
+    with pytest.raises(LefError, match=re.escape(message)):
+        write_lef(build(tmp_path / "t.gds"), "crdl_t", PINS, tmp_path / "t.lef", CASES / name)
+    assert not (tmp_path / "t.lef").exists()

@@ -13,6 +13,11 @@ class ChainError(Exception):
     """A log or a figure that cannot stand, with the reason; no number is given for it."""
 
 
+class Unsettled(ChainError):
+    """The stage's precharge level did not settle to its drivers' level: a result of the design, not of
+    the run."""
+
+
 @dataclass
 class Pass:
     end: int
@@ -116,7 +121,7 @@ def precharge(p, prefix, family, settle_mv):
         raise ChainError(f"end {p.end}: no driver level for {prefix}")
     settle = abs(mean - given * vdd) * 1e3
     if settle > settle_mv:
-        raise ChainError(f"end {p.end}: {prefix} not settled: the drivers' level {given * vdd * 1e3:.1f} mV "
+        raise Unsettled(f"end {p.end}: {prefix} not settled: the drivers' level {given * vdd * 1e3:.1f} mV "
                          f"and the mean precharge level {mean * 1e3:.1f} mV differ by {settle:.1f} mV "
                          f"after the last pass (at most {settle_mv} mV)")
     flat = [v for pair in levels.values() for v in pair]

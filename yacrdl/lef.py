@@ -15,10 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Kit CoreSite: SIZE 0.48 BY 3.78 in the kit's cell LEF.  To be read from
-# tech/template.toml once its loader (yacrdl/template.py) lands.
-SITE_WIDTH_NM = 480
-ROW_HEIGHT_NM = 3780
+from yacrdl import template
 
 PR_BOUNDARY = (189, 4)
 VIA1 = (19, 0)
@@ -82,19 +79,30 @@ def _texts(layout, cell, lnum_dtype):
     return list(db.Texts(cell.begin_shapes_rec(index)).each())
 
 
-def _size(layout, cell):
+def site(path="tech/template.toml"):
+    """The row site of the template: name, width and height in nm."""
+    try:
+        entry = template.load(path)["site"]
+        return entry["name"], round(entry["width"] * 1000), round(entry["height"] * 1000)
+    except template.TemplateError as err:
+        raise LefError(str(err)) from None
+    except (KeyError, TypeError) as err:
+        raise LefError(f"{path}: [site] needs name, width and height ({err})") from None
+
+
+def _size(layout, cell, site_width, row_height):
     boundary = _region(layout, cell, PR_BOUNDARY).merged()
     if boundary.is_empty():
         raise LefError(f"cell {cell.name} has no prBoundary (189/4)")
     box = boundary.bbox()
     if boundary.count() != 1 or not boundary.is_box() or box.left != 0 or box.bottom != 0:
         raise LefError(f"cell {cell.name}: prBoundary is not one box from (0,0), got {box}")
-    if box.width() % SITE_WIDTH_NM:
+    if box.width() % site_width:
         raise LefError(f"cell {cell.name}: width {um(box.width())} is not a multiple "
-                       f"of the site width {um(SITE_WIDTH_NM)}")
-    if box.height() != ROW_HEIGHT_NM:
+                       f"of the site width {um(site_width)}")
+    if box.height() != row_height:
         raise LefError(f"cell {cell.name}: height {um(box.height())} is not the row "
-                       f"height {um(ROW_HEIGHT_NM)}")
+                       f"height {um(row_height)}")
     return box.width(), box.height()
 
 
@@ -137,14 +145,15 @@ def _rects(polygons):
     return lines
 
 
-def lef_text(gds_path, cell_name, directions, site="CoreSite"):
+def lef_text(gds_path, cell_name, directions, template_path="tech/template.toml"):
     """Return the LEF text of cell_name in gds_path; raise LefError on any fault."""
+    site_name, site_width, row_height = site(template_path)
     for port, kind in directions.items():
         if kind not in DIRECTIONS:
             raise LefError(f"port {port}: direction {kind} is not one of "
                            + ", ".join(DIRECTIONS))
     layout, cell = _read(gds_path, cell_name)
-    width, height = _size(layout, cell)
+    width, height = _size(layout, cell, site_width, row_height)
 
     polygons = {name: list(_region(layout, cell, drawing).merged().each())
                 for name, (drawing, _) in METALS.items()}
@@ -191,7 +200,7 @@ def lef_text(gds_path, cell_name, directions, site="CoreSite"):
         f"  FOREIGN {cell_name} 0 0 ;",
         f"  SIZE {um(width)} BY {um(height)} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {site} ;",
+        f"  SITE {site_name} ;",
     ]
     for port in sorted(directions):
         direction, use = DIRECTIONS[directions[port]]
@@ -225,11 +234,11 @@ def _clear(out):
         raise LefError(f"cannot remove old {out}: {err.strerror}") from None
 
 
-def write_lef(gds_path, cell_name, directions, out_path, site="CoreSite"):
+def write_lef(gds_path, cell_name, directions, out_path, template_path="tech/template.toml"):
     """Write the LEF of cell_name to out_path; on LefError no file is left there."""
     out = Path(out_path)
     _clear(out)
-    text = lef_text(gds_path, cell_name, directions, site)
+    text = lef_text(gds_path, cell_name, directions, template_path)
     tmp = out.with_name(out.name + ".tmp")
     try:
         tmp.write_text(text)
@@ -263,11 +272,11 @@ def main(argv=None):
     parser.add_argument("--pins", required=True,
                         help='NAME:DIRECTION list, e.g. "A:INPUT X:OUTPUT VDD:POWER VSS:GROUND"')
     parser.add_argument("-o", "--out", required=True)
-    parser.add_argument("--site", default="CoreSite")
+    parser.add_argument("--template", default="tech/template.toml", help="the row site's source")
     args = parser.parse_args(argv)
     try:
         _clear(Path(args.out))
-        write_lef(args.gds, args.cell, parse_pins(args.pins), args.out, args.site)
+        write_lef(args.gds, args.cell, parse_pins(args.pins), args.out, args.template)
     except LefError as err:
         print(f"yacrdl.lef: error: {err}", file=sys.stderr)
         return 1

@@ -275,6 +275,8 @@ def summarise(found, phase_split):
     ends = {}
     for e, end in found["ends"].items():
         pre, vecs = end["precharge"], end["vectors"]
+        if len(phase_split[e]) != len(vecs):
+            raise chain.ChainError(f"end {e}: {len(phase_split[e])} rows of phase energy for {len(vecs)} vectors")
         unresolved = [f"{v['vector']}: {n}" for v in vecs for n in v["notes"]]
         ends[e] = {
             "high_ns": end["high_ns"], "low_ns": end["low_ns"],
@@ -292,6 +294,7 @@ def summarise(found, phase_split):
             "eieo_min_ps": min((v["eieo"] for v in vecs if v["eieo"] is not None), default=None),
             "eieo_max_ps": max((v["eieo"] for v in vecs if v["eieo"] is not None), default=None),
             "eieo_missing": [f"{v['vector']}: {v['eieo_reason']}" for v in vecs if v["eieo"] is None],
+            "rise_end_mv": min(v["hi"] for v in vecs),
             "energy_fj": sum(v["energy"] for v in vecs) / len(vecs),
             "energy_vdd_fj": sum(v["energy_vdd"] for v in vecs) / len(vecs),
             "energy_allnet_fj": sum(v["energy_allnet"] for v in vecs) / len(vecs),
@@ -313,6 +316,7 @@ def summarise(found, phase_split):
         "eo_minus_rise_ps": _worst([v["eo_minus_rise_ps"] for v in ends.values()], min),
         "eieo_min_ps": min((v["eieo_min_ps"] for v in ends.values() if v["eieo_min_ps"] is not None), default=None),
         "eieo_max_ps": max((v["eieo_max_ps"] for v in ends.values() if v["eieo_max_ps"] is not None), default=None),
+        "eieo_missing": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {m}" for v in ends.values() for m in v["eieo_missing"]],
         # Energy per evaluation at the shortest phases the cell claims; the longest phases add leakage.
         "energy_fj": short["energy_fj"],
         "energy_long_fj": long_["energy_fj"],
@@ -322,23 +326,24 @@ def summarise(found, phase_split):
     }
 
 
-def phase_energy(log, conf, prefix="c1"):
+def phase_energy(log, conf, cell=None, prefix="c1"):
     """Per end and vector, the energy of CK high (VDD while high, and the CK driver) and of CK low (VDD
     while low, and the EI driver), in fJ."""
     stages, passes = chain.parse(log)
+    if prefix not in stages:
+        raise chain.ChainError(f"no stage {prefix} in the log")
+    count = len(bench.FAMILIES[bench.family_of(cell or stages[prefix])].vectors)
     finals = chain.final_passes(passes, conf["passes"])
     out = {}
     for e, p in finals.items():
         vdd = chain.need(p, f"{prefix}_vdd")
         rows = []
-        k = 1
-        while f"{prefix}_qvdd_{k}a" in p.meas:
+        for k in range(1, count + 1):
             a, m, b = (chain.need(p, f"{prefix}_qvdd_{k}{s}") for s in ("a", "m", "b"))
             ck, ei = chain.need(p, f"{prefix}_qck_{k}"), chain.need(p, f"{prefix}_qei_{k}")
             rows.append({"pre": (-vdd * (m - a) + vdd * ck) * 1e15, "eval": (-vdd * (b - m) + vdd * ei) * 1e15})
-            k += 1
-        if not rows:
-            raise chain.ChainError(f"end {e}: no VDD charge measures in the log")
+        if f"{prefix}_qvdd_{count + 1}a" in p.meas:
+            raise chain.ChainError(f"end {e}: VDD charge measures of more than the cell's {count} vectors")
         out[e] = rows
     return out
 
@@ -390,7 +395,7 @@ def _bench(space, netlist_path, folder, corner):
     deck = bench.chain_deck(space.cell, space.ends, conf, subckt=space.cell)
     log = sim.run(deck, netlist_path, folder, corner)
     found = chain.figures(log, conf, {"c1": space.cell})["c1"]
-    return summarise(found, phase_energy(log, conf))
+    return summarise(found, phase_energy(log, conf, space.cell))
 
 
 def screen_task(args):
@@ -407,8 +412,10 @@ def screen_task(args):
         return out
     try:
         out["typ"] = _bench(space, cdl, folder / "screen" / "typ", "typ")
-    except (chain.ChainError, sim.SimError) as e:
+    except chain.Unsettled as e:
         out["bench_error"] = f"typ, pre-layout: {e}"
+    except (chain.ChainError, sim.SimError) as e:
+        out["error"] = f"typ, pre-layout: {e}"
     out["seconds"] = time.monotonic() - start
     return out
 
@@ -429,7 +436,7 @@ def layout_task(args):
         return out
     out["extracted"], err = extract(space.cell, folder)
     if err:
-        out["refused"] = err
+        out["error"] = err
     out["seconds"] = time.monotonic() - start
     return out
 
@@ -462,6 +469,8 @@ def bench_task(args):
     out = {"id": cand_id, "corner": corner}
     try:
         out["figures"] = _bench(space, netlist_path, folder, corner)
+    except chain.Unsettled as e:
+        out["unsettled"] = f"{corner}: {e}"
     except (chain.ChainError, sim.SimError) as e:
         out["error"] = f"{corner}: {e}"
     out["seconds"] = time.monotonic() - start
@@ -469,7 +478,9 @@ def bench_task(args):
 
 
 # THE LOOP
-def run(space, out_dir, jobs, hand, layout_toml, log=print):
+def run(space, out_dir, jobs, hand, layout_toml, log=print, header=""):
+    """Every step of the loop. A tool fault (ngspice, extraction, an unreadable log) gives its candidate
+    the status error and stops the loop after the step it happened in, with no choice."""
     rows = locked_rows()
     base = Path(out_dir, space.cell)
     if base.exists():
@@ -482,9 +493,10 @@ def run(space, out_dir, jobs, hand, layout_toml, log=print):
         fixed.append(fixed_point(space, committed, "committed", f"cells/{space.family}/chosen.toml"))
     cands = fixed + draw(space)
     by_id = {c["id"]: c for c in cands}
+    post = []
     timing = {"start": time.monotonic()}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # screen before layout, at typ
+        # SCREENING at typ before layout
         log(f"loop: {space.cell}: {space.n} points drawn (seed {space.seed}) and {', '.join(c['id'] for c in fixed)}; "
             f"screening at typ before layout, {jobs} workers")
         screened = list(pool.map(screen_task, [(c, space, str(base / c["id"]), str(hand), str(layout_toml))
@@ -495,57 +507,70 @@ def run(space, out_dir, jobs, hand, layout_toml, log=print):
             c["width_um"] = s.get("width_um")
             c["area_um2"] = round(s["width_um"] * template.load()["cell"]["height"], 4) \
                 if "width_um" in s else None
-            c["reasons"] = []
-            if "refused" in s:
+            if "error" in s:
+                c["status"], c["reasons"] = "error", [s["error"]]
+            elif "refused" in s:
                 c["status"], c["reasons"] = "refused", [s["refused"]]
             elif "bench_error" in s:
                 c["status"], c["reasons"] = "screened_out", [s["bench_error"]]
             else:
                 c["reasons"] = judge("typ, pre-layout", s["typ"], rows)
                 c["status"] = "screened_out" if c["reasons"] else "screened"
-        drawn = cands[len(fixed):]
-        taken = pick_for_layout(drawn, space)
-        post = [c for c in fixed if c["status"] != "refused"] + taken
-        for c in drawn:
-            if c not in taken and c["status"] == "screened":
-                c["status"] = "not_taken"
-        log(f"loop: through layout: {' '.join(c['id'] for c in post)}")
+            c["screen_reasons"] = list(c["reasons"])
         timing["layout_start"] = time.monotonic()
-        laid = list(pool.map(layout_task, [(c, space, str(base / c["id"]), str(layout_toml)) for c in post]))
-        jobs_bench = []
-        for res in laid:
-            c = by_id[res["id"]]
-            c["layout"] = res
-            if "refused" in res:
-                c["status"], c["reasons"] = "refused", [res["refused"]]
-                continue
-            for corner in CORNERS:
-                jobs_bench.append((c["id"], space, res["extracted"], str(base / c["id"] / "chain" / corner), corner))
-        for res in pool.map(bench_task, jobs_bench):
-            c = by_id[res["id"]]
-            c.setdefault("post", {})[res["corner"]] = res
+
+        # LAYOUT AND EXTRACTION of the hand point, the committed point and the best K drawn
+        if not _errors(cands):
+            drawn = cands[len(fixed):]
+            taken = pick_for_layout(drawn, space)
+            post = [c for c in fixed if c["status"] != "refused"] + taken
+            for c in drawn:
+                if c not in taken and c["status"] == "screened":
+                    c["status"] = "not_taken"
+            log(f"loop: through layout: {' '.join(c['id'] for c in post)}")
+            laid = list(pool.map(layout_task, [(c, space, str(base / c["id"]), str(layout_toml)) for c in post]))
+            for res in laid:
+                c = by_id[res["id"]]
+                c["layout"] = res
+                if "error" in res:
+                    c["status"], c["reasons"] = "error", [res["error"]]
+                elif "refused" in res:
+                    c["status"], c["reasons"] = "refused", [res["refused"]]
+
+        # CHAIN-STATE BENCH at both corners on the extracted netlists
+        if not _errors(cands):
+            jobs_bench = [(c["id"], space, c["layout"]["extracted"], str(base / c["id"] / "chain" / corner), corner)
+                          for c in post if c["status"] != "refused" for corner in CORNERS]
+            for res in pool.map(bench_task, jobs_bench):
+                by_id[res["id"]].setdefault("post", {})[res["corner"]] = res
     timing["end"] = time.monotonic()
+
+    # JUDGING
     for c in post:
-        if c["status"] == "refused":
+        if "post" not in c:
             continue
-        reasons = []
+        reasons, faults = [], []
         for corner in CORNERS:
             res = c["post"][corner]
             if "error" in res:
-                reasons.append(res["error"])
+                faults.append(res["error"])
+            elif "unsettled" in res:
+                reasons.append(res["unsettled"])
             else:
                 reasons += judge(corner, res["figures"], rows)
-        c["reasons"] = reasons
-        c["status"] = "dropped" if reasons else "kept"
-    kept = [flat(c) for c in post if c["status"] == "kept"]
-    on_front = front(kept) if kept else []
-    chosen = choose(on_front) if on_front else None
-    for c in post:
-        if any(p["id"] == c["id"] for p in on_front):
-            c["status"] = "front"
-    if chosen:
-        by_id[chosen["id"]]["status"] = "chosen"
-    write_records(base, space, cands, on_front)
+        c["reasons"] = faults or reasons
+        c["status"] = "error" if faults else "dropped" if reasons else "kept"
+    on_front, chosen = [], None
+    if not _errors(cands):
+        kept = [flat(c) for c in post if c["status"] == "kept"]
+        on_front = front(kept) if kept else []
+        chosen = choose(on_front) if on_front else None
+        for c in post:
+            if any(p["id"] == c["id"] for p in on_front):
+                c["status"] = "front"
+        if chosen:
+            by_id[chosen["id"]]["status"] = "chosen"
+    write_records(base, space, cands, on_front, header)
     seconds = [c["layout"]["seconds"] + sum(c["post"][k]["seconds"] for k in CORNERS)
                for c in post if "post" in c]
     (base / "timing.txt").write_text(
@@ -554,6 +579,10 @@ def run(space, out_dir, jobs, hand, layout_toml, log=print):
         f"post-layout candidate (layout, extraction, typ and slow benches, one worker each step): "
         f"{min(seconds):.0f} to {max(seconds):.0f} s\n" if seconds else "no post-layout candidate\n")
     return cands, on_front, chosen
+
+
+def _errors(cands):
+    return [c for c in cands if c.get("status") == "error"]
 
 
 def pick_for_layout(cands, space):
@@ -596,17 +625,22 @@ def columns(space):
     cols = ["id", "status"] + [g for g, o in space.groups.items() if len(o) > 1]
     for g in space.groups:
         cols += [f"{g}_w", f"{g}_l"]
-    cols += ["width_um", "area_um2", "screen_stage_ps", "screen_energy_fj"]
+    cols += ["width_um", "area_um2", "screen_stage_ps", "screen_energy_fj", "high_ns_1", "low_ns_1", "high_ns_2",
+             "low_ns_2"]
     for corner in CORNERS:
         cols += [f"{name}_{corner}" for name in (
             "stage_ps", "fall_ps", "rise_ps", "eo_ps", "eo_minus_fall_ps", "eo_minus_rise_ps",
             "eieo_min_ps", "eieo_max_ps", "energy_fj", "energy_long_fj", "energy_vdd_fj", "energy_allnet_fj",
             "e_pre_fj", "e_eval_fj", "e_data_fj")]
         for e in (1, 2):
-            cols += [f"{name}_{corner}_{e}" for name in (
-                "level_mv", "min_level_pct", "max_level_pct", "split_mv", "eo_idle_pct", "i_pre_ua",
-                "i_eval_idle_ua")]
-    return cols + ["reason"]
+            cols += [f"{name}_{corner}_{e}" for name in END_FIGURES]
+        cols.append(f"eieo_missing_{corner}")
+    return cols + ["screen_reason", "reason"]
+
+
+# Per phase end: the precharge rows' figures, the delays and the rising output at the end of CK low.
+END_FIGURES = ("level_mv", "min_level_pct", "max_level_pct", "split_mv", "eo_idle_pct", "i_pre_ua", "i_eval_idle_ua",
+               "stage_ps", "fall_ps", "rise_ps", "eo_ps", "rise_end_mv")
 
 
 def _fmt(v):
@@ -631,12 +665,14 @@ def record_row(c, space):
         if not figs:
             continue
         for key, v in figs.items():
-            if key != "ends":
+            if key not in ("ends", "eieo_missing"):
                 row[f"{key}_{corner}"] = v
+        row[f"eieo_missing_{corner}"] = "; ".join(figs["eieo_missing"])
         for e, end in figs["ends"].items():
-            for key in ("level_mv", "min_level_pct", "max_level_pct", "split_mv", "eo_idle_pct", "i_pre_ua",
-                        "i_eval_idle_ua"):
+            row[f"high_ns_{e}"], row[f"low_ns_{e}"] = end["high_ns"], end["low_ns"]
+            for key in END_FIGURES:
                 row[f"{key}_{corner}_{e}"] = end[key]
+    row["screen_reason"] = "; ".join(c.get("screen_reasons", []))
     row["reason"] = "; ".join(c.get("reasons", []))
     return {k: _fmt(row.get(k)) for k in columns(space)}
 
@@ -660,8 +696,8 @@ def record_texts(space, cands, on_front, header=""):
     return csv_text(rows, cols, header), csv_text([r for r in rows if r["id"] in ids], cols, header)
 
 
-def write_records(base, space, cands, on_front):
-    records, pareto = record_texts(space, cands, on_front)
+def write_records(base, space, cands, on_front, header=""):
+    records, pareto = record_texts(space, cands, on_front, header)
     (base / "records.csv").write_text(records)
     (base / "pareto.csv").write_text(pareto)
     (base / "records.json").write_text(json.dumps(cands, indent=1, default=str, sort_keys=True) + "\n")
@@ -696,6 +732,11 @@ def summary(cands, on_front, chosen, space):
     for c in cands:
         counts[c["status"]] = counts.get(c["status"], 0) + 1
     lines.append("status: " + ", ".join(f"{k} {v}" for k, v in sorted(counts.items())))
+    faults = _errors(cands)
+    if faults:
+        lines.append("tool faults; the loop stopped after the step they happened in and chose nothing:")
+        lines += [f"  {c['id']}: " + "; ".join(c["reasons"]) for c in faults]
+        return "\n".join(lines) + "\n"
     lines.append("best point of each option (post-layout; level in mV at the short and long phase ends):")
     for g, name, c in best_by_option(cands, space):
         if c is None:
@@ -730,9 +771,14 @@ def source_commit():
     return f"{head}{' with changes' if dirty else ''}" if head else "no git commit"
 
 
+def record_header(space, command, source):
+    return (f"# Generated by `{command}` (seed {space.seed}, n {space.n}, k {space.k}, CK high {space.high_ns[0]:g} "
+            f"to {space.high_ns[1]:g} ns, low {space.low_ns[0]:g} to {space.low_ns[1]:g} ns) on commit {source}; "
+            "do not edit, run the loop again.\n")
+
+
 def commit(space, cands, on_front, chosen, base, command, source):
-    header = (f"# Generated by `{command}` (seed {space.seed}, n {space.n}, k {space.k}) on commit {source}; "
-              "do not edit, run the loop again.\n")
+    header = record_header(space, command, source)
     out = Path("reports/loop")
     out.mkdir(parents=True, exist_ok=True)
     records, pareto = record_texts(space, cands, on_front, header)
@@ -823,6 +869,10 @@ def main(argv=None):
     ap.add_argument("--k", type=int, help="points taken through layout, in place of space.toml's k")
     ap.add_argument("--out", default="build/loop", help="run folder; each candidate in OUT/CELL/ID/")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="workers (default: the cores)")
+    ap.add_argument("--high-ns", type=float, nargs=2, metavar=("SHORT", "LONG"),
+                    help="CK high at the two phase ends, in place of space.toml's (not with --commit)")
+    ap.add_argument("--low-ns", type=float, nargs=2, metavar=("SHORT", "LONG"),
+                    help="CK low at the two phase ends, in place of space.toml's (not with --commit)")
     args = ap.parse_args(argv)
     command = "yacrdl loop " + " ".join(argv)
     try:
@@ -835,15 +885,22 @@ def main(argv=None):
             raise LoopError("n, k and jobs must be counts of at least 1, with k at most n")
         if args.commit and Path(args.out).resolve() != Path("build/loop").resolve():
             raise LoopError("--commit takes the run in build/loop only")
+        if args.commit and (args.high_ns or args.low_ns):
+            raise LoopError("--commit takes the CK phases of space.toml only")
+        if args.high_ns:
+            space.high_ns = list(_range(args.high_ns, "--high-ns"))
+        if args.low_ns:
+            space.low_ns = list(_range(args.low_ns, "--low-ns"))
         hand = Path("cells", space.family, f"{space.family}.cdl")
         layout_toml = Path("cells", space.family, "layout.toml")
         source = source_commit()
-        cands, on_front, chosen = run(space, args.out, args.jobs, hand, layout_toml)
+        cands, on_front, chosen = run(space, args.out, args.jobs, hand, layout_toml,
+                                      header=record_header(space, command, source))
         text = summary(cands, on_front, chosen, space)
         base = Path(args.out, space.cell)
         (base / "summary.txt").write_text(text)
         print(text, end="")
-        if not chosen:
+        if _errors(cands) or not chosen:
             return 1
         if args.commit:
             commit(space, cands, on_front, chosen, base, command, source)

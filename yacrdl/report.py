@@ -53,10 +53,11 @@ class ReportError(Exception):
     """Records a report cannot be made from, with the reason."""
 
 
-def read_records(cell, folder="reports/loop"):
+def read_records(cell, folder="reports/loop", path=None):
+    """The records of a loop run: reports/loop/CELL.csv, or the file at path."""
     import csv
     from pathlib import Path
-    path = Path(folder, f"{cell}.csv")
+    path = Path(path or Path(folder, f"{cell}.csv"))
     try:
         lines = [l for l in path.read_text().splitlines() if not l.startswith("#")]
     except OSError as e:
@@ -124,24 +125,60 @@ def loop_tables(cell, load_ff, slew_ps, rows=None):
                    + " | ".join(num(kits[(c, corner)]["delay_ps"]) for c in KIT_CELLS) + " |")
         out.append(f"| CK to EO, {corner} (ps) | {num(fnum(hand, f'eo_ps_{corner}'))} | "
                    f"{num(fnum(chosen, f'eo_ps_{corner}'))} | none | none |")
+        out.append(f"| EI to EO, {corner} (ps) | {eieo(hand, corner)} | {eieo(chosen, corner)} | none | none |")
         out.append(f"| energy per evaluation, {corner} (fJ) | {num(fnum(hand, f'energy_fj_{corner}'))} | "
                    f"{num(fnum(chosen, f'energy_fj_{corner}'))} | "
                    + " | ".join(num(kits[(c, corner)]["energy_fj"]) for c in KIT_CELLS) + " |")
     out.append(f"| area (um2) | {num(fnum(hand, 'area_um2'), 4)} | {num(fnum(chosen, 'area_um2'), 4)} | "
                + " | ".join(num(kits[(c, 'typ')]["area_um2"], 4) for c in KIT_CELLS) + " |")
-    from yacrdl import loop
-    space = loop.read_space(cell)
-    claim = f"{space.high_ns[0]:g} ns to {space.high_ns[1]:g} ns"
-    if space.low_ns != space.high_ns:
-        claim = f"high {claim}, low {space.low_ns[0]:g} ns to {space.low_ns[1]:g} ns"
-    held = [claim if r["status"] in KEPT else f"none ({r['status']})" for r in (hand, chosen)]
+    held = [phases(r) if r["status"] in KEPT else f"none ({r['status']})" for r in (hand, chosen)]
     out.append(f"| CK phases held, both corners | {held[0]} | {held[1]} | static | static |")
+    return "\n".join(out) + "\n"
+
+
+def phases(row):
+    """The CK phases a point ran at, from its record."""
+    high = [fnum(row, f"high_ns_{e}") for e in (1, 2)]
+    low = [fnum(row, f"low_ns_{e}") for e in (1, 2)]
+    if None in high + low:
+        raise ReportError(f"candidate {row['id']}: no CK phases in its record")
+    claim = f"{high[0]:g} ns to {high[1]:g} ns"
+    return claim if low == high else f"high {claim}, low {low[0]:g} ns to {low[1]:g} ns"
+
+
+def eieo(row, corner):
+    """EI to EO over the vectors, with the vectors where EI or EO never crossed."""
+    least, most = fnum(row, f"eieo_min_ps_{corner}"), fnum(row, f"eieo_max_ps_{corner}")
+    text = "none" if least is None else f"{num(least)} to {num(most)}"
+    missing = row.get(f"eieo_missing_{corner}")
+    if missing is None:
+        raise ReportError(f"records have no column eieo_missing_{corner}")
+    return f"{text}; not crossed: {missing}" if missing else text
+
+
+def end_tables(cell, rows=None):
+    """Per point through layout, corner and phase end: the delays and the rising output at the end of CK
+    low."""
+    rows = rows or read_records(cell)
+    out = ["| point | status | corner | CK high/low (ns) | CK to fall (ps) | CK to rise (ps) | stage (ps) | "
+           "CK to EO (ps) | rising output at the end of CK low, lowest (mV) |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if r["status"] not in KEPT + ("dropped",):
+            continue
+        for corner in ("typ", "slow"):
+            for e in (1, 2):
+                c = f"{corner}_{e}"
+                out.append(f"| {r['id']} | {r['status']} | {corner} | {num(fnum(r, f'high_ns_{e}'))}/"
+                           f"{num(fnum(r, f'low_ns_{e}'))} | {num(fnum(r, f'fall_ps_{c}'))} | "
+                           f"{num(fnum(r, f'rise_ps_{c}'))} | {num(fnum(r, f'stage_ps_{c}'))} | "
+                           f"{num(fnum(r, f'eo_ps_{c}'))} | {num(fnum(r, f'rise_end_mv_{c}'))} |")
     return "\n".join(out) + "\n"
 
 
 def option_tables(cell, rows=None, folder="build/report"):
     from pathlib import Path
-    from yacrdl import eo_gate, loop, netlist
+    from yacrdl import eo_gate, loop, netlist, sim
     rows = rows or read_records(cell)
     space = loop.read_space(cell)
     hand = Path("cells", space.family, f"{space.family}.cdl")
@@ -161,16 +198,17 @@ def option_tables(cell, rows=None, folder="build/report"):
                 continue
             gate = []
             for corner in ("typ", "slow"):
-                levels = [fnum(r, f"level_mv_{corner}_{e}") for e in (1, 2)]
+                levels = [fnum(r, f"min_level_pct_{corner}_{e}") for e in (1, 2)]
                 if None in levels:
                     gate.append("none")
                     continue
+                lowest = min(levels) / 100 * sim.CORNERS[corner]["vdd"] * 1e3
                 out = Path(folder, cell, r["id"])
                 out.mkdir(parents=True, exist_ok=True)
                 cdl = out / f"{cell}.cdl"
                 cdl.write_text(netlist.sized_text(hand, cell, loop.device_sizes(hand, {"sizes": sizes_of(r, space)})))
-                got = eo_gate.run(cdl, corner, min(levels), out / f"eo_{corner}")
-                gate.append(f"{min(levels):.0f}: {got['eo_mv']:.3g}, {got['eo_static_ua']:.3g}")
+                got = eo_gate.run(cdl, corner, lowest, out / f"eo_{corner}")
+                gate.append(f"{lowest:.0f}: {got['eo_mv']:.3g}, {got['eo_static_ua']:.3g}")
             reason = r["reason"].split("; ")[0] if r["reason"] else ""
             energy.append(f"| {g} {option} | {r['id']} | {r['status']} | {num(fnum(r, 'stage_ps_typ'))} / "
                           f"{num(fnum(r, 'stage_ps_slow'))} | {num(fnum(r, 'energy_fj_typ'))} | "
@@ -189,12 +227,14 @@ def option_tables(cell, rows=None, folder="build/report"):
 def main(argv=None):
     import sys
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in ("loop", "options"):
-        print("usage: python3 -m yacrdl.report loop|options CELL", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[0] not in ("loop", "options", "ends") or (len(argv) == 3 and argv[0] != "ends"):
+        print("usage: python3 -m yacrdl.report loop|options CELL, or ends CELL [RECORDS]", file=sys.stderr)
         return 2
     from yacrdl import bench, eo_gate, kit, loop, sim
     try:
-        if argv[0] == "loop":
+        if argv[0] == "ends":
+            print(end_tables(argv[1], read_records(argv[1], path=argv[2] if len(argv) == 3 else None)), end="")
+        elif argv[0] == "loop":
             conf = bench.settings()
             print(loop_tables(argv[1], conf["out_ff"], conf["input_ramp_ps"]), end="")
         else:

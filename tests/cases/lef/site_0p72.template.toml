@@ -1,0 +1,4 @@
+[site]
+name = "WideSite"
+width = 0.72
+height = 3.78

@@ -1,0 +1,4 @@
+[site]
+name = "CoreSite"
+width = 0.96
+height = 3.78

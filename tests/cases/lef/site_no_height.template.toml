@@ -1,0 +1,3 @@
+[site]
+name = "CoreSite"
+width = 0.48
