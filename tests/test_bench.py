@@ -76,3 +76,23 @@ def test_drivers_are_copies_of_the_cell():
 def test_committed_deck_is_generated(tmp_path):
     subprocess.run([sys.executable, "-m", "yacrdl.cli", "decks", str(tmp_path)], check=True)
     assert (tmp_path / "precharge.sp").read_text() == Path("benches/precharge.sp").read_text()
+
+
+# PHASES OF A CHAIN RUN FROM THE COMMAND LINE
+@pytest.mark.parametrize("words, want", [
+    ([], ("", None)),
+    (["build/x"], ("build/x", None)),
+    (["--phases", "2.5", "2.5", "50", "50"], ("", ((2.5, 2.5), (50.0, 50.0)))),
+    (["build/x", "--phases", "5", "2.5", "50", "40"], ("build/x", ((5.0, 2.5), (50.0, 40.0)))),
+])
+def test_chain_phases_from_the_command_line(words, want):
+    from yacrdl import cli
+    assert cli.phases_given(words) == want
+
+
+@pytest.mark.parametrize("words", [["--phases", "2.5", "2.5", "50"], ["--phases", "2.5", "x", "50", "50"],
+                                   ["--phases", "0", "2.5", "50", "50"], ["a", "b"]])
+def test_chain_phases_that_cannot_be_read_fail(words):
+    from yacrdl import cli
+    with pytest.raises(cli.StepError):
+        cli.phases_given(words)

@@ -113,12 +113,43 @@ def test_delay_against_ck_low(delay, kept):
     assert vec["errors"] == []
 
 
+@pytest.mark.parametrize("fall, rise", [(1.7e-9, 1.1e-9), (1.1e-9, 1.7e-9)])
+def test_stage_delay_is_the_later_output(fall, rise):
+    vec = vectors(edit(TYP, 1, fall_2=fall, rise_2=rise))[1]
+    assert vec["stage"] == pytest.approx(1700.0)
+
+
 def test_failed_rising_output_is_a_note():
     entry = chain.figures((CASES / "failed_rise.txt").read_text(), CONF)["c1"]["ends"][1]
     vec = entry["vectors"][2]
     assert vec["rise"] is None and vec["stage"] is None
     assert len(vec["notes"]) == 1
     assert entry["errors"] == []
+
+
+# PRECHARGE PICKS
+
+def precharge_of(text, end=1):
+    return chain.figures(settled(text, end), CONF, full=False)["c1"]["ends"][end]["precharge"]
+
+
+# X_N over X by 30 mV in one vector, X over X_N by 10 mV in the other
+@pytest.mark.parametrize("first, second", [((0.600, 0.630), (0.625, 0.615)), ((0.625, 0.615), (0.600, 0.630))])
+def test_split_is_the_widest_pair_of_any_sign(first, second):
+    pre = precharge_of(edit(TYP, 1, lx_1=first[0], lxn_1=first[1], lx_3=second[0], lxn_3=second[1]))
+    assert pre["split_mv"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("lx_2, lxn_idle", [(0.55, 0.57), (0.57, 0.55)])
+def test_lowest_level_is_the_least_output(lx_2, lxn_idle):
+    pre = precharge_of(edit(TYP, 1, lx_2=lx_2, lxn_idle=lxn_idle))
+    assert pre["min_level_pct"] == pytest.approx(0.55 / VDD * 100)
+
+
+@pytest.mark.parametrize("lxn_1, lx_4", [(0.70, 0.68), (0.68, 0.70)])
+def test_highest_level_is_the_greatest_output(lxn_1, lx_4):
+    pre = precharge_of(edit(TYP, 1, lxn_1=lxn_1, lx_4=lx_4))
+    assert pre["max_level_pct"] == pytest.approx(0.70 / VDD * 100)
 
 
 # EI TO EO
@@ -166,9 +197,15 @@ def test_drivers_level_settled(apart_mv, ok):
             chain.figures(text, CONF)
 
 
-def test_missing_first_delay_is_an_error():
+def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one():
     # The precharge deck has no delay measures, so a chain-state log must not pass for one.
     text = (CASES / "missing_first_delay.txt").read_text()
     with pytest.raises(chain.ChainError, match="c1_fall_1"):
         chain.figures(text, CONF)
-    assert chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]["split_mv"] >= 0
+    pre = chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]
+
+    # last pass of end 1
+    assert pre["split_mv"] == pytest.approx((0.6199906 - 0.6199732) * 1e3)   # A B = 00 and idle
+    assert pre["min_level_pct"] == pytest.approx(0.6179002 / VDD * 100)     # X, A B = 11
+    assert pre["max_level_pct"] == pytest.approx(0.6211190 / VDD * 100)     # X_N, A B = 01
+    assert pre["eo_idle_pct"] == pytest.approx(1.274361e-2 / VDD * 100)

@@ -72,12 +72,25 @@ def test_values_past_limits_are_reported_unrounded(monkeypatch, capsys):
 
 # WHOLE LOGS
 
-def test_typ_log(capsys):
+# The extracted crdl_xor2_1 at typ in reports/chain_state.md, as printed there, with the phase end of each
+REPORTED = {
+    "worst_split_mv": ("0.0174", 10),
+    "min_level_pct": ("51.5", 10),
+    "max_level_pct": ("58.0", 50),
+    "worst_eo_idle_pct": ("1.06", 10),
+}
+
+
+def test_typ_log_prints_the_reported_figures(capsys):
     assert precharge.main([str(TYP)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines[::2]] == FIGURES
-    where = re.compile(r"  from crdl_xor2_1, CK high (10|50) ns, low (10|50) ns")
-    assert all(where.fullmatch(line) for line in lines[1::2])
+    for line, where in zip(lines[::2], lines[1::2]):
+        figure, value = line.split(" = ")
+        text, ns = REPORTED[figure]
+        digits = len(text.split(".")[1])
+        assert f"{float(value):.{digits}f}" == text, figure
+        assert where == f"  from crdl_xor2_1, CK high {ns} ns, low {ns} ns", figure
 
 
 @pytest.mark.parametrize("name", BROKEN)

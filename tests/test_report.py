@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from yacrdl import report
+from yacrdl import eo_gate, report
 
+REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "report"
 ROWS = report.read_records("records", CASES)
 
@@ -50,3 +51,46 @@ def test_missing_records_fail(tmp_path):
     (tmp_path / "crdl_empty.csv").write_text("# nothing but a header line\nid,status\n")
     with pytest.raises(report.ReportError, match="no records"):
         report.read_records("crdl_empty", tmp_path)
+
+
+# EO GATE OF THE OPTION TABLES
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_eo_gate_runs_at_the_lowest_level_of_the_point(flip, tmp_path, monkeypatch):
+    monkeypatch.chdir(REPO)
+    row = dict(report.read_records("hand_point", CASES)[0])
+    for corner, ends in (("typ", (48.0, 52.0)), ("slow", (47.0, 50.0))):    # % VDD
+        for e, pct in enumerate(reversed(ends) if flip else ends, 1):
+            row[f"min_level_pct_{corner}_{e}"] = str(pct)
+
+    calls = []
+
+    def fake_run(cdl, corner, level_mv, folder):
+        calls.append((corner, level_mv))
+        return {"eo_mv": 1.0, "eo_static_ua": 0.1}
+    monkeypatch.setattr(eo_gate, "run", fake_run)
+    report.option_tables("crdl_xor2_1", [row], folder=tmp_path)
+
+    want = {"typ": 0.48 * 1200, "slow": 0.47 * 1080}
+    assert {corner for corner, _ in calls} == set(want)
+    for corner, level in calls:
+        assert level == pytest.approx(want[corner]), corner
+
+
+# LOOP TABLE FIGURES FROM THE RECORD
+def test_ck_phases_come_from_the_points_record():
+    row = {"id": "d003", "high_ns_1": "2.5", "low_ns_1": "2.5", "high_ns_2": "50", "low_ns_2": "50"}
+    assert report.phases(row) == "2.5 ns to 50 ns"
+    row.update(low_ns_1="5")
+    assert report.phases(row) == "high 2.5 ns to 50 ns, low 5 ns to 50 ns"
+    with pytest.raises(report.ReportError, match="no CK phases in its record"):
+        report.phases(dict(row, high_ns_2=""))
+
+
+def test_ei_to_eo_names_the_vectors_that_never_crossed():
+    row = {"id": "hand", "eieo_min_ps_typ": "47.5", "eieo_max_ps_typ": "293", "eieo_missing_typ": ""}
+    assert report.eieo(row, "typ") == "47.5 to 293"
+    row["eieo_missing_typ"] = "CK 50/50 ns: 10: EI does not reach 80 % before the run ends"
+    assert report.eieo(row, "typ").endswith("; not crossed: CK 50/50 ns: 10: EI does not reach 80 % before the run ends")
+    with pytest.raises(report.ReportError, match="no column eieo_missing_slow"):
+        report.eieo(dict(row, eieo_min_ps_slow="", eieo_max_ps_slow=""), "slow")

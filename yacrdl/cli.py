@@ -9,10 +9,11 @@
     python3 -m yacrdl.cli lef CELL       build/lef/CELL.lef from the GDS
     python3 -m yacrdl.cli paths CELL...  reports/layout_paths.md
     python3 -m yacrdl.cli decks DIR      DIR/precharge.sp, the precharge bench over every CRDL cell
-    python3 -m yacrdl.cli chain CELL NETLIST CORNER [DIR]
+    python3 -m yacrdl.cli chain CELL NETLIST CORNER [DIR] [--phases H1 L1 H2 L2]
                                          the chain-state bench of CELL on NETLIST at both ends of its
-                                         CK phases; DIR defaults to build/chain/PARENT-STEM/CORNER,
-                                         e.g. build/chain/extracted-crdl_xor2_1/typ
+                                         CK phases, or at the two ends given in ns; DIR defaults to
+                                         build/chain/PARENT-STEM/CORNER, e.g.
+                                         build/chain/extracted-crdl_xor2_1/typ
 """
 import json
 import sys
@@ -137,8 +138,26 @@ def subckt_of(path):
     return names[0]
 
 
+def phases_given(words):
+    """(folder, phases) from the words after CORNER: an optional folder and --phases H1 L1 H2 L2."""
+    if "--phases" not in words:
+        if len(words) > 1:
+            raise StepError(f"unexpected words {words[1:]}")
+        return (words[0] if words else ""), None
+    at = words.index("--phases")
+    values, rest = words[at + 1:at + 5], words[:at] + words[at + 5:]
+    try:
+        ns = [float(v) for v in values]
+    except ValueError:
+        raise StepError(f"--phases takes four times in ns, not {values}")
+    if len(ns) != 4 or min(ns) <= 0 or len(rest) > 1:
+        raise StepError("--phases takes four times in ns above 0 (high and low of the short end, then the long)")
+    return (rest[0] if rest else ""), ((ns[0], ns[1]), (ns[2], ns[3]))
+
+
 @step
-def chain_(cell, path, corner, folder=""):
+def chain_(cell, path, corner, *words):
+    folder, phases = phases_given(list(words))
     key, _ = sim.corner(corner)
     path = Path(path)
     if not path.is_file():
@@ -146,7 +165,7 @@ def chain_(cell, path, corner, folder=""):
     # The sized CDL and the extraction share a stem, so the netlist's folder is in the run folder's name.
     folder = Path(folder or Path("build/chain", f"{path.resolve().parent.name}-{path.stem}", key))
     conf = bench.settings()
-    deck = bench.chain_deck(cell, bench.phases(cell), conf, subckt=subckt_of(path))
+    deck = bench.chain_deck(cell, phases or bench.phases(cell), conf, subckt=subckt_of(path))
     log = sim.run(deck, path, folder, key)
     found = chain.figures(log, conf, {"c1": cell})["c1"]
     found.update(netlist=str(path), corner=key)

@@ -188,6 +188,7 @@ def option_tables(cell, rows=None, folder="build/report"):
     pre = ["| option | point | corner | CK high/low (ns) | level (mV) | lowest / highest (% VDD) | split (mV) | "
            "EO idle peak (% VDD) | VDD current, end of CK high (uA) | idle, end of CK low (uA) |",
            "|---|---|---|---|---|---|---|---|---|---|"]
+    gates = {}    # one EO-gate run per point and corner
     for g, opts in space.groups.items():
         if len(opts) < 2:
             continue
@@ -203,11 +204,13 @@ def option_tables(cell, rows=None, folder="build/report"):
                     gate.append("none")
                     continue
                 lowest = min(levels) / 100 * sim.CORNERS[corner]["vdd"] * 1e3
-                out = Path(folder, cell, r["id"])
-                out.mkdir(parents=True, exist_ok=True)
-                cdl = out / f"{cell}.cdl"
-                cdl.write_text(netlist.sized_text(hand, cell, loop.device_sizes(hand, {"sizes": sizes_of(r, space)})))
-                got = eo_gate.run(cdl, corner, lowest, out / f"eo_{corner}")
+                if (r["id"], corner) not in gates:
+                    out = Path(folder, cell, r["id"])
+                    out.mkdir(parents=True, exist_ok=True)
+                    cdl = out / f"{cell}.cdl"
+                    cdl.write_text(netlist.sized_text(hand, cell, loop.device_sizes(hand, {"sizes": sizes_of(r, space)})))
+                    gates[(r["id"], corner)] = eo_gate.run(cdl, corner, lowest, out / f"eo_{corner}")
+                got = gates[(r["id"], corner)]
                 gate.append(f"{lowest:.0f}: {got['eo_mv']:.3g}, {got['eo_static_ua']:.3g}")
             reason = r["reason"].split("; ")[0] if r["reason"] else ""
             energy.append(f"| {g} {option} | {r['id']} | {r['status']} | {num(fnum(r, 'stage_ps_typ'))} / "
