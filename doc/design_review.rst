@@ -5,8 +5,9 @@ The plan ("yacrdl architecture") was reviewed before any cell was drawn, and aga
 cell, by reviewers who had no part in it. Their findings are DR-1 to DR-19 of "Design review of the
 yacrdl plan". Five further cases came from a reading of the plan and the
 specification without simulation, and are numbered here as second-review cases 1 to 5. We keep one
-row for each, with the test or run that covers it today. A fix that is not built yet is a row of the
-pending list (signoff/pending), named below by its key.
+row for each, with the test or run that covers it today. The figures of the failing-case column are
+the reviewers' own, from that document's hand calculations and runs, and were not run again here. A
+fix that is not built yet is a row of the pending list (signoff/pending), named below by its key.
 
 Severity is high when the cell or a check fails in use, medium when a figure is wrong or a limit holds
 only under a stated condition, and low when the fault costs run time or convenience.
@@ -32,10 +33,12 @@ Findings
        precharge level (crdl_xor2 CDL). The locked row eo_idle keeps an idle EO at most 10 % of VDD.
      - The loop applies eo_idle at both corners and both ends of the claimed CK phases to every point
        taken through layout (``tests/test_loop.py``: 10 % holds, 10.01 % drops). In the loop's run
-       all 20 points that put sg13_lv_pmos MP3/MP4 beside a thick-oxide pair failed it, before or
-       after layout, d052 at 100 % of VDD at typ, and the EO gate's static bench shows why
+       of record (commit bc49201) all 20 points that put sg13_lv_pmos MP3/MP4 beside a thick-oxide
+       pair failed it before layout (record column ``screen_reason``), and d052 again after layout
+       at 100 % of VDD at typ. The EO gate's static bench shows why
        (``tests/test_eo_gate.py``; report "crdl_xor2_1 sizing loop"). Signoff's precharge bench holds
-       the row on the chosen point at 5 ns and 50 ns.
+       the row on the chosen point at 5 ns and 50 ns: in the CI run of commit eac459c the idle EO
+       peaked at 2.06 % of VDD at typ and 3.32 % at slow, both at 5 ns.
    * - DR-2
      - The hv pair precharges to 50 % of VDD, so a 50 % measure from CK to X finds the crossing of
        the period before (-5.00 ns at typ) or none at all.
@@ -154,8 +157,10 @@ Findings
        above 80 % at the CK edge.
      - The loop judges every point at both ends of the phases in space.toml, and writes the chosen
        point's range, 5 ns to 50 ns for crdl_xor2_1, into ``cells/crdl_xor2/ck_phases.toml``, which the
-       precharge bench reads. Signoff's precharge bench passes the four rows at both ends. The 80 % void
-       rule is tested in ``tests/test_chain.py``. In the loop's run the best lv_long pair split 87 mV
+       precharge bench reads. Signoff's precharge bench passes the four rows at both ends. In the CI
+       run of commit eac459c the worst split was 0.105 mV (slow, 50 ns) and the levels lay between
+       48.2 % (slow, 5 ns) and 60.2 % (slow, 50 ns) of VDD. The 80 % void
+       rule is tested in ``tests/test_chain.py``. In the loop's run of record (commit bc49201) the best lv_long pair split 87 mV
        after 50 ns at slow (report "Precharge study"). The 2.5 ns aim is open (``design:ck_phase_range``).
    * - DR-16
      - A pin that only feeds gates returns its charge, so its net term is 0.3 fJ while the clock
@@ -175,7 +180,7 @@ Findings
        against the rising output is a recorded column.
      - The loop drops a point whose EO crosses 80 % at or before its falling output crosses 20 % in any
        vector, corner or phase end (``tests/test_loop.py``: 0.5 ps after holds, 0 ps and 3 ps before
-       drop), and records EO less the rising output as a column. In the loop's run it dropped the
+       drop), and records EO less the rising output as a column. In the loop's run of record (commit bc49201) it dropped the
        sg13_lv_pmos MP3/MP4 point, whose EO led by 49 ps at typ (report "crdl_xor2_1 sizing loop").
    * - DR-18
      - The lv variant looked sound with ideal inputs but splits 221 mV in the chain state. The falling
@@ -196,7 +201,8 @@ Findings
      - The error rule binds the CK-to-output delays only. EI to EO is a signed figure and never a drop
        reason, and a missing EI crossing is recorded with its reason.
      - ``tests/test_chain.py``: a negative EI to EO is kept with no error, and a failed EI crossing
-       gives no figure and a reason. On the hand CDL at typ, A B = 1 1 reads -18 ps.
+       gives no figure and a reason. On the hand CDL at typ, A B = 1 1 reads -18 ps (report
+       "Chain-state and precharge benches", commit 4f8692a).
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a
@@ -230,8 +236,9 @@ Findings
      - medium
      - Each cell states its shortest and longest CK-high and CK-low times, the rows are run at both,
        and Liberty (min_pulse_width) and the datasheets publish them.
-     - Signoff's precharge bench at both ends of crdl_xor2_1's CK phases. Liberty and the datasheet
-       are open (``review2:ck_width``).
+     - Signoff's precharge bench at both ends of crdl_xor2_1's CK phases, 5 ns and 50 ns, met all
+       four rows at both corners in the CI run of commit eac459c (report "Chain-state and precharge
+       benches"). Liberty and the datasheet are open (``review2:ck_width``).
    * - case 5
      - Q = 1 with A at 1.2 V on 5 fF and A_N at 0 V on 10 fF. MN1 shares both rails down to 0.4 V,
        below a 0.45 V threshold, so set and reset act together and Q can flip.
@@ -267,6 +274,8 @@ crdl_xor2_1 CK limits
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
 benches. The loop wrote that range with its chosen point, which held every rule at both ends and both
-corners on the extraction, and signoff's precharge bench holds the four locked rows there. With 2.5 ns
-phases no point of the loop held at slow: the hand point's rising output stopped at 813 mV (80 % is
-864 mV) and an idle EO peaked at 11.1 % of VDD (report "crdl_xor2_1 sizing loop", section Aim).
+corners on the extraction, and signoff's precharge bench holds the four locked rows there. In the CI
+run of commit eac459c its worst split was 0.105 mV, its levels 48.2 % to 60.2 % of VDD and its idle
+EO at most 3.32 % of VDD, all at slow. With 2.5 ns phases no point of the loop held at slow: the hand
+point's rising output ended CK low as low as 764 mV (80 % is 864 mV) and an idle EO peaked at 11.1 %
+of VDD (the 2.5 ns run on commit bc49201, report "crdl_xor2_1 sizing loop", section Aim).

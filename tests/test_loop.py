@@ -526,3 +526,17 @@ def test_screening_reasons_stay_beside_the_post_layout_ones():
                       reasons=["slow, CK 5/5 ns: precharge_split 87 over 50"])
     assert row["screen_reason"] == "typ, pre-layout, CK 5/5 ns: eo_idle 11.1 over 10"
     assert row["reason"] == "slow, CK 5/5 ns: precharge_split 87 over 50"
+
+
+@pytest.mark.parametrize("script, words", [("exit 0\n", "empty log"), ("echo partial\nexit 3\n", "exited with 3")])
+def test_ngspice_that_leaves_no_log_or_fails_is_a_tool_fault(tmp_path, monkeypatch, script, words):
+    from yacrdl import sim
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text("#!/bin/sh\n" + script)
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(sim.SimError, match=words):
+        sim.run("* deck\n.end\n", netlist, tmp_path / "run", "typ")

@@ -29,6 +29,7 @@ fixed number of passes set in `benches/chain_state.toml`.
 
     python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow
+    python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow build/chain/hand_2p5 --phases 2.5 2.5 50 50
 
 Any netlist of the cell will do (hand CDL, sized CDL, extraction). The run folder is
 build/chain/PARENT-STEM/CORNER/, for example build/chain/extracted-crdl_xor2_1/typ/ for the first
@@ -63,7 +64,12 @@ workers as the machine has cores (`--jobs`). `build/loop/CELL/` also holds `reco
 `pareto.csv`, `summary.txt` and `timing.txt`. Only `--commit` writes outside `build/`:
 `reports/loop/CELL.csv`, `reports/loop/CELL.pareto.csv`, `cells/FAMILY/chosen.toml`, the cell's entry
 in `ck_phases.toml` and the sized CDL. After a commit, `make update-lef update-decks` brings the LEF
-and the precharge deck along. An empty front exits with status 1 and lists every reason.
+and the precharge deck along. An empty front exits with status 1 and lists every reason. A tool
+fault (ngspice failing or leaving an empty log, a log that cannot be read, `signoff extract` failing or
+missing) is not a design result: the point gets the status `error`, the loop stops after that step,
+chooses nothing, exits with status 1, and `--commit` writes nothing. Each record file begins with the
+command, seed, counts, CK phases and commit that made it. `--high-ns SHORT LONG` and `--low-ns SHORT
+LONG` run the loop at other CK phases than space.toml's, without `--commit`.
 `make loop-ci` (part of `make test`) runs the loop twice with N = 2 and K = 1 into `build/loop_ci/`
 and fails unless the two records are equal.
 
@@ -114,12 +120,12 @@ signoff's spec check with the precharge bench at both corners 168 s, and `.ci/ru
 two cores with `taskset -c 0,1`, `.ci/run` of commit 59856b9 took 385 s, its unit tests 158 s and
 its spec check 181 s.
 
-The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit 25a6348: 60 points
-drawn, 13 through layout) took 1464 s on this machine with 7 workers, 960 s of it screening before
-layout. One point through the fallback path took 228 s to 347 s of worker time: layout and
-`signoff extract` 13 s to 125 s (routing, up to 120 rounds), and the chain-state bench 95 s to 117 s
-at each corner. Refusing a point takes the router longer: 188 s to 222 s for four such points, drawn
-again with `yacrdl.layout.fallback.build`, six at once.
+The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 4` on commit bc49201: 60 points
+drawn, 13 through layout) took 2701 s on this machine with 4 workers, 1628 s of it screening before
+layout, while the 2.5 ns run of the same commit used the other four cores. One point through the
+fallback path took 289 s to 446 s of worker time: layout, `signoff extract` and the chain-state bench
+at each corner. The earlier run of record on commit 25a6348, with 7 workers and nothing else running,
+took 1464 s, and 228 s to 347 s a point through layout.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
-extraction, four ngspice runs at once.
+extraction, four ngspice runs at once, when they were committed in f8388a1.

@@ -4,8 +4,9 @@ A CRDL cell in a chain never sees rail inputs while CK is high. Its data inputs 
 stage's precharge level, they leave it only after CK falls, and EI is the driving stage's EO. The
 chain-state bench (`yacrdl/bench.py`) puts the cell under test in exactly that state. Two drivers,
 copies of the cell from the same netlist, make the A and B pairs, and driver A's EO is the cell's EI.
-The loop will judge its candidates with this bench, and signoff's precharge bench runs the same deck
-with its delay and energy measures left out.
+The loop judges its candidates with this bench, and signoff's precharge bench runs the same deck
+with its delay and energy measures left out. Every run in this report was made at commit 4f8692a,
+except the signoff table of commit eac459c.
 
 ## The bench
 
@@ -19,8 +20,9 @@ of the level it was given, or the run is an error. In every run below it landed 
 A transient has two warm-up periods, the vectors A B = 00, 01, 10, 11 in that order, and an idle
 period in which neither driver evaluates. X and X_N of every copy carry 5 fF and EO carries 2 fF. CK
 has 30 ps edges, and the time step is at most 20 ps. The bench runs at both ends of the CK phases that
-the cell claims in `cells/crdl_xor2/ck_phases.toml`, which is 10 ns and 50 ns for CK high and CK low
-alike.
+the cell claims in `cells/crdl_xor2/ck_phases.toml`. That claim is 5 ns and 50 ns for CK high and CK
+low alike since the sizing loop chose its point (report "crdl_xor2_1 sizing loop"). The runs of commit
+4f8692a were made when the claim was 10 ns and 50 ns.
 
 | figure | definition |
 |---|---|
@@ -39,8 +41,10 @@ A vector is void, with its reason, when an output is below 20 % of VDD at the CK
 that is to rise is above 80 % there (DR-2, DR-15). A CK-to-output crossing before CK falls is an
 error. A delay whose crossing never comes, or comes after CK low has ended, is left as none with a
 note. Charges and energies are integrated by 1 F capacitors inside the circuit, so the solver's own
-step rule balances them. `.meas integ` of the sampled pin current read the CK term of a switched
-capacitor 2.1 % low, because it loses part of each step where the current jumps.
+step rule balances them. `.meas integ` of the sampled pin current loses part of each step where the
+current jumps, so it reads a switched capacitor's CK term low. That comparison was made while the bench
+was written and its run was not recorded, so we give no figure for it. The hand checks below hold the
+integrators to within 0.01 %.
 
 ## crdl_xor2_1 as it stands
 
@@ -78,7 +82,8 @@ Pre-layout (the hand CDL):
   the cell's falling output crosses 20 % on the extraction, so MN4 enables the sense pair only after
   the evaluation it is meant to speed up (`design:late_acceleration`).
 - The stage delay is the rising output's, 1.51 to 1.59 ns at typ on the extraction against 134 ps for
-  sg13g2_xor2_1 at 0.1 ns slew and 5 fF. The rise is limited by the hv pair. One sg13_hv_pmos of W 0.5 um
+  sg13g2_xor2_1 at 0.1 ns slew and 5 fF (the kit's typ Liberty, read by `python3 -m yacrdl.report loop
+  crdl_xor2_1`). The rise is limited by the hv pair. One sg13_hv_pmos of W 0.5 um
   and L 0.45 um charges the rising output, 13.7 fF with its load on the extraction ("First-cell
   probes", section 8).
 - Energy per evaluation on the extraction is 30.2 fJ at typ with 10 ns phases. VDD is 82 % of it, the
@@ -97,16 +102,23 @@ Pre-layout (the hand CDL):
 `signoff run signoff/yacrdl.toml` runs `benches/precharge.sp` at each corner on its own extraction,
 and `python3 -m yacrdl.precharge` picks the worst over every cell and phase end. The deck is written
 by `python3 -m yacrdl.cli decks` from the cells of signoff/yacrdl.toml that precharge on CK, and the
-rebuilt check holds it equal to the built one. The run below is the CI run of commit 4f8692a.
+rebuilt check holds it equal to the built one. The table below is from the CI run of commit eac459c,
+with the cell's present claim of 5 ns and 50 ns. The figures are the `post.log` of each corner under
+`build/signoff/yacrdl/spec/precharge/`.
 
 | row | limit | typ_1p20V_25C | slow_1p08V_125C | where the worst is |
 |---|---|---|---|---|
-| precharge_split (mV) | at most 50 | 0.0174 | 0.1046 | 10 ns (typ), 50 ns (slow) |
-| precharge_level_low (% VDD) | at least 30 | 51.49 | 51.41 | 10 ns |
+| precharge_split (mV) | at most 50 | 0.0189 | 0.1046 | 5 ns (typ), 50 ns (slow) |
+| precharge_level_low (% VDD) | at least 30 | 48.72 | 48.16 | 5 ns |
 | precharge_level_high (% VDD) | at most 80 | 57.95 | 60.20 | 50 ns |
-| eo_idle (% VDD) | at most 10 | 1.062 | 1.638 | 10 ns |
+| eo_idle (% VDD) | at most 10 | 2.062 | 3.319 | 5 ns |
 
-All four rows pass. The split is printed in mV and is far below the row's limit, so the bench lists
+The CI run of commit 4f8692a, with the earlier claim of 10 ns and 50 ns, gave the same slow split
+(0.1046 mV at 50 ns) and the same highest levels. Its typ split was 0.0174 mV, and at 10 ns its lowest
+level was 51.49 % (typ) and 51.41 % (slow) and its idle EO 1.062 % (typ) and 1.638 % (slow). The
+shorter CK high leaves the outputs further from the pair's level and EO a little higher.
+
+All four rows pass at both claims. The split is printed in mV and is far below the row's limit, so the bench lists
 it under `as_printed`, which tells signoff that the unit is right.
 
 ## Hand checks

@@ -3,7 +3,8 @@
 Plain ngspice probes of the first cell, crdl_xor2, run on two netlists and kept apart. The chain-state
 and precharge benches (report "Chain-state and precharge benches") have since replaced them, and the
 probe decks, `run.sh` and `tables.py` were removed from benches/probe/. They can be read at commit
-4416100 (`git show 4416100:benches/probe/run.sh`). The figures below are those runs' record.
+4416100 (`git show 4416100:benches/probe/run.sh`). The figures below are those runs' record. They
+were committed with the probe decks in commit f8388a1 and have not been run again since.
 
 | set | command | netlist | sha256 | what it is |
 |---|---|---|---|---|
@@ -50,7 +51,8 @@ level and EI stays low.
 ## Key figures
 
 The key tables of this report (chain state, CK 5 ns) are replaced by the chain-state bench's figures
-at the cell's claimed CK phases of 10 ns and 50 ns, in the report "Chain-state and precharge benches".
+at the CK phases the cell then claimed, 10 ns and 50 ns, in the report "Chain-state and precharge
+benches". The claim is 5 ns to 50 ns since the sizing loop.
 
 ## 1. dr1: EO in an idle evaluation phase, on the cell as drawn and two variants
 
@@ -177,14 +179,14 @@ Extracted: `bash benches/probe/run.sh --netlist build/extracted/crdl_xor2_1.spic
 | slow | 0.0334 | 41.1 | 42.1 | 11.1 FAILS | not met |
 | both | 0.0334 | 41.1 | 46.5 | 11.1 FAILS | not met |
 
-- Precharge level: 569 to 593 mV at typ and 499 to 512 mV at slow pre-layout; 551 to 558 mV and
+- Precharge level: 569 to 593 mV at typ and 499 to 512 mV at slow pre-layout; 551 to 557 mV and
   444 to 455 mV extracted (45.9 to 46.5 % and 41.1 to 42.1 % of VDD). The split is below 1.1 uV
   pre-layout and below 34 uV on the extraction, whose X and X_N are not wired alike. No run is
   void.
 - CK to the falling output: 416 to 444 ps (typ) and 673 to 709 ps (slow) pre-layout; 531 to 576 ps
   and 859 to 950 ps extracted.
 - CK to the rising output: pre-layout it reaches 80 % within the 2.5 ns CK-low phase at both corners
-  (1090 to 1190 ps typ, 1840 to 1990 ps slow; at slow it ends CK low at 981 to 1015 mV, 91 to 94 %
+  (1090 to 1190 ps typ, 1840 to 1990 ps slow; at slow it ends CK low at 981 to 1020 mV, 91 to 94 %
   of VDD). Extracted, 1560 to 1650 ps at typ; at slow it never reaches 80 % (864 mV) within CK low
   and ends at 764 to 812 mV, so d_rise is 'failed', and EO does not reach 80 % either (d_ckeo and
   d_eieo 'failed').
@@ -521,7 +523,7 @@ Does not hold:
   CK from 1.51 to 2.59 fF; CK to the falling output up 28 % (typ) and 30 % (slow); energy per
   evaluation up 43 % and 22 %.
 
-The CK limits the cell states from these runs: CK high and CK low each 10 ns to 50 ns, where the
+The CK limits the cell stated from these runs, before the sizing loop replaced them: CK high and CK low each 10 ns to 50 ns, where the
 extracted cell meets the four rows at both corners in section 3 (at 10 ns, slow: level 557 mV, split
 51.3 uV, EO idle 1.69 % of VDD, rising output at 1080 mV); 2.5 ns meets them at typ only.
 

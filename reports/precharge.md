@@ -11,7 +11,8 @@ extraction, at both ends of the CK phases the cell claims. The locked rows are a
 ## crdl_xor2_1
 
 From the run of record of the "crdl_xor2_1 sizing loop" report (`yacrdl loop crdl_xor2_1 --commit
---jobs 7` on commit 25a6348, seed 1), made by `python3 -m yacrdl.report options crdl_xor2_1`. The
+--jobs 4` on commit bc49201, seed 1), made by `python3 -m yacrdl.report options crdl_xor2_1` on commit
+d2026c5. The
 best point of an option is the kept one of least energy times delay, else the dropped one with the
 fewest reasons. The VDD currents are those of the cell under test, at the end of CK high and at the end
 of the idle CK low, where the data inputs stay at their precharge level and EI stays low.
@@ -45,10 +46,11 @@ We read the table as follows:
   rises with CK-high time only by settling (587 mV at 5 ns, 695 mV at 50 ns, typ).
 - The long thin-oxide pair sits higher (67 % to 82 %) and its split grows with CK-high time, to 46 mV
   at typ and 87 mV at slow after 50 ns. It keeps amplifying the leftover split while CK is high, so no
-  single CK phase range can hold it (DR-15). It also draws three times the hv pair's current at the end
-  of CK high.
+  single CK phase range can hold it (DR-15). At the end of CK high it also draws 1.8 to 4.6 times the hv
+  pair's VDD current, depending on corner and phase end.
 - The thin-oxide MP3/MP4 hold EO only above the level of a thin-oxide pair, and no drawn thin-oxide
   pair held its split. With a thick-oxide pair, every lv and lv_long MP3/MP4 point let an idle EO
-  rise past 10 % before layout (report "crdl_xor2_1 sizing loop").
+  rise past 10 % before layout (record column `screen_reason`), and d052 did so again on its
+  extraction (report "crdl_xor2_1 sizing loop").
 
 The other cells' tables come with them.
