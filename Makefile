@@ -45,11 +45,14 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The loop on a small draw, twice with the same seed: the two records must be equal (DR-10).
-LOOP_CI := --n 2 --k 1
+# Both runs take the same command, so the records' header lines are equal too.
+LOOP_CI := --n 2 --k 1 --out build/loop_ci/run
 loop-ci:
 	rm -rf build/loop_ci
-	$(PYTHON) -m yacrdl.loop crdl_xor2_1 $(LOOP_CI) --out build/loop_ci/first
-	$(PYTHON) -m yacrdl.loop crdl_xor2_1 $(LOOP_CI) --out build/loop_ci/second
+	$(PYTHON) -m yacrdl.loop crdl_xor2_1 $(LOOP_CI)
+	mv build/loop_ci/run build/loop_ci/first
+	$(PYTHON) -m yacrdl.loop crdl_xor2_1 $(LOOP_CI)
+	mv build/loop_ci/run build/loop_ci/second
 	cmp build/loop_ci/first/crdl_xor2_1/records.csv build/loop_ci/second/crdl_xor2_1/records.csv
 	cmp build/loop_ci/first/crdl_xor2_1/pareto.csv build/loop_ci/second/crdl_xor2_1/pareto.csv
 
