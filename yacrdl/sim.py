@@ -70,7 +70,7 @@ def run(deck, netlist, folder, corner_name):
     with (folder / "run.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, env=env)
-    text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+    text = (folder / "run.log").read_text(errors="replace")
     if done.returncode != 0:
         raise SimError(f"{folder}/run.log: ngspice exited with {done.returncode}")
     if not text.strip():
