@@ -70,7 +70,8 @@ def test_precharge_deck_is_the_chain_deck_less_delays():
 def test_drivers_are_copies_of_the_cell():
     deck = bench.chain_deck("crdl_xor2_1", ((10, 10),), subckt="crdl_xor2")
     instances = [line.split()[-1] for line in deck.splitlines() if line.startswith("X")]
-    assert instances == ["crdl_xor2"] * 3
+    # the late drivers' driver, two drivers, the cell with held inputs, the cell under test
+    assert instances == ["crdl_xor2"] * 5
 
 
 def test_committed_deck_is_generated(tmp_path):

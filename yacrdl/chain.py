@@ -112,9 +112,10 @@ def precharge(p, prefix, family, settle_mv):
     vdd = need(p, f"{prefix}_vdd")
     if vdd <= 0:
         raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")
-    keys = [str(k) for k in range(1, len(family.vectors) + 1)] + ["idle"]
+    legal = [str(k) for k in range(1, len(family.vectors) + 1)]
+    keys = legal + bench.skew_keys(family) + ["idle"]
     levels = {k: (need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")) for k in keys}
-    vector_levels = [v for k in keys[:-1] for v in levels[k]]
+    vector_levels = [v for k in legal for v in levels[k]]
     mean = sum(vector_levels) / len(vector_levels)
     given = p.vpf.get(prefix)
     if given is None:
@@ -138,8 +139,24 @@ def precharge(p, prefix, family, settle_mv):
     }
 
 
-def vector(p, prefix, family, k, vec, vdd):
-    """The figures of one legal vector: delays in ps, energy in fJ, currents in uA."""
+def held(p, prefix, family):
+    """The precharge figures of the cell whose data inputs and EI come from ideal sources (DR-24)."""
+    vdd = need(p, f"{prefix}_vdd")
+    keys = [str(k) for k in range(1, len(family.vectors) + 1)] + bench.skew_keys(family) + ["idle"]
+    levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}")) for k in keys}
+    flat = [v for pair in levels.values() for v in pair]
+    return {
+        "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
+        "min_level_pct": min(flat) / vdd * 100,
+        "max_level_pct": max(flat) / vdd * 100,
+        "eo_idle_pct": need(p, f"{prefix}_heo_idle") / vdd * 100,
+        "level_mv": sum(flat) / len(flat) * 1e3,
+    }
+
+
+def vector(p, prefix, family, k, vec, vdd, energy=True):
+    """The figures of one vector: delays in ps, energy in fJ, currents in uA. k is the vector's key in the
+    log: its number for a legal vector, s1, s2 ... for a skewed one, which has no energy measures."""
     x_value = family.function(*vec)
     low_ns = p.low_ns
     lx, lxn = need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")
@@ -173,6 +190,12 @@ def vector(p, prefix, family, k, vec, vdd):
     out["eo_minus_fall"] = out["eo"] - out["fall"] if out["eo"] is not None and out["fall"] is not None else None
     out["eo_minus_rise"] = out["eo"] - out["rise"] if out["eo"] is not None and out["rise"] is not None else None
 
+    # THE DRIVERS' OWN CROSSINGS: the later output of the later driver; the stage delay less it is what
+    # a chain adds per stage
+    crossings = [maybe(p, f"{prefix}_d{edge}{j}_{k}") for j in range(len(family.pairs)) for edge in ("fall", "rise")]
+    out["driver"] = max(crossings) * 1e12 if all(c is not None and c > 0 for c in crossings) else None
+    out["increment"] = out["stage"] - out["driver"] if out["stage"] is not None and out["driver"] is not None else None
+
     # EI TO EO, signed: both follow the same falling rail and race (DR-19)
     ei = maybe(p, f"{prefix}_ei_{k}")
     out["ei"] = ei * 1e12 if ei is not None else None
@@ -186,6 +209,10 @@ def vector(p, prefix, family, k, vec, vdd):
         out["eieo"] = out["eo"] - ei * 1e12
         out["eieo_reason"] = ""
 
+    out["hi"] = need(p, f"{prefix}_hi_{k}") * 1e3
+    out["level_x"], out["level_xn"] = lx * 1e3, lxn * 1e3
+    if not energy:
+        return out
     # ENERGY over the period, CK rise to CK rise
     e_vdd = -vdd * need(p, f"{prefix}_qvdd_{k}")
     e_data = sum(need(p, f"{prefix}_ein_{q.lower()}_{k}") for pair in family.pairs for q in pair)
@@ -200,10 +227,30 @@ def vector(p, prefix, family, k, vec, vdd):
         "energy_allnet": (e_vdd + e_data + e_ck_net + e_ei_net) * 1e15,
         "i_pre": need(p, f"{prefix}_ipre_{k}") * 1e6,
         "i_eval": need(p, f"{prefix}_ieval_{k}") * 1e6,
-        "level_x": lx * 1e3, "level_xn": lxn * 1e3,
-        "hi": need(p, f"{prefix}_hi_{k}") * 1e3,
+        "ck_ff": need(p, f"{prefix}_qck_{k}") / vdd * 1e15,
     })
     return out
+
+
+def hazard(p, prefix, family, i, vec, pair, vdd):
+    """The figures of one hazard vector (another pair's driver a stage late): where X and X_N end CK low
+    and stand when EO crosses 80 %, when each first crosses 20 %, and whether X ends at the function's
+    value. Reported, never a rule; a crossing that does not happen is None."""
+    def ps(name):
+        d = maybe(p, name)
+        return d * 1e12 if d is not None and 0 <= d <= p.low_ns * 1e-9 else None
+    x, xn = need(p, f"{prefix}_zx_{i}"), need(p, f"{prefix}_zxn_{i}")
+    want = family.function(*vec)
+    eo = ps(f"{prefix}_zeo_{i}")
+    at_eo = (maybe(p, f"{prefix}_zxe_{i}"), maybe(p, f"{prefix}_zxne_{i}")) if eo is not None else (None, None)
+    return {
+        "vector": "".join(map(str, vec)), "late": family.pairs[pair][0],
+        "x_mv": x * 1e3, "xn_mv": xn * 1e3,
+        "right": (x > xn) == bool(want) and min(x, xn) < 0.2 * vdd and max(x, xn) > 0.8 * vdd,
+        "eo_ps": eo, "x_at_eo_mv": at_eo[0] * 1e3 if at_eo[0] is not None else None,
+        "xn_at_eo_mv": at_eo[1] * 1e3 if at_eo[1] is not None else None,
+        "fall_x_ps": ps(f"{prefix}_zfx_{i}"), "fall_xn_ps": ps(f"{prefix}_zfxn_{i}"),
+    }
 
 
 def figures(log, conf, cells=None, full=True):
@@ -220,13 +267,21 @@ def figures(log, conf, cells=None, full=True):
             if prefix not in p.vpf:
                 raise ChainError(f"end {end}: stage {prefix} did not run")
             pre = precharge(p, prefix, family, conf["settle_mv"])
-            entry = {"high_ns": p.high_ns, "low_ns": p.low_ns, "precharge": pre}
+            entry = {"high_ns": p.high_ns, "low_ns": p.low_ns, "precharge": pre, "held": held(p, prefix, family)}
             if full:
-                vecs = [vector(p, prefix, family, k, vec, pre["vdd"])
+                vecs = [vector(p, prefix, family, str(k), vec, pre["vdd"])
                         for k, vec in enumerate(family.vectors, 1)]
+                skew = [vector(p, prefix, family, key, vec, pre["vdd"], energy=False)
+                        for key, vec in zip(bench.skew_keys(family), family.skewed)]
+                late = family.pairs[family.late][0]
+                for v in skew:
+                    v["vector"] = f"{v['vector']} with {late} a stage late"
                 entry["vectors"] = vecs
-                entry["void"] = [f"{v['vector']}: {r}" for v in vecs for r in v["void"]]
-                entry["errors"] = [f"{v['vector']}: {r}" for v in vecs for r in v["errors"]]
+                entry["skewed"] = skew
+                entry["hazard"] = [hazard(p, prefix, family, i, vec, j, pre["vdd"])
+                                   for i, (vec, j) in enumerate(family.hazard, 1)]
+                entry["void"] = [f"{v['vector']}: {r}" for v in vecs + skew for r in v["void"]]
+                entry["errors"] = [f"{v['vector']}: {r}" for v in vecs + skew for r in v["errors"]]
                 entry["i_pre_idle"] = need(p, f"{prefix}_ipre_idle") * 1e6
                 entry["i_eval_idle"] = need(p, f"{prefix}_ieval_idle") * 1e6
             ends[end] = entry

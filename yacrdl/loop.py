@@ -1,5 +1,5 @@
-"""The sizing loop of one cell (plan, section 5): draw, screen before layout, take the best through layout,
-extraction and the chain-state bench at both corners, drop what misses a row, choose on the Pareto front.
+"""The sizing loop of one cell: draw, screen before layout, take the best through layout, extraction and
+the chain-state bench at both corners, drop what misses a row, choose on the Pareto front.
 
     python3 -m yacrdl.loop CELL [--commit] [--n N] [--k K] [--seed S] [--out DIR] [--jobs J]
 """
@@ -33,11 +33,18 @@ class LoopError(Exception):
 
 
 # SPACE
+NONE = "none"   # the model of an option that leaves the group's devices out
+
+
 @dataclass
 class Option:
     model: str
-    w: tuple
-    l: tuple
+    w: tuple = None
+    l: tuple = None
+
+    @property
+    def none(self):
+        return self.model == NONE
 
 
 @dataclass
@@ -54,15 +61,36 @@ class Space:
     tie_break: list
     reason: str
     groups: dict = field(default_factory=dict)    # group -> {option name: Option}; "" for a group of one
+    within: dict = field(default_factory=dict)    # group -> the group it is drawn with ("with" in space.toml)
 
     @property
     def ends(self):
         return ((self.high_ns[0], self.low_ns[0]), (self.high_ns[1], self.low_ns[1]))
 
     def combos(self):
-        """Every combination of the groups with more than one option, in the file's order."""
+        """Every combination of the groups with more than one option, in the file's order. A group drawn
+        with another takes its option none wherever that group's option is none, so such combinations
+        are listed once."""
         choice = [g for g, opts in self.groups.items() if len(opts) > 1]
-        return [dict(zip(choice, names)) for names in itertools.product(*(self.groups[g] for g in choice))]
+        out = []
+        for names in itertools.product(*(self.groups[g] for g in choice)):
+            combo = dict(zip(choice, names))
+            for g in choice:
+                if self.left_out(combo, self.within.get(g)):
+                    combo[g] = NONE
+            if combo not in out:
+                out.append(combo)
+        return out
+
+    def left_out(self, combo, group):
+        """Whether a combination leaves a group's devices out: its option is none, or the group it is
+        drawn with is left out."""
+        if group is None:
+            return False
+        opts = self.groups[group]
+        if opts[combo.get(group, "")].none:
+            return True
+        return self.left_out(combo, self.within.get(group))
 
 
 def _range(value, where):
@@ -120,13 +148,24 @@ def read_space(cell, root=".", hand=None, bench_conf=None):
     missing, extra = sorted(set(kinds) - set(groups)), sorted(set(groups) - set(kinds))
     if missing or extra:
         raise LoopError(f"{path}: groups differ from the hand CDL's: missing {missing}, extra {extra}")
-    widest = {("n", False): fallback.widest("n", False), ("p", False): fallback.widest("p", False),
+    # Every PMOS shares one row, so where any option puts a thick-oxide PMOS in it, every PMOS range
+    # must fit the row's window beside a thick-oxide device (DR-21).
+    hv_row = any(isinstance(o, dict) and str(o.get("model", "")).startswith("sg13_hv")
+                 for entry in groups.values() if isinstance(entry, dict)
+                 for o in ([entry] if "model" in entry else entry.values()))
+    widest = {("n", False): fallback.widest("n", False), ("p", False): fallback.widest("p", hv_row),
               ("p", True): fallback.widest("p", True)}
     least_w = _least_width()
     for gname in kinds:
         entry = groups[gname]
         if not isinstance(entry, dict):
             raise LoopError(f"{path}: group.{gname} is not a table")
+        entry = dict(entry)
+        within = entry.pop("with", None)
+        if within is not None:
+            if within not in kinds or within == gname:
+                raise LoopError(f"{path}: group.{gname} is drawn with '{within}', which is not another group")
+            space.within[gname] = within
         table = {"": entry} if "model" in entry else entry
         if not table:
             raise LoopError(f"{path}: group.{gname} has no option")
@@ -136,6 +175,12 @@ def read_space(cell, root=".", hand=None, bench_conf=None):
             if not isinstance(o, dict) or "model" not in o:
                 raise LoopError(f"{where}: no model")
             model = o["model"]
+            if model == NONE:
+                if len(table) < 2 or set(o) != {"model"}:
+                    raise LoopError(f"{where}: an option none leaves the devices out; it has no W or L and "
+                                    "needs another option beside it")
+                opts[oname] = Option(NONE)
+                continue
             if model not in netlist.MODELS:
                 raise LoopError(f"{where}: unknown model '{model}'")
             if netlist.MODELS[model] != kinds[gname]:
@@ -144,12 +189,19 @@ def read_space(cell, root=".", hand=None, bench_conf=None):
             hv = model.startswith("sg13_hv")
             top = widest[(kinds[gname], hv)]
             if w[0] < least_w - 1e-9 or w[1] > top + 1e-9:
-                raise LoopError(f"{where}.w {list(w)} lies outside the row's {least_w:g} to {top:g} um")
+                beside = " beside a thick-oxide device" if kinds[gname] == "p" and hv_row else ""
+                raise LoopError(f"{where}.w {list(w)} lies outside the row's {least_w:g} to {top:g} um{beside}")
             least_l = _hv_least_l() if hv else 0.13
             if l[0] < least_l - 1e-9:
                 raise LoopError(f"{where}.l {list(l)} starts below {least_l:g} um")
             opts[oname] = Option(model, w, l)
         space.groups[gname] = opts
+    for gname, within in space.within.items():
+        if not any(o.none for o in space.groups[within].values()):
+            raise LoopError(f"{path}: group.{gname} is drawn with {within}, which has no option none")
+        if len(space.groups[gname]) > 1 and not any(o.none for o in space.groups[gname].values()):
+            raise LoopError(f"{path}: group.{gname} is drawn with {within} and has options, but no option none "
+                            f"for where {within} is left out")
     if k > n:
         raise LoopError(f"{path}: k ({k}) is more than n ({n})")
     return space
@@ -171,22 +223,22 @@ def snap(value):
 
 def draw(space):
     """N candidates with the seed; the combinations are taken in turn, so every one is drawn once N
-    reaches their count. A PMOS range stops at the row's width when the combination puts a thick-oxide
-    device in the PMOS row."""
+    reaches their count. Every group draws its W and L from the seed's sequence, whatever its option,
+    so a group left out does not shift the draws of the others; its size is then None."""
     rng = random.Random(space.seed)
     combos = space.combos()
-    hv_row_top = fallback.widest("p", True)
     out = []
     for i in range(space.n):
         combo = combos[i % len(combos)]
-        chosen = {g: opts[combo.get(g, "")] for g, opts in space.groups.items()}
-        hv_row = any(o.model.startswith("sg13_hv") for o in chosen.values() if netlist.MODELS[o.model] == "p")
         sizes = {}
-        for g, o in chosen.items():
-            w_top = min(o.w[1], hv_row_top) if hv_row and netlist.MODELS[o.model] == "p" else o.w[1]
-            w = snap(rng.uniform(o.w[0], max(o.w[0], w_top)))
-            l = snap(rng.uniform(*o.l))
-            sizes[g] = (o.model, w, l)
+        for g, opts in space.groups.items():
+            o = opts[combo.get(g, "")]
+            w = rng.random()
+            l = rng.random()
+            if space.left_out(combo, g):
+                sizes[g] = None
+                continue
+            sizes[g] = (o.model, snap(o.w[0] + w * (o.w[1] - o.w[0])), snap(o.l[0] + l * (o.l[1] - o.l[0])))
         out.append({"id": f"d{i + 1:03d}", "draw": i + 1, "options": dict(combo), "sizes": sizes})
     return out
 
@@ -200,23 +252,41 @@ def hand_point(space, hand):
 
 
 def fixed_point(space, sizes, name, where):
-    """A candidate that is not drawn (the hand point, the committed chosen point)."""
+    """A candidate that is not drawn (the hand point, the committed chosen point); a group sized None
+    is left out."""
+    missing = sorted(set(space.groups) - set(sizes))
+    if missing:
+        raise LoopError(f"{where}: no size for group(s) {missing}")
     options = {}
     for g, opts in space.groups.items():
         if len(opts) == 1:
             continue
-        model, w, l = sizes[g]
-        fits = [option for option, o in opts.items() if o.model == model and o.l[0] <= l <= o.l[1]]
+        if sizes[g] is None:
+            fits = [option for option, o in opts.items() if o.none]
+            what = "left out"
+        else:
+            model, w, l = sizes[g]
+            fits = [option for option, o in opts.items() if o.model == model and o.l[0] <= l <= o.l[1]]
+            what = f"{model}, L {l:g} um"
         if not fits:
-            raise LoopError(f"{where}: group {g} ({model}, L {l:g} um) matches no option of the space")
+            raise LoopError(f"{where}: group {g} ({what}) matches no option of the space")
         options[g] = fits[0]
+    for g in space.groups:
+        if space.left_out(options, g) != (sizes[g] is None):
+            raise LoopError(f"{where}: group {g} is {'left out' if sizes[g] is None else 'sized'}, but the "
+                            f"options {options} {'keep' if sizes[g] is None else 'leave out'} its devices")
     return {"id": name, "draw": 0, "options": options, "sizes": {g: sizes[g] for g in space.groups}}
 
 
 def device_sizes(hand, cand):
+    """Per device of the hand CDL (w, l, model) from a candidate's group sizes, or None where its group is
+    left out."""
     cell = netlist.read(hand)
-    return {d.name: (cand["sizes"][d.group][1], cand["sizes"][d.group][2], cand["sizes"][d.group][0])
-            for d in cell.devices}
+    out = {}
+    for d in cell.devices:
+        size = cand["sizes"][d.group]
+        out[d.name] = None if size is None else (size[1], size[2], size[0])
+    return out
 
 
 # JUDGING
@@ -246,12 +316,14 @@ def judge(corner, figs, rows):
     reasons = []
     for e, end in figs["ends"].items():
         at = f"{corner}, CK {end['high_ns']:g}/{end['low_ns']:g} ns"
-        for key, (least, most, name) in rows.items():
-            v = end[key]
-            if least is not None and v < least:
-                reasons.append(f"{at}: {name} {v:.4g} under {least:g}")
-            if most is not None and v > most:
-                reasons.append(f"{at}: {name} {v:.4g} over {most:g}")
+        # The rows hold in the chain state and with the data inputs held at the precharge level (DR-24)
+        for where, figs in ((at, end), (f"{at}, inputs held", end["held"])):
+            for key, (least, most, name) in rows.items():
+                v = figs[key]
+                if least is not None and v < least:
+                    reasons.append(f"{where}: {name} {v:.4g} under {least:g}")
+                if most is not None and v > most:
+                    reasons.append(f"{where}: {name} {v:.4g} over {most:g}")
         for r in end["void"]:
             reasons.append(f"{at}: void run, {r}")
         for r in end["errors"]:
@@ -274,17 +346,28 @@ def summarise(found, phase_split):
     figures of the front."""
     ends = {}
     for e, end in found["ends"].items():
-        pre, vecs = end["precharge"], end["vectors"]
+        pre, vecs, skew = end["precharge"], end["vectors"], end["skewed"]
         if len(phase_split[e]) != len(vecs):
             raise chain.ChainError(f"end {e}: {len(phase_split[e])} rows of phase energy for {len(vecs)} vectors")
-        unresolved = [f"{v['vector']}: {n}" for v in vecs for n in v["notes"]]
+        unresolved = [f"{v['vector']}: {n}" for v in vecs + skew for n in v["notes"]]
+        hold = end["held"]
         ends[e] = {
             "high_ns": end["high_ns"], "low_ns": end["low_ns"],
             "split_mv": pre["split_mv"], "min_level_pct": pre["min_level_pct"],
             "max_level_pct": pre["max_level_pct"], "eo_idle_pct": pre["eo_idle_pct"],
             "level_mv": pre["level_mv"],
+            "held": {k: hold[k] for k in ("split_mv", "min_level_pct", "max_level_pct", "eo_idle_pct")},
+            "held_split_mv": hold["split_mv"], "held_min_level_pct": hold["min_level_pct"],
+            "held_max_level_pct": hold["max_level_pct"], "held_eo_idle_pct": hold["eo_idle_pct"],
             "void": end["void"], "errors": end["errors"], "unresolved": unresolved,
-            "eo_after_fall": [(v["vector"], v["eo_minus_fall"]) for v in vecs],
+            "eo_after_fall": [(v["vector"], v["eo_minus_fall"]) for v in vecs + skew],
+            "skew_stage_ps": _worst([v["stage"] for v in skew], max),
+            "skew_eo_ps": _worst([v["eo"] for v in skew], max),
+            "skew_eo_minus_fall_ps": _worst([v["eo_minus_fall"] for v in skew], min),
+            "driver_ps": _worst([v["driver"] for v in vecs], max),
+            "increment_ps": _worst([v["increment"] for v in vecs], max),
+            "ck_ff": sum(v["ck_ff"] for v in vecs) / len(vecs),
+            "hazard": end["hazard"],
             "stage_ps": _worst([v["stage"] for v in vecs], max),
             "fall_ps": _worst([v["fall"] for v in vecs], max),
             "rise_ps": _worst([v["rise"] for v in vecs], max),
@@ -309,6 +392,13 @@ def summarise(found, phase_split):
     return {
         "ends": ends,
         "stage_ps": _worst(stage, max),
+        "driver_ps": _worst([v["driver_ps"] for v in ends.values()], max),
+        "increment_ps": _worst([v["increment_ps"] for v in ends.values()], max),
+        "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values()], max),
+        "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values()], min),
+        "ck_ff": short["ck_ff"],
+        "hazard": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {hazard_text(h)}" for v in ends.values()
+                   for h in v["hazard"]],
         "fall_ps": _worst([v["fall_ps"] for v in ends.values()], max),
         "rise_ps": _worst([v["rise_ps"] for v in ends.values()], max),
         "eo_ps": _worst([v["eo_ps"] for v in ends.values()], max),
@@ -324,6 +414,16 @@ def summarise(found, phase_split):
         "energy_allnet_fj": short["energy_allnet_fj"],
         "e_pre_fj": short["e_pre_fj"], "e_eval_fj": short["e_eval_fj"], "e_data_fj": short["e_data_fj"],
     }
+
+
+def hazard_text(h):
+    """One hazard vector's figures in a line of the record."""
+    def mv(v):
+        return "none" if v is None else f"{v:.0f} mV"
+    eo = (f"EO through 80 % at {h['eo_ps']:.0f} ps with X {mv(h['x_at_eo_mv'])}, X_N {mv(h['xn_at_eo_mv'])}"
+          if h["eo_ps"] is not None else "EO does not reach 80 % within CK low")
+    return (f"{h['vector']} with {h['late']} a stage late: {'right' if h['right'] else 'wrong'} value, X ends CK low "
+            f"at {mv(h['x_mv'])}, X_N at {mv(h['xn_mv'])}; {eo}")
 
 
 def phase_energy(log, conf, cell=None, prefix="c1"):
@@ -629,18 +729,20 @@ def columns(space):
              "low_ns_2"]
     for corner in CORNERS:
         cols += [f"{name}_{corner}" for name in (
-            "stage_ps", "fall_ps", "rise_ps", "eo_ps", "eo_minus_fall_ps", "eo_minus_rise_ps",
+            "stage_ps", "driver_ps", "increment_ps", "fall_ps", "rise_ps", "eo_ps", "eo_minus_fall_ps",
+            "eo_minus_rise_ps", "skew_stage_ps", "skew_eo_minus_fall_ps",
             "eieo_min_ps", "eieo_max_ps", "energy_fj", "energy_long_fj", "energy_vdd_fj", "energy_allnet_fj",
-            "e_pre_fj", "e_eval_fj", "e_data_fj")]
+            "e_pre_fj", "e_eval_fj", "e_data_fj", "ck_ff")]
         for e in (1, 2):
             cols += [f"{name}_{corner}_{e}" for name in END_FIGURES]
-        cols.append(f"eieo_missing_{corner}")
+        cols += [f"eieo_missing_{corner}", f"hazard_{corner}"]
     return cols + ["screen_reason", "reason"]
 
 
 # Per phase end: the precharge rows' figures, the delays and the rising output at the end of CK low.
-END_FIGURES = ("level_mv", "min_level_pct", "max_level_pct", "split_mv", "eo_idle_pct", "i_pre_ua", "i_eval_idle_ua",
-               "stage_ps", "fall_ps", "rise_ps", "eo_ps", "rise_end_mv")
+END_FIGURES = ("level_mv", "min_level_pct", "max_level_pct", "split_mv", "eo_idle_pct", "held_split_mv",
+               "held_min_level_pct", "held_max_level_pct", "held_eo_idle_pct", "i_pre_ua", "i_eval_idle_ua",
+               "stage_ps", "fall_ps", "rise_ps", "eo_ps", "skew_stage_ps", "rise_end_mv")
 
 
 def _fmt(v):
@@ -654,8 +756,9 @@ def _fmt(v):
 def record_row(c, space):
     row = {"id": c["id"], "status": c["status"]}
     row.update(c["options"])
-    for g, (model, w, l) in c["sizes"].items():
-        row[f"{g}_w"], row[f"{g}_l"] = w, l
+    for g, size in c["sizes"].items():
+        if size is not None:
+            row[f"{g}_w"], row[f"{g}_l"] = size[1], size[2]
     row["width_um"], row["area_um2"] = c.get("width_um"), c.get("area_um2")
     typ = c.get("screen", {}).get("typ")
     if typ:
@@ -665,9 +768,10 @@ def record_row(c, space):
         if not figs:
             continue
         for key, v in figs.items():
-            if key not in ("ends", "eieo_missing"):
+            if key not in ("ends", "eieo_missing", "hazard"):
                 row[f"{key}_{corner}"] = v
         row[f"eieo_missing_{corner}"] = "; ".join(figs["eieo_missing"])
+        row[f"hazard_{corner}"] = "; ".join(figs["hazard"])
         for e, end in figs["ends"].items():
             row[f"high_ns_{e}"], row[f"low_ns_{e}"] = end["high_ns"], end["low_ns"]
             for key in END_FIGURES:
@@ -790,7 +894,8 @@ def commit(space, cands, on_front, chosen, base, command, source):
     lines += [f'{g} = "{o}"' for g, o in c["options"].items()]
     lines += [f"high_ns = [{space.high_ns[0]:g}, {space.high_ns[1]:g}]",
               f"low_ns = [{space.low_ns[0]:g}, {space.low_ns[1]:g}]", "", f"[{space.cell}.sizes]"]
-    lines += [f'{g} = {{ model = "{m}", w = {w:g}, l = {l:g} }}' for g, (m, w, l) in c["sizes"].items()]
+    lines += [f'{g} = "{NONE}"' if size is None else
+              f'{g} = {{ model = "{size[0]}", w = {size[1]:g}, l = {size[2]:g} }}' for g, size in c["sizes"].items()]
     _update_table(chosen_toml, space.cell, "\n".join(lines[2:]) + "\n", header)
     phases = Path("cells", space.family, "ck_phases.toml")
     _update_table(phases, space.cell, f"[{space.cell}]\nhigh_ns = [{space.high_ns[0]:g}, {space.high_ns[1]:g}]\n"
@@ -817,8 +922,8 @@ def _update_table(path, cell, block, header):
 
 
 def chosen_sizes(family, cell, root="."):
-    """The chosen point of a cell from cells/FAMILY/chosen.toml as {group: (model, w, l)}, or None where
-    the loop has chosen none yet."""
+    """The chosen point of a cell from cells/FAMILY/chosen.toml as {group: (model, w, l)}, a group whose
+    devices are left out as None (written "none"), or None where the loop has chosen none yet."""
     path = Path(root, "cells", family, "chosen.toml")
     if not path.exists():
         return None
@@ -834,6 +939,9 @@ def chosen_sizes(family, cell, root="."):
         raise LoopError(f"{path}: {cell} has no sizes")
     out = {}
     for g, v in sizes.items():
+        if v == NONE:
+            out[g] = None   # the group's devices are left out
+            continue
         try:
             model, w, l = v["model"], float(v["w"]), float(v["l"])
         except (KeyError, TypeError, ValueError):

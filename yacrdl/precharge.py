@@ -1,4 +1,5 @@
-"""Post script of signoff's precharge bench: the worst figures over every cell and phase end.
+"""Post script of signoff's precharge bench: the worst figures over every cell, phase end and way of
+driving the data inputs (from driver stages, or held by sources).
 
     python3 -m yacrdl.precharge [LOG]    LOG defaults to $SIGNOFF_DIR/run.log
 """
@@ -28,9 +29,15 @@ def pick(entries):
 
 
 def entries_of(log, conf):
+    """Per cell and phase end, the cell in the chain state and the cell with its data inputs held at the
+    precharge level by sources (DR-24); the rows hold for both."""
     found = chain.figures(log, conf, full=False)
-    return [(stage["cell"], end["high_ns"], end["low_ns"], end["precharge"])
-            for stage in found.values() for end in stage["ends"].values()]
+    out = []
+    for stage in found.values():
+        for end in stage["ends"].values():
+            out.append((stage["cell"], end["high_ns"], end["low_ns"], end["precharge"]))
+            out.append((f"{stage['cell']} with inputs held", end["high_ns"], end["low_ns"], end["held"]))
+    return out
 
 
 def main(argv=None):

@@ -19,16 +19,27 @@ def chain_tables(found):
                    "EI idle peak (% VDD) |\n|---|---|---|---|---|")
         out.append(f"| {num(pre['split_mv'])} | {num(pre['min_level_pct'])} | {num(pre['max_level_pct'])} | "
                    f"{num(pre['eo_idle_pct'])} | {num(pre['ei_idle_pct'])} |\n")
+        hold = end["held"]
+        out.append("With the data inputs held at the drivers' level by sources (DR-24):\n\n"
+                   "| split (mV) | lowest level (% VDD) | highest level (% VDD) | EO idle peak (% VDD) |\n"
+                   f"|---|---|---|---|\n| {num(hold['split_mv'])} | {num(hold['min_level_pct'])} | "
+                   f"{num(hold['max_level_pct'])} | {num(hold['eo_idle_pct'])} |\n")
         if "vectors" not in end:
             continue
         out.append("| A B | X, X_N at CK edge (mV) | CK to fall (ps) | CK to rise (ps) | stage (ps) | "
-                   "CK to EO (ps) | EO less fall (ps) | EO less rise (ps) | EI to EO (ps) | void or note |\n"
-                   "|---|---|---|---|---|---|---|---|---|---|")
-        for v in end["vectors"]:
+                   "drivers' crossing (ps) | increment (ps) | CK to EO (ps) | EO less fall (ps) | EO less rise (ps) | "
+                   "EI to EO (ps) | void or note |\n|---|---|---|---|---|---|---|---|---|---|---|---|")
+        for v in end["vectors"] + end["skewed"]:
             why = "; ".join(v["void"] + v["errors"] + v["notes"] + ([v["eieo_reason"]] if v["eieo_reason"] else []))
-            out.append(f"| {' '.join(v['vector'])} | {v['level_x']:.1f}, {v['level_xn']:.1f} | {num(v['fall'])} | "
-                       f"{num(v['rise'])} | {num(v['stage'])} | {num(v['eo'])} | {num(v['eo_minus_fall'])} | "
+            out.append(f"| {v['vector']} | {v['level_x']:.1f}, {v['level_xn']:.1f} | {num(v['fall'])} | "
+                       f"{num(v['rise'])} | {num(v['stage'])} | {num(v['driver'])} | {num(v['increment'])} | "
+                       f"{num(v['eo'])} | {num(v['eo_minus_fall'])} | "
                        f"{num(v['eo_minus_rise'])} | {num(v['eieo'])} | {why} |")
+        out.append("")
+        out.append("The hazard, reported and never a rule:\n")
+        for h in end["hazard"]:
+            from yacrdl.loop import hazard_text
+            out.append(f"- {hazard_text(h)}")
         out.append("")
         out.append("| A B | energy (fJ) | VDD only (fJ) | all-net (fJ) | CK driver (fJ) | EI driver (fJ) | "
                    "data inputs, net (fJ) | VDD current, end of CK high (uA) | end of CK low (uA) |\n"
@@ -107,7 +118,12 @@ def sizes_of(row, space):
         option = row.get(g, "") if len(opts) > 1 else ""
         if option not in opts:
             raise ReportError(f"candidate {row['id']}: group {g} has no option '{option}'")
-        out[g] = (opts[option].model, fnum(row, f"{g}_w"), fnum(row, f"{g}_l"))
+        w, l = fnum(row, f"{g}_w"), fnum(row, f"{g}_l")
+        left_out = space.left_out({k: row.get(k, "") for k, o in space.groups.items() if len(o) > 1}, g)
+        if left_out != (w is None and l is None) or (not left_out and (w is None or l is None)):
+            raise ReportError(f"candidate {row['id']}: group {g} has W '{row.get(f'{g}_w')}' and L "
+                              f"'{row.get(f'{g}_l')}', which its options {'leave out' if left_out else 'need'}")
+        out[g] = None if left_out else (opts[option].model, w, l)
     return out
 
 

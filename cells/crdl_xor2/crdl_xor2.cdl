@@ -5,6 +5,14 @@
 *   pass     CPL pass network; every source is an input signal, never VSS (DR-3)
 *   pair     MP1/MP2 cross-coupled PMOS with a raised threshold (sg13_hv_pmos, or a long sg13_lv_pmos),
 *            so the precharge stops near VDD/2
+*   restore  MP5/MP6 cross-coupled sg13_lv_pmos on X and X_N, fed from S: they restore the rising output
+*            with thin-oxide current while CK is low (plan, section 1, gated restore; DR-20 to DR-24)
+*   header   MP7A/MP7B, VDD to S with gate CK, two devices that share S: the restore pair has current
+*            only while CK is low, so it cannot regenerate during precharge (DR-15) and the level
+*            stays the pair's; each device's W lies inside the PMOS row's window beside a
+*            thick-oxide device (DR-21)
+*   s_clear  MN8, S to VSS with gate CK: empties S while CK is high, so that MP5/MP6 hold no split
+*            against MN1 through a short CK high (DR-24)
 *   eq       MN1 equalises X and X_N while CK is high
 *   sense    MN2/MN3 cross-coupled NMOS sense pair
 *   tail     MN4 on EI enables the sense pair
@@ -22,6 +30,10 @@
 *     a 50 ns evaluation phase (same section).
 * The hold stack turns off once the falling output is below the NMOS threshold, so EO rises only after
 * one output has fallen.
+* A is the late pair: it drives pass-transistor sources only, never gates, so an A that arrives a stage
+* after B only delays the cell (DR-20). A B that arrives after A is a hazard: both outputs fall together.
+* The restore, its header and MN8 are options of the loop (restore none or gated, s_clear none or nmos);
+* a sized CDL whose option is none leaves their devices out.
 * These are the hand sizes, the loop's hand point. The loop (cells/crdl_xor2/space.toml) chooses the
 * sizes and the device options of the pair and of MP3/MP4 that the drives take (chosen.toml), and each
 * drive's CK phases are stated in ck_phases.toml.
@@ -34,6 +46,9 @@
 * group eo_p: XMP3 XMP4
 * group eo_n: XMN5
 * group eo_hold: XMN6 XMN7
+* group restore: XMP5 XMP6
+* group header: XMP7A XMP7B
+* group s_clear: XMN8
 .SUBCKT crdl_xor2 A A_N B B_N CK EI EO X X_N VDD VSS
 XMNA X B A_N VSS sg13_lv_nmos w=0.5u l=0.13u
 XMNB X B_N A VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -50,4 +65,9 @@ XMP4 EO X_N VDD VDD sg13_hv_pmos w=0.3u l=0.45u
 XMN5 EO CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN6 EO X H VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN7 H X_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP5 X X_N S VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP6 X_N X S VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP7A S CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMP7B S CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMN8 S CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ENDS crdl_xor2

@@ -1,5 +1,6 @@
-"""The klayout.db layout generator (plan, section 3): one NMOS row and one PMOS row on the kit's row template,
-diffusion shared where neighbours share a net, Metal1 and Metal2 routing by yacrdl.layout.route.
+"""The klayout.db layout generator: one NMOS row and one PMOS row on the kit's row template, diffusion shared
+where neighbours share a net, thin- and thick-oxide PMOS in one row ThickGateOx's spacing apart, Metal1 and
+Metal2 routing by yacrdl.layout.route.
 
     build(CDL, LAYOUT_TOML, OUT_GDS); `python3 -m yacrdl.cli gds CELL` runs it for a cell.
 
@@ -60,6 +61,8 @@ class Generator:
     # -- placement -------------------------------------------------------------------------------------------
     def rows(self):
         names = {d.name: d for d in self.cell.devices}
+        # Devices that a sized CDL may leave out (a group whose option is none)
+        optional = set(self.placement.get("optional", []))
         seen = []
         rows = {}
         for row in ("nmos", "pmos"):
@@ -70,12 +73,14 @@ class Generator:
                         chains.append(chain)
                     chain = []
                     continue
+                if entry not in names and entry in optional:
+                    continue
                 if entry not in names:
                     raise LayoutError(f"placement names {entry}, which is not a device of {self.cell.name}")
                 dev = names[entry]
                 if dev.kind != row[0]:
                     raise LayoutError(f"{entry} is a {dev.model} placed in the {row} row")
-                if chain and not self._shares(chain[-1], dev):
+                if chain and not (self._shares(chain[-1], dev) and self.joins(chain + [dev])):
                     chains.append(chain)
                     chain = []
                 chain.append(dev)
@@ -100,6 +105,12 @@ class Generator:
     @staticmethod
     def _shares(a, b):
         return a.w == b.w and a.l == b.l and a.model == b.model and bool({a.d, a.s} & {b.d, b.s})
+
+    def joins(self, chain):
+        """Whether one diffusion can hold the chain as orient() turns it: each device's left net is its
+        left neighbour's right net (a device that shares only the neighbour's far net starts a new one)."""
+        nets = self.orient(chain)
+        return all(nets[i][0] == nets[i - 1][1] for i in range(1, len(nets)))
 
     def orient(self, chain):
         """Left and right nets of each device so that shared nets face each other."""
@@ -271,7 +282,13 @@ class Generator:
             x1 = max(self.t["tgo_edge_in"], x1 - self.k["TGO_a"])
             x2 = min(width - self.t["tgo_edge_in"], x2 + self.k["TGO_a"])
             if boxes and x1 - boxes[-1][1] < self.k["TGO_e"]:
-                boxes[-1] = (boxes[-1][0], x2)      # TGO.e: closer regions merge
+                # TGO.e: closer regions merge, unless a thin-oxide device lies between them, which the
+                # merged ThickGateOx would turn into a thick-oxide one
+                thin = [p.dev.name for p in pplaced if not p.dev.hv and boxes[-1][1] < p.xg < x1]
+                if thin:
+                    raise LayoutError(f"the generator cannot place {thin}: thin-oxide devices between two "
+                                      f"thick-oxide ones closer than TGO.e; place them at an end of the row")
+                boxes[-1] = (boxes[-1][0], x2)
             else:
                 boxes.append((x1, x2))
         for x1, x2 in boxes:
