@@ -31,10 +31,21 @@ def root_with(tmp_path, space_file):
 def test_valid_space_reads_at_every_row_limit(tmp_path):
     space = loop.read_space(CELL, root_with(tmp_path, "valid_space.toml"))
     assert space.groups["pair"]["hv"].w == (0.3, 0.535)
+    assert space.groups["header"][""].w == (0.3, 0.535)
     assert space.groups["pass"][""].w == (0.3, 0.96)
     assert space.ends == ((2.5, 2.5), (50, 50))
+    # s_clear is drawn with the restore, so where the restore is none it is none too, and such a
+    # combination is listed once
+    restore = [("none", "none"), ("gated", "none"), ("gated", "nmos")]
     assert [tuple(c.values()) for c in space.combos()] == [
-        ("lv_long", "lv"), ("lv_long", "lv_long"), ("lv_long", "hv"), ("hv", "lv"), ("hv", "lv_long"), ("hv", "hv")]
+        (pair, eo_p) + r for pair, eo_p in [("lv_long", "lv"), ("lv_long", "lv_long"), ("lv_long", "hv"),
+                                            ("hv", "lv"), ("hv", "lv_long"), ("hv", "hv")] for r in restore]
+
+
+def test_a_space_without_thick_oxide_takes_the_thin_rows_pmos_window(tmp_path):
+    space = loop.read_space(CELL, root_with(tmp_path, "thin_row_space.toml"))
+    assert space.groups["pair"]["lv_long"].w == (0.3, 0.845)
+    assert all(c["sizes"]["pair"][0] == "sg13_lv_pmos" for c in loop.draw(space))
 
 
 def test_committed_space_is_valid():
@@ -44,7 +55,13 @@ def test_committed_space_is_valid():
 @pytest.mark.parametrize("case, words", [
     ("nmos_past_row", "0.3 to 0.96 um"),
     ("hv_pmos_past_row", "0.3 to 0.535 um"),
-    ("lv_pmos_past_row", "0.3 to 0.845 um"),
+    ("lv_pmos_past_row", "group.pair.lv_long.w [0.3, 0.54] lies outside the row's 0.3 to 0.535 um beside a thick-oxide"),
+    ("header_past_row", "group.header.w [0.3, 0.54] lies outside the row's 0.3 to 0.535 um beside a thick-oxide"),
+    ("thin_row_pmos_past_row", "group.pair.lv_long.w [0.3, 0.85] lies outside the row's 0.3 to 0.845 um"),
+    ("none_with_size", "group.restore.none: an option none leaves the devices out; it has no W or L"),
+    ("with_unknown_group", "group.header is drawn with 'restor', which is not another group"),
+    ("with_group_without_none", "group.header is drawn with restore, which has no option none"),
+    ("dependent_without_none", "group.s_clear is drawn with restore and has options, but no option none"),
     ("no_contact_room", "outside the row"),
     ("hv_pmos_short_l", "starts below 0.4 um"),
     ("loads_differ", "must load the cell alike"),
@@ -79,18 +96,42 @@ def test_draw_repeats_with_the_seed_and_takes_combinations_in_turn():
     first, second = loop.draw(space), loop.draw(space)
     assert first == second
     combos = space.combos()
-    assert [c["options"] for c in first] == [combos[i % 6] for i in range(13)]
+    assert [c["options"] for c in first] == [combos[i % 18] for i in range(13)]
     space.seed += 1
     assert loop.draw(space) != first
+
+
+def test_a_group_left_out_has_no_size_and_does_not_shift_the_others_draws(monkeypatch):
+    space = loop.read_space(CELL)
+    space.n = 36
+    cands = loop.draw(space)
+    for c in cands:
+        gated = c["options"]["restore"] == "gated"
+        assert (c["sizes"]["restore"] is None) == (c["sizes"]["header"] is None) == (not gated)
+        assert (c["sizes"]["s_clear"] is None) == (c["options"]["s_clear"] == "none")
+    # every draw in one combination, then in the same with the restore none: the other groups' sizes agree
+    gated = {"pair": "hv", "eo_p": "hv", "restore": "gated", "s_clear": "nmos"}
+    none = {"pair": "hv", "eo_p": "hv", "restore": "none", "s_clear": "none"}
+    monkeypatch.setattr(space, "combos", lambda: [gated])
+    with_restore = loop.draw(space)
+    monkeypatch.setattr(space, "combos", lambda: [none])
+    without = loop.draw(space)
+    others = [g for g in space.groups if g not in ("restore", "header", "s_clear")]
+    for a, b in zip(with_restore, without):
+        assert [a["sizes"][g] for g in others] == [b["sizes"][g] for g in others]
+        assert a["sizes"]["header"] is not None and b["sizes"]["header"] is None
 
 
 def test_draws_lie_inside_their_ranges_on_the_grid_and_fit_a_thick_oxide_row():
     space = loop.read_space(CELL)
     space.n = 60
     for cand in loop.draw(space):
-        hv_row = any(m == "sg13_hv_pmos" for m, _, _ in cand["sizes"].values())
-        for g, (model, w, l) in cand["sizes"].items():
-            opt = space.groups[g][cand["options"].get(g, "")]
+        hv_row = any(v and v[0] == "sg13_hv_pmos" for v in cand["sizes"].values())
+        for g, size in cand["sizes"].items():
+            if size is None:
+                continue
+            model, w, l = size
+            opt = space.option(cand["options"], g)
             assert model == opt.model
             assert opt.w[0] <= w <= opt.w[1] and opt.l[0] <= l <= opt.l[1]
             assert abs(w * 100 - round(w * 100)) < 1e-6 and abs(l * 100 - round(l * 100)) < 1e-6
@@ -101,8 +142,31 @@ def test_draws_lie_inside_their_ranges_on_the_grid_and_fit_a_thick_oxide_row():
 def test_hand_point_takes_the_options_of_its_models():
     space = loop.read_space(CELL)
     hand = loop.hand_point(space, REPO / "cells/crdl_xor2/crdl_xor2.cdl")
-    assert hand["options"] == {"pair": "hv", "eo_p": "hv"}
+    assert hand["options"] == {"pair": "hv", "eo_p": "hv", "restore": "gated", "s_clear": "nmos"}
     assert hand["sizes"]["pair"] == ("sg13_hv_pmos", 0.5, 0.45)
+    assert hand["sizes"]["header"] == ("sg13_lv_pmos", 0.5, 0.13)
+
+
+@pytest.mark.parametrize("left_out, options", [
+    (("restore", "header", "s_clear"), {"restore": "none", "s_clear": "none"}),
+    (("s_clear",), {"restore": "gated", "s_clear": "none"}),
+])
+def test_a_point_with_groups_left_out_takes_the_option_none(left_out, options):
+    space = loop.read_space(CELL)
+    sizes = dict(loop.hand_point(space, REPO / "cells/crdl_xor2/crdl_xor2.cdl")["sizes"])
+    sizes.update({g: None for g in left_out})
+    point = loop.fixed_point(space, sizes, "p", "test")
+    assert {g: point["options"][g] for g in options} == options
+
+
+@pytest.mark.parametrize("left_out", [("restore", "s_clear"), ("header",), ("restore", "header")])
+def test_a_point_whose_groups_disagree_with_its_options_fails(left_out):
+    # the header without the restore pair, the restore pair without its header, and MN8 without the pair
+    space = loop.read_space(CELL)
+    sizes = dict(loop.hand_point(space, REPO / "cells/crdl_xor2/crdl_xor2.cdl")["sizes"])
+    sizes.update({g: None for g in left_out})
+    with pytest.raises(loop.LoopError, match="group (header|s_clear) is"):
+        loop.fixed_point(space, sizes, "p", "test")
 
 
 def test_sized_cdl_of_a_candidate_changes_the_model(tmp_path):
@@ -254,12 +318,26 @@ def test_chosen_sizes_reach_the_sized_cdl(tmp_path):
     text = loop.sized_cdl("crdl_xor2", CELL, root)
     assert "XMP1 X X_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u" in text
     assert "XMN1 X CK X_N VSS sg13_lv_nmos w=0.9u l=0.13u" in text
+    # the restore is none: its devices, their internal node S and their group lines are left out
+    assert " S " not in text and "XMP7A" not in text and "group restore" not in text
+
+
+def test_a_chosen_gated_restore_keeps_its_devices_and_leaves_mn8_out(tmp_path):
+    root = root_with(tmp_path, "valid_space.toml")
+    shutil.copy(CASES / "chosen_gated.toml", root / "cells/crdl_xor2/chosen.toml")
+    text = loop.sized_cdl("crdl_xor2", CELL, root)
+    assert "XMP5 X X_N S VDD sg13_lv_pmos w=0.4u l=0.13u" in text
+    assert "XMP7A S CK VDD VDD sg13_lv_pmos w=0.35u l=0.13u" in text
+    assert "XMP7B S CK VDD VDD sg13_lv_pmos w=0.35u l=0.13u" in text
+    assert "XMN8" not in text and "group s_clear" not in text
+    assert "* group header: XMP7A XMP7B" in text
 
 
 @pytest.mark.parametrize("case, words", [
     ("chosen_missing_group.toml", "sizes groups"),
     ("chosen_garbled.toml", "chosen.toml"),
     ("chosen_without_model.toml", "needs model, w and l"),
+    ("chosen_left_out_misspelt.toml", "header needs model, w and l"),
 ])
 def test_bad_chosen_file_fails(tmp_path, case, words):
     root = root_with(tmp_path, "valid_space.toml")

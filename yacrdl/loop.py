@@ -87,10 +87,14 @@ class Space:
         drawn with is left out."""
         if group is None:
             return False
-        opts = self.groups[group]
-        if opts[combo.get(group, "")].none:
+        if self.option(combo, group).none:
             return True
         return self.left_out(combo, self.within.get(group))
+
+    def option(self, combo, group):
+        """The option a combination takes for a group; a group of one option takes that one."""
+        opts = self.groups[group]
+        return opts[combo[group]] if group in combo else next(iter(opts.values()))
 
 
 def _range(value, where):
@@ -231,8 +235,8 @@ def draw(space):
     for i in range(space.n):
         combo = combos[i % len(combos)]
         sizes = {}
-        for g, opts in space.groups.items():
-            o = opts[combo.get(g, "")]
+        for g in space.groups:
+            o = space.option(combo, g)
             w = rng.random()
             l = rng.random()
             if space.left_out(combo, g):

@@ -2,6 +2,8 @@
 id = "d007"
 pair = "lv_long"
 eo_p = "hv"
+restore = "none"
+s_clear = "none"
 
 [crdl_xor2_1.sizes]
 pass = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
@@ -12,3 +14,6 @@ tail = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
 eo_p = { model = "sg13_hv_pmos", w = 0.3, l = 0.45 }
 eo_n = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
 eo_hold = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
+restore = "none"
+header = "none"
+s_clear = "none"
