@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from yacrdl import bench, chain, sim
-from yacrdl.netlist import read
+from yacrdl.netlist import read, sized_text
 
 REPO = Path(__file__).resolve().parents[1]
 HAND = REPO / "cells/crdl_xor2/crdl_xor2.cdl"
@@ -45,7 +45,12 @@ def capacitors(path):
 
 @pytest.fixture(scope="module")
 def hand_bench(tmp_path_factory):
-    return chain_end(tmp_path_factory.mktemp("hand") / "bench", HAND, "crdl_xor2", settings())
+    # The hand sizes with the restore none: CK drives MN1 and MN5 only, and the pair alone sets the level
+    folder = tmp_path_factory.mktemp("hand")
+    left_out = {d.name: None for d in read(HAND).devices if d.group in ("restore", "header", "s_clear")}
+    netlist = folder / "crdl_xor2_1.cdl"
+    netlist.write_text(sized_text(HAND, CELL, left_out, source="hand sizes, restore none"))
+    return chain_end(folder / "bench", netlist, CELL, settings())
 
 
 @pytest.fixture(scope="module")
@@ -80,7 +85,7 @@ def test_energy_of_capacitor_cell(cap_bench, term):
 # CK ENERGY AGAINST GATE CHARGE
 def test_ck_energy_against_gate_charge(hand_bench):
     cox = EPS_OX * EPS0 / TOX
-    gates = [d for d in read(HAND).devices if d.g == "CK"]
+    gates = [d for d in read(HAND).devices if d.g == "CK" and d.group not in ("header", "s_clear")]
     assert sorted(d.name for d in gates) == ["XMN1", "XMN5"]
     farads = sum(cox * d.w * d.l * 1e-12 + 2 * cox * d.w * 1e-6 * LOV for d in gates)
     vdd = hand_bench["precharge"]["vdd"]
@@ -92,6 +97,8 @@ def test_ck_energy_against_gate_charge(hand_bench):
     # overlap and depletion charge.
     ratio = hand_bench["vectors"][0]["e_ck"] / hand
     assert 0.45 <= ratio <= 0.85
+    # The CK pin capacitance of the record is the same charge over the swing
+    assert hand_bench["vectors"][0]["ck_ff"] * vdd ** 2 == pytest.approx(hand_bench["vectors"][0]["e_ck"])
 
 
 # PRECHARGE LEVEL AGAINST A DIODE

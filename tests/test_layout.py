@@ -73,6 +73,10 @@ BAD = {
     # One router round keeps the case short; placement refuses the width first.
     "hv_pmos_past_row_limit": (["hv_pmos_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
                                "W 0.54 um is over the 0.535 um the row allows"),
+    # The header is thin-oxide, but it shares the PMOS row with the thick-oxide devices (DR-21)
+    "header_past_row_limit": (["header_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
+                              "cannot place XMP7A: W 0.54 um is over the 0.535 um the row allows"),
+    "unknown_device": (["unknown_device.placement.toml"], "placement names XMP9, which is not a device"),
 }
 
 
@@ -84,14 +88,63 @@ def test_bad_input_stops_gds(project, capsys, case):
     assert says in gds_fails(capsys)
 
 
-def test_hv_pmos_at_the_row_limit_is_placed(project, capsys):
+@pytest.mark.parametrize("case", ["hv_pmos_at_row_limit.sizes.toml", "header_at_row_limit.sizes.toml"])
+def test_pmos_at_the_row_limit_is_placed(project, capsys, case):
     # 0.535 um: the gate contacts above the row keep their Metal1 M1.e below the VDD rail. Placement
     # passes; one router round may not finish, which must end in the router's own one-line error.
-    use_case("hv_pmos_at_row_limit.sizes.toml")
+    use_case(case)
     use_case("one_route_round.placement.toml")
     rc = cli.main(["gds", CELL])
     err = capsys.readouterr().err
     assert rc == 0 or (err.count("\n") == 1 and "cannot route" in err), err
+
+
+def hand_sized():
+    SIZED.write_text(sized_text(HAND, CELL, source="hand sizes"))
+
+
+def test_thin_oxide_pmos_sit_beside_thick_oxide_ones_thickgateox_apart(project):
+    from yacrdl.layout import fallback
+    hand_sized()
+    gen = fallback.generator(SIZED, "cells/crdl_xor2/layout.toml")
+    fallback.place(gen)
+    k = gen.k
+    activ = sorted((b.x1, b.x2) for layer, b in gen.fixed
+                   if layer == "Activ" and b.y1 > gen.t["nwell_y"][0] and b.y2 < gen.t["tie_top"][0])
+    thick = gen.hv_chains
+    thin = [a for a in activ if a not in thick]
+    assert thick and thin
+    # TGO.a + TGO.b from every thick-oxide Activ to every thin-oxide one, and no ThickGateOx over a thin one
+    for t1, t2 in thick:
+        for n1, n2 in thin:
+            assert n1 - t2 >= k["TGO_a"] + k["TGO_b"] or t1 - n2 >= k["TGO_a"] + k["TGO_b"]
+    tgo = [b for layer, b in gen.fixed if layer == "ThickGateOx"]
+    for n1, n2 in thin:
+        assert all(n2 <= b.x1 - k["TGO_b"] or n1 >= b.x2 + k["TGO_b"] for b in tgo)
+
+
+def test_a_thin_oxide_device_between_thick_oxide_regions_that_would_merge_is_refused(project, monkeypatch):
+    # With the kit's TGO.e the regions on either side of the restore pair stay apart and it is placed;
+    # with a TGO.e wider than the gap, merging them would make the pair thick-oxide, so it is refused.
+    from yacrdl.layout import fallback
+    hand_sized()
+    use_case("thin_between_thick.placement.toml")
+    assert fallback.fit(SIZED, "cells/crdl_xor2/layout.toml") > 0
+    rules = fallback.kit_rules()
+    monkeypatch.setattr(fallback, "kit_rules", lambda: dict(rules, TGO_e=5000))
+    with pytest.raises(fallback.LayoutError, match=r"cannot place \['XMP5', 'XMP6'\]: thin-oxide devices between"):
+        fallback.fit(SIZED, "cells/crdl_xor2/layout.toml")
+
+
+def test_devices_a_sized_cdl_leaves_out_are_skipped_but_no_other(project):
+    from yacrdl.layout import fallback
+    # the committed sized CDL has the restore none, so MP5 to MP7B and MN8 are left out of it
+    assert "XMP5" not in SIZED.read_text()
+    assert fallback.fit(SIZED, "cells/crdl_xor2/layout.toml") > 0
+    text = Path("cells/crdl_xor2/placement.toml").read_text().replace('optional = ["XMP5", ', 'optional = [')
+    Path("cells/crdl_xor2/placement.toml").write_text(text)
+    with pytest.raises(fallback.LayoutError, match="placement names XMP5, which is not a device"):
+        fallback.fit(SIZED, "cells/crdl_xor2/layout.toml")
 
 
 @pytest.fixture(scope="module")

@@ -27,7 +27,7 @@ def test_sized_cdl_reproduces(monkeypatch):
 def test_hand_cdl_reads_whole():
     cell = read(HAND)
     assert cell.ports == PORTS
-    assert len(cell.devices) == 15
+    assert len(cell.devices) == 20
     assert all(d.group for d in cell.devices)
     assert cell.directions == {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "CK": "INPUT",
                                "EI": "INPUT", "EO": "OUTPUT", "X": "OUTPUT", "X_N": "OUTPUT",
@@ -88,3 +88,20 @@ def test_sizes_with_a_model_change_the_model(monkeypatch):
     text = sized_text("cells/crdl_xor2/crdl_xor2.cdl", "crdl_xor2_1", {"XMP1": (0.5, 0.3, "sg13_lv_pmos")})
     assert "XMP1 X X_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u" in text
     assert "XMP2 X_N X VDD VDD sg13_hv_pmos w=0.5u l=0.45u" in text
+
+
+def test_devices_sized_none_are_left_out_with_their_group_lines(monkeypatch):
+    monkeypatch.chdir(REPO)
+    text = sized_text("cells/crdl_xor2/crdl_xor2.cdl", "crdl_xor2_1", {"XMN8": None})
+    assert "XMN8" not in text and "* group s_clear" not in text
+    assert "XMP7A S CK VDD VDD" in text and "* group header: XMP7A XMP7B" in text
+    # a group left out in part keeps its line
+    text = sized_text("cells/crdl_xor2/crdl_xor2.cdl", "crdl_xor2_1", {"XMP7B": None})
+    assert "* group header: XMP7A XMP7B" in text and "XMP7B S" not in text
+
+
+def test_sizes_that_leave_out_every_device_are_refused(monkeypatch):
+    monkeypatch.chdir(REPO)
+    names = [d.name for d in read(HAND).devices]
+    with pytest.raises(NetlistError, match="leave out every device"):
+        sized_text("cells/crdl_xor2/crdl_xor2.cdl", "crdl_xor2_1", {n: None for n in names})

@@ -351,10 +351,12 @@ def _control(stages, conf):
         raise BenchError("every stage of a deck needs the same number of phase ends")
     lines = [".control", "set num_threads=1"]
     for e in range(n_ends):
-        stop = max((st.ends[e][0] + st.ends[e][1]) * periods(st, conf) for st in stages)
+        # Half a CK high past the last period, so that measures at a period's end fall inside the run
+        stop = max((st.ends[e][0] + st.ends[e][1]) * periods(st, conf) + st.ends[e][0] / 2 for st in stages)
         # A pass before the last only sets the next one's driver level, from the legal vectors' levels,
-        # so it stops after the last legal vector
-        early = max((st.ends[e][0] + st.ends[e][1]) * (conf["warmup"] + len(st.family.vectors)) for st in stages)
+        # so it stops half a CK high after the last legal vector, where that vector's measures end
+        early = max((st.ends[e][0] + st.ends[e][1]) * (conf["warmup"] + len(st.family.vectors)) + st.ends[e][0] / 2
+                    for st in stages)
         for st in stages:
             h, l = st.ends[e]
             lines += [f"alterparam {st.prefix}_th = {ns(h)}", f"alterparam {st.prefix}_tl = {ns(l)}",

@@ -70,7 +70,9 @@ def parse(log):
             name = m.group(1).lower()
             if name in current.meas and current.meas[name] is not None:
                 continue
-            current.meas[name] = _float(m.group(2), f"{where} ({name})")
+            # a param measure over a failed one prints "failed" as its value
+            failed = m.group(2).lower() == "failed"
+            current.meas[name] = None if failed else _float(m.group(2), f"{where} ({name})")
     if not done:
         raise ChainError("the log ends before 'chain: done'; the run did not finish")
     if not passes:

@@ -1,3 +1,4 @@
-nmos = ["XMN2", "XMNA", "XMND", "XMNC", "XMNB", "XMN1", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7"]
+nmos = ["XMN2", "XMNA", "XMND", "XMNC", "XMNB", "XMN1", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7", "XMN8"]
 pmos = []
+optional = ["XMP5", "XMP6", "XMP7A", "XMP7B", "XMN8"]
 route_rounds = 40
