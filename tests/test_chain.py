@@ -205,7 +205,135 @@ def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one()
     pre = chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]
 
     # last pass of end 1
-    assert pre["split_mv"] == pytest.approx((0.6199906 - 0.6199732) * 1e3)   # A B = 00 and idle
-    assert pre["min_level_pct"] == pytest.approx(0.6179002 / VDD * 100)     # X, A B = 11
+    assert pre["split_mv"] == pytest.approx((0.6199906 - 0.6199732) * 1e3)   # A B = 00
+    assert pre["min_level_pct"] == pytest.approx(0.6163310 / VDD * 100)     # X, A B = 11 with A a stage late
     assert pre["max_level_pct"] == pytest.approx(0.6211190 / VDD * 100)     # X_N, A B = 01
-    assert pre["eo_idle_pct"] == pytest.approx(1.274361e-2 / VDD * 100)
+    assert pre["eo_idle_pct"] == pytest.approx(1.343207e-2 / VDD * 100)
+
+
+# THE SKEWED VECTORS: A, the late pair, from a driver one stage late (DR-20); every rule holds for them
+
+def measure(text, end, name):
+    """A measure of the last pass of a phase end, as the listing prints it."""
+    _, passes = chain.parse(text)
+    return [p for p in passes if p.end == end][-1].meas[name]
+
+
+def test_skewed_vectors_read_from_the_listing():
+    entry = chain.figures(TYP, CONF)["c1"]["ends"][1]
+    assert [v["vector"] for v in entry["skewed"]] == ["01 with A a stage late", "11 with A a stage late"]
+    for key, v in zip(("s1", "s2"), entry["skewed"]):
+        fall, rise, eo = (measure(TYP, 1, f"c1_{m}_{key}") * 1e12 for m in ("fall", "rise", "eo"))
+        assert (v["fall"], v["rise"], v["eo"]) == pytest.approx((fall, rise, eo))
+        assert v["stage"] == pytest.approx(max(fall, rise))
+        assert v["eo_minus_fall"] == pytest.approx(eo - fall)
+        assert v["void"] == v["errors"] == v["notes"] == [] and "energy" not in v
+
+
+@pytest.mark.parametrize("name, says", [("missing_skewed", "c1_fall_s1"), ("garbled_skewed", "c1_rise_s2")])
+def test_a_listing_with_the_skewed_vector_missing_or_garbled_fails(name, says):
+    with pytest.raises(chain.ChainError, match=says):
+        chain.figures((CASES / f"{name}.txt").read_text(), CONF)
+
+
+def test_skewed_vector_unresolved_within_ck_low_drops_the_point():
+    from yacrdl import loop
+    text = edit(TYP, 1, rise_s1=10.5e-9)
+    figs = loop.summarise(chain.figures(text, CONF)["c1"], loop.phase_energy(text, CONF))
+    reasons = loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS))
+    assert reasons == ["typ, CK 10/10 ns: 01 with A a stage late: the rising output through 80 % is not reached "
+                       "within CK low (10500 ps)"]
+
+
+def test_skewed_vector_eo_before_its_falling_output_drops_the_point():
+    from yacrdl import loop
+    fall = measure(TYP, 1, "c1_fall_s2")
+    text = edit(TYP, 1, eo_s2=fall - 5e-12)
+    figs = loop.summarise(chain.figures(text, CONF)["c1"], loop.phase_energy(text, CONF))
+    reasons = loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS))
+    assert reasons == ["typ, CK 10/10 ns: 11 with A a stage late: EO crosses 80 % 5 ps before the falling output "
+                       "crosses 20 %"]
+
+
+# THE CELL WITH HELD INPUTS (DR-24)
+
+@pytest.mark.parametrize("first, second", [((0.600, 0.630), (0.625, 0.615)), ((0.625, 0.615), (0.600, 0.630))])
+def test_held_split_is_the_widest_pair_of_any_sign(first, second):
+    text = edit(TYP, 1, hlx_1=first[0], hlxn_1=first[1], hlx_s2=second[0], hlxn_s2=second[1])
+    assert chain.figures(text, CONF)["c1"]["ends"][1]["held"]["split_mv"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("low, high", [((0.55, 0.57), (0.71, 0.70)), ((0.57, 0.55), (0.70, 0.71))])
+def test_held_levels_are_the_least_and_greatest_output(low, high):
+    text = edit(TYP, 2, hlx_2=low[0], hlxn_idle=low[1], hlxn_s1=high[0], hlx_4=high[1])
+    held = chain.figures(text, CONF)["c1"]["ends"][2]["held"]
+    assert held["min_level_pct"] == pytest.approx(0.55 / VDD * 100)
+    assert held["max_level_pct"] == pytest.approx(0.71 / VDD * 100)
+
+
+def test_held_figures_read_from_the_listing():
+    held = chain.figures(TYP, CONF)["c1"]["ends"][1]["held"]
+    keys = [str(k) for k in range(1, 5)] + ["s1", "s2", "idle"]
+    pairs = [(measure(TYP, 1, f"c1_hlx_{k}"), measure(TYP, 1, f"c1_hlxn_{k}")) for k in keys]
+    assert held["split_mv"] == pytest.approx(max(abs(a - b) for a, b in pairs) * 1e3)
+    assert held["min_level_pct"] == pytest.approx(min(min(p) for p in pairs) / VDD * 100)
+    assert held["eo_idle_pct"] == pytest.approx(measure(TYP, 1, "c1_heo_idle") / VDD * 100)
+
+
+@pytest.mark.parametrize("full", [True, False])
+def test_a_listing_without_a_held_level_fails(full):
+    with pytest.raises(chain.ChainError, match="c1_hlxn_2"):
+        chain.figures((CASES / "missing_held.txt").read_text(), CONF, full=full)
+
+
+# THE HAZARD: B, the gate pair, a stage late; reported, never a rule
+
+def test_hazard_read_from_the_listing():
+    h = chain.figures(TYP, CONF)["c1"]["ends"][2]["hazard"][0]
+    assert h["vector"] == "10" and h["late"] == "B"
+    assert h["x_mv"] == pytest.approx(measure(TYP, 2, "c1_zx_1") * 1e3)
+    assert h["eo_ps"] == pytest.approx(measure(TYP, 2, "c1_zeo_1") * 1e12)
+    assert h["right"]
+
+
+def test_a_wrong_hazard_value_is_reported_and_drops_nothing():
+    # both outputs low at the end of CK low, EO high: the value is wrong, and the point is judged as before
+    from yacrdl import loop
+    text = edit(TYP, 2, zx_1=0.13, zxn_1=0.14)
+    found = chain.figures(text, CONF)["c1"]
+    assert not found["ends"][2]["hazard"][0]["right"]
+    figs = loop.summarise(found, loop.phase_energy(text, CONF))
+    assert "10 with B a stage late: wrong value, X ends CK low at 130 mV, X_N at 140 mV" in figs["hazard"][1]
+    assert loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS)) == []
+
+
+def test_a_listing_without_the_hazard_fails():
+    with pytest.raises(chain.ChainError, match="c1_zx_1"):
+        chain.figures((CASES / "missing_hazard.txt").read_text(), CONF)
+
+
+# THE DRIVERS' OWN CROSSINGS, and the stage delay less them
+
+@pytest.mark.parametrize("d0, d1", [(1.3e-9, 1.1e-9), (1.1e-9, 1.3e-9)])
+def test_driver_crossing_is_the_later_of_both_drivers(d0, d1):
+    text = edit(TYP, 1, drise0_2=d0, drise1_2=d1, dfall0_2=0.5e-9, dfall1_2=0.6e-9)
+    v = vectors(text)[1]
+    assert v["driver"] == pytest.approx(1300.0)
+    assert v["increment"] == pytest.approx(v["stage"] - 1300.0)
+
+
+def test_driver_crossings_from_the_listing_come_before_the_cells():
+    for entry in chain.figures(TYP, CONF)["c1"]["ends"].values():
+        for v in entry["vectors"]:
+            assert 0 < v["driver"] < v["stage"] and v["increment"] == pytest.approx(v["stage"] - v["driver"])
+
+
+def test_a_failed_driver_crossing_gives_no_increment():
+    text = edit(TYP, 1, drise1_3=-1e-12)
+    v = vectors(text)[2]
+    assert v["driver"] is None and v["increment"] is None and v["errors"] == []
+
+
+def test_a_listing_without_a_driver_crossing_fails():
+    with pytest.raises(chain.ChainError, match="c1_drise1_2"):
+        chain.figures((CASES / "missing_driver.txt").read_text(), CONF)

@@ -10,6 +10,7 @@ REPO = Path(__file__).resolve().parents[1]
 HAND = REPO / "cells/crdl_xor2/crdl_xor2.cdl"
 CAP_CELL = REPO / "tests/cases/bench/cap_cell.sp"
 DIODE_DECK = REPO / "benches/hand/diode_precharge.sp"
+DRIVER_DECK = REPO / "benches/hand/driver_crossing.sp"
 CELL = "crdl_xor2_1"
 END = ((10, 10),)
 
@@ -27,10 +28,14 @@ def settings(**over):
     return dict(bench.settings(REPO / bench.SETTINGS), **over)
 
 
-def chain_end(folder, netlist, subckt, conf):
+def chain_run(folder, netlist, subckt, conf):
     deck = bench.chain_deck(CELL, END, conf, subckt=subckt)
     log = sim.run(deck, netlist, folder, "typ")
-    return chain.figures(log, conf, {"c1": CELL})["c1"]["ends"][1]
+    return chain.figures(log, conf, {"c1": CELL})["c1"]["ends"][1], log
+
+
+def chain_end(folder, netlist, subckt, conf):
+    return chain_run(folder, netlist, subckt, conf)[0]
 
 
 def capacitors(path):
@@ -44,13 +49,23 @@ def capacitors(path):
 
 
 @pytest.fixture(scope="module")
-def hand_bench(tmp_path_factory):
+def hand_netlist(tmp_path_factory):
     # The hand sizes with the restore none: CK drives MN1 and MN5 only, and the pair alone sets the level
     folder = tmp_path_factory.mktemp("hand")
     left_out = {d.name: None for d in read(HAND).devices if d.group in ("restore", "header", "s_clear")}
     netlist = folder / "crdl_xor2_1.cdl"
     netlist.write_text(sized_text(HAND, CELL, left_out, source="hand sizes, restore none"))
-    return chain_end(folder / "bench", netlist, CELL, settings())
+    return netlist
+
+
+@pytest.fixture(scope="module")
+def hand_run(hand_netlist):
+    return chain_run(hand_netlist.parent / "bench", hand_netlist, CELL, settings())
+
+
+@pytest.fixture(scope="module")
+def hand_bench(hand_run):
+    return hand_run[0]
 
 
 @pytest.fixture(scope="module")
@@ -123,3 +138,24 @@ def test_stage_delay_against_finer_step(tmp_path):
     coarse, fine = stages
     assert fine is not None and coarse is not None
     assert abs(coarse - fine) <= 0.02 * fine
+
+
+# THE DRIVERS' CROSSING AGAINST A SECOND DECK
+def test_driver_crossing_against_a_second_deck(hand_run, hand_netlist, tmp_path):
+    # The bench's A driver in vector A B = 1 0 computes 1: A rises through 80 % and A_N falls through
+    # 20 %. benches/hand/driver_crossing.sp builds the same driver and load by hand, at the bench's level.
+    end, log = hand_run
+    _, passes = chain.parse(log)
+    meas = passes[-1].meas
+    deck = DRIVER_DECK.read_text().replace(".param lvl=0.6 ", f".param lvl={end['precharge']['level_mv'] / 1e3:.6f} ")
+    own = sim.run(deck, hand_netlist, tmp_path / "driver", "typ")
+    rise = float(re.search(r"^rise\s*=\s*(\S+)", own, re.M).group(1))
+    fall = float(re.search(r"^fall\s*=\s*(\S+)", own, re.M).group(1))
+    assert meas["c1_drise0_3"] == pytest.approx(rise, rel=0.05)
+    # The falling output takes about 150 ps and leans on the load cell's B pair: the deck drives it from
+    # sources that leave the precharge level 50 ps after CK falls, the bench from the B driver, which
+    # leaves it later. 142 ps against 152 ps on commit cd5e15d; a swapped edge would be 5 times off.
+    assert meas["c1_dfall0_3"] == pytest.approx(fall, rel=0.10)
+    # and the figure of the record is the later crossing of both drivers
+    assert end["vectors"][2]["driver"] == pytest.approx(max(meas[f"c1_d{e}{j}_3"] for e in ("rise", "fall")
+                                                            for j in (0, 1)) * 1e12)

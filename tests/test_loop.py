@@ -191,10 +191,12 @@ def test_a_candidate_past_the_row_is_refused_before_any_bench(tmp_path):
 
 
 # JUDGING
-def end(**over):
+def end(held=None, **over):
     e = {"high_ns": 2.5, "low_ns": 2.5, "split_mv": 10.0, "min_level_pct": 50.0, "max_level_pct": 55.0,
          "eo_idle_pct": 1.0, "void": [], "errors": [], "unresolved": [],
-         "eo_after_fall": [("00", 100.0), ("01", 120.0)]}
+         "eo_after_fall": [("00", 100.0), ("01", 120.0)],
+         "held": {"split_mv": 10.0, "min_level_pct": 50.0, "max_level_pct": 55.0, "eo_idle_pct": 1.0}}
+    e["held"].update(held or {})
     e.update(over)
     return e
 
@@ -204,18 +206,24 @@ def figs(**over):
 
 
 ROWS = loop.locked_rows(REPO / loop.LIMITS)
+# each locked row's figure at its limit and just past it
+AT_AND_PAST = [("split_mv", 50.0, 50.01), ("min_level_pct", 30.0, 29.99), ("max_level_pct", 80.0, 80.01),
+               ("eo_idle_pct", 10.0, 10.01)]
 
 
-@pytest.mark.parametrize("key, at, past", [
-    ("split_mv", 50.0, 50.01),
-    ("min_level_pct", 30.0, 29.99),
-    ("max_level_pct", 80.0, 80.01),
-    ("eo_idle_pct", 10.0, 10.01),
-])
+@pytest.mark.parametrize("key, at, past", AT_AND_PAST)
 def test_each_locked_row_holds_at_its_limit_and_drops_just_past(key, at, past):
     assert loop.judge("typ", figs(**{key: at}), ROWS) == []
     reasons = loop.judge("typ", figs(**{key: past}), ROWS)
     assert len(reasons) == 1 and ROWS[key][2] in reasons[0] and "2.5/2.5 ns" in reasons[0]
+
+
+@pytest.mark.parametrize("key, at, past", AT_AND_PAST)
+def test_each_locked_row_holds_with_held_inputs_too(key, at, past):
+    # DR-24: the cell with its data inputs held at the precharge level by sources meets the same rows
+    assert loop.judge("slow", figs(held={key: at}), ROWS) == []
+    reasons = loop.judge("slow", figs(held={key: past}), ROWS)
+    assert len(reasons) == 1 and ROWS[key][2] in reasons[0] and "2.5/2.5 ns, inputs held" in reasons[0]
 
 
 def test_locked_rows_are_the_specifications():

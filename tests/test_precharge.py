@@ -72,12 +72,14 @@ def test_values_past_limits_are_reported_unrounded(monkeypatch, capsys):
 
 # WHOLE LOGS
 
-# The extracted crdl_xor2_1 at typ in reports/chain_state.md, as printed there, with the phase end of each
+# The listing's figures, read by hand from its lines (the last pass of each end): the split of A B = 00
+# at 10 ns (X_N 619.9906 mV, X 619.9732 mV), the lowest level X of A B = 11 with A a stage late at
+# 10 ns (616.331 mV), the highest level of the cell with held inputs at 50 ns, and the idle EO at 10 ns.
 REPORTED = {
-    "worst_split_mv": ("0.0174", 10),
-    "min_level_pct": ("51.5", 10),
-    "max_level_pct": ("58.0", 50),
-    "worst_eo_idle_pct": ("1.06", 10),
+    "worst_split_mv": ("0.0174", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "min_level_pct": ("51.36", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "max_level_pct": ("58.08", "crdl_xor2_1 with inputs held, CK high 50 ns, low 50 ns"),
+    "worst_eo_idle_pct": ("1.119", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
 }
 
 
@@ -87,10 +89,25 @@ def test_typ_log_prints_the_reported_figures(capsys):
     assert [line.split(" = ")[0] for line in lines[::2]] == FIGURES
     for line, where in zip(lines[::2], lines[1::2]):
         figure, value = line.split(" = ")
-        text, ns = REPORTED[figure]
+        text, place = REPORTED[figure]
         digits = len(text.split(".")[1])
         assert f"{float(value):.{digits}f}" == text, figure
-        assert where == f"  from crdl_xor2_1, CK high {ns} ns, low {ns} ns", figure
+        assert where == f"  from {place}", figure
+
+
+def test_the_cell_with_held_inputs_is_judged_too(tmp_path, capsys):
+    # A split of 30 mV in the held cell's first vector of end 1 is the worst of the log
+    text = TYP.read_text()
+    block_start = text.index("end 1 high 10n low 10n pass 3")
+    head, block = text[:block_start], text[block_start:]
+    block = re.sub(r"^c1_hlxn_1 +=\s+\S+", "c1_hlxn_1           =  6.500000e-01", block, count=1, flags=re.M)
+    block = re.sub(r"^c1_hlx_1 +=\s+\S+", "c1_hlx_1            =  6.200000e-01", block, count=1, flags=re.M)
+    log = tmp_path / "run.log"
+    log.write_text(head + block)
+    assert precharge.main([str(log)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(30.0)
+    assert lines[1] == "  from crdl_xor2_1 with inputs held, CK high 10 ns, low 10 ns"
 
 
 @pytest.mark.parametrize("name", BROKEN)

@@ -833,6 +833,10 @@ def best_by_option(cands, space):
     return out
 
 
+def _ps(v):
+    return "-" if v is None else f"{v:.0f} ps"
+
+
 def summary(cands, on_front, chosen, space):
     lines = [f"loop {space.cell}: seed {space.seed}, n {space.n}, k {space.k}, CK phases "
              f"{space.high_ns[0]:g} to {space.high_ns[1]:g} ns high, {space.low_ns[0]:g} to {space.low_ns[1]:g} ns low"]
@@ -856,7 +860,8 @@ def summary(cands, on_front, chosen, space):
             if figs:
                 levels.append(f"{corner} " + "/".join(f"{end['level_mv']:.0f}" for end in figs["ends"].values()))
         typ = c.get("post", {}).get("typ", {}).get("figures")
-        delay = f"stage {typ['stage_ps']:.0f} ps, {typ['energy_fj']:.1f} fJ" if typ and typ["stage_ps"] else "stage -"
+        delay = (f"stage {typ['stage_ps']:.0f} ps (increment {_ps(typ['increment_ps'])}), {typ['energy_fj']:.1f} fJ, "
+                 f"CK pin {typ['ck_ff']:.2f} fF" if typ and typ["stage_ps"] else "stage -")
         lines.append(f"  {g} {name}: {c['id']} ({c['status']}), {delay}, {c['area_um2']:.2f} um2, "
                      f"level {', '.join(levels) or '-'}" + (f"; {c['reasons'][0]}" if c["reasons"] else ""))
     if chosen:

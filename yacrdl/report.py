@@ -101,7 +101,12 @@ def row_of(rows, name):
 def best_of_option(rows, group, option):
     """The best post-layout point with an option: a kept one by energy times delay, else the dropped one
     with the fewest reasons."""
-    mine = [r for r in rows if r.get(group) == option and r["status"] in KEPT + ("dropped",)]
+    return best_of_options(rows, {group: option})
+
+
+def best_of_options(rows, options):
+    """The best post-layout point with every option of {group: option}, ranked as best_of_option."""
+    mine = [r for r in rows if all(r.get(g) == o for g, o in options.items()) and r["status"] in KEPT + ("dropped",)]
     if not mine:
         return None
 
@@ -145,10 +150,45 @@ def loop_tables(cell, load_ff, slew_ps, rows=None):
         out.append(f"| energy per evaluation, {corner} (fJ) | {num(fnum(hand, f'energy_fj_{corner}'))} | "
                    f"{num(fnum(chosen, f'energy_fj_{corner}'))} | "
                    + " | ".join(num(kits[(c, corner)]["energy_fj"]) for c in KIT_CELLS) + " |")
+        out.append(f"| drivers' crossing, {corner} (ps) | {num(fnum(hand, f'driver_ps_{corner}'))} | "
+                   f"{num(fnum(chosen, f'driver_ps_{corner}'))} | none | none |")
+        out.append(f"| increment over the drivers' crossing, {corner} (ps) | {num(fnum(hand, f'increment_ps_{corner}'))} | "
+                   f"{num(fnum(chosen, f'increment_ps_{corner}'))} | none | none |")
+        out.append(f"| stage delay with A a stage late, {corner} (ps) | {num(fnum(hand, f'skew_stage_ps_{corner}'))} | "
+                   f"{num(fnum(chosen, f'skew_stage_ps_{corner}'))} | none | none |")
+    out.append(f"| CK pin capacitance, typ (fF) | {num(fnum(hand, 'ck_ff_typ'))} | {num(fnum(chosen, 'ck_ff_typ'))} | "
+               "none | none |")
     out.append(f"| area (um2) | {num(fnum(hand, 'area_um2'), 4)} | {num(fnum(chosen, 'area_um2'), 4)} | "
                + " | ".join(num(kits[(c, 'typ')]["area_um2"], 4) for c in KIT_CELLS) + " |")
     held = [phases(r) if r["status"] in KEPT else f"none ({r['status']})" for r in (hand, chosen)]
     out.append(f"| CK phases held, both corners | {held[0]} | {held[1]} | static | static |")
+    return "\n".join(out) + "\n"
+
+
+def restore_tables(cell, rows=None):
+    """Per restore option and pair option, the best point through layout (extracted figures), with its
+    energy against the hand point's on the same kind of netlist."""
+    rows = rows or read_records(cell)
+    hand = row_of(rows, "hand")
+    e_hand = fnum(hand, "energy_fj_typ")
+    out = ["| restore | pair | point | status | stage typ / slow (ps) | increment typ / slow (ps) | energy typ (fJ) | "
+           "energy / hand point's | CK pin (fF) | area (um2) | first reason |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    restores = sorted({r["restore"] for r in rows if r.get("restore")}, key=lambda o: (o != "none", o))
+    pairs = sorted({r["pair"] for r in rows if r.get("pair")})
+    for restore in restores:
+        for pair in pairs:
+            r = best_of_options(rows, {"restore": restore, "pair": pair})
+            if r is None:
+                out.append(f"| {restore} | {pair} | none | | | | | | | | no point went through layout |")
+                continue
+            energy = fnum(r, "energy_fj_typ")
+            ratio = f"{energy / e_hand:.2f}" if energy is not None and e_hand else "none"
+            reason = r["reason"].split("; ")[0] if r["reason"] else ""
+            out.append(f"| {restore} | {pair} | {r['id']} | {r['status']} | {num(fnum(r, 'stage_ps_typ'))} / "
+                       f"{num(fnum(r, 'stage_ps_slow'))} | {num(fnum(r, 'increment_ps_typ'))} / "
+                       f"{num(fnum(r, 'increment_ps_slow'))} | {num(energy)} | {ratio} | {num(fnum(r, 'ck_ff_typ'))} | "
+                       f"{num(fnum(r, 'area_um2'), 4)} | {reason} |")
     return "\n".join(out) + "\n"
 
 
@@ -246,13 +286,16 @@ def option_tables(cell, rows=None, folder="build/report"):
 def main(argv=None):
     import sys
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (2, 3) or argv[0] not in ("loop", "options", "ends") or (len(argv) == 3 and argv[0] != "ends"):
-        print("usage: python3 -m yacrdl.report loop|options CELL, or ends CELL [RECORDS]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[0] not in ("loop", "options", "restore", "ends") or \
+            (len(argv) == 3 and argv[0] != "ends"):
+        print("usage: python3 -m yacrdl.report loop|options|restore CELL, or ends CELL [RECORDS]", file=sys.stderr)
         return 2
     from yacrdl import bench, eo_gate, kit, loop, sim
     try:
         if argv[0] == "ends":
             print(end_tables(argv[1], read_records(argv[1], path=argv[2] if len(argv) == 3 else None)), end="")
+        elif argv[0] == "restore":
+            print(restore_tables(argv[1]), end="")
         elif argv[0] == "loop":
             conf = bench.settings()
             print(loop_tables(argv[1], conf["out_ff"], conf["input_ramp_ps"]), end="")

@@ -25,7 +25,18 @@ their CK phases or the bench settings.
 The chain-state bench drives the cell under test from two copies of itself on the same CK, so that its
 data inputs sit at a CRDL output's precharge level while CK is high and EI is a driver's EO. It runs
 at both ends of the CK phases the cell claims in `cells/FAMILY/ck_phases.toml`, and each end takes the
-fixed number of passes set in `benches/chain_state.toml`.
+fixed number of passes set in `benches/chain_state.toml`. Beside the legal vectors it runs:
+
+- the skewed vectors, in which the driver of the late pair (A of crdl_xor2, which drives pass-transistor
+  sources only) is fed by a third copy of the cell and so evaluates a stage late (DR-20); every rule
+  holds for them, and their stage delay is a record column of its own;
+- the hazard vector, in which the gate pair's driver is a stage late instead; its figures (the value X
+  and X_N end CK low with, and where they stand when EO crosses 80 %) are reported and never a rule;
+- a fourth copy of the cell whose data inputs and EI come from sources, held at the drivers' level
+  through CK high (DR-24); the four precharge rows hold for it too.
+
+Each vector also records the drivers' own crossing (the later output of the later driver), so the
+stage delay less it, the increment a chain adds per stage, stands beside the stage delay.
 
     python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow
@@ -36,7 +47,8 @@ build/chain/PARENT-STEM/CORNER/, for example build/chain/extracted-crdl_xor2_1/t
 command, and holds the deck, the ngspice log, `figures.json` and `tables.md`.
 Signoff's `precharge` bench runs `benches/precharge.sp` on its own extraction. That deck has the same
 drivers, stimulus and passes, for every cell that precharges on CK, without the delay and energy
-measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log. The figures and their rules are in the report "Chain-state and precharge benches".
+measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log, over the cell
+in the chain state and the cell with held inputs. The figures and their rules are in the report "Chain-state and precharge benches".
 `.ci/run` installs what the project uses (Debian packages where missing, the pinned Python packages
 into `.venv/` in the clone) and then runs `make test`.
 
@@ -47,15 +59,20 @@ into `.venv/` in the clone) and then runs `make test`.
 
 The loop reads `cells/FAMILY/space.toml` (the sizing groups with their W and L ranges and device
 options, the seed, the counts N and K, the loads, the CK phases the cell is to claim and the choice
-rule). It draws N points, taking the option combinations in turn, and refuses any that the layout
+rule). An option whose model is `none` leaves its group's devices out of the sized CDL, and a group
+with `with = G` is drawn only where group G is drawn: crdl_xor2's `restore` is `none` or `gated`
+(MP5/MP6 with the header MP7A/MP7B), and `s_clear` (MN8) is `none` or `nmos` where the restore is
+gated. Where any option puts a thick-oxide PMOS in the row, every PMOS range must lie inside the row's
+0.535 um window, and a range past it is refused with its group's name. It draws N points, taking the option combinations in turn, and refuses any that the layout
 generator cannot place. Every point, with the hand point and the committed chosen point, is run in the
 chain-state bench before layout at typ. The best K, the best of each option combination first, then
 go through the fallback layout, Magic's extraction (C only, by `signoff extract`, which also matches
 the layout against the sized CDL) and the chain-state bench at typ and slow, at both ends of the
 claimed CK phases. The chain-state deck holds the precharge deck's drivers, stimulus and measures, so
 the locked precharge rows are judged on the same circuit signoff simulates. A point is dropped, with
-every reason recorded, where a locked row, an unresolved output or EO, a void run or an EO ahead of the
-falling output (DR-17) shows at either corner or phase end. The kept points form the Pareto front over
+every reason recorded, where a locked row (in the chain state or with held inputs), an unresolved
+output or EO, a void run or an EO ahead of the falling output (DR-17) shows at either corner or phase
+end, in a legal or a skewed vector. The kept points form the Pareto front over
 stage delay, energy per evaluation and area at typ, and the point of least energy times delay is
 chosen.
 
