@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan ("yacrdl architecture") was reviewed before any cell was drawn, and again after the first
-cell, by reviewers who had no part in it. Their findings are DR-1 to DR-19 of "Design review of the
-yacrdl plan". Five further cases came from a reading of the plan and the
+The plan ("yacrdl architecture") was reviewed before any cell was drawn, again after the first
+cell, and a third time on the CK-gated restore that the loop on crdl_xor2_1 proposed, by reviewers
+who had no part in it. Their findings are DR-1 to DR-24 of "Design review of the yacrdl plan". Five further cases came from a reading of the plan and the
 specification without simulation, and are numbered here as second-review cases 1 to 5. We keep one
 row for each, with the test or run that covers it today. The figures of the failing-case column are
 the reviewers' own, from that document's hand calculations and runs, and were not run again here. A
@@ -203,6 +203,67 @@ Findings
      - ``tests/test_chain.py``: a negative EI to EO is kept with no error, and a failed EI crossing
        gives no figure and a reason. On the hand CDL at typ, A B = 1 1 reads -18 ps (report
        "Chain-state and precharge benches", commit 4f8692a).
+   * - DR-20
+     - A from an on-time driver while B still sits at its precharge level (0.62 V, typ): MNA and MND
+       pull X and X_N toward A_N together to about 0.54 V, where the gated pair MP5/MP6 latches a
+       value the data did not set, and EO rises at 2.45 ns. The hand cell ends with both outputs at
+       0.135 V and EO high 1.09 ns after CK falls.
+     - high
+     - In every cell the pair that may arrive last drives pass-transistor sources only, never gates:
+       A of crdl_xor2 (hand CDL, bench family ``late``). The chain-state bench runs the skewed
+       vectors, A B = 0 1 and 1 1 with A's driver fed by a third copy of the cell, so a stage late,
+       and every drop rule holds for them. The gate pair late (B, A B = 1 0) is run too and reported
+       as a hazard, never a rule.
+     - ``tests/test_chain.py``: the skewed vectors' figures read from the committed listing, a listing
+       with one of their lines missing or garbled fails, an unresolved skewed output or an EO ahead
+       of its falling output drops the point, a wrong hazard value drops nothing.
+       DR20_RUN
+       The datasheet that names the late pair is open (``brief:view:datasheets``).
+   * - DR-21
+     - The generator gives every PMOS of a row that holds a thick-oxide device a 0.535 um window,
+       so the proposal's header at W 1 um cannot be placed.
+     - medium
+     - The header is the group ``header``: two devices, MP7A and MP7B, that share S, each inside the
+       window. space.toml states every PMOS range inside 0.535 um wherever an option puts a
+       thick-oxide device in the row; the generator draws the thin-oxide PMOS in the same row,
+       TGO.a plus TGO.b from the thick-oxide Activ, and refuses a thin-oxide device that a merged
+       ThickGateOx region would cover.
+     - ``tests/test_loop.py``: a header range of 0.54 um is refused with ``group.header.w`` in the
+       message, as are a thick-oxide range of 0.54 um and, in a space without thick oxide, a range
+       of 0.85 um; ``tests/test_layout.py``: the header at 0.535 um is placed and at 0.54 um refused
+       as XMP7A, thin-oxide Activ keeps TGO.a plus TGO.b from thick-oxide Activ with no ThickGateOx
+       over it, a thin device between regions that would merge is refused.
+       DR21_RUN
+   * - DR-22
+     - The hand point's extracted-to-pre-layout ratios put the proposal's 355 ps near 490 ps after
+       extraction, and its slow CK to EO of 2046 ps near 2.8 ns, longer than a 2.5 ns CK low.
+     - medium
+     - Aims, kit ratios and the CK-phase claim are stated from extracted figures of a drawn cell;
+       pre-layout figures are labelled as such.
+     - DR22_RUN
+   * - DR-23
+     - The header's gate puts about 2.9 fF on CK and costs about 3.2 fJ a cycle whatever the data; the
+       proposal takes 24.1 fJ against 20.3 fJ for the hand point before layout, and near 34.5 fJ,
+       1.3 times sg13g2_xor2_1 with sg13g2_xnor2_1, after extraction.
+     - medium
+     - The header width is a loop group; the report compares energy with the hand point on the same
+       kind of netlist and gives each point's CK pin capacitance (charge into CK over the swing).
+     - DR23_RUN
+       Liberty's CK capacitance comes with the characterisation (``brief:view:liberty``).
+   * - DR-24
+     - One stage of the proposal with ideal data inputs held at the precharge level through CK high
+       ends CK high split by 56 mV after 2.5 ns at slow (19.8 mV at 5 ns), because the header node S
+       keeps its charge and MP5/MP6 stay a weak latch against MN1.
+     - medium
+     - The chain-state bench and signoff's precharge deck carry a fourth copy of the cell whose data
+       inputs and EI come from sources at the drivers' level, and the four locked rows hold for it at
+       both ends of the CK phases. MN8 (S to VSS, gate CK) is the option ``s_clear``, measured by the
+       loop against a wider MN1.
+     - ``tests/test_loop.py``: each row at its limit holds and just past it drops for the held cell;
+       ``tests/test_chain.py``: the held cell's split, levels and idle EO from the listing, in both
+       orders, and a listing without one of its levels fails; ``tests/test_precharge.py``: a held
+       split larger than the chain state's is the one signoff's post script prints.
+       DR24_RUN
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a

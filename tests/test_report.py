@@ -94,3 +94,34 @@ def test_ei_to_eo_names_the_vectors_that_never_crossed():
     assert report.eieo(row, "typ").endswith("; not crossed: CK 50/50 ns: 10: EI does not reach 80 % before the run ends")
     with pytest.raises(report.ReportError, match="no column eieo_missing_slow"):
         report.eieo(dict(row, eieo_min_ps_slow="", eieo_max_ps_slow=""), "slow")
+
+
+# BEST POINT OF EACH RESTORE AND PAIR OPTION
+def restore_row(id_, status, restore, pair, stage, energy, reason=""):
+    return {"id": id_, "status": status, "restore": restore, "pair": pair, "stage_ps_typ": str(stage),
+            "stage_ps_slow": str(stage * 1.5), "increment_ps_typ": "100", "increment_ps_slow": "150",
+            "energy_fj_typ": str(energy), "ck_ff_typ": "3", "area_um2": "40", "reason": reason}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_restore_table_takes_the_kept_point_and_compares_energy_with_the_hand_points(flip):
+    rows = [restore_row("hand", "front", "gated", "hv", 500, 40.0),
+            restore_row("d002", "dropped", "gated", "hv", 300, 20.0, "typ: eo_idle 12 over 10"),
+            restore_row("d001", "chosen", "gated", "hv", 450, 30.0),
+            restore_row("d003", "front", "none", "hv", 1600, 30.0)]
+    if flip:
+        rows.reverse()
+    table = report.restore_tables("crdl_xor2_1", rows)
+    lines = {tuple(l.split(" | ")[:2]): l for l in table.splitlines()[2:]}
+    assert " d001 " in lines[("| gated", "hv")]
+    assert "| 0.75 |" in lines[("| gated", "hv")]            # 30 fJ against the hand point's 40 fJ
+    assert " d003 " in lines[("| none", "hv")]
+    assert set(lines) == {("| none", "hv"), ("| gated", "hv")}
+
+
+def test_restore_table_names_a_combination_without_a_point_through_layout():
+    rows = [restore_row("hand", "front", "gated", "hv", 500, 40.0),
+            restore_row("d004", "screened_out", "none", "lv_long", 900, 20.0),
+            restore_row("d005", "front", "none", "hv", 1600, 30.0)]
+    table = report.restore_tables("crdl_xor2_1", rows)
+    assert "| none | lv_long | none |" in table and "no point went through layout" in table

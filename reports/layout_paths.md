@@ -5,4 +5,4 @@ Each cell's path is committed in cells/FAMILY/layout.toml (plan, section 3; DR-1
 
 | cell | path | placement file | iterations used | width (um) | why lclayout did not serve |
 |---|---|---|---|---|---|
-| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 6 of 120 router rounds | 9.60 | hv PMOS (ThickGateOx, L 0.45 um) that lclayout cannot draw |
+| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 7 of 120 router rounds | 12.48 | hv PMOS (ThickGateOx, L 0.45 um) that lclayout cannot draw |
