@@ -8,6 +8,8 @@ specification without simulation, and are numbered here as second-review cases 1
 row for each, with the test or run that covers it today. The figures of the failing-case column are
 the reviewers' own, from that document's hand calculations and runs, and were not run again here. A
 fix that is not built yet is a row of the pending list (signoff/pending), named below by its key.
+The loop's run of record is on commit cd5e15d; figures of its run on commit bc49201, before the
+restore option, are in that run's records, kept in the history at commit 26c4386.
 
 Severity is high when the cell or a check fails in use, medium when a figure is wrong or a limit holds
 only under a stated condition, and low when the fault costs run time or convenience.
@@ -33,7 +35,7 @@ Findings
        precharge level (crdl_xor2 CDL). The locked row eo_idle keeps an idle EO at most 10 % of VDD.
      - The loop applies eo_idle at both corners and both ends of the claimed CK phases to every point
        taken through layout (``tests/test_loop.py``: 10 % holds, 10.01 % drops). In the loop's run
-       of record (commit bc49201) all 20 points that put sg13_lv_pmos MP3/MP4 beside a thick-oxide
+       on commit bc49201 (before the restore option) all 20 points that put sg13_lv_pmos MP3/MP4 beside a thick-oxide
        pair failed it before layout (record column ``screen_reason``), and d052 again after layout
        at 100 % of VDD at typ. The EO gate's static bench shows why
        (``tests/test_eo_gate.py``; report "crdl_xor2_1 sizing loop"). Signoff's precharge bench holds
@@ -160,7 +162,7 @@ Findings
        precharge bench reads. Signoff's precharge bench passes the four rows at both ends. In the CI
        run of commit eac459c the worst split was 0.105 mV (slow, 50 ns) and the levels lay between
        48.2 % (slow, 5 ns) and 60.2 % (slow, 50 ns) of VDD. The 80 % void
-       rule is tested in ``tests/test_chain.py``. In the loop's run of record (commit bc49201) the best lv_long pair split 87 mV
+       rule is tested in ``tests/test_chain.py``. In the loop's run on commit bc49201 the best lv_long pair split 87 mV
        after 50 ns at slow (report "Precharge study"). The 2.5 ns aim is open (``design:ck_phase_range``).
    * - DR-16
      - A pin that only feeds gates returns its charge, so its net term is 0.3 fJ while the clock
@@ -180,7 +182,7 @@ Findings
        against the rising output is a recorded column.
      - The loop drops a point whose EO crosses 80 % at or before its falling output crosses 20 % in any
        vector, corner or phase end (``tests/test_loop.py``: 0.5 ps after holds, 0 ps and 3 ps before
-       drop), and records EO less the rising output as a column. In the loop's run of record (commit bc49201) it dropped the
+       drop), and records EO less the rising output as a column. In the loop's run on commit bc49201 it dropped the
        sg13_lv_pmos MP3/MP4 point, whose EO led by 49 ps at typ (report "crdl_xor2_1 sizing loop").
    * - DR-18
      - The lv variant looked sound with ideal inputs but splits 221 mV in the chain state. The falling
@@ -217,7 +219,13 @@ Findings
      - ``tests/test_chain.py``: the skewed vectors' figures read from the committed listing, a listing
        with one of their lines missing or garbled fails, an unresolved skewed output or an EO ahead
        of its falling output drops the point, a wrong hazard value drops nothing.
-       DR20_RUN
+       In the loop's run of record (commit cd5e15d) the skewed vectors dropped ten points whose EO
+       crossed 80 % up to 348 ps before their falling output, all with thin-oxide MP3/MP4 that failed
+       eo_idle as well; d053, the chosen point, held every rule in them, with a stage delay of 531 ps
+       at typ and 804 ps at slow (11 ps and 15 ps over the legal vectors'), and every point taken
+       through layout ended the hazard vector with the right value (record columns
+       ``skew_stage_ps_*`` and ``hazard_*``; report "crdl_xor2_1 sizing loop", section The late pair
+       and the hazard). A B that never leaves its precharge level is a wiring rule, not a bench case.
        The datasheet that names the late pair is open (``brief:view:datasheets``).
    * - DR-21
      - The generator gives every PMOS of a row that holds a thick-oxide device a 0.535 um window,
@@ -232,15 +240,22 @@ Findings
        message, as are a thick-oxide range of 0.54 um and, in a space without thick oxide, a range
        of 0.85 um; ``tests/test_layout.py``: the header at 0.535 um is placed and at 0.54 um refused
        as XMP7A, thin-oxide Activ keeps TGO.a plus TGO.b from thick-oxide Activ with no ThickGateOx
-       over it, a thin device between regions that would merge is refused.
-       DR21_RUN
+       over it, and a thin-oxide device between thick-oxide regions that a wider TGO.e would merge is refused.
+       In the run of record (commit cd5e15d) the generator placed the restore of every gated point in
+       the PMOS row; d053 passes signoff's DRC, LVS and abutment checks in CI, and the hand point's GDS
+       passed them in a run of ``signoff run signoff/yacrdl.toml --only drawn`` on it while the
+       generator was written. The router refused 10 of the 18 drawn points (``layout:loop_routing``).
    * - DR-22
      - The hand point's extracted-to-pre-layout ratios put the proposal's 355 ps near 490 ps after
        extraction, and its slow CK to EO of 2046 ps near 2.8 ns, longer than a 2.5 ns CK low.
      - medium
      - Aims, kit ratios and the CK-phase claim are stated from extracted figures of a drawn cell;
        pre-layout figures are labelled as such.
-     - DR22_RUN
+     - Report "crdl_xor2_1 sizing loop" states the aims from the extraction of d053 only (520 ps,
+       39.8 fJ, EO late at 2.5 ns at slow), and each pre-layout figure there is labelled "before
+       layout". The proposal's 355 ps before layout became 475 ps (hand point) and 520 ps (d053)
+       after extraction, as DR-22 expected. The shortfalls are rows ``design:stage_delay``,
+       ``design:energy`` and ``design:ck_phase_range``.
    * - DR-23
      - The header's gate puts about 2.9 fF on CK and costs about 3.2 fJ a cycle whatever the data; the
        proposal takes 24.1 fJ against 20.3 fJ for the hand point before layout, and near 34.5 fJ,
@@ -248,7 +263,12 @@ Findings
      - medium
      - The header width is a loop group; the report compares energy with the hand point on the same
        kind of netlist and gives each point's CK pin capacitance (charge into CK over the swing).
-     - DR23_RUN
+     - The header is the group ``header`` (W 0.3 um to 0.535 um a device). The report's table of
+       restore options gives energy against the hand point on the extracted netlist of both and the
+       CK pin capacitance: d053 takes 39.8 fJ with 6.13 fF on CK, the hand sizes with the restore
+       none 29.1 fJ with 2.94 fF (run of record, commit cd5e15d). ``tests/test_report.py`` checks
+       the ratio and the ranking in both orders; ``tests/test_hand.py`` checks the CK pin
+       capacitance against the CK driver's energy.
        Liberty's CK capacitance comes with the characterisation (``brief:view:liberty``).
    * - DR-24
      - One stage of the proposal with ideal data inputs held at the precharge level through CK high
@@ -263,7 +283,10 @@ Findings
        ``tests/test_chain.py``: the held cell's split, levels and idle EO from the listing, in both
        orders, and a listing without one of its levels fails; ``tests/test_precharge.py``: a held
        split larger than the chain state's is the one signoff's post script prints.
-       DR24_RUN
+       In the run of record, with held inputs, d053 (no MN8) split at most 0.26 mV and the hand
+       point (MN8) 0.10 mV at slow with 5 ns phases, so the loop chose no MN8; at 2.5 ns phases, outside
+       the claimed range, d053 splits 18.4 mV at slow with held inputs (report "crdl_xor2_1 sizing
+       loop"). Signoff's precharge bench holds the four rows for the cell with held inputs in CI.
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a

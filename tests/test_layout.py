@@ -138,7 +138,9 @@ def test_a_thin_oxide_device_between_thick_oxide_regions_that_would_merge_is_ref
 
 def test_devices_a_sized_cdl_leaves_out_are_skipped_but_no_other(project):
     from yacrdl.layout import fallback
-    # the committed sized CDL has the restore none, so MP5 to MP7B and MN8 are left out of it
+    # the hand sizes with the restore none: MP5 to MP7B and MN8 are left out
+    SIZED.write_text(sized_text(HAND, CELL, {d: None for d in ("XMP5", "XMP6", "XMP7A", "XMP7B", "XMN8")},
+                                source="hand sizes, restore none"))
     assert "XMP5" not in SIZED.read_text()
     assert fallback.fit(SIZED, "cells/crdl_xor2/layout.toml") > 0
     text = Path("cells/crdl_xor2/placement.toml").read_text().replace('optional = ["XMP5", ', 'optional = [')

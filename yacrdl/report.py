@@ -242,8 +242,9 @@ def option_tables(cell, rows=None, folder="build/report"):
               "data inputs (fJ) | EO gate at the lowest level, typ: mV, uA | slow: mV, uA | first reason |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     pre = ["| option | point | corner | CK high/low (ns) | level (mV) | lowest / highest (% VDD) | split (mV) | "
-           "EO idle peak (% VDD) | VDD current, end of CK high (uA) | idle, end of CK low (uA) |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+           "EO idle peak (% VDD) | inputs held: split (mV), lowest / highest (% VDD), EO idle (% VDD) | "
+           "VDD current, end of CK high (uA) | idle, end of CK low (uA) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     gates = {}    # one EO-gate run per point and corner
     for g, opts in space.groups.items():
         if len(opts) < 2:
@@ -279,6 +280,8 @@ def option_tables(cell, rows=None, folder="build/report"):
                     pre.append(f"| {g} {option} | {r['id']} | {corner} | {h:g}/{l:g} | {num(fnum(r, f'level_mv_{c}'))} | "
                                f"{num(fnum(r, f'min_level_pct_{c}'))} / {num(fnum(r, f'max_level_pct_{c}'))} | "
                                f"{num(fnum(r, f'split_mv_{c}'))} | {num(fnum(r, f'eo_idle_pct_{c}'))} | "
+                               f"{num(fnum(r, f'held_split_mv_{c}'))}, {num(fnum(r, f'held_min_level_pct_{c}'))} / "
+                               f"{num(fnum(r, f'held_max_level_pct_{c}'))}, {num(fnum(r, f'held_eo_idle_pct_{c}'))} | "
                                f"{num(fnum(r, f'i_pre_ua_{c}'))} | {num(fnum(r, f'i_eval_idle_ua_{c}'))} |")
     return "\n".join(energy) + "\n", "\n".join(pre) + "\n"
 

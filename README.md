@@ -137,12 +137,16 @@ signoff's spec check with the precharge bench at both corners 168 s, and `.ci/ru
 two cores with `taskset -c 0,1`, `.ci/run` of commit 59856b9 took 385 s, its unit tests 158 s and
 its spec check 181 s.
 
-The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 4` on commit bc49201: 60 points
-drawn, 13 through layout) took 2701 s on this machine with 4 workers, 1628 s of it screening before
-layout, while the 2.5 ns run of the same commit used the other four cores. One point through the
-fallback path took 289 s to 446 s of worker time: layout, `signoff extract` and the chain-state bench
-at each corner. The earlier run of record on commit 25a6348, with 7 workers and nothing else running,
-took 1464 s, and 228 s to 347 s a point through layout.
+The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit cd5e15d: 72 points
+drawn over 18 option combinations, 20 through layout) took 4436 s on this machine with 7 workers,
+2926 s of it screening before layout, while two chain-state runs and the hand checks shared the
+machine for part of the screening. One point through the fallback path took 455 s to 721 s of worker
+time: layout, `signoff extract` and the chain-state bench at each corner. The bench now holds five
+copies of the cell and ten periods in its last pass, against three copies and seven periods in the
+run of record before it (commit bc49201, 2701 s with 4 workers for 60 points, 289 s to 446 s a point
+through layout).
+
+CI_TIMES
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once, when they were committed in f8388a1.

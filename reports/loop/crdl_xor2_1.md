@@ -1,17 +1,19 @@
 # crdl_xor2_1 sizing loop
 
-The loop sized crdl_xor2_1 over the space of `cells/crdl_xor2/space.toml`: eight sizing groups, the
-pair MP1/MP2 as a long sg13_lv_pmos (`lv_long`) or as sg13_hv_pmos (`hv`), and MP3/MP4 as
-sg13_lv_pmos at 0.13 um (`lv`), a long sg13_lv_pmos (`lv_long`) or sg13_hv_pmos (`hv`). It chose the
-hand point. Of the 60 drawn points and the hand point, only thick-oxide pairs with thick-oxide MP3/MP4
-held every rule at both corners, and among those the hand point is the fastest, the cheapest and the
-smallest, so it is the whole front.
+The loop sized crdl_xor2_1 over the space of `cells/crdl_xor2/space.toml`: eleven sizing groups; the
+pair MP1/MP2 as a long sg13_lv_pmos (`lv_long`) or as sg13_hv_pmos (`hv`); MP3/MP4 as sg13_lv_pmos at
+0.13 um (`lv`), a long sg13_lv_pmos (`lv_long`) or sg13_hv_pmos (`hv`); and the restore `none` (the
+pair alone restores the rising output) or `gated` (the thin-oxide pair MP5/MP6 fed through the header
+MP7A/MP7B, whose gate is CK), with MN8 emptying the header node S while CK is high (`s_clear` `nmos`)
+or not (`none`). That is 18 combinations. It chose d053: hv pair, hv MP3/MP4, the gated restore
+without MN8. Every figure below is from the extracted netlist of a drawn cell unless it says "before
+layout".
 
-The run of record is `yacrdl loop crdl_xor2_1 --commit --jobs 4` on commit bc49201 (seed 1, N 60,
-K 12, CK phases 5 ns to 50 ns). Its records are `crdl_xor2_1.csv` and `crdl_xor2_1.pareto.csv` beside
-this report, and it wrote `cells/crdl_xor2/chosen.toml`. It repeats the earlier run of record on commit
-25a6348 (`--jobs 7`) in every column that run had, and adds the screening reasons, each phase end's
-delays, the rising output at the end of CK low and the vectors where EI or EO never crossed.
+The run of record is `yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit cd5e15d (seed 1, N 72,
+K 18, CK phases 5 ns to 50 ns). Its records are `crdl_xor2_1.csv` and `crdl_xor2_1.pareto.csv` beside
+this report, and it wrote `cells/crdl_xor2/chosen.toml`. The hand point is now the gated restore with
+MN8 at the hand CDL's sizes. The committed point of the run before, the hand sizes with the restore
+none, went through layout beside it as `committed`.
 
 ## Chosen point beside the kit
 
@@ -20,136 +22,173 @@ come from their Liberty at 5 fF and 100 ps input slew (the bench's output load a
 energy counted as the bench counts it: the internal energy, half of C V^2 for the load and half of
 C V^2 for the switching input, averaged over the four single-input arcs.
 
-| figure | hand point | chosen point (hand) | sg13g2_xor2_1 | sg13g2_xnor2_1 |
+| figure | hand point | chosen point (d053) | sg13g2_xor2_1 | sg13g2_xnor2_1 |
 |---|---|---|---|---|
-| stage delay, typ (ps) | 1619 | 1619 | 134 | 125 |
-| CK to EO, typ (ps) | 1835 | 1835 | none | none |
-| EI to EO, typ (ps) | 61.5 to 293 | 61.5 to 293 | none | none |
-| energy per evaluation, typ (fJ) | 29.1 | 29.1 | 13.4 | 13.1 |
-| stage delay, slow (ps) | 2751 | 2751 | 192 | 177 |
-| CK to EO, slow (ps) | 3255 | 3255 | none | none |
-| EI to EO, slow (ps) | 104 to 546 | 104 to 546 | none | none |
-| energy per evaluation, slow (fJ) | 23.3 | 23.3 | 10.7 | 10.5 |
-| area (um2) | 36.29 | 36.29 | 14.52 | 14.52 |
+| stage delay, typ (ps) | 475 | 520 | 134 | 125 |
+| CK to EO, typ (ps) | 1640 | 1709 | none | none |
+| EI to EO, typ (ps) | -205 to 119 | -48.6 to 90.9 | none | none |
+| energy per evaluation, typ (fJ) | 44.4 | 39.8 | 13.4 | 13.1 |
+| drivers' crossing, typ (ps) | 303 | 350 | none | none |
+| increment over the drivers' crossing, typ (ps) | 174 | 170 | none | none |
+| stage delay with A a stage late, typ (ps) | 506 | 531 | none | none |
+| stage delay, slow (ps) | 714 | 789 | 192 | 177 |
+| CK to EO, slow (ps) | 2836 | 3001 | none | none |
+| EI to EO, slow (ps) | -432 to 172 | -128 to 95.6 | none | none |
+| energy per evaluation, slow (fJ) | 35.3 | 31.5 | 10.7 | 10.5 |
+| drivers' crossing, slow (ps) | 421 | 496 | none | none |
+| increment over the drivers' crossing, slow (ps) | 296 | 293 | none | none |
+| stage delay with A a stage late, slow (ps) | 762 | 804 | none | none |
+| CK pin capacitance, typ (fF) | 6.79 | 6.13 | none | none |
+| area (um2) | 41.73 | 47.17 | 14.52 | 14.52 |
 | CK phases held, both corners | 5 ns to 50 ns | 5 ns to 50 ns | static | static |
 
-The stage delay is the worst over the four vectors and both phase ends. Energy per evaluation is taken
-at the shortest phases. The CK phases held are those the point ran at in the record. CRDL needs both
+The stage delay is CK falling to the later of the falling output through 20 % and the rising output
+through 80 %, the worst over the four legal vectors and both phase ends. In the chain state the cell's
+inputs come from driver stages on the same CK, so the stage delay holds the drivers' own evaluation:
+the drivers' crossing is the later output of the later driver, and the increment (the stage delay
+less it, the worst over the vectors) is what each further stage of a chain adds. The kit's figure is
+one gate from its input edge. Energy per evaluation is taken at the shortest phases and counts every
+pin. The CK pin capacitance is the charge into CK while it rises and is high, over VDD. CRDL gives both
 polarities from one cell, so the fair kit figure for area and energy is the sum of the two kit cells
 (29.0 um2, 26.6 fJ at typ).
 
+## The restore options
+
+Made by `python3 -m yacrdl.report restore crdl_xor2_1`: for each restore option and pair option the
+best point through layout (a kept one by energy times delay, else the dropped one with the fewest
+reasons), its energy against the hand point's on the same kind of netlist (extracted, typ, 5 ns
+phases; DR-23), and its CK pin capacitance.
+
+| restore | pair | point | status | stage typ / slow (ps) | increment typ / slow (ps) | energy typ (fJ) | energy / hand point's | CK pin (fF) | area (um2) | first reason |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none | hv | committed | front | 1619 / 2751 | 581 / 1025 | 29.1 | 0.66 | 2.94 | 36.29 |  |
+| none | lv_long | d007 | dropped | none / none | none / none | 36 | 0.81 | 3.82 | 47.17 | typ, CK 5/5 ns, inputs held: precharge_split 149.3 over 50 |
+| gated | hv | d053 | chosen | 520 / 789 | 170 / 293 | 39.8 | 0.90 | 6.13 | 47.17 |  |
+| gated | lv_long | d063 | dropped | none / none | none / none | 52.2 | 1.18 | 7.45 | 52.62 | typ, CK 5/5 ns, inputs held: precharge_split 106.3 over 50 |
+
+- **Gated against none, hv pair.** The gated restore cuts the stage delay from 1619 ps to 520 ps at
+  typ (2751 ps to 789 ps at slow) and the increment from 581 ps to 170 ps, for 10.7 fJ more energy
+  (39.8 fJ against 29.1 fJ) and 10.9 um2 more area. The front holds three points: the committed
+  point (none), the hand point (gated, MN8) and d053 (gated, no MN8). d053 has the least energy times
+  delay (20.7 pJ ps, against 21.1 for the hand point and 47.1 for the committed point).
+- **The energy of the gate.** The header's gates double the CK pin capacitance (6.13 fF against
+  2.94 fF), which costs the CK driver 4.6 fJ more per cycle at 1.2 V. In CK low the cell takes
+  29.2 fJ against 20.5 fJ (record columns `e_eval_fj_typ`): the header charges S and the restore
+  pair drives the rising output to VDD while the pass network pulls the falling one down. Before
+  layout d053 takes 23.1 fJ; the extraction adds 73 % to it, against 43 % for the committed point,
+  whose layout is 2.9 um narrower.
+- **MN8 (DR-24).** With MN8 the hand point held the split to 0.10 mV at slow with its inputs held
+  (5 ns phases), and d053 without it to 0.26 mV; both are far inside the 50 mV row, and MN8 costs
+  0.7 fF more on CK and empties S every cycle, so the loop chose none. At 2.5 ns phases, outside the
+  claimed range, d053 without MN8 splits 18.4 mV at slow with held inputs and 7.45 mV in the chain
+  state (run below, section Aim).
+- **lv_long pair.** No lv_long point held the split row, in the chain state or with its inputs held
+  (section What limits each option).
+
 ## Aim
 
-The aim is a chosen point within twice sg13g2_xor2_1's delay at typ (267 ps) that holds every row
-from 2.5 ns phases up at slow. The chosen point misses both.
+The aim is a chosen point with a stage delay at typ within twice sg13g2_xor2_1's (267 ps), an energy
+per evaluation at or below sg13g2_xor2_1 with sg13g2_xnor2_1 counted the same way (26.6 fJ), and CK
+phases from 2.5 ns at slow, all on the extraction. d053 misses all three.
 
-- Its stage delay at typ is 1619 ps, 12 times the kit's and 1352 ps over the aim. CK to the falling
-  output is at most 585 ps (5 ns phases) and 609 ps (50 ns), and CK to the rising output at most
-  1619 ps and 1520 ps (record columns `fall_ps_typ_1`, `fall_ps_typ_2`, `rise_ps_typ_1` and
-  `rise_ps_typ_2`, printed by `python3 -m yacrdl.report ends crdl_xor2_1`). The rising output is
-  restored only by the thick-oxide pair (W 0.5 um, L 0.45 um), so its current sets the delay. The
-  falling output alone is over the aim, because in the chain state it follows the driver's falling
-  rail, so it holds the driver's own evaluation.
-- At 2.5 ns phases no point held at slow. The run `yacrdl loop crdl_xor2_1 --jobs 4 --high-ns 2.5 50
-  --low-ns 2.5 50 --out build/loop_2p5` on commit bc49201 is kept as `crdl_xor2_1.aim_2p5ns.csv`, and
-  `python3 -m yacrdl.report ends crdl_xor2_1 reports/loop/crdl_xor2_1.aim_2p5ns.csv` prints its
-  delays. There the hand point's rising output ended a 2.5 ns CK low at slow as low as 764 mV (80 % of
-  VDD is 864 mV), and its idle EO peaked at 11.1 % of VDD (row: 10 %). The five drawn thick-oxide
-  points through layout ended it at 546 mV to 743 mV, with idle EO peaks of 10.4 % to 30.6 %. At the
-  50 ns end their rising outputs, the hand point's among them, crossed 80 % 2519 ps to 3900 ps after
-  CK at slow, so a 2.5 ns CK low is shorter than the stage itself.
+- **Stage delay: 520 ps, 253 ps over.** 350 ps of it is the drivers' own crossing: the falling output
+  (339 ps) follows the driver's falling rail through the pass network. The increment, what a chain
+  adds per stage, is 170 ps, 1.27 times sg13g2_xor2_1's 134 ps. The rising output is restored by
+  MP5/MP6 (W 0.36 um) through the header (2 x 0.51 um). Before layout, MP5/MP6 at the row's
+  0.535 um cut the stage delay of d053 from 348 ps to 317 ps at typ (9 %) for 0.5 fJ more energy
+  (`python3 -m yacrdl.cli chain crdl_xor2_1 NETLIST typ DIR --phases 5 5 50 50` on the sized CDL of
+  d053 with that one change, commit 1c85b62); at d053's extracted-to-pre-layout ratio (1.5) that is
+  about 475 ps. No device of the cell removes the drivers' evaluation from the figure, so the aim as
+  stated on the stage delay is not met by a size change; on the increment it is met.
+- **Energy: 39.8 fJ, 13.3 fJ over (1.50 times).** The CK driver's 8.8 fJ (6.13 fF) and the
+  extraction's wiring (73 % over the pre-layout 23.1 fJ) set it. Before layout the header at its
+  least width (2 x 0.3 um) takes 22.2 fJ against 23.1 fJ at typ, and the stage delay grows from
+  348 ps to 368 ps (same command and commit as above); a denser layout at the committed point's 43 % would
+  put d053 near 33 fJ, still over the aim, so the aim needs both and a restore that does not fight
+  the falling output; that change is not measured here.
+- **CK phases from 2.5 ns at slow: EO is late.** `python3 -m yacrdl.cli chain crdl_xor2_1
+  EXTRACTION slow DIR --phases 2.5 2.5 50 50` on d053's extraction from the run of record (commit
+  1c85b62): both outputs resolve (stage 695 ps to 794 ps) and every precharge row holds (split
+  7.45 mV, 18.4 mV with held inputs; levels 49 % to 53.5 %), but EO never reaches 80 % within the
+  2.5 ns CK low (it takes 3001 ps at 5 ns phases). At typ every rule holds at 2.5 ns (stage 457 ps to
+  522 ps, CK to EO 1584 ps to 1715 ps). MP3/MP4 (sg13_hv_pmos, W 0.3 um, L 0.41 um) limit it: at
+  the row's 0.535 um they cut CK to EO at slow before layout from 1603 ps to 1815 ps to 1129 ps to
+  1281 ps (2.5 ns phases, commit 1c85b62), which at d053's ratio of 1.65 between the extracted and
+  the pre-layout CK to EO is about 2.1 ns, inside 2.5 ns.
 
-Both shortfalls are rows of signoff/pending (`design:stage_delay`, `design:ck_phase_range`).
+Each shortfall is a row of signoff/pending (`design:stage_delay`, `design:energy`,
+`design:ck_phase_range`).
+
+## The late pair and the hazard (DR-20)
+
+A drives only pass-transistor sources. In the skewed vectors (A B = 0 1 and 1 1, A's driver fed by a
+third copy of the cell, so a stage late) every rule held on every kept point; d053's stage delay there
+is 531 ps at typ and 804 ps at slow (record column `skew_stage_ps_typ`), 11 ps and 15 ps over the
+legal vectors', because the late driver's falling rail arrives about 40 ps later and the pass network
+passes it at once. In the hazard vector (A B = 1 0 with B's driver a stage late) every point taken
+through layout ended CK low with the right value at both corners and phase ends (record columns
+`hazard_typ` and `hazard_slow`): on d053, X at 1200 mV and X_N at 0 mV, with EO through 80 % at
+1711 ps and X at 1206 mV then. B one stage late reaches the gates within about 40 ps, before the pair
+can latch; the case DR-20 found, B held at its precharge level through evaluation, is a B that never
+arrives, and stays a rule of wiring (the late pair drives sources), not a bench figure.
 
 ## What limits each option
 
-Made by `python3 -m yacrdl.report options crdl_xor2_1` on commit d2026c5 with the records above. It
-takes the best point of each option from the records (a kept one by energy times delay, else the
-dropped one with the fewest reasons) and runs the EO gate's static bench (`yacrdl.eo_gate`) on its
-sizes, pre-layout, at the lowest precharge level of that point at the corner. The energy is split into
-CK high (VDD while CK is high and the CK driver) and CK low (VDD while CK is low and the EI driver), at
-5 ns phases.
+Made by `python3 -m yacrdl.report options crdl_xor2_1` on commit 1c85b62 with the records above. It
+takes the best point of each option and runs the EO gate's static bench (`yacrdl.eo_gate`) on its
+sizes, before layout, at the lowest precharge level of that point at the corner. The energy is split
+into CK high (VDD while CK is high and the CK driver) and CK low (VDD while CK is low and the EI
+driver), at 5 ns phases.
 
 | option | point | status | stage typ / slow (ps) | energy typ (fJ) | CK high (fJ) | CK low (fJ) | data inputs (fJ) | EO gate at the lowest level, typ: mV, uA | slow: mV, uA | first reason |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pair lv_long | d008 | dropped | 944 / none | 72.8 | 44.2 | 29 | -0.366 | 798: 4.06, 0.912 | 683: 12, 1.21 | slow, CK 5/5 ns: 00: EO crosses 80 % 6 ps before the falling output crosses 20 % |
-| pair hv | hand | chosen | 1619 / 2751 | 29.1 | 8.72 | 20.5 | -0.138 | 585: 5.35, 0.187 | 520: 11.2, 0.156 |  |
-| eo_p lv | d031 | dropped | none / none | 57.9 | 31.2 | 27 | -0.316 | 777: 4.63, 0.953 | 667: 8.39, 0.776 | typ, CK 5/5 ns: precharge_split 88.99 over 50 |
-| eo_p lv_long | d008 | dropped | 944 / none | 72.8 | 44.2 | 29 | -0.366 | 798: 4.06, 0.912 | 683: 12, 1.21 | slow, CK 5/5 ns: 00: EO crosses 80 % 6 ps before the falling output crosses 20 % |
-| eo_p hv | hand | chosen | 1619 / 2751 | 29.1 | 8.72 | 20.5 | -0.138 | 585: 5.35, 0.187 | 520: 11.2, 0.156 |  |
+| pair lv_long | d063 | dropped | none / none | 52.2 | 20.7 | 32.3 | -0.821 | 771: 0.0115, 0.00214 | 648: 0.277, 0.0213 | typ, CK 5/5 ns, inputs held: precharge_split 106.3 over 50 |
+| pair hv | d053 | chosen | 520 / 789 | 39.8 | 11 | 29.2 | -0.425 | 554: 11.4, 0.368 | 502: 16, 0.227 |  |
+| eo_p lv | d019 | dropped | none / none | 57.1 | 32.1 | 25.5 | -0.372 | 782: 4.58, 1.07 | 672: 8.4, 0.896 | typ, CK 5/5 ns: precharge_split 63.21 over 50 |
+| eo_p lv_long | d032 | dropped | 680 / 1057 | 86.1 | 54 | 32.8 | -0.642 | 569: 1.09e+03, 4.1 | 498: 1.03e+03, 1.4 | typ, CK 5/5 ns: eo_idle 12.55 over 10 |
+| eo_p hv | d053 | chosen | 520 / 789 | 39.8 | 11 | 29.2 | -0.425 | 554: 11.4, 0.368 | 502: 16, 0.227 |  |
+| restore none | committed | front | 1619 / 2751 | 29.1 | 8.72 | 20.5 | -0.138 | 581: 5.79, 0.196 | 516: 12.6, 0.164 |  |
+| restore gated | d053 | chosen | 520 / 789 | 39.8 | 11 | 29.2 | -0.425 | 554: 11.4, 0.368 | 502: 16, 0.227 |  |
+| s_clear none | d053 | chosen | 520 / 789 | 39.8 | 11 | 29.2 | -0.425 | 554: 11.4, 0.368 | 502: 16, 0.227 |  |
+| s_clear nmos | hand | front | 475 / 714 | 44.4 | 15.8 | 29.2 | -0.61 | 561: 9.84, 0.263 | 490: 28, 0.223 |  |
 
-- **Pair hv.** The thick-oxide pair stops the precharge near half of VDD (48 % to 60 %) with a split
-  under 0.11 mV at every end, and costs 8.7 fJ in CK high. Its restore current limits the rising
-  output (above). Five drawn hv points were kept, all slower and larger than the hand point.
-- **Pair lv_long.** d008 (W 0.4 um, L 0.43 um) evaluates in 944 ps at typ, but its pair regenerates
-  while CK is high, as DR-15 found: the split grows from 5.4 mV at 5 ns to 45.9 mV at 50 ns (typ) and
-  87 mV at slow, where one output ends CK high at 81.8 % of VDD. The pair and MN1 fight through CK high,
-  so CK high costs 44 fJ, five times the hv pair's. Of the other 29 lv_long points, 27 failed the split
-  row before layout (column `screen_reason`) and d020 never settled. Two of the 27 went through layout
-  as the best of their combinations: d031 failed the split again on extraction and the router refused
-  d051. d038 met every row before layout and the router refused it.
-- **MP3/MP4 lv.** At the level of a thick-oxide pair the thin-oxide MP3/MP4 conduct and an idle EO rises
-  to the rail. All ten lv points with a thick-oxide pair failed eo_idle before layout, and d052, taken
-  through layout for its combination, reached 100 % of VDD at typ and its EO crossed 80 % as much as
-  49 ps before the falling output (`eo_minus_fall_ps_typ`). At the lowest level of d031 (lv_long pair, 777 mV at typ) the EO gate
-  holds EO at 4.6 mV, but that pair's split fails.
-- **MP3/MP4 lv_long.** All ten points with a thick-oxide pair failed eo_idle before layout, as the lv
-  ones did. d047, the best of them, was taken through layout for its combination and refused by the
-  router. On d008 EO is fast enough (651 ps at typ) to cross 80 % 6 ps before the falling output at
-  slow, so DR-17 drops it.
-- **MP3/MP4 hv.** EO stays low at every level the pair gives (5.4 mV and 0.19 uA at typ), at the cost
-  of a slow EO: CK to EO is 1835 ps at typ. EO is not part of the stage delay, so it does not limit it.
+- **Pair lv_long.** 35 of the 36 lv_long points failed the split row before layout (column
+  `screen_reason`), in the chain state or with held inputs, and d042 never settled. Of the nine taken
+  through layout for their combinations the router refused five, and the four extracted (d007, d019,
+  d022, d063) failed the split again, by up to 351 mV at 50 ns. The pair regenerates while CK is high
+  (DR-15), whether or not the restore is powered.
+- **MP3/MP4 lv and lv_long.** With the hv pair 23 of these 24 points failed eo_idle before layout;
+  d032 (lv_long MP3/MP4, gated) met it before layout and failed it after extraction, at 12.6 % (typ)
+  and 15.2 % (slow). At the level of a thick-oxide pair the thin-oxide MP3/MP4 conduct: the EO gate
+  shows 1.09 V on d032's EO at the lowest level at typ. The gated restore makes the outputs fall
+  faster but does not change the level.
+- **MP3/MP4 hv.** EO stays low at every level (11.4 mV at typ, 16 mV at slow on d053), at the cost of
+  a slow EO, which sets the 2.5 ns limit above.
 
-## Proposal
-
-No option of the space meets the aim, because the rising output is restored by the thick-oxide pair
-alone. We propose a second, thin-oxide pair for the restore that is enabled only while CK is low: MP5
-and MP6 (sg13_lv_pmos, W 0.5 um, L 0.13 um) cross-coupled on X and X_N, fed from VDD through MP7
-(sg13_lv_pmos, W 1 um, gate CK). While CK is high MP7 is off, so the thin-oxide pair cannot regenerate
-during precharge (DR-15) and the thick-oxide pair still sets the level. The netlist is
-`gated_restore.cdl` beside this report, pre-layout only. The figures below are from a fresh clone of
-commit d2026c5:
-
-    python3 -m yacrdl.cli chain crdl_xor2_1 reports/loop/gated_restore.cdl typ    # and slow
-
-| figure, 5 ns and 50 ns phases | typ | slow |
-|---|---|---|
-| stage delay (ps) | 355 | 510 |
-| CK to the falling output (ps) | 281 to 287 | 391 to 397 |
-| CK to EO (ps) | 1083 to 1196 | 1841 to 2046 |
-| EO less the falling output (ps) | 802 to 910 | 1450 to 1651 |
-| energy per evaluation at 5 ns (fJ) | 24.1 | 19.1 |
-| split, highest (mV) | 0.0002 | 0.53 |
-| level, lowest to highest (% VDD) | 51.5 to 59.4 | 52.2 to 62.3 |
-| EO idle peak, highest (% VDD) | 0.27 | 0.27 |
-
-Against the hand point's 1172 ps at typ before layout (record column `screen_stage_ps`), the stage delay falls to
-355 ps, 2.7 times sg13g2_xor2_1's, and every precharge row holds with a wide margin. Run with 2.5 ns and
-50 ns phases on the same clone (`python3 -m yacrdl.cli chain crdl_xor2_1
-reports/loop/gated_restore.cdl slow build/chain/gated_2p5/slow --phases 2.5 2.5 50 50`, and typ), it
-held every rule at both corners with a stage delay of 355 ps (typ) and 521 ps (slow) and a split of
-at most 10.1 mV (slow, 2.5 ns), which meets the 2.5 ns aim before layout. The remaining 88 ps over
-267 ps is mostly the falling output (287 ps), which follows the driver's own evaluation. The change
-adds three PMOS and a net to the topology, so it needs the design review before it enters the hand
-CDL and the space.
+The sized points of each row and their per-end figures are in the records; `python3 -m yacrdl.report
+ends crdl_xor2_1` prints the delays of each phase end.
 
 ## Layout
 
-The fallback generator shares diffusion only between neighbours of equal width, so every drawn point
-breaks the rows into more pieces than the hand point does. Of the 60 drawn points 55 placed at 12.48 um
-(47.17 um2) and 5 at 12.00 um, against 9.60 um for the hand point (record column `width_um`). Four of
-the twelve drawn points taken through layout were refused by the router after 120 rounds: d018 (hv,
-hv), d038 (lv_long, lv_long), d047 (hv, lv_long) and d051 (lv_long, hv). With 40 rounds, in the run
-`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit 9e9fe58 (whose records the later runs of record
-replaced), it refused two more, d008 and d031, so the lv_long pair was first judged on extraction with
-120. A denser generator is the next layout issue; until then area ranks the hand point first on every
-front.
+The fallback generator shares diffusion only between neighbours of equal width, and the gated restore
+adds five thin-oxide devices and the net S. Of the 18 drawn points taken through layout the router
+refused 10 after 120 rounds (record column `reason`), d018 (hv, hv, gated, MN8) among them; the hand
+point placed at 11.04 um, the committed point at 9.60 um and every other drawn point at 12.48 um or
+13.92 um. Nine points of the hv pair with hv MP3/MP4 met every rule before layout but were not taken
+(`not_taken`), since K gives each of the 18 combinations its best point first. The denser generator is
+the next layout issue (`layout:loop_routing`).
 
 ## Run time
 
-`timing.txt` of the run of record on this machine (8 cores, 4 workers): 2701 s in all, 1628 s of
-screening 61 points before layout and 1073 s for 13 points through layout. The 2.5 ns run shared the
-machine's other four cores for most of that time, and a CI run and four chain-state runs for part of
-it. One point through layout took 289 s to 446 s of worker time: the layout and `signoff extract`
-(most of it routing) and the chain-state bench at typ and slow, both phase ends. The run of record on
-commit 25a6348 took 1464 s with 7 workers and nothing else running.
+`timing.txt` of the run of record on this machine (8 cores, 7 workers): 4436 s in all, 2926 s of
+screening 74 points before layout and 1510 s for 20 points through layout. Two chain-state runs and the
+hand checks shared the machine for part of the screening. One point through layout took 455 s to
+721 s of worker time: the layout and `signoff extract` (most of it routing) and the chain-state bench
+at typ and slow, both phase ends. The bench now holds five copies of the cell (the late drivers'
+driver, two drivers, the cell with held inputs and the cell under test) and ten periods in its last
+pass, against three copies and seven periods before; the passes before the last stop after the legal
+vectors.
+
+The records of the run before this one (commit bc49201: 60 points of the six combinations without the
+restore, and the 2.5 ns run kept as `crdl_xor2_1.aim_2p5ns.csv`) and the proposal's netlist
+`gated_restore.cdl` are in the history at commit 26c4386; the gated restore is now in the hand CDL.
