@@ -55,6 +55,18 @@ def test_precharge_deck_is_the_chain_deck_less_delays():
     # delay and energy measures and their integrators.
     chain = bench.chain_deck("crdl_xor2_1", bench.phases("crdl_xor2_1")).splitlines()[1:]
     pre = bench.precharge_deck(["crdl_xor2_1"]).splitlines()[1:]
+    # The precharge deck runs every pass to the end; the chain deck stops a pass before the last after
+    # the legal vectors, and its last pass is the precharge deck's
+    tran = [line for line in pre if line.startswith("tran ")]
+    chain_tran = [line for line in chain if line.startswith("tran ")]
+    n = bench.settings()["passes"]
+    assert len(tran) == len(chain_tran) == 2 * n
+    for e in range(2):
+        assert tran[e * n:(e + 1) * n] == [chain_tran[(e + 1) * n - 1]] * n
+        stop = float(tran[e * n].split()[2].rstrip("n"))
+        assert all(float(line.split()[2].rstrip("n")) < stop for line in chain_tran[e * n:(e + 1) * n - 1])
+    pre = [line for line in pre if not line.startswith("tran ")]
+    chain = [line for line in chain if not line.startswith("tran ")]
     assert set(pre) <= set(chain)
     kept = {"c1_vdd", "c1_lx", "c1_lxn", "c1_eo_idle", "c1_ei_idle"}
     for line in set(chain) - set(pre):
@@ -97,3 +109,16 @@ def test_chain_phases_that_cannot_be_read_fail(words):
     from yacrdl import cli
     with pytest.raises(cli.StepError):
         cli.phases_given(words)
+
+
+def test_no_measure_of_the_precharge_deck_lies_past_its_passes_end():
+    # signoff reads a measure whose window lies outside the run as an error, so every pass of the
+    # precharge deck runs past its last measure
+    text = bench.precharge_deck(["crdl_xor2_1"])
+    ends = bench.phases("crdl_xor2_1")
+    stops = [float(line.split()[2].rstrip("n")) for line in text.splitlines() if line.startswith("tran ")]
+    conf = bench.settings()
+    for e, (high, low) in enumerate(ends):
+        per = high + low
+        last = (conf["warmup"] + 4 + 2 + 1 + 1) * per      # every period's measures end by then
+        assert all(stop > last for stop in stops[e * conf["passes"]:(e + 1) * conf["passes"]])

@@ -36,7 +36,10 @@ fixed number of passes set in `benches/chain_state.toml`. Beside the legal vecto
   through CK high (DR-24); the four precharge rows hold for it too.
 
 Each vector also records the drivers' own crossing (the later output of the later driver), so the
-stage delay less it, the increment a chain adds per stage, stands beside the stage delay.
+stage delay less it, the increment a chain adds per stage, stands beside the stage delay. A pass
+before the last only sets the drivers' level for the next, so in the loop's deck it stops after the
+legal vectors; the precharge deck runs every pass whole, since signoff reads a measure whose window
+lies outside the run as an error.
 
     python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow

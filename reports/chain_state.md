@@ -6,7 +6,14 @@ chain-state bench (`yacrdl/bench.py`) puts the cell under test in exactly that s
 copies of the cell from the same netlist, make the A and B pairs, and driver A's EO is the cell's EI.
 The loop judges its candidates with this bench, and signoff's precharge bench runs the same deck
 with its delay and energy measures left out. Every run in this report was made at commit 4f8692a,
-except the signoff table of commit eac459c.
+except the signoff table of commit eac459c, on the hand sizes with the restore none.
+
+Since commit cd5e15d the bench also holds a third copy of the cell that feeds A's driver in two skewed
+vectors (A a stage late) and B's driver in a hazard vector (B a stage late), and a fourth copy whose
+data inputs and EI come from sources held at the drivers' level, for which the precharge rows hold
+too (DR-20, DR-24; README, section Benches). In the loop's deck the passes before the last stop after the
+legal vectors; the precharge deck runs every pass whole.
+The figures of the chosen point with the gated restore are in report "crdl_xor2_1 sizing loop".
 
 ## The bench
 

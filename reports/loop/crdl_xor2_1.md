@@ -186,8 +186,8 @@ hand checks shared the machine for part of the screening. One point through layo
 721 s of worker time: the layout and `signoff extract` (most of it routing) and the chain-state bench
 at typ and slow, both phase ends. The bench now holds five copies of the cell (the late drivers'
 driver, two drivers, the cell with held inputs and the cell under test) and ten periods in its last
-pass, against three copies and seven periods before; the passes before the last stop after the legal
-vectors.
+pass, against three copies and seven periods before; in the loop's deck the passes before the last
+stop after the legal vectors (signoff's precharge deck runs every pass whole).
 
 The records of the run before this one (commit bc49201: 60 points of the six combinations without the
 restore, and the 2.5 ns run kept as `crdl_xor2_1.aim_2p5ns.csv`) and the proposal's netlist
