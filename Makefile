@@ -45,8 +45,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The loop on a small draw, twice with the same seed: the two records must be equal (DR-10).
-# Both runs take the same command, so the records' header lines are equal too.
-LOOP_CI := --n 2 --k 1 --out build/loop_ci/run
+# Both runs take the same command, so the records' header lines are equal too. Both phase ends are
+# 5 ns, the shortest CK phases crdl_xor2_1 claims: the check is that a run repeats, and the 50 ns end
+# would take most of CI's time.
+LOOP_CI := --n 2 --k 1 --high-ns 5 5 --low-ns 5 5 --out build/loop_ci/run
 loop-ci:
 	rm -rf build/loop_ci
 	$(PYTHON) -m yacrdl.loop crdl_xor2_1 $(LOOP_CI)

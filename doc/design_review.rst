@@ -39,8 +39,8 @@ Findings
        pair failed it before layout (record column ``screen_reason``), and d052 again after layout
        at 100 % of VDD at typ. The EO gate's static bench shows why
        (``tests/test_eo_gate.py``; report "crdl_xor2_1 sizing loop"). Signoff's precharge bench holds
-       the row on the chosen point at 5 ns and 50 ns: in the CI run of commit eac459c the idle EO
-       peaked at 2.06 % of VDD at typ and 3.32 % at slow, both at 5 ns.
+       the row on the chosen point, d053, at 5 ns and 50 ns: in the CI run of commit eac692c the idle
+       EO peaked at 0.57 % of VDD at typ and 0.60 % at slow, both at 5 ns.
    * - DR-2
      - The hv pair precharges to 50 % of VDD, so a 50 % measure from CK to X finds the crossing of
        the period before (-5.00 ns at typ) or none at all.
@@ -159,11 +159,13 @@ Findings
        above 80 % at the CK edge.
      - The loop judges every point at both ends of the phases in space.toml, and writes the chosen
        point's range, 5 ns to 50 ns for crdl_xor2_1, into ``cells/crdl_xor2/ck_phases.toml``, which the
-       precharge bench reads. Signoff's precharge bench passes the four rows at both ends. In the CI
-       run of commit eac459c the worst split was 0.105 mV (slow, 50 ns) and the levels lay between
-       48.2 % (slow, 5 ns) and 60.2 % (slow, 50 ns) of VDD. The 80 % void
+       precharge bench reads. Signoff's precharge bench passes the four rows at both ends, in the chain
+       state and with held inputs. In the CI run of commit eac692c the worst split was 0.26 mV (slow,
+       5 ns, held inputs) and the levels lay between 46.1 % (typ, 5 ns) and 58.2 % (slow, 50 ns, held
+       inputs) of VDD. The 80 % void
        rule is tested in ``tests/test_chain.py``. In the loop's run on commit bc49201 the best lv_long pair split 87 mV
-       after 50 ns at slow (report "Precharge study"). The 2.5 ns aim is open (``design:ck_phase_range``).
+       after 50 ns at slow, and in the run of record on commit cd5e15d every lv_long point failed the
+       split row (report "Precharge study"). The 2.5 ns aim is open (``design:ck_phase_range``).
    * - DR-16
      - A pin that only feeds gates returns its charge, so its net term is 0.3 fJ while the clock
        driver spends 2.7 fJ to 9.3 fJ. The energy on the front falls as MN1 grows.
@@ -321,8 +323,8 @@ Findings
      - Each cell states its shortest and longest CK-high and CK-low times, the rows are run at both,
        and Liberty (min_pulse_width) and the datasheets publish them.
      - Signoff's precharge bench at both ends of crdl_xor2_1's CK phases, 5 ns and 50 ns, met all
-       four rows at both corners in the CI run of commit eac459c (report "Chain-state and precharge
-       benches"). Liberty and the datasheet are open (``review2:ck_width``).
+       four rows at both corners, in the chain state and with held inputs, in the CI run of commit
+       eac692c. Liberty and the datasheet are open (``review2:ck_width``).
    * - case 5
      - Q = 1 with A at 1.2 V on 5 fF and A_N at 0 V on 10 fF. MN1 shares both rails down to 0.4 V,
        below a 0.45 V threshold, so set and reset act together and Q can flip.
@@ -357,9 +359,9 @@ crdl_xor2_1 CK limits
 ---------------------
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
-benches. The loop wrote that range with its chosen point, which held every rule at both ends and both
-corners on the extraction, and signoff's precharge bench holds the four locked rows there. In the CI
-run of commit eac459c its worst split was 0.105 mV, its levels 48.2 % to 60.2 % of VDD and its idle
-EO at most 3.32 % of VDD, all at slow. With 2.5 ns phases no point of the loop held at slow: the hand
-point's rising output ended CK low as low as 764 mV (80 % is 864 mV) and an idle EO peaked at 11.1 %
-of VDD (the 2.5 ns run on commit bc49201, report "crdl_xor2_1 sizing loop", section Aim).
+benches. The loop wrote that range with its chosen point, d053, which held every rule at both ends and
+both corners on the extraction (run of record on commit cd5e15d), and signoff's precharge bench holds
+the four locked rows there, in the chain state and with held inputs. In the CI run of commit eac692c
+its worst split was 0.26 mV (slow, held inputs), its levels 46.1 % to 58.2 % of VDD and its idle EO at
+most 0.60 % of VDD. With 2.5 ns phases d053 holds every rule at typ, but at slow its EO does not reach
+80 % of VDD within CK low (report "crdl_xor2_1 sizing loop", section Aim; ``design:ck_phase_range``).

@@ -320,10 +320,15 @@ def test_no_chosen_file_gives_hand_sizes(tmp_path):
     assert "with hand sizes" in loop.sized_cdl("crdl_xor2", CELL, root).splitlines()[0]
 
 
-def test_chosen_sizes_reach_the_sized_cdl(tmp_path):
+def sized_from(tmp_path, chosen):
+    """The sized CDL that a chosen file of the cases gives."""
     root = root_with(tmp_path, "valid_space.toml")
-    shutil.copy(CASES / "chosen.toml", root / "cells/crdl_xor2/chosen.toml")
-    text = loop.sized_cdl("crdl_xor2", CELL, root)
+    shutil.copy(CASES / chosen, root / "cells/crdl_xor2/chosen.toml")
+    return loop.sized_cdl("crdl_xor2", CELL, root)
+
+
+def test_chosen_sizes_reach_the_sized_cdl(tmp_path):
+    text = sized_from(tmp_path, "chosen.toml")
     assert "XMP1 X X_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u" in text
     assert "XMN1 X CK X_N VSS sg13_lv_nmos w=0.9u l=0.13u" in text
     # the restore is none: its devices, their internal node S and their group lines are left out
@@ -331,9 +336,7 @@ def test_chosen_sizes_reach_the_sized_cdl(tmp_path):
 
 
 def test_a_chosen_gated_restore_keeps_its_devices_and_leaves_mn8_out(tmp_path):
-    root = root_with(tmp_path, "valid_space.toml")
-    shutil.copy(CASES / "chosen_gated.toml", root / "cells/crdl_xor2/chosen.toml")
-    text = loop.sized_cdl("crdl_xor2", CELL, root)
+    text = sized_from(tmp_path, "chosen_gated.toml")
     assert "XMP5 X X_N S VDD sg13_lv_pmos w=0.4u l=0.13u" in text
     assert "XMP7A S CK VDD VDD sg13_lv_pmos w=0.35u l=0.13u" in text
     assert "XMP7B S CK VDD VDD sg13_lv_pmos w=0.35u l=0.13u" in text

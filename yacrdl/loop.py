@@ -321,9 +321,9 @@ def judge(corner, figs, rows):
     for e, end in figs["ends"].items():
         at = f"{corner}, CK {end['high_ns']:g}/{end['low_ns']:g} ns"
         # The rows hold in the chain state and with the data inputs held at the precharge level (DR-24)
-        for where, figs in ((at, end), (f"{at}, inputs held", end["held"])):
+        for where, values in ((at, end), (f"{at}, inputs held", end["held"])):
             for key, (least, most, name) in rows.items():
-                v = figs[key]
+                v = values[key]
                 if least is not None and v < least:
                     reasons.append(f"{where}: {name} {v:.4g} under {least:g}")
                 if most is not None and v > most:

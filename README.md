@@ -90,8 +90,8 @@ missing) is not a design result: the point gets the status `error`, the loop sto
 chooses nothing, exits with status 1, and `--commit` writes nothing. Each record file begins with the
 command, seed, counts, CK phases and commit that made it. `--high-ns SHORT LONG` and `--low-ns SHORT
 LONG` run the loop at other CK phases than space.toml's, without `--commit`.
-`make loop-ci` (part of `make test`) runs the loop twice with N = 2 and K = 1 into `build/loop_ci/`
-and fails unless the two records are equal.
+`make loop-ci` (part of `make test`) runs the loop twice with N = 2 and K = 1 into `build/loop_ci/`,
+with both CK phase ends at 5 ns, and fails unless the two records are equal.
 
 ## Tools the project needs
 
