@@ -39,7 +39,7 @@ Findings
        pair failed it before layout (record column ``screen_reason``), and d052 again after layout
        at 100 % of VDD at typ. The EO gate's static bench shows why
        (``tests/test_eo_gate.py``; report "crdl_xor2_1 sizing loop"). Signoff's precharge bench holds
-       the row on the chosen point, d053, at 5 ns and 50 ns: in the CI run of commit eac692c the idle
+       the row on the chosen point, d053, at 5 ns and 50 ns: in the CI run of commit 8ff9e7f the idle
        EO peaked at 0.57 % of VDD at typ and 0.60 % at slow, both at 5 ns.
    * - DR-2
      - The hv pair precharges to 50 % of VDD, so a 50 % measure from CK to X finds the crossing of
@@ -160,7 +160,7 @@ Findings
      - The loop judges every point at both ends of the phases in space.toml, and writes the chosen
        point's range, 5 ns to 50 ns for crdl_xor2_1, into ``cells/crdl_xor2/ck_phases.toml``, which the
        precharge bench reads. Signoff's precharge bench passes the four rows at both ends, in the chain
-       state and with held inputs. In the CI run of commit eac692c the worst split was 0.26 mV (slow,
+       state and with held inputs. In the CI run of commit 8ff9e7f the worst split was 0.26 mV (slow,
        5 ns, held inputs) and the levels lay between 46.1 % (typ, 5 ns) and 58.2 % (slow, 50 ns, held
        inputs) of VDD. The 80 % void
        rule is tested in ``tests/test_chain.py``. In the loop's run on commit bc49201 the best lv_long pair split 87 mV
@@ -361,7 +361,7 @@ crdl_xor2_1 CK limits
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
 benches. The loop wrote that range with its chosen point, d053, which held every rule at both ends and
 both corners on the extraction (run of record on commit cd5e15d), and signoff's precharge bench holds
-the four locked rows there, in the chain state and with held inputs. In the CI run of commit eac692c
+the four locked rows there, in the chain state and with held inputs. In the CI run of commit 8ff9e7f
 its worst split was 0.26 mV (slow, held inputs), its levels 46.1 % to 58.2 % of VDD and its idle EO at
 most 0.60 % of VDD. With 2.5 ns phases d053 holds every rule at typ, but at slow its EO does not reach
 80 % of VDD within CK low (report "crdl_xor2_1 sizing loop", section Aim; ``design:ck_phase_range``).

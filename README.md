@@ -118,38 +118,28 @@ with both CK phase ends at 5 ns, and fails unless the two records are equal.
 
 ## Measured times
 
-`.ci/run` of commit e7097f8 in a fresh clone as CI runs it, with an empty HOME, pinned to two cores
-of this machine with `taskset -c 0,1`, took 1444 s (24 min):
+`.ci/run` of commit 8ff9e7f in a fresh clone as CI runs it, with an empty HOME, twice at once on this
+machine: pinned to two cores with `taskset -c 0,1` it took 2030 s (34 min), and pinned to the other six
+with `taskset -c 2-7` 1610 s (27 min). Both passed, with the last line `SIGNOFF OPEN`.
 
-| step | wall time |
-|---|---|
-| venv, pip install and unit tests (the tests 104 s) | about 2 min |
-| `make` (layout, LEF, decks, signoff; its spec check 117 s) | about 5 min |
-| `make loop-ci`, two loops of N 2, K 1 with two workers | about 17 min (7 min and 10 min) |
+| step | two cores | six cores |
+|---|---|---|
+| unit tests (tests/test_hand.py and the layout builds take most of it) | 576 s | 554 s |
+| signoff's spec check (the precharge bench at both corners, every pass whole) | 424 s | 401 s |
+| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns (`timing.txt`) | 438 s and 511 s | 287 s and 292 s |
 
-The split is read from the times at which the log's steps began.
-
-That run's loops still took the committed chosen point through layout beside the identical hand
-point. The loop now runs such a point once, and `.ci/run` of commit 6ad065b, the same way, took 1164 s
-(19.4 min), with unit tests of 133 s and a spec check of 144 s.
-
-The chain-state bench (`python3 -m yacrdl.cli chain`, both phase ends, three passes each) took 116
-to 129 s per cell and corner on commit 4f8692a, four runs at once. In the CI run of the same commit
-(8 cores) the unit tests took 149 s, of which the hand checks of tests/test_hand.py take about 140 s,
-signoff's spec check with the precharge bench at both corners 168 s, and `.ci/run` 364 s. Pinned to
-two cores with `taskset -c 0,1`, `.ci/run` of commit 59856b9 took 385 s, its unit tests 158 s and
-its spec check 181 s.
+The unit tests run one at a time and the spec check runs its two corners at once, so only the loops
+gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state bench and no
+restore in the layouts, `.ci/run` took 830 s on eight cores and its unit tests 153 s; the hand checks
+now run the five-copy bench, and the layout tests route the gated cell.
 
 The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit cd5e15d: 72 points
 drawn over 18 option combinations, 20 through layout) took 4436 s on this machine with 7 workers,
 2926 s of it screening before layout, while two chain-state runs and the hand checks shared the
 machine for part of the screening. One point through the fallback path took 455 s to 721 s of worker
-time: layout, `signoff extract` and the chain-state bench at each corner. The bench now holds five
-copies of the cell and ten periods in its last pass, against three copies and seven periods in the
-run of record before it (commit bc49201, 2701 s with 4 workers for 60 points, 289 s to 446 s a point
-through layout).
-
-CI_TIMES
+time: layout, `signoff extract` and the chain-state bench at each corner, both phase ends. The run of
+record before it (commit bc49201, three copies of the cell in the bench) took 2701 s with 4 workers for
+60 points, and 289 s to 446 s a point through layout.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once, when they were committed in f8388a1.

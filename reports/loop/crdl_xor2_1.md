@@ -101,7 +101,8 @@ phases from 2.5 ns at slow, all on the extraction. d053 misses all three.
   about 475 ps. No device of the cell removes the drivers' evaluation from the figure, so the aim as
   stated on the stage delay is not met by a size change; on the increment it is met.
 - **Energy: 39.8 fJ, 13.3 fJ over (1.50 times).** The CK driver's 8.8 fJ (6.13 fF) and the
-  extraction's wiring (73 % over the pre-layout 23.1 fJ) set it. Before layout the header at its
+  extraction's wiring (73 % over the pre-layout 23.1 fJ; signoff's extraction counts 17.3 fF of wiring
+  on d053 in the CI run of commit 8ff9e7f) set it. Before layout the header at its
   least width (2 x 0.3 um) takes 22.2 fJ against 23.1 fJ at typ, and the stage delay grows from
   348 ps to 368 ps (same command and commit as above); a denser layout at the committed point's 43 % would
   put d053 near 33 fJ, still over the aim, so the aim needs both and a restore that does not fight
