@@ -125,3 +125,17 @@ def test_restore_table_names_a_combination_without_a_point_through_layout():
             restore_row("d005", "front", "none", "hv", 1600, 30.0)]
     table = report.restore_tables("crdl_xor2_1", rows)
     assert "| none | lv_long | none |" in table and "no point went through layout" in table
+
+
+# SIZES OF A RECORDED POINT
+def test_a_recorded_point_with_sizes_its_options_leave_out_or_need_fails(monkeypatch):
+    from yacrdl import loop
+    monkeypatch.chdir(REPO)
+    space = loop.read_space("crdl_xor2_1")
+    hand = dict(report.read_records("hand_point", CASES)[0])
+    assert report.sizes_of(hand, space)["header"] == ("sg13_lv_pmos", 0.5, 0.13)
+    # the restore none keeps no size for the restore pair; the restore gated needs the header's W and L
+    with pytest.raises(report.ReportError, match="group restore has W '0.5' and L '0.13', which its options leave out"):
+        report.sizes_of(dict(hand, restore="none", s_clear="none"), space)
+    with pytest.raises(report.ReportError, match="group header has W '0.5' and L '', which its options need"):
+        report.sizes_of(dict(hand, header_l=""), space)

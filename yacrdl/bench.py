@@ -205,8 +205,8 @@ def harness(st, conf):
     for j, pair in enumerate(fam.pairs):
         nodes = {}
         sel = f"v({p}_late{j})"
+        ideal = _inputs(fam, f"v({p}_bit{j})", vpf, on)
         for i, (true, comp) in enumerate(fam.pairs):
-            ideal = _inputs(fam, f"v({p}_bit{j})", vpf, on)
             dbit = fam.driver_bit(0)[i], fam.driver_bit(1)[i]
             copy = {(0, 1): (f"v({p}_pre_x)", f"v({p}_pre_xn)"), (1, 0): (f"v({p}_pre_xn)", f"v({p}_pre_x)")}.get(dbit)
             for pin, k in ((true, 0), (comp, 1)):

@@ -255,6 +255,16 @@ def hazard(p, prefix, family, i, vec, pair, vdd):
     }
 
 
+def hazard_text(h):
+    """One hazard vector's figures in a line of the record."""
+    def mv(v):
+        return "none" if v is None else f"{v:.0f} mV"
+    eo = (f"EO through 80 % at {h['eo_ps']:.0f} ps with X {mv(h['x_at_eo_mv'])}, X_N {mv(h['xn_at_eo_mv'])}"
+          if h["eo_ps"] is not None else "EO does not reach 80 % within CK low")
+    return (f"{h['vector']} with {h['late']} a stage late: {'right' if h['right'] else 'wrong'} value, X ends CK low "
+            f"at {mv(h['x_mv'])}, X_N at {mv(h['xn_mv'])}; {eo}")
+
+
 def figures(log, conf, cells=None, full=True):
     """Every stage of a chain-state log: {prefix: {"cell", "ends": {end: {...}}}}. Errors raise.
     full is False for the precharge deck, which has no delay or energy measures."""

@@ -401,7 +401,7 @@ def summarise(found, phase_split):
         "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values()], max),
         "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values()], min),
         "ck_ff": short["ck_ff"],
-        "hazard": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {hazard_text(h)}" for v in ends.values()
+        "hazard": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {chain.hazard_text(h)}" for v in ends.values()
                    for h in v["hazard"]],
         "fall_ps": _worst([v["fall_ps"] for v in ends.values()], max),
         "rise_ps": _worst([v["rise_ps"] for v in ends.values()], max),
@@ -418,16 +418,6 @@ def summarise(found, phase_split):
         "energy_allnet_fj": short["energy_allnet_fj"],
         "e_pre_fj": short["e_pre_fj"], "e_eval_fj": short["e_eval_fj"], "e_data_fj": short["e_data_fj"],
     }
-
-
-def hazard_text(h):
-    """One hazard vector's figures in a line of the record."""
-    def mv(v):
-        return "none" if v is None else f"{v:.0f} mV"
-    eo = (f"EO through 80 % at {h['eo_ps']:.0f} ps with X {mv(h['x_at_eo_mv'])}, X_N {mv(h['xn_at_eo_mv'])}"
-          if h["eo_ps"] is not None else "EO does not reach 80 % within CK low")
-    return (f"{h['vector']} with {h['late']} a stage late: {'right' if h['right'] else 'wrong'} value, X ends CK low "
-            f"at {mv(h['x_mv'])}, X_N at {mv(h['xn_mv'])}; {eo}")
 
 
 def phase_energy(log, conf, cell=None, prefix="c1"):

@@ -1,4 +1,5 @@
 """Markdown tables of the chain-state bench's figures."""
+from yacrdl import chain
 
 
 def num(v, digits=3):
@@ -38,8 +39,7 @@ def chain_tables(found):
         out.append("")
         out.append("The hazard, reported and never a rule:\n")
         for h in end["hazard"]:
-            from yacrdl.loop import hazard_text
-            out.append(f"- {hazard_text(h)}")
+            out.append(f"- {chain.hazard_text(h)}")
         out.append("")
         out.append("| A B | energy (fJ) | VDD only (fJ) | all-net (fJ) | CK driver (fJ) | EI driver (fJ) | "
                    "data inputs, net (fJ) | VDD current, end of CK high (uA) | end of CK low (uA) |\n"
@@ -125,7 +125,7 @@ def sizes_of(row, space):
             raise ReportError(f"candidate {row['id']}: group {g} has no option '{option}'")
         w, l = fnum(row, f"{g}_w"), fnum(row, f"{g}_l")
         left_out = space.left_out({k: row.get(k, "") for k, o in space.groups.items() if len(o) > 1}, g)
-        if left_out != (w is None and l is None) or (not left_out and (w is None or l is None)):
+        if ((w, l) != (None, None)) if left_out else (None in (w, l)):
             raise ReportError(f"candidate {row['id']}: group {g} has W '{row.get(f'{g}_w')}' and L "
                               f"'{row.get(f'{g}_l')}', which its options {'leave out' if left_out else 'need'}")
         out[g] = None if left_out else (opts[option].model, w, l)
