@@ -6,12 +6,15 @@ DECK_SOURCES := yacrdl/bench.py benches/chain_state.toml signoff/yacrdl.toml $(w
 # A cell's family: its name without the drive suffix.
 family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 
-.PHONY: all views signoff test unit loop-ci update-lef update-decks clean
+JOBS ?= 4
+LIBS := lib/yacrdl_typ_1p20V_25C.lib lib/yacrdl_slow_1p08V_125C.lib
+
+.PHONY: all views signoff test unit loop-ci lib lib-check update-lef update-decks clean
 .DELETE_ON_ERROR:
 
 all: views signoff
 
-views: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md build/benches/precharge.sp
+views: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md build/benches/precharge.sp build/verilog/crdl_xor2.v
 
 .SECONDEXPANSION:
 build/gds/%.gds: $$(wildcard cells/$$(call family,$$*)/*) $(SOURCES)
@@ -30,6 +33,23 @@ reports/layout_paths.md: $(CELLS:%=build/gds/%.gds)
 # The precharge bench over every cell of signoff/yacrdl.toml that precharges on CK.
 build/benches/precharge.sp: $(DECK_SOURCES)
 	$(PYTHON) -m yacrdl.cli decks build/benches
+
+# Liberty at both corners on the netlist that signoff extracts, then the specify block of each Verilog
+# model from the typ file. Committed and not run in CI; CI's signoff arcs check simulates it again.
+lib: $(CELLS:%=build/gds/%.gds)
+	signoff extract signoff/yacrdl.toml $(CELLS)
+	$(PYTHON) -m yacrdl.characterise lib $(CELLS) --jobs $(JOBS) --report reports/liberty.md
+	$(PYTHON) -m yacrdl.characterise specify $(CELLS)
+
+# The committed Liberty against fresh runs on this build's extraction, every arc at two grid points:
+# signoff's arcs check simulates only the arcs whose outputs start at a rail.
+lib-check: $(CELLS:%=build/gds/%.gds)
+	signoff extract signoff/yacrdl.toml $(CELLS)
+	$(PYTHON) -m yacrdl.characterise check $(CELLS) --jobs $(JOBS)
+
+# The Verilog model with its specify block from the committed Liberty; signoff compares it.
+build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.toml $(LIBS) yacrdl/characterise.py
+	$(PYTHON) -m yacrdl.characterise specify crdl_xor2_1 --out build/verilog
 
 # The committed LEF and deck are the built ones; signoff's rebuilt check compares them.
 update-lef: $(CELLS:%=build/lef/%.lef)
@@ -58,7 +78,7 @@ loop-ci:
 	cmp build/loop_ci/first/crdl_xor2_1/records.csv build/loop_ci/second/crdl_xor2_1/records.csv
 	cmp build/loop_ci/first/crdl_xor2_1/pareto.csv build/loop_ci/second/crdl_xor2_1/pareto.csv
 
-test: unit all loop-ci
+test: unit all lib-check loop-ci
 
 clean:
 	rm -rf build

@@ -51,7 +51,10 @@ Findings
      - ``tests/test_chain.py`` on the chain-state bench: 10 mV either side of 20 % and of 80 % at the
        CK edge, a crossing before CK falls is an error, a delay past CK low is none. The loop drops a
        point with a void run, an error or an output unresolved in CK low (``tests/test_loop.py``). The
-       characteriser's rules are pending (``brief:view:liberty``).
+       characteriser's measure (``tests/test_characterise.py``): 10 mV either side of 20 % and 80 %
+       for the output and the input, an output already past its threshold and a crossing before
+       its trigger fail. Both Liberty files state 20 and 80 (``tests/test_liberty.py``), and
+       signoff's arcs check, which times by them, passed the arcs from A and A_N at both corners.
    * - DR-3
      - G of crdl_mcc is driven at 0.60 V through precharge. Its generate and kill pull-downs take CO
        and CO_N to 0.23 V and 0.22 V in 2 ns, while the split stays near 10 mV and passes.
@@ -75,8 +78,10 @@ Findings
      - The logic check is settled on crdl_xor2_1 first (precharge, legal, x_function). Where it cannot
        serve, a 'tool:' row and a second fault entry whose command is the project's own stand-in
        bench.
-     - crdl_xor2_1's signoff entry carries precharge and legal, and signoff reads them. The check
-       needs Verilog and Liberty (``yacrdl:logic``, ``brief:fault:mcc_generate_propagate_swapped``).
+     - Settled on crdl_xor2_1: with the entry's own vectors (data rails low while CK is high, one
+       rail of each pair rising after CK falls) and X and X_N as x while CK is high or no B rail is
+       high, signoff's logic check passed X, X_N and EO at both corners. crdl_mcc's fault comes with
+       the cell (``brief:fault:mcc_generate_propagate_swapped``).
    * - DR-6
      - A chain entered as a library cell is sampled by the logic check at every corner over 36 inputs,
        at about 0.9 s per ns of transient.
@@ -100,7 +105,9 @@ Findings
      - EI to EO is a figure of the two-stage chain state only. EO's Liberty function is in CK alone,
        and EI has only a capacitance.
      - The chain-state bench measures EI to EO with EI from a driver's EO, and reports it signed
-       ("Chain-state and precharge benches"). Liberty is pending (``brief:view:liberty``).
+       ("Chain-state and precharge benches"). In Liberty EI has a capacitance and no arc
+       (``tests/test_liberty.py``). EO's function is ``!CK&(B|B_N)``, not CK alone, because under
+       the vectors EO rises only once a B rail has opened the pass network.
    * - DR-9
      - Thick oxide near a side fails beside an hv cell (TGO.e, 0.86 um), beside a kit cell whose
        Activ lies 0.11 um in (TGO.b, 0.27 um), in a row flipped about VDD, with a wide finger (NW.c1),
@@ -127,7 +134,9 @@ Findings
        signoff.
      - low
      - Liberty is committed and rebuilt by ``make lib``. CI's arcs check simulates it again.
-     - CI runs no characterisation. Liberty is pending (``brief:view:liberty``).
+     - CI runs no characterisation: ``make lib`` writes Liberty (516 runs a corner, fixed by the
+       grids of ``cells/crdl_xor2/liberty.toml``), and CI's signoff arcs check and ``make
+       lib-check`` simulate it again. Its wall time is in README.
    * - DR-12
      - A non-converging lclayout runs 1,000 router iterations (about 17 min a cell) in every build
        before the fallback, and an hv cell that it finishes lacks ThickGateOx.
@@ -305,7 +314,9 @@ Findings
      - Liberty gains data-to-output and data-to-EO arcs measured with CK low and the inputs leaving
        the precharge level. Where signoff cannot judge them, a 'tool:' row and the chain-state bench
        stand in.
-     - Not built (``review2:data_arcs``).
+     - Liberty holds data arcs from every data input (report "Liberty of crdl_xor2_1"), and
+       signoff's arcs check passed those from A and A_N at both corners. The arcs from B and B_N to
+       a rising output and input slews past 80 ps are open (``review2:data_arcs``).
    * - case 3
      - The pass network charges X partly through the data inputs, and CK costs its driver energy.
        Neither is counted, so CRDL is favoured against kit cells and the loop can move charge out of
@@ -324,7 +335,9 @@ Findings
        and Liberty (min_pulse_width) and the datasheets publish them.
      - Signoff's precharge bench at both ends of crdl_xor2_1's CK phases, 5 ns and 50 ns, met all
        four rows at both corners, in the chain state and with held inputs, in the CI run of commit
-       eac692c. Liberty and the datasheet are open (``review2:ck_width``).
+       eac692c. Liberty states min_pulse_width_high and _low of 5 ns at both corners
+       (``tests/test_liberty.py``); the longest phase waits for the datasheet
+       (``review2:ck_width``).
    * - case 5
      - Q = 1 with A at 1.2 V on 5 fF and A_N at 0 V on 10 fF. MN1 shares both rails down to 0.4 V,
        below a 0.45 V threshold, so set and reset act together and Q can flip.

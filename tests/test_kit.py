@@ -102,10 +102,27 @@ def test_toy_energy_by_hand():
     ("missing_capacitance.lib", "pin B of toy_ab has no capacitance"),
     ("unknown_axis.lib", "constrained_pin_transition"),
     ("unclosed_group.lib", "is not closed"),
+    ("truncated.lib", r"truncated\.lib:42: .*is not closed"),
+    ("garbled_syntax.lib", r"garbled_syntax\.lib:28: '\(' or ':' expected, found '4\.5'"),
+    ("garbled_area.lib", r"garbled_area\.lib:28: area '4\.5O' is not a number"),
+    ("empty.lib", "0 library groups, one expected"),
 ])
 def test_broken_library_fails(case, reason):
     with pytest.raises(kit.KitError, match=reason):
         kit.figures(kit.Library(CASES / case), "toy_ab", 13, 20)
+
+
+def test_unreadable_file_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="absent.lib"):
+        kit.read(tmp_path / "absent.lib")
+    with pytest.raises(kit.KitError, match="absent.lib"):
+        kit.Library(tmp_path / "absent.lib")
+
+    # not UTF-8
+    latin = tmp_path / "latin.lib"
+    latin.write_bytes((CASES / "valid.lib").read_bytes().replace(b"made-up", b"made\xe9up"))
+    with pytest.raises(kit.KitError, match="latin.lib"):
+        kit.Library(latin)
 
 
 def test_missing_cell_fails():

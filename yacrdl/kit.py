@@ -5,8 +5,12 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString, Group, WithUnit
 
 from yacrdl.sim import CORNERS
 
@@ -15,109 +19,38 @@ class KitError(Exception):
     """A Liberty file, cell, pin or table that cannot give a figure, with the reason."""
 
 
-# LIBERTY SYNTAX
-TOKEN = re.compile(r"""
-    (?P<space>\s+|\\\r?\n|/\*.*?\*/)
-  | (?P<string>"(?:[^"\\]|\\.)*")
-  | (?P<punct>[{}();:,])
-  | (?P<word>[^\s{}();:,"\\]+)
-""", re.S | re.X)
+# ATTRIBUTES
+def as_text(value):
+    if isinstance(value, (EscapedString, ArithExpression)):
+        value = value.value
+    # The package reads a number with letters after it (5O for 50) as a value with a unit.
+    if isinstance(value, WithUnit) and float(value.value).is_integer():
+        value = f"{int(value.value)}{value.unit}"
+    return re.sub(r"\\\r?\n", "", str(value))
 
 
-@dataclass
-class Group:
-    kind: str
-    args: list
-    where: str
-    attrs: dict = field(default_factory=dict)      # name -> (value, where)
-    complex: dict = field(default_factory=dict)    # name -> [(args, wheres), ...], a line for each arg
-    groups: list = field(default_factory=list)
-
-    def children(self, kind):
-        return [g for g in self.groups if g.kind == kind]
-
-    def attr(self, name):
-        if name not in self.attrs:
-            raise KitError(f"{self.where}: {self.kind} ({', '.join(self.args)}) has no {name}")
-        return self.attrs[name]
+def label(group):
+    return f"{group.group_name} ({', '.join(as_text(a) for a in group.args)})"
 
 
-def tokens(text, source):
-    lines = [0] + [m.end() for m in re.finditer("\n", text)]
-    pos = 0
-    while pos < len(text):
-        m = TOKEN.match(text, pos)
-        if not m:
-            raise KitError(f"{source}:{bisect.bisect_right(lines, pos)}: unexpected {text[pos]!r}")
-        if m.lastgroup != "space":
-            value = m.group()
-            if m.lastgroup == "string":
-                value = re.sub(r"\\\r?\n", "", value[1:-1])
-            yield m.lastgroup, value, f"{source}:{bisect.bisect_right(lines, pos)}"
-        pos = m.end()
+def simple(group, name, default=None):
+    """The text of the group's last simple attribute of that name."""
+    found = [a.value for a in group.attributes if a.name == name and not isinstance(a.value, list)]
+    return as_text(found[-1]) if found else default
 
 
-def parse(text, source):
-    stream = list(tokens(text, source))
-    stream.append(("end", "", f"{source}:end of file"))
-    top = Group("file", [], source)
-    stack, i = [top], 0
+def complex_values(group, name):
+    """The argument lists of the group's complex attributes of that name, in file order."""
+    return [a.value for a in group.attributes if a.name == name and isinstance(a.value, list)]
 
-    def at(*marks):
-        return stream[i][0] == "punct" and stream[i][1] in marks
 
-    while True:
-        kind, name, where = stream[i]
-        if kind == "end":
-            if len(stack) > 1:
-                raise KitError(f"{where}: {stack[-1].kind} from {stack[-1].where} is not closed")
-            break
-        if at("}"):
-            if len(stack) == 1:
-                raise KitError(f"{where}: '}}' without a group")
-            stack.pop()
-            i += 1
-            continue
-        if kind != "word":
-            raise KitError(f"{where}: a name expected, found '{name}'")
-        i += 1
-        here = stack[-1]
-
-        # simple attribute
-        if at(":"):
-            i += 1
-            value = []
-            while not at(";", "}") and stream[i][0] != "end":
-                value.append(stream[i][1])
-                i += 1
-            if at(";"):
-                i += 1
-            here.attrs[name] = (" ".join(value), where)
-            continue
-
-        # group or complex attribute
-        if not at("("):
-            raise KitError(f"{stream[i][2]}: '(' or ':' expected after {name}, found '{stream[i][1]}'")
-        i += 1
-        args, wheres = [], []
-        while not at(")"):
-            if stream[i][0] == "end":
-                raise KitError(f"{where}: {name} ( is not closed")
-            if not at(","):
-                args.append(stream[i][1])
-                wheres.append(stream[i][2])
-            i += 1
-        i += 1
-        if at("{"):
-            i += 1
-            group = Group(name, args, where)
-            here.groups.append(group)
-            stack.append(group)
-        else:
-            if at(";"):
-                i += 1
-            here.complex.setdefault(name, []).append((args, wheres or [where]))
-    return top
+def syntax(error):
+    if isinstance(error, UnexpectedEndOfFile) or (isinstance(error, UnexpectedToken) and error.actual is None):
+        return "the file ends inside a group, which is not closed"
+    if isinstance(error, UnexpectedToken):
+        expected = error.expected if isinstance(error.expected, str) else f"'{''.join(error.expected)}'"
+        return f"{expected.replace(' | ', ' or ')} expected, found '{''.join(error.actual)}'"
+    return f"not Liberty ({error!r})"
 
 
 def number(text, where, what):
@@ -162,23 +95,25 @@ class Units:
         return self.volt ** 2 * self.ff
 
 
-def units(lib):
-    def simple(name, table):
-        if name not in lib.attrs:
-            raise KitError(f"{lib.where}: library has no {name}")
-        value, where = lib.attrs[name]
-        return unit(value, where, name, table)
+def units(library):
+    root = library.root
 
-    cap = lib.complex.get("capacitive_load_unit")
+    def read(name, table):
+        value = simple(root, name)
+        if value is None:
+            raise KitError(f"{library.place(root)}: library has no {name}")
+        return unit(value, library.place(root, name), name, table)
+
+    cap = complex_values(root, "capacitive_load_unit")
     if not cap:
-        raise KitError(f"{lib.where}: library has no capacitive_load_unit")
-    args, (where, *_) = cap[0]
+        raise KitError(f"{library.place(root)}: library has no capacitive_load_unit")
+    args, where = [as_text(a) for a in cap[0]], library.place(root, "capacitive_load_unit")
     if len(args) != 2:
         raise KitError(f"{where}: capacitive_load_unit ({', '.join(args)}) is not (number, unit)")
-    return Units(ps=simple("time_unit", TIME_PS),
+    return Units(ps=read("time_unit", TIME_PS),
                  ff=unit(args[0] + args[1], where, "capacitive_load_unit", CAP_FF),
-                 volt=simple("voltage_unit", VOLT_V),
-                 nw=simple("leakage_power_unit", POWER_NW))
+                 volt=read("voltage_unit", VOLT_V),
+                 nw=read("leakage_power_unit", POWER_NW))
 
 
 # TABLES
@@ -189,14 +124,18 @@ LOAD_AXES = ("total_output_net_capacitance",)
 @dataclass
 class Table:
     name: str
-    where: str
+    where: object    # Place of the table group
     slew: list       # ps
     load: list       # fF
     values: list     # [slew][load], library units
 
     def at(self, slew_ps, load_ff):
-        i, t = locate(self.slew, slew_ps, f"{self.where}: {self.name}: input slew", "ps")
-        j, u = locate(self.load, load_ff, f"{self.where}: {self.name}: load", "fF")
+        # Name the table only on failure, so that its line is not looked up for every point.
+        try:
+            i, t = locate(self.slew, slew_ps, "input slew", "ps")
+            j, u = locate(self.load, load_ff, "load", "fF")
+        except KitError as e:
+            raise KitError(f"{self.where}: {self.name}: {e}") from None
         v = self.values
         return ((1 - t) * (1 - u) * v[i][j] + (1 - t) * u * v[i][j + 1]
                 + t * (1 - u) * v[i + 1][j] + t * u * v[i + 1][j + 1])
@@ -213,25 +152,98 @@ def locate(axis, x, what, unit_name):
     return k, (x - axis[k]) / (axis[k + 1] - axis[k])
 
 
+# LINE NUMBERS
+# The package keeps no positions, so the group headers are found in the text and paired in file order
+# with the parsed groups, and an attribute is looked for between its group's header and the next one.
+# Messages give the file alone when the pairing fails.
+HEADER = re.compile(r'"[^"\\]*(?:\\.[^"\\]*)*"|/\*.*?\*/|//[^\n]*|#[^\n]*'
+                    r'|([A-Za-z_][\w.]*)\s*\((?:[^(){};"]|"[^"\\]*(?:\\.[^"\\]*)*")*\)\s*\{'
+                    r'|[\w.]+|[^"/#\w.]+', re.S)
+
+
+def walk(group):
+    yield group
+    for child in group.groups:
+        yield from walk(child)
+
+
+@dataclass(eq=False, repr=False)
+class Place:
+    library: "Library"
+    group: Group
+    name: str = None     # attribute within the group
+    row: int = 0         # argument of a complex attribute
+
+    def __str__(self):
+        return self.library.where(self.group, self.name, self.row)
+
+    __repr__ = __str__
+
+
 class Library:
     def __init__(self, path):
         self.path = Path(path)
         try:
-            text = self.path.read_text()
+            self.text = self.path.read_text()
         except (OSError, UnicodeDecodeError) as e:
             raise KitError(f"{self.path}: {e}") from None
-        top = parse(text, str(self.path))
-        libs = top.children("library")
+        if not self.text.strip():
+            raise KitError(f"{self.path}: 0 library groups, one expected")
+        # The package counts lines from 0.
+        try:
+            self.tops = parse_multi_liberty(self.text)
+        except ExceptionWithLineNum as e:
+            raise KitError(f"{self.path}:{e.line_num + 1}: {syntax(e.e)}") from None
+        except LibertyParserError as e:
+            raise KitError(f"{self.path}: {syntax(e)}") from None
+        libs = [g for g in self.tops if g.group_name == "library"]
         if len(libs) != 1:
             raise KitError(f"{self.path}: {len(libs)} library groups, one expected")
         self.root = libs[0]
-        self.name = self.root.args[0] if self.root.args else ""
-        self.units = units(self.root)
-        value, where = self.root.attr("nom_voltage")
+        self.name = as_text(self.root.args[0]) if self.root.args else ""
+        self.units = units(self)
+        value, where = self.attribute(self.root, "nom_voltage")
         self.vdd = number(value, where, "nom_voltage") * self.units.volt
-        self.templates = {g.args[0]: g for g in self.root.groups
-                          if g.kind in ("lu_table_template", "power_lut_template") and g.args}
-        self.cells = {g.args[0]: g for g in self.root.children("cell") if g.args}
+        self.templates = {as_text(g.args[0]): g for g in self.root.groups
+                          if g.group_name in ("lu_table_template", "power_lut_template") and g.args}
+        self.cells = {as_text(g.args[0]): g for g in self.root.get_groups("cell") if g.args}
+
+    def place(self, group, name=None, row=0):
+        return Place(self, group, name, row)
+
+    def attribute(self, group, name):
+        value = simple(group, name)
+        if value is None:
+            raise KitError(f"{self.place(group)}: {label(group)} has no {name}")
+        return value, self.place(group, name)
+
+    @functools.cached_property
+    def headers(self):
+        found = [m for m in HEADER.finditer(self.text) if m.group(1)]
+        groups = [g for top in self.tops for g in walk(top)]
+        if [m.group(1) for m in found] != [g.group_name for g in groups]:
+            return {}
+        stops = [m.start() for m in found[1:]] + [len(self.text)]
+        return {id(g): (m.start(), m.end(), stop) for g, m, stop in zip(groups, found, stops)}
+
+    @functools.cached_property
+    def line_starts(self):
+        return [0] + [m.end() for m in re.finditer("\n", self.text)]
+
+    def where(self, group, name=None, row=0):
+        if id(group) not in self.headers:
+            return str(self.path)
+        offset, position, stop = self.headers[id(group)]
+        found = re.compile(rf"\b{re.escape(name)}\s*[:(]").search(self.text, position, stop) if name else None
+        if found:
+            offset, position = found.start(), found.end()
+            for arg in (complex_values(group, name) or [[]])[0][:row + 1]:
+                quoted = f'"{arg.value}"' if isinstance(arg, EscapedString) else None
+                at = self.text.find(quoted, position, stop) if quoted else -1
+                if at < 0:
+                    break
+                offset, position = at, at + len(quoted)
+        return f"{self.path}:{bisect.bisect_right(self.line_starts, offset)}"
 
     def cell(self, name):
         if name not in self.cells:
@@ -239,45 +251,48 @@ class Library:
         return Cell(self, self.cells[name])
 
     def table(self, group):
-        name = f"{group.kind} ({', '.join(group.args)})"
-        if not group.args or group.args[0] not in self.templates:
-            raise KitError(f"{group.where}: {name} names no template of the library")
-        template = self.templates[group.args[0]]
+        name = label(group)
+        template_name = as_text(group.args[0]) if group.args else None
+        if template_name not in self.templates:
+            raise KitError(f"{self.place(group)}: {name} names no template of the library")
+        template = self.templates[template_name]
         axes = []
         for k in ("1", "2"):
-            variable = template.attrs.get(f"variable_{k}", ("", ""))[0]
+            variable = simple(template, f"variable_{k}", "")
             if variable in SLEW_AXES:
                 axes.append("slew")
             elif variable in LOAD_AXES:
                 axes.append("load")
             else:
-                raise KitError(f"{template.where}: template {group.args[0]} variable_{k} '{variable}' "
+                raise KitError(f"{self.place(template)}: template {template_name} variable_{k} '{variable}' "
                                f"is neither input slew nor output load")
         if sorted(axes) != ["load", "slew"]:
-            raise KitError(f"{template.where}: template {group.args[0]} has no slew and load pair")
+            raise KitError(f"{self.place(template)}: template {template_name} has no slew and load pair")
 
         index = []
         for k in ("index_1", "index_2"):
-            found = group.complex.get(k) or template.complex.get(k)
-            if not found or len(found[0][0]) != 1:
-                raise KitError(f"{group.where}: {name} has no {k}, nor has its template")
-            args, (where, *_) = found[0]
-            axis = numbers(args[0], where, k)
+            holder = group if complex_values(group, k) else template
+            found = complex_values(holder, k)
+            if not found or len(found[0]) != 1:
+                raise KitError(f"{self.place(group)}: {name} has no {k}, nor has its template")
+            where = self.place(holder, k)
+            axis = numbers(as_text(found[0][0]), where, k)
             if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
                 raise KitError(f"{where}: {name} {k} is not at least two rising values")
             index.append(axis)
 
-        found = group.complex.get("values")
+        found = complex_values(group, "values")
         if not found:
-            raise KitError(f"{group.where}: {name} has no values")
-        args, wheres = found[0]
-        rows = [numbers(row, where, f"{name} value") for row, where in zip(args, wheres)]
+            raise KitError(f"{self.place(group)}: {name} has no values")
+        rows = [numbers(as_text(row), self.place(group, "values", k), f"{name} value")
+                for k, row in enumerate(found[0])]
         if len(rows) != len(index[0]) or any(len(r) != len(index[1]) for r in rows):
-            raise KitError(f"{wheres[0]}: {name} values are not {len(index[0])} rows of {len(index[1])}")
+            raise KitError(f"{self.place(group, 'values')}: {name} values are not "
+                           f"{len(index[0])} rows of {len(index[1])}")
         if axes[0] == "load":
             index.reverse()
             rows = [list(column) for column in zip(*rows)]
-        return Table(name, group.where, [s * self.units.ps for s in index[0]],
+        return Table(name, self.place(group), [s * self.units.ps for s in index[0]],
                      [c * self.units.ff for c in index[1]], rows)
 
 
@@ -293,72 +308,73 @@ class Arc:
 
 class Cell:
     def __init__(self, library, group):
-        self.library, self.group, self.name = library, group, group.args[0]
+        self.library, self.group, self.name = library, group, as_text(group.args[0])
         self.pins = {}
-        for pin in group.children("pin"):
+        for pin in group.get_groups("pin"):
             for name in pin.args:
-                self.pins[name] = pin
+                self.pins[as_text(name)] = pin
 
     @property
     def area(self):
-        value, where = self.group.attr("area")
+        value, where = self.library.attribute(self.group, "area")
         return number(value, where, "area")
 
     def direction(self, pin):
-        return self.pins[pin].attr("direction")[0].strip('"')
+        return self.library.attribute(self.pins[pin], "direction")[0]
 
     def output(self):
         outputs = [p for p in self.pins if self.direction(p) == "output"]
         if len(outputs) != 1:
-            raise KitError(f"{self.group.where}: cell {self.name} has {len(outputs)} output pins, one expected")
+            raise KitError(f"{self.library.place(self.group)}: cell {self.name} has {len(outputs)} output pins, "
+                           f"one expected")
         return outputs[0]
 
     def input_cap(self, pin):
         """The capacitance seen while the pin rises, the edge on which its driver draws from VDD, in fF."""
         if pin not in self.pins or self.direction(pin) != "input":
-            raise KitError(f"{self.group.where}: cell {self.name} has no input pin {pin}")
-        attrs = self.pins[pin].attrs
+            raise KitError(f"{self.library.place(self.group)}: cell {self.name} has no input pin {pin}")
         for name in ("rise_capacitance", "capacitance"):
-            if name in attrs:
-                value, where = attrs[name]
-                return number(value, where, name) * self.library.units.ff
-        raise KitError(f"{self.pins[pin].where}: pin {pin} of {self.name} has no capacitance")
+            value = simple(self.pins[pin], name)
+            if value is not None:
+                return number(value, self.library.place(self.pins[pin], name), name) * self.library.units.ff
+        raise KitError(f"{self.library.place(self.pins[pin])}: pin {pin} of {self.name} has no capacitance")
 
     def arcs(self, kind):
         """The output pin's timing or internal_power groups, one arc per related input pin."""
         out = self.output()
         found = []
-        for group in self.pins[out].children(kind):
-            related = group.attrs.get("related_pin", ("", group.where))[0].strip('"').split()
+        for group in self.pins[out].get_groups(kind):
+            where = self.library.place(group)
+            related = simple(group, "related_pin", "").split()
             if not related:
-                raise KitError(f"{group.where}: {kind} of {self.name} has no related_pin")
-            when = group.attrs.get("when", ("", ""))[0].strip('"')
+                raise KitError(f"{where}: {kind} of {self.name} has no related_pin")
+            when = simple(group, "when", "")
             for pin in related:
                 if pin not in self.pins or self.direction(pin) != "input":
-                    raise KitError(f"{group.where}: related_pin {pin} is not an input of {self.name}")
+                    raise KitError(f"{where}: related_pin {pin} is not an input of {self.name}")
                 found.append(Arc(pin, when, group))
         if not found:
-            raise KitError(f"{self.pins[out].where}: pin {out} of {self.name} has no {kind} group")
+            raise KitError(f"{self.library.place(self.pins[out])}: pin {out} of {self.name} has no {kind} group")
         return found
 
     def table(self, arc, name):
-        tables = arc.group.children(name)
+        tables = arc.group.get_groups(name)
         if len(tables) != 1:
-            raise KitError(f"{arc.group.where}: arc {arc.label(self.output())} of {self.name} "
+            raise KitError(f"{self.library.place(arc.group)}: arc {arc.label(self.output())} of {self.name} "
                            f"has {len(tables)} {name} tables, one expected")
         return self.library.table(tables[0])
 
     def leakage(self):
         """The worst leakage over the cell's states in nW, and its state."""
-        states = self.group.children("leakage_power")
+        states = self.group.get_groups("leakage_power")
         if not states:
-            raise KitError(f"{self.group.where}: cell {self.name} has no leakage_power state")
+            raise KitError(f"{self.library.place(self.group)}: cell {self.name} has no leakage_power state")
         worst = None
         for state in states:
-            value, where = state.attr("value")
+            value, where = self.library.attribute(state, "value")
             nw = number(value, where, "leakage_power value") * self.library.units.nw
             if worst is None or nw > worst[0]:
-                worst = (nw, state.attrs.get("when", ("", ""))[0].strip('"'))
+                worst = (nw, simple(state, "when", ""))
         return worst
 
 
@@ -387,16 +403,16 @@ def figures(library, cell_name, load_ff, slew_ps):
     # DELAY, worst over every arc
     worst = {}
     for arc in cell.arcs("timing"):
-        timing_type = arc.group.attrs.get("timing_type", ("combinational", ""))[0].strip('"')
+        timing_type = simple(arc.group, "timing_type", "combinational")
         if timing_type not in TIMING_TYPES:
-            raise KitError(f"{arc.group.where}: timing_type {timing_type} of {cell_name} is not read")
+            raise KitError(f"{library.place(arc.group)}: timing_type {timing_type} of {cell_name} is not read")
         for name in TIMING_TYPES[timing_type]:
             ps = cell.table(arc, name).at(slew_ps, load_ff) * library.units.ps
             if name not in worst or ps > worst[name][0]:
                 worst[name] = (ps, arc.label(out))
     for name in ("cell_rise", "cell_fall"):
         if name not in worst:
-            raise KitError(f"{cell.group.where}: {cell_name} has no {name} arc")
+            raise KitError(f"{library.place(cell.group)}: {cell_name} has no {name} arc")
     rise, fall = worst["cell_rise"], worst["cell_fall"]
     delay = max((rise, "rise"), (fall, "fall"), key=lambda e: e[0][0])
 

@@ -1,0 +1,246 @@
+from pathlib import Path
+
+import pytest
+
+from yacrdl import characterise as ch
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests/cases/characterise"
+VDD = 1.2
+
+
+def ramp(t0, t1, v0, v1, stop=2e-9, step=1e-12):
+    """A straight edge from v0 at t0 to v1 at t1, flat on either side, sampled every step."""
+    t, v = [], []
+    n = int(round(stop / step))
+    for k in range(n + 1):
+        time = k * step
+        if time <= t0:
+            value = v0
+        elif time >= t1:
+            value = v1
+        else:
+            value = v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        t.append(time)
+        v.append(value)
+    return t, v
+
+
+def listing(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    return path
+
+
+# THRESHOLDS
+@pytest.mark.parametrize("offset_mv, crosses", [(10, True), (-10, False)])
+def test_rising_output_10_mv_about_80_percent(offset_mv, crosses):
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, vout = ramp(0.3e-9, 0.6e-9, 0.0, 0.8 * VDD + offset_mv / 1e3)
+    if crosses:
+        d, _ = ch.delay(t, vin, vout, VDD, True, True, 0.1e-9)
+        # input at 80 % at 0.18 ns; the output reaches 0.96 V just before 0.6 ns
+        assert d == pytest.approx(0.6e-9 - 0.18e-9 - 0.3e-9 * (offset_mv / 1e3) / (0.96 + offset_mv / 1e3),
+                                  abs=2e-12)
+    else:
+        with pytest.raises(ch.CharError, match="never crosses 0.96 V"):
+            ch.delay(t, vin, vout, VDD, True, True, 0.1e-9)
+
+
+@pytest.mark.parametrize("offset_mv, crosses", [(-10, True), (10, False)])
+def test_falling_output_10_mv_about_20_percent(offset_mv, crosses):
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, vout = ramp(0.3e-9, 0.6e-9, 0.9, 0.2 * VDD + offset_mv / 1e3)
+    if crosses:
+        d, _ = ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+        assert 0.3e-9 < d < 0.42e-9
+    else:
+        with pytest.raises(ch.CharError, match="never crosses 0.24 V"):
+            ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+
+
+@pytest.mark.parametrize("in_offset_mv, counted", [(10, True), (-10, False)])
+def test_input_10_mv_about_80_percent(in_offset_mv, counted):
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, 0.8 * VDD + in_offset_mv / 1e3)
+    _, vout = ramp(0.3e-9, 0.6e-9, 0.9, 0.0)
+    if counted:
+        d, _ = ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+        assert d > 0.3e-9
+    else:
+        with pytest.raises(ch.CharError, match="input never crosses"):
+            ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+
+
+def test_crossing_before_trigger_fails():
+    # the output is at 20 % 50 ps before the input reaches 80 %
+    t, vin = ramp(0.1e-9, 0.6e-9, 0, VDD)
+    _, vout = ramp(0.2e-9, 0.4e-9, 0.6, 0.0)
+    with pytest.raises(ch.EarlyCrossing, match="before its trigger"):
+        ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+
+
+def test_output_past_threshold_at_edge_fails():
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, vout = ramp(0.0, 0.05e-9, 0.6, 0.2)
+    with pytest.raises(ch.EarlyCrossing, match="already past"):
+        ch.delay(t, vin, vout, VDD, True, False, 0.1e-9)
+
+
+@pytest.mark.parametrize("start_v, left_out", [(0.96 - 0.18 - 0.01, False), (0.96 - 0.18 + 0.01, True)])
+def test_output_10_mv_about_15_percent_below_its_threshold(start_v, left_out):
+    # a rising output that starts less than 15 % of VDD below 80 % has no slew and no delay
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, vout = ramp(0.3e-9, 0.6e-9, start_v, VDD)
+    if left_out:
+        with pytest.raises(ch.EarlyCrossing, match="starts within 15 %"):
+            ch.delay(t, vin, vout, VDD, True, True, 0.1e-9)
+    else:
+        d, _ = ch.delay(t, vin, vout, VDD, True, True, 0.1e-9)
+        assert d > 0
+
+
+def test_edges_are_not_swapped():
+    # a falling output timed at 20 %, a rising one at 80 %, each from the input's 80 %
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, fall = ramp(0.2e-9, 0.7e-9, VDD, 0.0)
+    _, rise = ramp(0.2e-9, 0.7e-9, 0.0, VDD)
+    d_fall, s_fall = ch.delay(t, vin, fall, VDD, True, False, 0.1e-9)
+    d_rise, s_rise = ch.delay(t, vin, rise, VDD, True, True, 0.1e-9)
+    assert d_fall == pytest.approx(0.6e-9 - 0.18e-9, abs=2e-12)
+    assert d_rise == pytest.approx(0.6e-9 - 0.18e-9, abs=2e-12)
+    assert s_fall == pytest.approx(0.3e-9, abs=2e-12)
+    assert s_rise == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_slew_from_the_precharge_level():
+    # starting at 50 %, the output has no 20 % point; its time over 65 % to 80 % is scaled to 60 %
+    t, vin = ramp(0.1e-9, 0.2e-9, 0, VDD)
+    _, vout = ramp(0.2e-9, 0.5e-9, 0.6, VDD)
+    _, slew = ch.delay(t, vin, vout, VDD, True, True, 0.1e-9)
+    assert slew == pytest.approx(0.6e-9 * 0.6, rel=0.01)
+
+
+# LISTINGS
+def test_listing_reads_columns(tmp_path):
+    path = listing(tmp_path, " time v(A) i(vvdd)\n 0 0 -1e-6\n 1e-9 1.2 -2e-6\n")
+    data = ch.read_listing(path)
+    assert data["v(a)"] == [0.0, 1.2]
+    assert data["i(vvdd)"] == [-1e-6, -2e-6]
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "no header"),
+    (" v(A) time\n 0 0\n 1 1\n", "no header"),
+    (" time v(A)\n 0 0\n 1e-9 1.2 3\n", "3 columns"),
+    (" time v(A)\n 0 0\n 1e-9 nan?\n", "not a row of numbers"),
+    (" time v(A)\n 0 0\n", "fewer than two rows"),
+])
+def test_garbled_listing_fails(tmp_path, text, match):
+    with pytest.raises(ch.CharError, match=match):
+        ch.read_listing(listing(tmp_path, text))
+
+
+def test_missing_listing_fails(tmp_path):
+    with pytest.raises(ch.CharError, match="no listing"):
+        ch.read_listing(tmp_path / "run.txt")
+
+
+# WORST SIDE STATE
+@pytest.mark.parametrize("order", [(0.30e-9, 0.40e-9), (0.40e-9, 0.30e-9)])
+def test_slowest_side_state_is_kept(order):
+    tables = ch.Tables()
+    slow_side = {"A": 1}
+    for n, d in enumerate(order):
+        e = ch.Event(index=n, start=0, pin="B", rising=True,
+                     before=slow_side if d == 0.40e-9 else {"A": 0}, after={})
+        ch.keep_worst(tables, ("B", "X", False), e, 0, 1, d, 0.1e-9 * (n + 1), (2, 2))
+    assert tables.delay[("B", "X", False)][0][1] == 0.40e-9
+    assert tables.slew[("B", "X", False)][0][1] == 0.2e-9
+    assert tables.sides[("B", "X", False)] == slow_side
+    assert tables.delay[("B", "X", False)][1][0] is None
+
+
+# FUNCTIONS AND VECTORS
+def test_evaluate():
+    state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CK": 0}
+    assert ch.evaluate("(A&B_N)|(A_N&B)", state) == 1
+    assert ch.evaluate("!CK&(B|B_N)", state) == 1
+    assert ch.evaluate("CK|(!B&!B_N)", state) == 0
+
+
+@pytest.mark.parametrize("expr, match", [("A&C", "not an input"), ("A^B", "as &, | and !"), ("A&|B", "no boolean")])
+def test_bad_function_fails(expr, match):
+    with pytest.raises(ch.CharError, match=match):
+        ch.evaluate(expr, {"A": 1, "B": 0})
+
+
+def test_committed_vectors_give_every_arc():
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    arcs = {(e.pin, out, rising) for e in ch.events(cell) for out, (rising, _) in e.edges.items()}
+    for b in ("B", "B_N"):
+        assert {(b, "X", False), (b, "X_N", False), (b, "EO", True)} <= arcs
+    assert {("A", "X", True), ("A", "X_N", True), ("A_N", "X", True), ("A_N", "X_N", True),
+            ("CK", "EO", False)} <= arcs
+    # every measured run starts from a precharge no older than one CK rise
+    seq = ch.states(cell)
+    for e in ch.events(cell):
+        assert e.start == 0 or (seq[e.start + 1]["CK"] == 1 and seq[e.start]["CK"] == 0)
+
+
+@pytest.mark.parametrize("step, match", [("A=2", "not INPUT=0"), ("Q=1", "not INPUT=0"), ("A:1", "not INPUT=0")])
+def test_bad_vector_step_fails(step, match):
+    with pytest.raises(ch.CharError, match=match):
+        ch.parse_step(step, ["A", "B", "CK"])
+
+
+@pytest.mark.parametrize("case, match", [
+    ("no_grid", "has no slews_ns"),
+    ("falling_grid", "rising positive values"),
+    ("point_outside", "outside the grid"),
+])
+def test_bad_settings_fail(tmp_path, case, match):
+    root = tmp_path
+    (root / "signoff").mkdir()
+    (root / "signoff/yacrdl.toml").write_text((REPO / "signoff/yacrdl.toml").read_text())
+    (root / "cells/crdl_xor2").mkdir(parents=True)
+    (root / "cells/crdl_xor2/ck_phases.toml").write_text((REPO / "cells/crdl_xor2/ck_phases.toml").read_text())
+    (root / "cells/crdl_xor2/liberty.toml").write_text((CASES / f"{case}.toml").read_text())
+    with pytest.raises(ch.CharError, match=match):
+        ch.read_cell("crdl_xor2_1", root=root)
+
+
+# SPECIFY
+def test_specify_from_liberty():
+    lib = (CASES / "small.lib").read_text()
+    verilog = "module m (A, X);\n  input A;\n  output X;\nendmodule\n"
+    once = ch.specify(verilog, lib, "crdl_xor2_1", [1, 0])
+    assert "(B => X) = (0.2100, 0.3100);" in once
+    assert "(A => X) = 0.4100;" in once
+    assert ch.specify(once, lib, "crdl_xor2_1", [1, 0]) == once
+
+
+def test_specify_needs_the_cell():
+    with pytest.raises(ch.CharError, match="0 cells named nokit_cell"):
+        ch.specify("module m;\nendmodule\n", (CASES / "small.lib").read_text(), "nokit_cell", [0, 0])
+
+
+# AGREEMENT WITH FRESH RUNS
+@pytest.mark.parametrize("table_ps, sim_ps, ok", [
+    (104.9, 100.0, True), (105.1, 100.0, False), (94.9, 100.0, False), (95.1, 100.0, True),
+    (21.9, 20.0, True), (22.1, 20.0, False), (18.1, 20.0, True), (17.9, 20.0, False),
+])
+def test_within_five_percent_or_two_ps(table_ps, sim_ps, ok):
+    assert ch.within(table_ps * 1e-12, sim_ps * 1e-12) is ok
+
+
+def test_liberty_tables_read_both_edges():
+    tables = ch.liberty_tables((CASES / "both_edges.lib").read_text(), "crdl_xor2_1")
+    assert set(tables) == {("B", "X", True), ("B", "X", False)}
+    assert tables[("B", "X", False)][0][1][0] == pytest.approx(0.31e-9)
+    assert tables[("B", "X", True)][1][0][1] == pytest.approx(0.06e-9)
+
+
+def test_delay_without_transition_fails():
+    # small.lib gives cell_rise with no rise_transition
+    with pytest.raises(ch.CharError, match="without its transition"):
+        ch.liberty_tables((CASES / "small.lib").read_text(), "crdl_xor2_1")

@@ -1,0 +1,869 @@
+"""Liberty for the precharged cells, from ngspice on the netlist that `signoff extract` writes."""
+import argparse
+import bisect
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from yacrdl import sim
+
+SIGNOFF = Path("signoff/yacrdl.toml")
+RISE_PCT, FALL_PCT = 80, 20
+# Edges of the vector steps, as signoff's benches draw them.
+STEP_EDGE_NS = 0.0167
+# An output that starts between the thresholds (at the precharge level) has no 20 % to 80 % time;
+# its slew is the time it takes over the last 15 % of VDD before its threshold, scaled to 60 %.
+NEAR_PCT = 15
+
+
+class CharError(Exception):
+    """A characterisation that cannot run or whose listing cannot be read, with the reason."""
+
+
+class EarlyCrossing(CharError):
+    """The output passed its threshold before the input reached its own (DR-2)."""
+
+
+# CONFIGURATION
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    vectors: list
+    step_ns: float
+    slews_ns: list
+    loads_pf: list
+    energy_load_pf: float
+    max_step_ps: float
+    specify_point: list
+    function: dict
+    x_function: dict
+    leakage: list
+    hold_steps: int
+    ck_high_ns: float = 0.0
+    ck_low_ns: float = 0.0
+    area_um2: float = 0.0
+
+
+def _load(path):
+    try:
+        with Path(path).open("rb") as f:
+            return tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise CharError(f"{path}: {e}")
+
+
+def family(cell):
+    return re.sub(r"_\d+$", "", cell)
+
+
+def read_cell(name, signoff=SIGNOFF, root="."):
+    """The cell's characterisation settings, with its ports and vectors from signoff's cell entry."""
+    root = Path(root)
+    conf = _load(root / signoff)
+    entries = [c for c in conf.get("cell", []) if c.get("name") == name]
+    if not entries:
+        raise CharError(f"{signoff}: no [[cell]] entry for {name}")
+    entry = entries[0]
+    for key in ("ports", "vectors", "step_ns"):
+        if key not in entry:
+            raise CharError(f"{signoff}: the entry of {name} has no {key}")
+    path = root / "cells" / family(name) / "liberty.toml"
+    own = _load(path).get(name)
+    if own is None:
+        raise CharError(f"{path}: no [{name}] table")
+    need = ("slews_ns", "loads_pf", "energy_load_pf", "max_step_ps", "specify_point", "function",
+            "x_function", "leakage")
+    missing = [k for k in need if k not in own]
+    if missing:
+        raise CharError(f"{path}: [{name}] has no {', '.join(missing)}")
+    for key in ("slews_ns", "loads_pf"):
+        axis = own[key]
+        if len(axis) < 2 or any(not isinstance(v, (int, float)) or v <= 0 for v in axis) \
+                or sorted(set(axis)) != list(axis):
+            raise CharError(f"{path}: {key} must hold at least two rising positive values")
+    i, j = own["specify_point"]
+    if not (0 <= i < len(own["slews_ns"]) and 0 <= j < len(own["loads_pf"])):
+        raise CharError(f"{path}: specify_point {own['specify_point']} lies outside the grid")
+    ports = entry["ports"].split()
+    outputs = list(own["function"])
+    inputs = [p for p in ports if p not in outputs and p not in ("VDD", "VSS")]
+    cell = Cell(name=name, ports=ports, inputs=inputs, outputs=outputs, vectors=list(entry["vectors"]),
+                step_ns=float(entry["step_ns"]), slews_ns=list(own["slews_ns"]),
+                loads_pf=list(own["loads_pf"]), energy_load_pf=float(own["energy_load_pf"]),
+                max_step_ps=float(own["max_step_ps"]), specify_point=[i, j],
+                function=dict(own["function"]), x_function=dict(own["x_function"]),
+                leakage=list(own["leakage"]["states"]), hold_steps=int(own["leakage"]["hold_steps"]))
+    phases = _load(root / "cells" / family(name) / "ck_phases.toml").get(name)
+    if phases is None:
+        raise CharError(f"cells/{family(name)}/ck_phases.toml: no [{name}] entry")
+    cell.ck_high_ns, cell.ck_low_ns = float(min(phases["high_ns"])), float(min(phases["low_ns"]))
+    return cell
+
+
+# LOGIC
+
+def evaluate(expr, state):
+    """A Liberty boolean expression (! & | ^, parentheses) at a state of 0s and 1s."""
+    text = expr
+    for name in sorted(state, key=len, reverse=True):
+        text = re.sub(rf"\b{re.escape(name)}\b", str(int(state[name])), text)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    if re.search(r"[A-Za-z_]", text.replace("not", "").replace("and", "").replace("or", "")):
+        raise CharError(f"'{expr}' names a pin that is not an input")
+    if "^" in text:
+        raise CharError(f"'{expr}': write ^ as &, | and !")
+    try:
+        return int(bool(eval(text, {"__builtins__": {}})))
+    except SyntaxError:
+        raise CharError(f"'{expr}' is no boolean expression")
+
+
+def output_value(cell, pin, state):
+    """0, 1, or None where the output sits at its precharge level."""
+    if pin in cell.x_function and evaluate(cell.x_function[pin], state):
+        return None
+    return evaluate(cell.function[pin], state)
+
+
+def parse_step(step, inputs):
+    """'A=1 B=0' -> {A: 1, B: 0}; a '?' that signoff reads as 'not judged' is dropped."""
+    values = {}
+    for word in step.replace("?", " ").split():
+        m = re.fullmatch(r"(\w+)=([01])", word)
+        if not m or m.group(1) not in inputs:
+            raise CharError(f"vector step '{step}': '{word}' is not INPUT=0 or INPUT=1")
+        values[m.group(1)] = int(m.group(2))
+    return values
+
+
+def states(cell):
+    """The input state after each vector step; every input starts at 0."""
+    state = {p: 0 for p in cell.inputs}
+    out = []
+    for step in cell.vectors:
+        state = dict(state, **parse_step(step, cell.inputs))
+        out.append(state)
+    if not out or out[0].get("CK") != 1:
+        raise CharError(f"{cell.name}: the vectors must start with CK high")
+    return out
+
+
+@dataclass
+class Event:
+    index: int          # vector step of the measured edge
+    start: int          # first step that the run replays
+    pin: str
+    rising: bool
+    before: dict
+    after: dict
+    edges: dict = field(default_factory=dict)   # output -> (rising, from_precharge)
+
+
+def rise_before(seq, k):
+    """The last step at or before k that raises CK (step 0 starts high)."""
+    for j in range(k, 0, -1):
+        if seq[j]["CK"] == 1 and seq[j - 1]["CK"] == 0:
+            return j
+    return 0
+
+
+def events(cell):
+    """Every step that moves exactly one input, with the output edges the functions give."""
+    seq = states(cell)
+    found = []
+    for k in range(1, len(seq)):
+        before, after = seq[k - 1], seq[k]
+        moved = [p for p in cell.inputs if before[p] != after[p]]
+        if len(moved) != 1:
+            continue
+        e = Event(index=k, start=replay_start(seq, k), pin=moved[0], rising=bool(after[moved[0]]),
+                  before=before, after=after)
+        for out in cell.outputs:
+            old, new = output_value(cell, out, before), output_value(cell, out, after)
+            if new is not None and new != old:
+                e.edges[out] = (bool(new), old is None)
+        found.append(e)
+    return found
+
+
+def replay_start(seq, k):
+    """A run replays from the step before the last CK rise ahead of step k, so that the precharge
+    it measures from lasts one step, as in signoff's runs."""
+    return max(rise_before(seq, k - 1) - 1, 0)
+
+
+def when(cell, state, pin):
+    """The side state of an arc as a Liberty condition."""
+    return "&".join(p if state[p] else f"!{p}" for p in cell.inputs if p != pin)
+
+
+# DECKS
+
+def pwl(points):
+    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+
+
+def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1):
+    """A run that replays steps event.start .. event.index - 1 and then the measured edge."""
+    seq = states(cell)
+    steps = list(range(event.start, event.index))
+    t_edge = len(steps) * cell.step_ns
+    ramp = slew_ns / 0.6
+    stop = t_edge + extra_steps * cell.step_ns
+    lines = [f"* {cell.name}: {event.pin} {'rise' if event.rising else 'fall'} at step {event.index}"]
+    lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
+    lines.append(f"vvdd VDD 0 {vdd}")
+    lines.append("vvss VSS 0 0")
+    for p in cell.inputs:
+        level = seq[steps[0]][p] * vdd
+        points = [(0, level)]
+        for n, k in enumerate(steps[1:], start=1):
+            new = seq[k][p] * vdd
+            if new != level:
+                t = n * cell.step_ns
+                points += [(t - STEP_EDGE_NS / 2, level), (t + STEP_EDGE_NS / 2, new)]
+                level = new
+        if p == event.pin:
+            new = event.after[p] * vdd
+            points += [(t_edge, level), (t_edge + ramp, new)]
+        lines.append(f"v{p.lower()} {p} 0 pwl({pwl(points)})")
+    for out in cell.outputs:
+        lines.append(f"cload_{out.lower()} {out} 0 {load_pf}p")
+    probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
+             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6g}n 0 {max_step_ps}p",
+              f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_edge, ramp
+
+
+def leakage_deck(cell, state_text, vdd, load_pf, max_step_ps):
+    """Holds the first vector state that equals state_text (other inputs 0) for hold_steps steps."""
+    target = parse_step(state_text, cell.inputs)
+    seq = states(cell)
+    for k, s in enumerate(seq):
+        if all(s[p] == target.get(p, 0) for p in cell.inputs):
+            break
+    else:
+        raise CharError(f"{cell.name}: no vector step reaches the leakage state '{state_text}'")
+    hold = Event(index=k + 1, start=replay_start(seq, k + 1) if k else 0, pin="", rising=True,
+                 before=seq[k], after=seq[k])
+    text, t_edge, _ = deck(cell, hold, vdd, 0.1, load_pf, max_step_ps, extra_steps=cell.hold_steps)
+    return text, t_edge, seq[k], hold
+
+
+# LISTINGS AND MEASURES
+
+def read_listing(path):
+    """wrdata with vector names: a header line, then rows of numbers, one column a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no listing")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise CharError(f"{path}: the first line is no header of vector names")
+    names = header[1:]
+    columns = {n: [] for n in ["time"] + names}
+    for n, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise CharError(f"{path}:{n}: {len(words)} columns where the header has {len(header)}")
+        try:
+            row = [float(w) for w in words]
+        except ValueError:
+            raise CharError(f"{path}:{n}: '{line.strip()[:40]}' is not a row of numbers")
+        for key, v in zip(["time"] + names, row):
+            columns[key].append(v)
+    if len(columns["time"]) < 2:
+        raise CharError(f"{path}: fewer than two rows")
+    return {k.lower(): v for k, v in columns.items()}
+
+
+def crossing(t, v, level, rising, after=None):
+    """First time at or after `after` at which v crosses level in the given sense, interpolated."""
+    for k in range(1, len(t)):
+        if after is not None and t[k] < after:
+            continue
+        a, b = v[k - 1], v[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return t[k - 1] + (level - a) * (t[k] - t[k - 1]) / (b - a)
+    return None
+
+
+def value_at(t, v, time):
+    # ngspice ends a run within rounding of its stop time
+    if time >= t[-1]:
+        if time - t[-1] > 1e-12:
+            raise CharError(f"no sample at {time * 1e9:.4g} ns")
+        return v[-1]
+    k = max(bisect.bisect_left(t, time), 1)
+    if t[k] == t[k - 1]:
+        return v[k]
+    return v[k - 1] + (v[k] - v[k - 1]) * (time - t[k - 1]) / (t[k] - t[k - 1])
+
+
+def delay(t, vin, vout, vdd, in_rising, out_rising, t_edge):
+    """Input threshold to output threshold, with the output's slew, in seconds.
+
+    A run is an error when the output has already passed its threshold when the edge starts, crosses
+    it before the input does, or never crosses it."""
+    in_level = vdd * (RISE_PCT if in_rising else FALL_PCT) / 100
+    out_level = vdd * (RISE_PCT if out_rising else FALL_PCT) / 100
+    trigger = crossing(t, vin, in_level, in_rising, after=t_edge)
+    if trigger is None:
+        raise CharError("the input never crosses its threshold")
+    start = value_at(t, vout, t_edge)
+    if (out_rising and start >= out_level) or (not out_rising and start <= out_level):
+        raise EarlyCrossing(f"the output is already past {out_level:.3g} V when the edge starts "
+                        f"({start:.3g} V)")
+    near = out_level + (-1 if out_rising else 1) * vdd * NEAR_PCT / 100
+    if (out_rising and start > near) or (not out_rising and start < near):
+        raise EarlyCrossing(f"the output starts within {NEAR_PCT} % of VDD of {out_level:.3g} V "
+                            f"({start:.3g} V)")
+    target = crossing(t, vout, out_level, out_rising, after=t_edge)
+    if target is None:
+        raise CharError(f"the output never crosses {out_level:.3g} V")
+    if target < trigger:
+        raise EarlyCrossing(f"the output crosses {out_level:.3g} V {1e12 * (trigger - target):.1f} ps "
+                        "before its trigger")
+    other = vdd * (FALL_PCT if out_rising else RISE_PCT) / 100
+    if (out_rising and start < other) or (not out_rising and start > other):
+        first = crossing(t, vout, other, out_rising, after=t_edge)
+        slew = target - first
+    else:
+        first = crossing(t, vout, near, out_rising, after=t_edge)
+        if first is None:
+            raise CharError(f"the output never crosses {near:.3g} V")
+        slew = (target - first) * (RISE_PCT - FALL_PCT) / NEAR_PCT
+    return target - trigger, slew
+
+
+def integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated."""
+    if t1 <= t0:
+        return 0.0
+    inside = [k for k in range(len(t)) if t0 < t[k] < t1]
+    points = [(t0, value_at(t, y, t0))] + [(t[k], y[k]) for k in inside] + [(t1, value_at(t, y, t1))]
+    return sum(0.5 * (a[1] + b[1]) * (b[0] - a[0]) for a, b in zip(points, points[1:]))
+
+
+# RUNS
+
+def _run(job):
+    deck_text, netlist, folder, corner = job
+    sim.run(deck_text, netlist, folder, corner)
+    return read_listing(Path(folder) / "run.txt")
+
+
+def run_all(work, jobs):
+    """One ngspice thread a run, one folder a run, `jobs` runs at once."""
+    if jobs <= 1:
+        return [_run(w) for w in work]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_run, work))
+
+
+@dataclass
+class Tables:
+    delay: dict = field(default_factory=dict)   # (pin, out, rising) -> [[s]] by slew, load
+    slew: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)  # (pin, rising) -> [J] by slew
+    charge: dict = field(default_factory=dict)  # pin -> [C] over events
+    leakage: list = field(default_factory=list)  # (state, W)
+    sides: dict = field(default_factory=dict)    # (pin, out, rising) -> side state of the worst
+    early: dict = field(default_factory=dict)    # (pin, out, rising) -> [(step, i, j, reason)]
+    from_precharge: dict = field(default_factory=dict)  # (pin, out) -> [V at the edge]
+    senses: dict = field(default_factory=dict)   # (pin, out, rising) -> input rising
+
+
+def event_energy(cell, data, t0, vdd):
+    """Energy from VDD over the step after an edge, less the static power at the step's end over
+    the step and the energy that charges the output loads."""
+    t = data["time"]
+    t1 = t0 + cell.step_ns * 1e-9
+    supply = -vdd * integral(t, data["i(vvdd)"], t0, t1)
+    tail = (t1 - t0) / 10
+    static = -vdd * integral(t, data["i(vvdd)"], t1 - tail, t1) / tail
+    loads = 0.0
+    for out in cell.outputs:
+        v0, v1 = value_at(t, data[f"v({out.lower()})"], t0), value_at(t, data[f"v({out.lower()})"], t1)
+        if v1 > v0:
+            loads += cell.energy_load_pf * 1e-12 * vdd * (v1 - v0)
+    return supply - static * (t1 - t0) - loads
+
+
+def keep_worst(tables, arc, event, i, j, delay_s, slew_s, shape):
+    """A grid point holds the slowest side state's delay and the slowest slew seen."""
+    tables.senses[arc] = event.rising
+    ns, nl = shape
+    grid_d = tables.delay.setdefault(arc, [[None] * nl for _ in range(ns)])
+    grid_s = tables.slew.setdefault(arc, [[None] * nl for _ in range(ns)])
+    if grid_d[i][j] is None or delay_s > grid_d[i][j]:
+        grid_d[i][j] = delay_s
+        tables.sides[arc] = event.before
+    if grid_s[i][j] is None or slew_s > grid_s[i][j]:
+        grid_s[i][j] = slew_s
+
+
+def characterise(cell, netlist, corner, out_dir, jobs=1):
+    """Every arc at every grid point, energy and charge per input edge, and the leakage states."""
+    key, c = sim.corner(corner)
+    vdd = c["vdd"]
+    evs = events(cell)
+    arcs = [e for e in evs if e.edges]
+    if not arcs:
+        raise CharError(f"{cell.name}: no vector step moves an output")
+    out_dir = Path(out_dir) / key
+    work, where = [], []
+    for n, e in enumerate(arcs):
+        for i, s in enumerate(cell.slews_ns):
+            for j, load in enumerate(cell.loads_pf):
+                text, t_edge, _ = deck(cell, e, vdd, s, load, cell.max_step_ps)
+                work.append((text, netlist, out_dir / f"arc{n:02d}_{i}{j}", key))
+                where.append(("arc", e, i, j, t_edge))
+    for n, e in enumerate(evs):
+        for i, s in enumerate(cell.slews_ns):
+            text, t_edge, _ = deck(cell, e, vdd, s, cell.energy_load_pf, cell.max_step_ps)
+            work.append((text, netlist, out_dir / f"edge{n:02d}_{i}", key))
+            where.append(("edge", e, i, None, t_edge))
+    for n, state in enumerate(cell.leakage):
+        text, t_edge, st, e = leakage_deck(cell, state, vdd, cell.energy_load_pf, cell.max_step_ps)
+        work.append((text, netlist, out_dir / f"leak{n}", key))
+        where.append(("leak", e, n, st, t_edge))
+    listings = run_all(work, jobs)
+
+    tables = Tables()
+    ns = len(cell.slews_ns)
+    nl = len(cell.loads_pf)
+    for (kind, e, i, j, t_edge), data in zip(where, listings):
+        t = data["time"]
+        if kind == "arc":
+            for out, (rising, from_x) in e.edges.items():
+                # While the data rails are low in CK low, the gated restore lifts X_N towards VDD
+                # before any data arrive, so X_N may start at or just below its 80 % point. Such an
+                # arc has no delay from the input's 80 % point; it is left out where that holds at
+                # every grid point, and its start levels go to the report.
+                start = value_at(t, data[f"v({out.lower()})"], t_edge * 1e-9)
+                try:
+                    d, s = delay(t, data[f"v({e.pin.lower()})"], data[f"v({out.lower()})"], vdd,
+                                 e.rising, rising, t_edge * 1e-9)
+                except EarlyCrossing as err:
+                    if not from_x:
+                        raise CharError(f"{cell.name} {corner}: {e.pin} to {out} at step {e.index}, "
+                                        f"slew {cell.slews_ns[i]} ns, load {cell.loads_pf[j]} pF: {err}")
+                    tables.early.setdefault((e.pin, out, rising), []).append((e.index, i, j, str(err)))
+                    tables.from_precharge.setdefault((e.pin, out), []).append(start)
+                    continue
+                except CharError as err:
+                    raise CharError(f"{cell.name} {corner}: {e.pin} {'rise' if e.rising else 'fall'} "
+                                    f"to {out} at step {e.index}, slew {cell.slews_ns[i]} ns, load "
+                                    f"{cell.loads_pf[j]} pF: {err}")
+                keep_worst(tables, (e.pin, out, rising), e, i, j, d, s, (ns, nl))
+        elif kind == "edge":
+            t0 = t_edge * 1e-9
+            energy = event_energy(cell, data, t0, vdd)
+            tables.energy.setdefault((e.pin, e.rising), [[] for _ in range(ns)])[i].append(energy)
+            # Pin capacitance: the charge a rising edge draws while it ramps, over the swing
+            if i == cell.specify_point[0] and e.rising:
+                ramp = cell.slews_ns[i] / 0.6 * 1e-9
+                q = -integral(t, data[f"i(v{e.pin.lower()})"], t0, t0 + ramp)
+                tables.charge.setdefault(e.pin, []).append(q / vdd)
+        else:
+            t1 = (t_edge + cell.hold_steps * cell.step_ns) * 1e-9
+            tail = cell.step_ns * 1e-9 / 4
+            power = -vdd * integral(t, data["i(vvdd)"], t1 - tail, t1) / tail
+            tables.leakage.append((j, power))
+    # An arc whose output passes its threshold first in some side state is left out of the Liberty
+    # only where it does so at every grid point; a table with holes is an error.
+    for arc, where_early in tables.early.items():
+        grid = tables.delay.get(arc)
+        if grid is not None:
+            raise CharError(f"{cell.name} {corner}: {arc[0]} to {arc[1]} "
+                            f"{'rise' if arc[2] else 'fall'}: {where_early[0][3]} at step "
+                            f"{where_early[0][0]}, slew index {where_early[0][1]}, load index "
+                            f"{where_early[0][2]}, but not in every run")
+    missing = [f"{a[0]}->{a[1]}" for a, g in tables.delay.items() if any(v is None for r in g for v in r)]
+    if missing:
+        raise CharError(f"{cell.name} {corner}: grid points missing for {', '.join(missing)}")
+    return tables, len(work)
+
+
+def ei_charge(cell, netlist, corner, out_dir):
+    """EI has no arc (DR-8): its charge over swing from one rising edge while the cell is precharged."""
+    key, c = sim.corner(corner)
+    vdd = c["vdd"]
+    seq = states(cell)
+    e = Event(index=1, start=0, pin="EI", rising=True, before=seq[0], after=dict(seq[0], EI=1))
+    text, t_edge, _ = deck(cell, e, vdd, cell.slews_ns[cell.specify_point[0]], cell.energy_load_pf,
+                           cell.max_step_ps)
+    data = _run((text, netlist, Path(out_dir) / key / "ei", key))
+    t0 = t_edge * 1e-9
+    return -integral(data["time"], data["i(vei)"], t0, t0 + cell.slews_ns[cell.specify_point[0]] / 0.6 * 1e-9) / vdd
+
+
+# LIBERTY
+
+def _values(rows, scale):
+    return [EscapedString(", ".join(f"{v * scale:.5g}" for v in row)) for row in rows]
+
+
+def _index(values):
+    return [EscapedString(", ".join(f"{v:.5g}" for v in values))]
+
+
+def library(cell, corner, tables, ei_f, run_count):
+    key, c = sim.corner(corner)
+    name = f"yacrdl_{c['name']}"
+    lib = Group("library", [name])
+    a = lib.attributes
+    for k, v in [("comment", EscapedString("Generated by yacrdl.characterise (make lib); do not edit.")),
+                 ("delay_model", "table_lookup"), ("time_unit", EscapedString("1ns")),
+                 ("voltage_unit", EscapedString("1V")), ("current_unit", EscapedString("1uA")),
+                 ("leakage_power_unit", EscapedString("1pW")), ("pulling_resistance_unit", EscapedString("1kohm"))]:
+        a.append(Attribute(k, v))
+    a.append(Attribute("capacitive_load_unit", [1, "pf"]))
+    for k, v in [("input_threshold_pct_fall", FALL_PCT), ("input_threshold_pct_rise", RISE_PCT),
+                 ("output_threshold_pct_fall", FALL_PCT), ("output_threshold_pct_rise", RISE_PCT),
+                 ("slew_lower_threshold_pct_fall", FALL_PCT), ("slew_lower_threshold_pct_rise", FALL_PCT),
+                 ("slew_upper_threshold_pct_fall", RISE_PCT), ("slew_upper_threshold_pct_rise", RISE_PCT),
+                 ("slew_derate_from_library", 1), ("nom_process", 1), ("nom_temperature", c["temp"]),
+                 ("nom_voltage", c["vdd"]), ("default_cell_leakage_power", 0),
+                 ("default_input_pin_cap", 0), ("default_output_pin_cap", 0),
+                 ("default_inout_pin_cap", 0), ("default_fanout_load", 1),
+                 ("default_max_transition", max(cell.slews_ns)),
+                 ("default_leakage_power_density", 0),
+                 ("default_operating_conditions", name)]:
+        a.append(Attribute(k, v))
+    lib.groups.append(Group("operating_conditions", [name], [
+        Attribute("process", 1), Attribute("temperature", c["temp"]), Attribute("voltage", c["vdd"])]))
+    lib.groups.append(Group("lu_table_template", ["delay_template"], [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", _index(cell.slews_ns)), Attribute("index_2", _index(cell.loads_pf))]))
+    lib.groups.append(Group("power_lut_template", ["energy_template"], [
+        Attribute("variable_1", "input_transition_time"), Attribute("index_1", _index(cell.slews_ns))]))
+
+    cg = Group("cell", [cell.name])
+    cg.attributes.append(Attribute("area", round(cell.area_um2, 4)))
+    states_w = tables.leakage
+    mean = sum(p for _, p in states_w) / len(states_w)
+    cg.attributes.append(Attribute("cell_leakage_power", f"{mean * 1e12:.5g}"))
+    for state, power in states_w:
+        cg.groups.append(Group("leakage_power", [], [
+            Attribute("when", EscapedString(when(cell, state, ""))),
+            Attribute("value", f"{power * 1e12:.5g}")]))
+    cg.groups.append(Group("pg_pin", ["VDD"], [Attribute("pg_type", "primary_power"),
+                                              Attribute("voltage_name", "VDD")]))
+    cg.groups.append(Group("pg_pin", ["VSS"], [Attribute("pg_type", "primary_ground"),
+                                              Attribute("voltage_name", "VSS")]))
+    for p in cell.inputs:
+        pin = Group("pin", [p], [Attribute("direction", "input")])
+        if p == "EI":
+            cap = ei_f
+        else:
+            q = tables.charge.get(p)
+            if not q:
+                raise CharError(f"{cell.name}: no vector step moves {p} alone, so it has no capacitance")
+            cap = sum(q) / len(q)
+        pin.attributes.append(Attribute("capacitance", f"{cap * 1e12:.5g}"))
+        pin.attributes.append(Attribute("max_transition", max(cell.slews_ns)))
+        if p == "CK":
+            pin.attributes.append(Attribute("clock", "true"))
+            pin.attributes.append(Attribute("min_pulse_width_high", cell.ck_high_ns))
+            pin.attributes.append(Attribute("min_pulse_width_low", cell.ck_low_ns))
+        power = Group("internal_power", [])
+        for rising in (True, False):
+            per_slew = tables.energy.get((p, rising))
+            if per_slew:
+                row = [sum(v) / len(v) for v in per_slew]
+                power.groups.append(Group("rise_power" if rising else "fall_power", ["energy_template"],
+                                          [Attribute("values", _values([row], 1e12))]))
+        if power.groups:
+            pin.groups.append(power)
+        cg.groups.append(pin)
+    for out in cell.outputs:
+        pin = Group("pin", [out], [Attribute("direction", "output"),
+                                   Attribute("function", EscapedString(cell.function[out])),
+                                   Attribute("max_capacitance", max(cell.loads_pf))])
+        if out in cell.x_function:
+            pin.attributes.append(Attribute("x_function", EscapedString(cell.x_function[out])))
+        for p in cell.inputs:
+            edges = [r for r in (True, False) if (p, out, r) in tables.delay]
+            if not edges:
+                continue
+            same = {tables.senses[(p, out, r)] == r for r in edges}
+            sense = "non_unate" if len(same) == 2 or len(edges) == 2 and \
+                len({tables.senses[(p, out, r)] for r in edges}) == 1 else \
+                ("positive_unate" if same == {True} else "negative_unate")
+            timing = Group("timing", [], [Attribute("related_pin", EscapedString(p)),
+                                          Attribute("timing_sense", sense),
+                                          Attribute("timing_type", "combinational")])
+            for rising in edges:
+                word = "rise" if rising else "fall"
+                timing.groups.append(Group(f"cell_{word}", ["delay_template"], [
+                    Attribute("values", _values(tables.delay[(p, out, rising)], 1e9))]))
+                timing.groups.append(Group(f"{word}_transition", ["delay_template"], [
+                    Attribute("values", _values(tables.slew[(p, out, rising)], 1e9))]))
+            pin.groups.append(timing)
+        cg.groups.append(pin)
+    lib.groups.append(cg)
+    text = str(lib) + "\n"
+    head = (f"/* {name}: crdl cells at {c['name']} ({c['vdd']} V, {c['temp']} C), from ngspice on the\n"
+            f"   netlists that signoff extract writes; {run_count} transient runs. Generated by\n"
+            "   yacrdl.characterise (make lib): do not edit. Delays run from an input's 80 % (rising)\n"
+            "   or 20 % (falling) point to an output's 80 % or 20 % point. */\n")
+    parse_liberty(text)
+    return head + text
+
+
+def summary(cell, corner, tables, runs, seconds):
+    """Lines for the report: what was written and what was left out, with the reason."""
+    _, c = sim.corner(corner)
+    lines = [f"| {c['name']} | {runs} | {seconds:.0f} | {len(tables.delay)} | {len(tables.from_precharge)} |"]
+    left = []
+    for (pin, out), levels in sorted(tables.from_precharge.items()):
+        left.append(f"| {c['name']} | {pin} | {out} | {100 * min(levels) / c['vdd']:.1f} to "
+                    f"{100 * max(levels) / c['vdd']:.1f} |")
+    return lines, left
+
+
+def report(path, cell, rows, left, command):
+    text = [f"# Liberty of {cell.name}", "",
+            f"Generated by `{command}` (make lib); do not edit.", "",
+            "Every run replays the cell entry's vectors of signoff/yacrdl.toml from the last CK rise: the data",
+            "rails are low while CK is high and one rail of each pair rises after CK falls. The tables hold the",
+            f"input slews {', '.join(f'{v:g}' for v in cell.slews_ns)} ns and the loads "
+            f"{', '.join(f'{1e3 * v:g}' for v in cell.loads_pf)} fF; the slowest",
+            "rising data input of the grid is also each input pin's max_transition, because a slower gate edge",
+            "lets a falling output pass 20 % of VDD before the input reaches 80 %.", "",
+            "| corner | runs | seconds | arcs written | arcs left out |", "|---|---|---|---|---|", *rows, "",
+            "An arc whose output leaves the precharge level is left out where, at every grid point, the output",
+            f"starts within {NEAR_PCT} % of VDD of its threshold or past it, or crosses it before the input does.",
+            "While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data",
+            "arrive. The arcs left out, with the output's level at the input edge in % of VDD:", "",
+            "| corner | input | output | start level |", "|---|---|---|---|", *left, ""]
+    Path(path).write_text("\n".join(text))
+
+
+# CHECK AGAINST FRESH RUNS
+
+def within(table_s, sim_s, rel=0.05, abs_s=2e-12):
+    """A table value agrees with a fresh run within 5 % or 2 ps."""
+    return abs(table_s - sim_s) <= max(rel * abs(sim_s), abs_s)
+
+
+def liberty_tables(lib_text, cell_name):
+    """(related pin, output, rising) -> (cell table, transition table) in seconds, by slew and load."""
+    lib = parse_liberty(lib_text)
+    cells = lib.get_groups("cell", cell_name)
+    if len(cells) != 1:
+        raise CharError(f"the Liberty holds {len(cells)} cells named {cell_name}")
+    found = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            for rising, word in ((True, "rise"), (False, "fall")):
+                cell_t = timing.get_groups(f"cell_{word}")
+                slew_t = timing.get_groups(f"{word}_transition")
+                if cell_t and slew_t:
+                    found[(related, str(pin.args[0]), rising)] = (
+                        cell_t[0].get_array("values") * 1e-9, slew_t[0].get_array("values") * 1e-9)
+                elif cell_t or slew_t:
+                    raise CharError(f"{related} to {pin.args[0]}: a {word} delay without its "
+                                    "transition, or the other way round")
+    return found
+
+
+def check(cell, netlist, corner, lib_text, out_dir, jobs=1):
+    """Each arc of the Liberty at two grid points against fresh runs of its side states: the slowest
+    run must agree with the table's delay and slew. Returns lines and the count of misses."""
+    key, c = sim.corner(corner)
+    vdd = c["vdd"]
+    tables = liberty_tables(lib_text, cell.name)
+    points = [tuple(cell.specify_point), (len(cell.slews_ns) - 1, len(cell.loads_pf) - 1)]
+    work, where = [], []
+    for n, e in enumerate(ev for ev in events(cell) if ev.edges):
+        for i, j in points:
+            text, t_edge, _ = deck(cell, e, vdd, cell.slews_ns[i], cell.loads_pf[j], cell.max_step_ps)
+            work.append((text, netlist, Path(out_dir) / key / f"check{n:02d}_{i}{j}", key))
+            where.append((e, i, j, t_edge))
+    fresh = {}
+    for (e, i, j, t_edge), data in zip(where, run_all(work, jobs)):
+        for out, (rising, from_x) in e.edges.items():
+            try:
+                d, s = delay(data["time"], data[f"v({e.pin.lower()})"], data[f"v({out.lower()})"], vdd,
+                             e.rising, rising, t_edge * 1e-9)
+            except EarlyCrossing:
+                if from_x:
+                    continue
+                raise
+            got = fresh.setdefault((e.pin, out, rising, i, j), [0.0, 0.0])
+            got[0], got[1] = max(got[0], d), max(got[1], s)
+    lines, misses = [], 0
+    for (pin, out, rising, i, j), (d, s) in sorted(fresh.items()):
+        arc = (pin, out, rising)
+        if arc not in tables:
+            lines.append(f"miss {c['name']} {pin}->{out} {'rise' if rising else 'fall'}: no table")
+            misses += 1
+            continue
+        for what, table, value in (("delay", tables[arc][0], d), ("slew", tables[arc][1], s)):
+            ok = within(table[i][j], value)
+            misses += not ok
+            lines.append(f"{'pass' if ok else 'miss'} {c['name']} {pin}->{out} "
+                         f"{'rise' if rising else 'fall'} {what} at {cell.slews_ns[i]} ns, "
+                         f"{cell.loads_pf[j] * 1e3:g} fF: table {table[i][j] * 1e12:.1f} ps, "
+                         f"ngspice {value * 1e12:.1f} ps")
+    extra = sorted(set(tables) - {(p, o, r) for p, o, r, _, _ in fresh})
+    for pin, out, rising in extra:
+        lines.append(f"miss {c['name']} {pin}->{out} {'rise' if rising else 'fall'}: "
+                     "no vector step shows this arc")
+        misses += 1
+    return lines, misses
+
+
+# VERILOG SPECIFY
+
+SPECIFY_BEGIN = "  // SPECIFY: generated by yacrdl.characterise specify from the typ Liberty; do not edit"
+SPECIFY_END = "  // END SPECIFY"
+
+
+def specify(verilog, lib_text, cell_name, point):
+    """The Verilog model with its specify block rewritten from the Liberty tables at one point."""
+    lib = parse_liberty(re.sub(r"/\*.*?\*/", "", lib_text, flags=re.S))
+    cells = lib.get_groups("cell", cell_name)
+    if len(cells) != 1:
+        raise CharError(f"the Liberty holds {len(cells)} cells named {cell_name}")
+    i, j = point
+    lines = [SPECIFY_BEGIN, "  specify"]
+    for pin in cells[0].get_groups("pin"):
+        out = str(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            values = {}
+            for word in ("rise", "fall"):
+                g = timing.get_groups(f"cell_{word}")
+                if g:
+                    values[word] = g[0].get_array("values")[i][j]
+            if "rise" in values and "fall" in values:
+                text = f"({values['rise']:.4f}, {values['fall']:.4f})"
+            else:
+                text = f"{next(iter(values.values())):.4f}"
+            lines.append(f"    ({related} => {out}) = {text};")
+    lines += ["  endspecify", SPECIFY_END]
+    body = verilog
+    if SPECIFY_BEGIN in body:
+        if SPECIFY_END not in body:
+            raise CharError("the Verilog model opens its specify block but never closes it")
+        a = body.index(SPECIFY_BEGIN)
+        b = body.index(SPECIFY_END) + len(SPECIFY_END)
+        return body[:a] + "\n".join(lines) + body[b:]
+    if "endmodule" not in body:
+        raise CharError("the Verilog model has no endmodule")
+    k = body.rindex("endmodule")
+    return body[:k] + "\n".join(lines) + "\n" + body[k:]
+
+
+# COMMAND LINE
+
+def area(cell, root="."):
+    lef = Path(root, "lef", f"{cell}.lef")
+    m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text()) if lef.is_file() else None
+    if not m:
+        raise CharError(f"{lef}: no SIZE")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m yacrdl.characterise")
+    sub = ap.add_subparsers(dest="command", required=True)
+    lib_cmd = sub.add_parser("lib", help="write lib/yacrdl_CORNER.lib")
+    check_cmd = sub.add_parser("check", help="each arc of the committed Liberty against fresh runs")
+    for cmd, work in ((lib_cmd, "build/lib"), (check_cmd, "build/lib_check")):
+        cmd.add_argument("cells", nargs="+")
+        cmd.add_argument("--corner", action="append", choices=list(sim.CORNERS))
+        cmd.add_argument("--netlists", default="build/extracted")
+        cmd.add_argument("--work", default=work)
+        cmd.add_argument("--jobs", type=int, default=1)
+    lib_cmd.add_argument("--out", default="lib")
+    lib_cmd.add_argument("--report", help="a short report of the runs and the arcs left out")
+    check_cmd.add_argument("--libs", default="lib")
+    spec_cmd = sub.add_parser("specify", help="rewrite the specify block of cells/FAMILY/FAMILY.v")
+    spec_cmd.add_argument("cells", nargs="+")
+    spec_cmd.add_argument("--lib", default="lib/yacrdl_typ_1p20V_25C.lib")
+    spec_cmd.add_argument("--out", help="folder for the model; default: rewrite it in place")
+    args = ap.parse_args(argv)
+    try:
+        if args.command == "lib":
+            if len(args.cells) != 1:
+                raise CharError("one cell a library for now: the library holds crdl_xor2_1 alone")
+            rows, left = [], []
+            name = args.cells[0]
+            for corner in args.corner or list(sim.CORNERS):
+                started = time.monotonic()
+                cell = read_cell(name)
+                cell.area_um2 = area(name)
+                netlist = Path(args.netlists) / f"{name}.spice"
+                if not netlist.is_file():
+                    raise CharError(f"{netlist}: no extracted netlist; run signoff extract first")
+                tables, count = characterise(cell, netlist, corner, args.work, args.jobs)
+                ei = ei_charge(cell, netlist, corner, args.work)
+                text = library(cell, corner, tables, ei, count + 1)
+                path = Path(args.out) / f"yacrdl_{sim.corner(corner)[1]['name']}.lib"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+                print(f"wrote {path} ({count + 1} runs)")
+                r, lft = summary(cell, corner, tables, count + 1, time.monotonic() - started)
+                rows += r
+                left += lft
+            if args.report:
+                report(args.report, cell, rows, left,
+                       f"python3 -m yacrdl.characterise lib {name} --jobs {args.jobs} --report {args.report}")
+                print(f"wrote {args.report}")
+        elif args.command == "check":
+            misses = 0
+            for name in args.cells:
+                cell = read_cell(name)
+                netlist = Path(args.netlists) / f"{name}.spice"
+                if not netlist.is_file():
+                    raise CharError(f"{netlist}: no extracted netlist; run signoff extract first")
+                for corner in args.corner or list(sim.CORNERS):
+                    lib = Path(args.libs) / f"yacrdl_{sim.corner(corner)[1]['name']}.lib"
+                    if not lib.is_file():
+                        raise CharError(f"{lib}: no Liberty")
+                    lines, n = check(cell, netlist, corner, lib.read_text(), args.work, args.jobs)
+                    print("\n".join(lines))
+                    misses += n
+            print(f"{misses} misses")
+            if misses:
+                return 1
+        else:
+            lib_text = Path(args.lib).read_text()
+            for name in args.cells:
+                cell = read_cell(name)
+                path = Path("cells", family(name), f"{family(name)}.v")
+                target = Path(args.out, path.name) if args.out else path
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text(specify(path.read_text(), lib_text, name, cell.specify_point))
+                print(f"wrote {target}")
+    except (CharError, sim.SimError, OSError) as e:
+        print(f"characterise: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,13 @@ On a fresh machine of this kind, from the project's root:
     make          # builds the library (layout, LEF, reports) and runs signoff: the main job
     make test     # the unit tests, then the same build and signoff; CI runs this (.ci/run)
 
+`make lib` writes the Liberty of both corners, `lib/yacrdl_typ_1p20V_25C.lib` and
+`lib/yacrdl_slow_1p08V_125C.lib`, on the netlist that `signoff extract` writes, then the specify block of
+each Verilog model (`cells/FAMILY/FAMILY.v`) from the typ file, and the report "Liberty of crdl_xor2_1"
+(`reports/liberty.md`). It is not part of CI. `make lib-check`, which is, simulates every arc of the
+committed Liberty again at two grid points on the fresh extraction and fails on a gap of more than 5 %
+or 2 ps.
+
 `make update-lef` copies the built LEF over the committed one after an intended layout change, and
 `make update-decks` the built precharge deck over `benches/precharge.sp` after a change of the cells,
 their CK phases or the bench settings.
@@ -93,6 +100,37 @@ LONG` run the loop at other CK phases than space.toml's, without `--commit`.
 `make loop-ci` (part of `make test`) runs the loop twice with N = 2 and K = 1 into `build/loop_ci/`,
 with both CK phase ends at 5 ns, and fails unless the two records are equal.
 
+## Liberty
+
+Liberty comes from the project's own characteriser, `yacrdl.characterise`. Every run replays the cell
+entry's vectors in `signoff/yacrdl.toml` from the last CK rise, so the cell starts each measured edge
+precharged, as signoff's logic and arcs checks drive it: the data rails are low while CK is high and one
+rail of each pair rises after CK falls. With the data inputs at their rails through CK high the cell
+does not precharge. Delays run from an input's 80 % (rising) or 20 % (falling) point to an output's
+80 % or 20 % point, and the Liberty header says so (DR-2). An output that crosses before its input does
+is an error. `cells/FAMILY/liberty.toml` holds the grids (four input slews by four loads), the functions
+and the leakage states, so the run count is fixed: 516 transient runs a corner for crdl_xor2_1. The
+tables hold the slowest side state that the vectors show. An output that leaves the precharge level
+within 15 % of VDD of its threshold has no delay or slew to give; such an arc is left out where that
+holds at every grid point, and the report lists it.
+
+| pin | in Liberty |
+|---|---|
+| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N to X (both edges) and to X_N (falling) |
+| EO | function `!CK&(B\|B_N)`, arcs from B and B_N (rising) and from CK (falling) |
+| A, A_N, B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
+| CK | capacitance, energy, min_pulse_width_high and _low from `ck_phases.toml` |
+| EI | capacitance only (DR-8) |
+
+EO's function names B and B_N because EO rises only once a B rail has opened the pass network. The
+arcs left out and the reasons are rows of signoff/pending (`models:`).
+
+Two open characterisers were tried on crdl_xor2_1 first. The registry refused lctime 0.0.26 (HTTP 403),
+so it was never run. CharLib 1.0.0 installs but stops at its first import (it needs PySpice, which it
+does not declare), and its source shows it could not serve the cell: functions are plain Boolean
+expressions with no x state, side inputs are held at rails for a whole run with no input sequence of
+one's own, and it measures no leakage, internal energy or pulse width.
+
 ## Tools the project needs
 
 - `signoff`, the project's sign-off command (`signoff help`). It judges DRC, LVS, extraction, abutment,
@@ -101,18 +139,18 @@ with both CK phase ends at 5 ns, and fails unless the two records are equal.
   signoff/pending.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`; KLayout with its Python module, ngspice, Magic,
   Netgen and OpenROAD on PATH.
-- Python 3.11 with the packages pinned in pyproject.toml (klayout, pytest).
+- Python 3.11 with the packages pinned in pyproject.toml (klayout, liberty-parser, pytest).
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
 | tech/ | `measure_template.py` and the row template it writes, `template.toml` |
-| cells/FAMILY/ | the hand CDL, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), report, cli |
+| cells/FAMILY/ | the hand CDL, the Verilog model (its specify block generated), `liberty.toml`, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), report, cli |
 | benches/ | the chain-state bench settings, the generated precharge deck and the hand-check decks |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
-| lef/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |
+| lef/ lib/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |
 | doc/ | the review table |
 | tests/ | pytest; `cases/` holds the test inputs the project writes, `fixtures/` the files taken from elsewhere |
 
@@ -140,6 +178,11 @@ machine for part of the screening. One point through the fallback path took 455 
 time: layout, `signoff extract` and the chain-state bench at each corner, both phase ends. The run of
 record before it (commit bc49201, three copies of the cell in the bench) took 2701 s with 4 workers for
 60 points, and 289 s to 446 s a point through layout.
+
+`make lib JOBS=7`, the run that wrote the committed Liberty, took 557 s on this machine: 516 transient
+runs at each corner (271 s at typ and 240 s at slow, as the report "Liberty of crdl_xor2_1" gives),
+the layout and `signoff extract`. `make lib-check JOBS=4` took 145 s, the layout and extraction
+included: 40 runs a corner.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once, when they were committed in f8388a1.
