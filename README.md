@@ -156,18 +156,20 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit 8ff9e7f in a fresh clone as CI runs it, with an empty HOME, twice at once on this
-machine: pinned to two cores with `taskset -c 0,1` it took 2030 s (34 min), and pinned to the other six
-with `taskset -c 2-7` 1610 s (27 min). Both passed, with the last line `SIGNOFF OPEN`.
+`.ci/run` of commit 53a8193 in a fresh clone as CI runs it, with an empty HOME, twice on this
+machine: pinned to the six cores 2-7 with `taskset -c 2-7` it took 1417 s (24 min), and pinned to two
+cores with `taskset -c 0,1`, started ten minutes later, 1823 s (30 min). The two shared the machine
+for about 13 minutes. Both passed, with the last line `SIGNOFF OPEN`.
 
 | step | two cores | six cores |
 |---|---|---|
-| unit tests (tests/test_hand.py and the layout builds take most of it) | 576 s | 554 s |
-| signoff's spec check (the precharge bench at both corners, every pass whole) | 424 s | 401 s |
-| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns (`timing.txt`) | 438 s and 511 s | 287 s and 292 s |
+| unit tests (tests/test_hand.py and the layout builds take most of it) | 424 s | 396 s |
+| signoff's spec check (the precharge bench at both corners, every pass whole) | 414 s | 351 s |
+| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | 166 s | 69 s |
+| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 375 s and 358 s | 237 s and 273 s |
 
 The unit tests run one at a time and the spec check runs its two corners at once, so only the loops
-gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state bench and no
+and `make lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state bench and no
 restore in the layouts, `.ci/run` took 830 s on eight cores and its unit tests 153 s; the hand checks
 now run the five-copy bench, and the layout tests route the gated cell.
 
