@@ -160,6 +160,19 @@ def test_slowest_side_state_is_kept(order):
     assert tables.delay[("B", "X", False)][1][0] is None
 
 
+# TIMING SENSE
+@pytest.mark.parametrize("edges, sense", [
+    ([(True, True)], "positive_unate"),
+    ([(True, True), (False, False)], "positive_unate"),
+    ([(True, False)], "negative_unate"),
+    ([(False, True), (True, False)], "negative_unate"),
+    ([(True, True), (True, False)], "non_unate"),
+    ([(True, False), (True, True)], "non_unate"),
+])
+def test_timing_sense(edges, sense):
+    assert ch.timing_sense(edges) == sense
+
+
 # FUNCTIONS AND VECTORS
 def test_evaluate():
     state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "CK": 0}

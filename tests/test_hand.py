@@ -24,6 +24,12 @@ TOX = 2.2404e-9    # m
 LOV = 2.9423e-8    # m, each side
 
 
+def gate_farads(devices):
+    """Cox over W L plus the overlap at both ends of each gate."""
+    cox = EPS_OX * EPS0 / TOX
+    return sum(cox * d.w * d.l * 1e-12 + 2 * cox * d.w * 1e-6 * LOV for d in devices)
+
+
 def settings(**over):
     return dict(bench.settings(REPO / bench.SETTINGS), **over)
 
@@ -99,10 +105,9 @@ def test_energy_of_capacitor_cell(cap_bench, term):
 
 # CK ENERGY AGAINST GATE CHARGE
 def test_ck_energy_against_gate_charge(hand_bench):
-    cox = EPS_OX * EPS0 / TOX
     gates = [d for d in read(HAND).devices if d.g == "CK" and d.group not in ("header", "s_clear")]
     assert sorted(d.name for d in gates) == ["XMN1", "XMN5"]
-    farads = sum(cox * d.w * d.l * 1e-12 + 2 * cox * d.w * 1e-6 * LOV for d in gates)
+    farads = gate_farads(gates)
     vdd = hand_bench["precharge"]["vdd"]
     hand = farads * vdd ** 2 * 1e15
 

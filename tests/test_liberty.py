@@ -1,4 +1,3 @@
-import csv
 import re
 import tomllib
 from pathlib import Path
@@ -6,20 +5,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from yacrdl import characterise as ch, sim
+from test_hand import gate_farads
+from yacrdl import characterise as ch, report, sim
 from yacrdl.netlist import read
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {"typ": REPO / "lib/yacrdl_typ_1p20V_25C.lib", "slow": REPO / "lib/yacrdl_slow_1p08V_125C.lib"}
 SIZED = REPO / "cells/crdl_xor2/crdl_xor2_1.cdl"
-RECORDS = REPO / "reports/loop/crdl_xor2_1.csv"
 CELL = "crdl_xor2_1"
-
-# SG13G2 LV GATE, as in tests/test_hand.py
-EPS0 = 8.854e-12   # F/m
-EPS_OX = 3.9
-TOX = 2.2404e-9    # m
-LOV = 2.9423e-8    # m, each side
 
 
 def cell_group(corner):
@@ -37,14 +30,6 @@ def arcs(group, out):
         related = str(timing["related_pin"]).strip('"')
         found[related] = {g.group_name for g in timing.groups}
     return found
-
-
-def chosen_record():
-    with RECORDS.open() as f:
-        rows = [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
-    chosen = [r for r in rows if r["status"] == "chosen"]
-    assert len(chosen) == 1
-    return chosen[0]
 
 
 # THRESHOLDS AND PINS
@@ -89,10 +74,9 @@ def test_ck_pulse_widths_are_the_claimed_phases():
 
 # CK CAPACITANCE AGAINST GATE AREA
 def test_ck_capacitance_against_gate_area():
-    cox = EPS_OX * EPS0 / TOX
     gates = [d for d in read(SIZED).devices if d.g == "CK"]
     assert sorted(d.name for d in gates) == ["XMN1", "XMN5", "XMP7A", "XMP7B"]
-    hand_ff = sum(cox * d.w * d.l * 1e-12 + 2 * cox * d.w * 1e-6 * LOV for d in gates) * 1e15
+    hand_ff = gate_farads(gates) * 1e15
     _, cell = cell_group("typ")
     lib_ff = float(pin(cell, "CK")["capacitance"]) * 1e3
     # About 0.85: the gates take some 0.6 of Cox W L (tests/test_hand.py), and the extraction adds
@@ -106,11 +90,11 @@ def test_ck_energy_against_chain_state():
     # (ck_ff_typ), from the chain-state bench on the same extraction. The bench counts the charge
     # while CK rises and stays high; Liberty only that of the ramp, so it reads about 0.8 of it as X,
     # X_N and EO move after the edge and draw charge through the gate overlaps of MN1 and MN5.
-    record = chosen_record()
+    record = report.row_of(report.read_records(CELL, REPO / "reports/loop"), "chosen")
     _, cell = cell_group("typ")
     vdd = sim.CORNERS["typ"]["vdd"]
     lib_fj = float(pin(cell, "CK")["capacitance"]) * 1e3 * vdd ** 2
-    bench_fj = float(record["ck_ff_typ"]) * vdd ** 2
+    bench_fj = report.fnum(record, "ck_ff_typ") * vdd ** 2
     assert 0.7 <= lib_fj / bench_fj <= 1.1
 
 

@@ -525,6 +525,16 @@ def _index(values):
     return [EscapedString(", ".join(f"{v:.5g}" for v in values))]
 
 
+def timing_sense(edges):
+    """(input rising, output rising) of each table of an arc -> its Liberty timing_sense."""
+    same = {i == o for i, o in edges}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
 def library(cell, corner, tables, ei_f, run_count):
     key, c = sim.corner(corner)
     name = f"yacrdl_{c['name']}"
@@ -605,10 +615,7 @@ def library(cell, corner, tables, ei_f, run_count):
             edges = [r for r in (True, False) if (p, out, r) in tables.delay]
             if not edges:
                 continue
-            same = {tables.senses[(p, out, r)] == r for r in edges}
-            sense = "non_unate" if len(same) == 2 or len(edges) == 2 and \
-                len({tables.senses[(p, out, r)] for r in edges}) == 1 else \
-                ("positive_unate" if same == {True} else "negative_unate")
+            sense = timing_sense([(tables.senses[(p, out, r)], r) for r in edges])
             timing = Group("timing", [], [Attribute("related_pin", EscapedString(p)),
                                           Attribute("timing_sense", sense),
                                           Attribute("timing_type", "combinational")])
