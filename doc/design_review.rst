@@ -280,7 +280,9 @@ Findings
        none 29.1 fJ with 2.94 fF (run of record, commit cd5e15d). ``tests/test_report.py`` checks
        the ratio and the ranking in both orders; ``tests/test_hand.py`` checks the CK pin
        capacitance against the CK driver's energy.
-       Liberty's CK capacitance comes with the characterisation (``brief:view:liberty``).
+       Liberty gives CK 4.87 fF at typ, the charge of the CK ramp over the swing (``make lib``,
+       report "Liberty of crdl_xor2_1"); ``tests/test_liberty.py`` checks it against the gates' area
+       and against the record's 6.13 fF.
    * - DR-24
      - One stage of the proposal with ideal data inputs held at the precharge level through CK high
        ends CK high split by 56 mV after 2.5 ns at slow (19.8 mV at 5 ns), because the header node S
