@@ -211,6 +211,56 @@ def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one()
     assert pre["eo_idle_pct"] == pytest.approx(1.343207e-2 / VDD * 100)
 
 
+# VALUES THAT ARE NO NUMBER, AND MEASURES PRINTED TWICE
+
+FAILED = " .meas tran {} trig v(c1_ck) val=0.6 fall=1 targ v(c1_xn) val=0.24 fall=1 failed!"
+
+
+def around(end, name, before=None, after=None):
+    """The typ log with lines put ahead of and after a measure's own line in the last pass of a phase
+    end, and the number of its own line."""
+    lines = TYP.splitlines()
+    start = max(i for i, line in enumerate(lines) if line.startswith("chain: c1 ") and f" end {end} " in line)
+    at = next(i for i in range(start, len(lines)) if lines[i].startswith(f"{name} "))
+    lines[at:at + 1] = [line for line in (before, lines[at], after) if line is not None]
+    return "\n".join(lines) + "\n", at + 1 + (before is not None)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN", "-Infinity"])
+def test_measure_not_finite_fails(word):
+    text, no = around(1, "c1_lx_2")
+    lines = text.splitlines()
+    lines[no - 1] = f"c1_lx_2             =  {word}"
+    with pytest.raises(chain.ChainError, match=rf"log line {no} \(c1_lx_2\): '{re.escape(word)}' is not a finite"):
+        chain.parse("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("level", [float("nan"), float("inf"), float("-inf")])
+def test_drivers_level_not_finite_fails(level):
+    with pytest.raises(chain.ChainError, match=r"log line \d+: '\S+' is not a finite"):
+        chain.parse(drivers_at(TYP, 1, level))
+
+
+@pytest.mark.parametrize("name, before, after", [
+    ("c1_fall_1", None, FAILED.format("c1_fall_1")),
+    ("c1_fall_1", FAILED.format("c1_fall_1"), None),
+    ("c1_fall_1", None, "c1_fall_1           =  6.000000e-10"),
+    ("c1_qvdd_1", "c1_qvdd_1           =   failed", None),
+    ("c1_qvdd_1", None, "c1_qvdd_1           =   failed"),
+], ids=["value-failed!", "failed!-value", "value-value", "failed-value", "value-failed"])
+def test_measure_printed_twice_in_a_pass_fails(name, before, after):
+    text, _ = around(1, name, before, after)
+    with pytest.raises(chain.ChainError, match=rf"log line \d+: {name} is printed twice in one pass"):
+        chain.parse(text)
+
+
+def test_failure_printed_twice_in_a_pass_is_one_failure():
+    # c1_zfx_1 fails in the last pass of end 2, and ngspice may print its failure again there
+    text, _ = around(2, "c1_zfxn_1", after=FAILED.format("c1_zfx_1"))
+    assert measure(text, 2, "c1_zfx_1") is None
+    assert chain.figures(text, CONF)["c1"]["ends"][2]["hazard"] == chain.figures(TYP, CONF)["c1"]["ends"][2]["hazard"]
+
+
 # THE SKEWED VECTORS: A, the late pair, from a driver one stage late (DR-20); every rule holds for them
 
 def measure(text, end, name):

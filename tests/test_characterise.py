@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -140,6 +141,17 @@ def test_garbled_listing_fails(tmp_path, text, match):
         ch.read_listing(listing(tmp_path, text))
 
 
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN", "-Infinity"])
+@pytest.mark.parametrize("column", [1, 2])
+def test_listing_value_not_finite_fails(tmp_path, column, word):
+    # column 1 is a voltage, column 2 a current
+    row = ["1e-9", "1.2", "-2e-6"]
+    row[column] = word
+    path = listing(tmp_path, f" time v(A) i(vvdd)\n 0 0 -1e-6\n {' '.join(row)}\n 2e-9 1.2 -2e-6\n")
+    with pytest.raises(ch.CharError, match=rf"run.txt:3: '{re.escape(word)}' .*not a finite number"):
+        ch.read_listing(path)
+
+
 def test_missing_listing_fails(tmp_path):
     with pytest.raises(ch.CharError, match="no listing"):
         ch.read_listing(tmp_path / "run.txt")
@@ -161,6 +173,32 @@ def test_slowest_side_state_is_kept(order):
 
 
 # TIMING SENSE
+def sense_in_liberty(order):
+    """The timing_sense that library() writes for B to X when both edges of B raise X, in run order."""
+    cell = ch.Cell(name="crdl_test_1", ports=["B", "X", "VDD", "VSS"], inputs=["B"], outputs=["X"],
+                   vectors=[], step_ns=1.0, slews_ns=[0.01, 0.03], loads_pf=[0.001, 0.002],
+                   energy_load_pf=0.002, max_step_ps=1.0, specify_point=[0, 0], function={"X": "B"},
+                   x_function={}, leakage=[], hold_steps=1, area_um2=1.0)
+    tables = ch.Tables(charge={"B": [1e-15]}, leakage=[({"B": 0}, 1e-9)])
+    for n, rising in enumerate(order):
+        e = ch.Event(index=n, start=0, pin="B", rising=rising, before={"B": int(not rising)}, after={})
+        for i in range(2):
+            for j in range(2):
+                ch.keep_worst(tables, ("B", "X", True), e, i, j, 0.1e-9, 0.05e-9, (2, 2))
+    text = ch.library(cell, "typ", tables, 0.0, 1)
+    return re.findall(r"timing_sense : (\w+);", text)
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_both_input_edges_to_one_output_edge_are_non_unate(order):
+    assert sense_in_liberty(order) == ["non_unate"]
+
+
+@pytest.mark.parametrize("rising, sense", [(True, "positive_unate"), (False, "negative_unate")])
+def test_one_input_edge_to_one_output_edge_is_unate(rising, sense):
+    assert sense_in_liberty((rising, rising)) == [sense]
+
+
 @pytest.mark.parametrize("edges, sense", [
     ([(True, True)], "positive_unate"),
     ([(True, True), (False, False)], "positive_unate"),
@@ -257,3 +295,71 @@ def test_delay_without_transition_fails():
     # small.lib gives cell_rise with no rise_transition
     with pytest.raises(ch.CharError, match="without its transition"):
         ch.liberty_tables((CASES / "small.lib").read_text(), "crdl_xor2_1")
+
+
+# MISSES OF THE CHECK
+TYP_LIB = REPO / "lib/yacrdl_typ_1p20V_25C.lib"
+EARLY = "the output starts within 15 % of VDD of 0.96 V (1.08 V)"
+
+
+def checked():
+    """The committed typ tables and fresh values equal to them at both checked grid points."""
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    tables = ch.liberty_tables(TYP_LIB.read_text(), cell.name)
+    fresh = {(*arc, i, j): (delay[i][j], slew[i][j])
+             for arc, (delay, slew) in tables.items() for i, j in ch.check_points(cell)}
+    return cell, tables, fresh
+
+
+def test_every_table_value_has_a_line():
+    cell, tables, fresh = checked()
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
+    assert misses == 0
+    assert len(lines) == len(tables) * 2 * 2
+    assert all(line.startswith("pass ") for line in lines)
+
+
+def test_early_crossing_on_an_arc_of_the_liberty_is_a_miss():
+    # B rising with X starting at 90 % of VDD at 80 ps and 8 fF
+    cell, tables, fresh = checked()
+    del fresh[("B", "X", True, 3, 3)]
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
+    assert misses == 2
+    assert len(lines) == len(tables) * 2 * 2
+    missed = [line for line in lines if line.startswith("miss ")]
+    assert len(missed) == 2
+    assert all("B->X rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
+    assert {"delay", "slew"} == {line.split()[4] for line in missed}
+
+
+def test_early_crossing_beside_a_fresh_value_passes():
+    # another side state of the same arc and point gave a value
+    cell, tables, fresh = checked()
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
+    assert misses == 0
+    assert all(line.startswith("pass ") for line in lines)
+
+
+def test_early_crossing_on_an_arc_left_out_is_no_miss():
+    cell, tables, fresh = checked()
+    assert ("B", "X_N", True) not in tables
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
+    assert misses == 0
+    assert len(lines) == len(tables) * 2 * 2
+
+
+def test_arc_of_the_liberty_without_a_run_is_a_miss_at_both_points():
+    cell, tables, fresh = checked()
+    for i, j in ch.check_points(cell):
+        del fresh[("CK", "EO", False, i, j)]
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
+    assert misses == 4
+    assert all("no vector step shows this arc" in line for line in lines if line.startswith("miss "))
+
+
+def test_fresh_arc_without_a_table_is_a_miss():
+    cell, tables, fresh = checked()
+    fresh[("B", "X_N", True, 1, 1)] = (100e-12, 20e-12)
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
+    assert misses == 1
+    assert any(line.startswith("miss ") and "B->X_N rise: no table" in line for line in lines)

@@ -1,4 +1,5 @@
 """Figures of the chain-state bench, read from the ngspice log of a deck that yacrdl.bench wrote."""
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -30,14 +31,18 @@ class Pass:
 
 def _float(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise ChainError(f"{where}: '{text}' is not a number")
+    if not math.isfinite(value):
+        raise ChainError(f"{where}: '{text}' is not a finite number")
+    return value
 
 
 def parse(log):
     """The passes of a log: stage prefix -> subckt, and every pass with its measures."""
     stages, passes, current, done = {}, [], None, False
+    printed = {}     # name -> "failed!" or "value", in the current pass
     for no, line in enumerate(log.splitlines(), 1):
         where = f"log line {no}"
         if line.startswith("chain: done"):
@@ -52,6 +57,7 @@ def parse(log):
             if current is None or (current.end, current.number) != key:
                 current = Pass(int(end), int(number), _float(high, where), _float(low, where))
                 passes.append(current)
+                printed = {}
             current.vpf[prefix] = _float(vpf, where)
             continue
         if line.startswith("chain: end of pass"):
@@ -63,13 +69,19 @@ def parse(log):
             continue
         m = FAILED.match(line)
         if m:
-            current.meas[m.group(1).lower()] = None
+            # ngspice writes a failed measure to stderr, so the rerun after the control block can put a
+            # second copy ahead of stdout that is still buffered. The same failure twice is one failure.
+            name = m.group(1).lower()
+            if printed.setdefault(name, "failed!") != "failed!":
+                raise ChainError(f"{where}: {name} is printed twice in one pass")
+            current.meas[name] = None
             continue
         m = VALUE.match(line)
         if m:
             name = m.group(1).lower()
-            if name in current.meas and current.meas[name] is not None:
-                continue
+            if name in printed:
+                raise ChainError(f"{where}: {name} is printed twice in one pass")
+            printed[name] = "value"
             # a param measure over a failed one prints "failed" as its value
             failed = m.group(2).lower() == "failed"
             current.meas[name] = None if failed else _float(m.group(2), f"{where} ({name})")

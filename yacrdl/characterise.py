@@ -1,6 +1,7 @@
 """Liberty for the precharged cells, from ngspice on the netlist that `signoff extract` writes."""
 import argparse
 import bisect
+import math
 import re
 import sys
 import time
@@ -286,7 +287,9 @@ def read_listing(path):
             row = [float(w) for w in words]
         except ValueError:
             raise CharError(f"{path}:{n}: '{line.strip()[:40]}' is not a row of numbers")
-        for key, v in zip(["time"] + names, row):
+        for key, word, v in zip(["time"] + names, words, row):
+            if not math.isfinite(v):
+                raise CharError(f"{path}:{n}: '{word}' in {key} is not a finite number")
             columns[key].append(v)
     if len(columns["time"]) < 2:
         raise CharError(f"{path}: fewer than two rows")
@@ -387,7 +390,7 @@ class Tables:
     sides: dict = field(default_factory=dict)    # (pin, out, rising) -> side state of the worst
     early: dict = field(default_factory=dict)    # (pin, out, rising) -> [(step, i, j, reason)]
     from_precharge: dict = field(default_factory=dict)  # (pin, out) -> [V at the edge]
-    senses: dict = field(default_factory=dict)   # (pin, out, rising) -> input rising
+    senses: dict = field(default_factory=dict)   # (pin, out, rising) -> {input rising}
 
 
 def event_energy(cell, data, t0, vdd):
@@ -408,7 +411,7 @@ def event_energy(cell, data, t0, vdd):
 
 def keep_worst(tables, arc, event, i, j, delay_s, slew_s, shape):
     """A grid point holds the slowest side state's delay and the slowest slew seen."""
-    tables.senses[arc] = event.rising
+    tables.senses.setdefault(arc, set()).add(event.rising)
     ns, nl = shape
     grid_d = tables.delay.setdefault(arc, [[None] * nl for _ in range(ns)])
     grid_s = tables.slew.setdefault(arc, [[None] * nl for _ in range(ns)])
@@ -615,7 +618,7 @@ def library(cell, corner, tables, ei_f, run_count):
             edges = [r for r in (True, False) if (p, out, r) in tables.delay]
             if not edges:
                 continue
-            sense = timing_sense([(tables.senses[(p, out, r)], r) for r in edges])
+            sense = timing_sense([(i, r) for r in edges for i in sorted(tables.senses[(p, out, r)])])
             timing = Group("timing", [], [Attribute("related_pin", EscapedString(p)),
                                           Attribute("timing_sense", sense),
                                           Attribute("timing_type", "combinational")])
@@ -695,50 +698,66 @@ def liberty_tables(lib_text, cell_name):
     return found
 
 
+def check_points(cell):
+    """The grid points that lib-check runs: the specify point and the slowest input at the largest load."""
+    return list(dict.fromkeys([tuple(cell.specify_point), (len(cell.slews_ns) - 1, len(cell.loads_pf) - 1)]))
+
+
 def check(cell, netlist, corner, lib_text, out_dir, jobs=1):
     """Each arc of the Liberty at two grid points against fresh runs of its side states: the slowest
     run must agree with the table's delay and slew. Returns lines and the count of misses."""
     key, c = sim.corner(corner)
     vdd = c["vdd"]
     tables = liberty_tables(lib_text, cell.name)
-    points = [tuple(cell.specify_point), (len(cell.slews_ns) - 1, len(cell.loads_pf) - 1)]
     work, where = [], []
     for n, e in enumerate(ev for ev in events(cell) if ev.edges):
-        for i, j in points:
+        for i, j in check_points(cell):
             text, t_edge, _ = deck(cell, e, vdd, cell.slews_ns[i], cell.loads_pf[j], cell.max_step_ps)
             work.append((text, netlist, Path(out_dir) / key / f"check{n:02d}_{i}{j}", key))
             where.append((e, i, j, t_edge))
-    fresh = {}
+    fresh, early = {}, {}
     for (e, i, j, t_edge), data in zip(where, run_all(work, jobs)):
         for out, (rising, from_x) in e.edges.items():
             try:
                 d, s = delay(data["time"], data[f"v({e.pin.lower()})"], data[f"v({out.lower()})"], vdd,
                              e.rising, rising, t_edge * 1e-9)
-            except EarlyCrossing:
-                if from_x:
-                    continue
-                raise
+            except EarlyCrossing as err:
+                if not from_x:
+                    raise
+                early.setdefault((e.pin, out, rising, i, j), str(err))
+                continue
             got = fresh.setdefault((e.pin, out, rising, i, j), [0.0, 0.0])
             got[0], got[1] = max(got[0], d), max(got[1], s)
+    return compare(cell, c["name"], tables, fresh, early)
+
+
+def compare(cell, corner_name, tables, fresh, early):
+    """Lines and the count of misses for the Liberty's tables at the checked grid points against fresh
+    values, (pin, out, rising, i, j) -> (delay, slew). A table value without a fresh one is a miss, and
+    its line gives the early crossing where a run gave one. A fresh arc without a table is a miss too."""
+    points = check_points(cell)
+    keys = set(fresh) | {(*arc, i, j) for arc in tables for i, j in points}
     lines, misses = [], 0
-    for (pin, out, rising, i, j), (d, s) in sorted(fresh.items()):
+    for pin, out, rising, i, j in sorted(keys):
         arc = (pin, out, rising)
+        edge = "rise" if rising else "fall"
         if arc not in tables:
-            lines.append(f"miss {c['name']} {pin}->{out} {'rise' if rising else 'fall'}: no table")
+            lines.append(f"miss {corner_name} {pin}->{out} {edge}: no table")
             misses += 1
             continue
-        for what, table, value in (("delay", tables[arc][0], d), ("slew", tables[arc][1], s)):
-            ok = within(table[i][j], value)
+        got = fresh.get((*arc, i, j))
+        for k, what in enumerate(("delay", "slew")):
+            table = tables[arc][k][i][j]
+            text = (f"{corner_name} {pin}->{out} {edge} {what} at {cell.slews_ns[i]} ns, "
+                    f"{cell.loads_pf[j] * 1e3:g} fF: table {table * 1e12:.1f} ps")
+            if got is None:
+                reason = early.get((*arc, i, j), "no vector step shows this arc")
+                lines.append(f"miss {text}, no fresh value: {reason}")
+                misses += 1
+                continue
+            ok = within(table, got[k])
             misses += not ok
-            lines.append(f"{'pass' if ok else 'miss'} {c['name']} {pin}->{out} "
-                         f"{'rise' if rising else 'fall'} {what} at {cell.slews_ns[i]} ns, "
-                         f"{cell.loads_pf[j] * 1e3:g} fF: table {table[i][j] * 1e12:.1f} ps, "
-                         f"ngspice {value * 1e12:.1f} ps")
-    extra = sorted(set(tables) - {(p, o, r) for p, o, r, _, _ in fresh})
-    for pin, out, rising in extra:
-        lines.append(f"miss {c['name']} {pin}->{out} {'rise' if rising else 'fall'}: "
-                     "no vector step shows this arc")
-        misses += 1
+            lines.append(f"{'pass' if ok else 'miss'} {text}, ngspice {got[k] * 1e12:.1f} ps")
     return lines, misses
 
 

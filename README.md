@@ -21,7 +21,8 @@ On a fresh machine of this kind, from the project's root:
 each Verilog model (`cells/FAMILY/FAMILY.v`) from the typ file, and the report "Liberty of crdl_xor2_1"
 (`reports/liberty.md`). It is not part of CI. `make lib-check`, which is, simulates every arc of the
 committed Liberty again at two grid points on the fresh extraction and fails on a gap of more than 5 %
-or 2 ps.
+or 2 ps. A table value that the fresh runs give no figure for is a miss as well, with the reason, for
+example an output that crosses its threshold before the input does.
 
 `make update-lef` copies the built LEF over the committed one after an intended layout change, and
 `make update-decks` the built precharge deck over `benches/precharge.sp` after a change of the cells,
