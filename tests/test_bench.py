@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -52,27 +53,25 @@ def test_unknown_family():
 
 def test_precharge_deck_is_the_chain_deck_less_delays():
     # One driver and one stimulus for the loop and signoff: the precharge deck may only drop the
-    # delay and energy measures and their integrators.
+    # delay and energy measures, their integrators and the vectors they save.
     chain = bench.chain_deck("crdl_xor2_1", bench.phases("crdl_xor2_1")).splitlines()[1:]
     pre = bench.precharge_deck(["crdl_xor2_1"]).splitlines()[1:]
-    # The precharge deck runs every pass to the end; the chain deck stops a pass before the last after
-    # the legal vectors, and its last pass is the precharge deck's
+    # Both stop a pass before the last after the legal vectors and run the last to the hold run's end
     tran = [line for line in pre if line.startswith("tran ")]
     chain_tran = [line for line in chain if line.startswith("tran ")]
     n = bench.settings()["passes"]
-    assert len(tran) == len(chain_tran) == 2 * n
-    for e in range(2):
-        assert tran[e * n:(e + 1) * n] == [chain_tran[(e + 1) * n - 1]] * n
-        stop = float(tran[e * n].split()[2].rstrip("n"))
-        assert all(float(line.split()[2].rstrip("n")) < stop for line in chain_tran[e * n:(e + 1) * n - 1])
-    pre = [line for line in pre if not line.startswith("tran ")]
-    chain = [line for line in chain if not line.startswith("tran ")]
+    assert len(tran) == n and tran == chain_tran
+    stop = float(tran[-1].split()[2].rstrip("n"))
+    assert all(float(line.split()[2].rstrip("n")) < stop for line in tran[:-1])
+    pre = [line for line in pre if not line.startswith(("tran ", ".save "))]
+    chain = [line for line in chain if not line.startswith(("tran ", ".save "))]
     assert set(pre) <= set(chain)
-    kept = {"c1_vdd", "c1_lx", "c1_lxn", "c1_eo_idle", "c1_ei_idle"}
+    kept = {"c1_vdd", "c1_lx", "c1_lxn", "c1_eo", "c1_ei"}
     for line in set(chain) - set(pre):
-        if line.startswith(".meas"):
+        if line.startswith((".meas", "meas tran")):
             name = line.split()[2]
-            assert not any(name == k or name.startswith(k + "_") and name[len(k) + 1:].isdigit() for k in kept)
+            assert not any(name == k or name.startswith(k + "_") and name[len(k) + 1:] in ("idle", "lidle")
+                           for k in kept)
         elif line.startswith(".ic"):
             assert all(v.startswith(("v(c1_q_", "v(c1_e_")) for v in line.split()[1:])
         else:
@@ -111,14 +110,79 @@ def test_chain_phases_that_cannot_be_read_fail(words):
         cli.phases_given(words)
 
 
-def test_no_measure_of_the_precharge_deck_lies_past_its_passes_end():
-    # signoff reads a measure whose window lies outside the run as an error, so every pass of the
-    # precharge deck runs past its last measure
+def test_no_window_of_the_precharge_deck_lies_past_a_pass():
+    # ngspice gives 0 for a measure over a window outside the run, which signoff reads as no value: a
+    # .meas line finds a point, so it fails where a pass stops short, and a window is measured after
+    # the last pass, whose end lies past every measure
     text = bench.precharge_deck(["crdl_xor2_1"])
-    ends = bench.phases("crdl_xor2_1")
-    stops = [float(line.split()[2].rstrip("n")) for line in text.splitlines() if line.startswith("tran ")]
+    lines = text.splitlines()
+    stops = [float(line.split()[2].rstrip("n")) for line in lines if line.startswith("tran ")]
+    assert all(line.split()[3] == "find" for line in lines if line.startswith(".meas"))
+    control = lines[lines.index(".control"):]
+    last = max(i for i, line in enumerate(control) if line.startswith("tran "))
+    windows = [line for line in control if line.startswith("meas tran") and line.split()[3] == "max"]
+    assert windows and all(control.index(line) > last for line in windows)
+    times = [float(t.rstrip("n")) for line in lines if "meas tran" in line
+             for t in re.findall(r"(?:at|to|td)=\s*([\d.]+n)", line)]
+    assert times and stops[-1] > max(times)
+
+
+# THE SCHEDULE OF A RUN
+def stage(ends):
+    return bench.Stage("crdl_xor2_1", "c1", ends)
+
+
+def test_the_hold_run_follows_the_short_periods():
     conf = bench.settings()
-    for e, (high, low) in enumerate(ends):
-        per = high + low
-        last = (conf["warmup"] + 4 + 2 + 1 + 1) * per      # every period's measures end by then
-        assert all(stop > last for stop in stops[e * conf["passes"]:(e + 1) * conf["passes"]])
+    periods = bench.schedule(stage(((5, 5), (50, 40))), conf)
+    fam = bench.FAMILIES["crdl_xor2"]
+    short = conf["warmup"] + len(fam.vectors) + len(fam.skewed) + 1 + len(fam.hazard)
+    assert all((p.high, p.low) == (5, 5) for p in periods[:short])
+    hold = periods[short:]
+    assert all(p.hold for p in hold) and not any(p.hold for p in periods[:short])
+    # a first long CK high with the last warm-up vector sets the level of the next
+    assert (hold[0].key, hold[0].bits) == ("", fam.warmup[conf["warmup"] - 1])
+    hold = hold[1:]
+    assert [p.key for p in hold] == bench.hold_keys(fam) + bench.hold_skew_keys(fam) + ["lidle"]
+    # every vector after a long CK high and in the short CK low, then one long idle period
+    assert all((p.high, p.low, p.evaluate) == (50, 5, True) for p in hold[:-1])
+    assert (hold[-1].high, hold[-1].low, hold[-1].evaluate) == (50, 40, False)
+    assert [p.bits for p in hold[:len(fam.vectors)]] == list(fam.vectors)
+    assert all(p.late == fam.late for p in hold[len(fam.vectors):-1])
+    assert bench.hold_start(periods) == periods[short].start == periods[short - 1].end
+    assert all(b.start == a.end for a, b in zip(periods, periods[1:]))
+
+
+def test_one_phase_end_has_no_hold_run():
+    periods = bench.schedule(stage(((10, 10),)), bench.settings())
+    assert bench.hold_start(periods) is None
+    assert not any(p.key.startswith("l") for p in periods)
+    deck = bench.chain_deck("crdl_xor2_1", ((10, 10),))
+    assert " hold " not in deck and "u(time" not in deck
+
+
+def test_three_phase_ends_fail():
+    with pytest.raises(bench.BenchError, match="at most one long end"):
+        bench.chain_deck("crdl_xor2_1", ((5, 5), (20, 20), (50, 50)))
+
+
+def test_the_level_tracks_the_cell_only_in_the_hold_run():
+    deck = bench.chain_deck("crdl_xor2_1", ((5, 5), (50, 50)))
+    periods = bench.schedule(stage(((5, 5), (50, 50))), bench.settings())
+    level = next(line for line in deck.splitlines() if line.startswith("Bc1_lvl "))
+    held = next(line for line in deck.splitlines() if line.startswith("Bc1_hold "))
+    after = f"u(time - {bench.hold_start(periods) * 1e-9:.6g})"
+    assert level.count(after) == 2 and "v(c1_x)" in level and "v(c1_ck)" in level
+    assert held.count(after) == 2 and "v(c1_lvl)" in held and "v(c1_ck)" in held
+    sources = [line for line in deck.splitlines() if line.startswith("B") and " v = " in line]
+    assert all("vpf" not in line and "v(c1_lvl)" not in line for line in sources)
+    assert 'hold 50n 50n"' in deck
+
+
+def test_clock_times_rise():
+    text = bench.chain_deck("crdl_xor2_1", ((5, 5), (50, 50)))
+    for line in text.splitlines():
+        if " PWL(" in line:
+            words = line[line.index("PWL(") + 4:-1].split()
+            times = [float(w.rstrip("n")) for w in words[::2]]
+            assert all(b > a for a, b in zip(times, times[1:])), line.split()[0]

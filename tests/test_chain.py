@@ -38,8 +38,8 @@ def mean_level(text, end):
 
 def drivers_at(text, end, level):
     """The log with the drivers' level of the last pass of a phase end set to level in volts."""
-    mark = re.compile(rf"^(chain: c1 \S+ end {end} .* pass {CONF['passes']} vpf )\S+$", re.M)
-    return mark.sub(lambda m: m.group(1) + repr(level / VDD), text)
+    mark = re.compile(rf"^(chain: c1 \S+ end {end} .* pass {CONF['passes']} vpf )\S+( hold .*)?$", re.M)
+    return mark.sub(lambda m: m.group(1) + repr(level / VDD) + (m.group(2) or ""), text)
 
 
 def settled(text, end):
@@ -156,7 +156,7 @@ def test_highest_level_is_the_greatest_output(lxn_1, lx_4):
 
 def test_ei_after_eo_gives_a_negative_figure():
     vec = vectors(edit(TYP, 1, ei_2=1.9e-9))[1]
-    assert vec["eieo"] == pytest.approx(1780.876 - 1900.0)
+    assert vec["eieo"] == pytest.approx(1647.605 - 1900.0)
     assert vec["errors"] == [] and vec["notes"] == []
 
 
@@ -189,9 +189,9 @@ def test_broken_log_is_an_error(name):
 
 @pytest.mark.parametrize("apart_mv, ok", [(4, True), (6, False)])
 def test_drivers_level_settled(apart_mv, ok):
-    text = drivers_at(TYP, 2, mean_level(TYP, 2) + apart_mv * 1e-3)
+    text = drivers_at(TYP, 1, mean_level(TYP, 1) + apart_mv * 1e-3)
     if ok:
-        assert chain.figures(text, CONF)["c1"]["ends"][2]["precharge"]["settle_mv"] == pytest.approx(apart_mv)
+        assert chain.figures(text, CONF)["c1"]["ends"][1]["precharge"]["settle_mv"] == pytest.approx(apart_mv)
     else:
         with pytest.raises(chain.ChainError, match="not settled"):
             chain.figures(text, CONF)
@@ -204,11 +204,11 @@ def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one()
         chain.figures(text, CONF)
     pre = chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]
 
-    # last pass of end 1
-    assert pre["split_mv"] == pytest.approx((0.6199906 - 0.6199732) * 1e3)   # A B = 00
-    assert pre["min_level_pct"] == pytest.approx(0.6163310 / VDD * 100)     # X, A B = 11 with A a stage late
-    assert pre["max_level_pct"] == pytest.approx(0.6211190 / VDD * 100)     # X_N, A B = 01
-    assert pre["eo_idle_pct"] == pytest.approx(1.343207e-2 / VDD * 100)
+    # last pass, short phases
+    assert pre["split_mv"] == pytest.approx((0.5978213 - 0.5978023) * 1e3)   # A B = 01
+    assert pre["min_level_pct"] == pytest.approx(0.5796082 / VDD * 100)     # X_N, A B = 11 with A a stage late
+    assert pre["max_level_pct"] == pytest.approx(0.5978213 / VDD * 100)     # X_N, A B = 01
+    assert pre["eo_idle_pct"] == pytest.approx(5.948592e-3 / VDD * 100)
 
 
 # VALUES THAT ARE NO NUMBER, AND MEASURES PRINTED TWICE
@@ -255,10 +255,14 @@ def test_measure_printed_twice_in_a_pass_fails(name, before, after):
 
 
 def test_failure_printed_twice_in_a_pass_is_one_failure():
-    # c1_zfx_1 fails in the last pass of end 2, and ngspice may print its failure again there
-    text, _ = around(2, "c1_zfxn_1", after=FAILED.format("c1_zfx_1"))
-    assert measure(text, 2, "c1_zfx_1") is None
-    assert chain.figures(text, CONF)["c1"]["ends"][2]["hazard"] == chain.figures(TYP, CONF)["c1"]["ends"][2]["hazard"]
+    # c1_zfx_1 failed in the last pass (X does not fall in the hazard's CK low; in this listing it
+    # falls in the hold run), and ngspice may print its failure again there
+    text, no = around(1, "c1_zfx_1", after=FAILED.format("c1_zfx_1"))
+    lines = text.splitlines()
+    lines[no - 1] = FAILED.format("c1_zfx_1")
+    text = "\n".join(lines) + "\n"
+    assert measure(text, 1, "c1_zfx_1") is None
+    assert chain.figures(text, CONF)["c1"]["ends"][1]["hazard"] == chain.figures(TYP, CONF)["c1"]["ends"][1]["hazard"]
 
 
 # THE SKEWED VECTORS: A, the late pair, from a driver one stage late (DR-20); every rule holds for them
@@ -315,7 +319,7 @@ def test_held_split_is_the_widest_pair_of_any_sign(first, second):
 
 @pytest.mark.parametrize("low, high", [((0.55, 0.57), (0.71, 0.70)), ((0.57, 0.55), (0.70, 0.71))])
 def test_held_levels_are_the_least_and_greatest_output(low, high):
-    text = edit(TYP, 2, hlx_2=low[0], hlxn_idle=low[1], hlxn_s1=high[0], hlx_4=high[1])
+    text = edit(TYP, 1, hlx_l2=low[0], hlxn_lidle=low[1], hlxn_ls1=high[0], hlx_l4=high[1])
     held = chain.figures(text, CONF)["c1"]["ends"][2]["held"]
     assert held["min_level_pct"] == pytest.approx(0.55 / VDD * 100)
     assert held["max_level_pct"] == pytest.approx(0.71 / VDD * 100)
@@ -339,21 +343,22 @@ def test_a_listing_without_a_held_level_fails(full):
 # THE HAZARD: B, the gate pair, a stage late; reported, never a rule
 
 def test_hazard_read_from_the_listing():
-    h = chain.figures(TYP, CONF)["c1"]["ends"][2]["hazard"][0]
+    h = chain.figures(TYP, CONF)["c1"]["ends"][1]["hazard"][0]
     assert h["vector"] == "10" and h["late"] == "B"
-    assert h["x_mv"] == pytest.approx(measure(TYP, 2, "c1_zx_1") * 1e3)
-    assert h["eo_ps"] == pytest.approx(measure(TYP, 2, "c1_zeo_1") * 1e12)
+    assert h["x_mv"] == pytest.approx(measure(TYP, 1, "c1_zx_1") * 1e3)
+    assert h["eo_ps"] == pytest.approx(measure(TYP, 1, "c1_zeo_1") * 1e12)
     assert h["right"]
 
 
 def test_a_wrong_hazard_value_is_reported_and_drops_nothing():
     # both outputs low at the end of CK low, EO high: the value is wrong, and the point is judged as before
     from yacrdl import loop
-    text = edit(TYP, 2, zx_1=0.13, zxn_1=0.14)
+    text = edit(TYP, 1, zx_1=0.13, zxn_1=0.14)
     found = chain.figures(text, CONF)["c1"]
-    assert not found["ends"][2]["hazard"][0]["right"]
+    assert not found["ends"][1]["hazard"][0]["right"]
+    assert found["ends"][2]["hazard"] == []
     figs = loop.summarise(found, loop.phase_energy(text, CONF))
-    assert "10 with B a stage late: wrong value, X ends CK low at 130 mV, X_N at 140 mV" in figs["hazard"][1]
+    assert "10 with B a stage late: wrong value, X ends CK low at 130 mV, X_N at 140 mV" in figs["hazard"][0]
     assert loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS)) == []
 
 
@@ -387,3 +392,43 @@ def test_a_failed_driver_crossing_gives_no_increment():
 def test_a_listing_without_a_driver_crossing_fails():
     with pytest.raises(chain.ChainError, match="c1_drise1_2"):
         chain.figures((CASES / "missing_driver.txt").read_text(), CONF)
+
+
+# THE HOLD RUN: the long phases after the short passes
+
+def test_hold_run_is_the_long_end():
+    found = chain.figures(TYP, CONF)["c1"]
+    short, long_ = found["ends"][1], found["ends"][2]
+    assert (short["high_ns"], short["low_ns"]) == (10, 10)
+    assert (long_["high_ns"], long_["low_ns"]) == (50, 50)
+    # no level to settle to: the drivers' level follows the cell's own
+    assert long_["precharge"]["settle_mv"] is None and short["precharge"]["settle_mv"] is not None
+    assert [v["vector"] for v in long_["vectors"]] == ["00", "01", "10", "11"]
+    assert [v["vector"] for v in long_["skewed"]] == ["01 with A a stage late", "11 with A a stage late"]
+    assert long_["hazard"] == []
+    for v in long_["vectors"]:
+        assert "energy" not in v and v["hi"] is None and v["stage"] is not None
+
+
+def test_hold_run_levels_read_from_the_listing():
+    pre = chain.figures(TYP, CONF)["c1"]["ends"][2]["precharge"]
+    keys = ["l1", "l2", "l3", "l4", "ls1", "ls2", "lidle"]
+    levels = [measure(TYP, 1, f"c1_{side}_{k}") for k in keys for side in ("lx", "lxn")]
+    assert pre["min_level_pct"] == pytest.approx(min(levels) / VDD * 100)
+    assert pre["max_level_pct"] == pytest.approx(max(levels) / VDD * 100)
+    legal = [measure(TYP, 1, f"c1_{side}_l{k}") for k in range(1, 5) for side in ("lx", "lxn")]
+    assert pre["level_mv"] == pytest.approx(sum(legal) / len(legal) * 1e3)
+    assert pre["eo_idle_pct"] == pytest.approx(measure(TYP, 1, "c1_eo_lidle") / VDD * 100)
+
+
+@pytest.mark.parametrize("lx_l3, lxn_lidle", [(0.55, 0.57), (0.57, 0.55)])
+def test_hold_run_lowest_level_is_the_least_output(lx_l3, lxn_lidle):
+    pre = chain.figures(edit(TYP, 1, lx_l3=lx_l3, lxn_lidle=lxn_lidle), CONF)["c1"]["ends"][2]["precharge"]
+    assert pre["min_level_pct"] == pytest.approx(0.55 / VDD * 100)
+
+
+def test_a_garbled_hold_in_the_marker_fails():
+    text = re.sub(r"hold 50n 50n$", "hold 5On 50n", TYP, flags=re.M)
+    assert text != TYP
+    with pytest.raises(chain.ChainError, match="not a number"):
+        chain.figures(text, CONF)

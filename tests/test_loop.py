@@ -376,8 +376,10 @@ def test_phase_energy_adds_up_to_the_period_energy():
     from yacrdl import chain
     split = loop.phase_energy(LISTING, CONF)
     found = chain.figures(LISTING, CONF, {"c1": CELL})["c1"]
+    # The hold run's vectors have no energy
+    assert sorted(split) == [1] and all("energy" not in v for v in found["ends"][2]["vectors"])
     for e, end in found["ends"].items():
-        for rows, v in zip(split[e], end["vectors"]):
+        for rows, v in zip(split.get(e, []), end["vectors"]):
             assert rows["pre"] > 0 and rows["eval"] > 0
             assert rows["pre"] + rows["eval"] + v["e_data"] == pytest.approx(v["energy"], rel=1e-5)  # measures print 7 digits
 
@@ -588,7 +590,11 @@ def test_records_hold_each_phase_end_and_the_rising_level_at_the_end_of_ck_low()
     row = hand_record(found)
     for e, end in found["ends"].items():
         assert float(row[f"high_ns_{e}"]) == end["high_ns"] and float(row[f"low_ns_{e}"]) == end["low_ns"]
-        assert float(row[f"rise_end_mv_typ_{e}"]) == pytest.approx(min(v["hi"] for v in end["vectors"]), rel=1e-5)
+        if e == 1:
+            assert float(row[f"rise_end_mv_typ_{e}"]) == pytest.approx(min(v["hi"] for v in end["vectors"]), rel=1e-5)
+        else:
+            # the hold run evaluates in the short CK low, so it has no level at the end of a long one
+            assert row[f"rise_end_mv_typ_{e}"] == ""
         assert float(row[f"fall_ps_typ_{e}"]) == pytest.approx(max(v["fall"] for v in end["vectors"]), rel=1e-5)
         assert float(row[f"stage_ps_typ_{e}"]) == pytest.approx(max(v["stage"] for v in end["vectors"]), rel=1e-5)
     assert row["high_ns_1"] == "2.5" and row["high_ns_2"] == "50"
@@ -597,10 +603,10 @@ def test_records_hold_each_phase_end_and_the_rising_level_at_the_end_of_ck_low()
 def test_records_name_each_vector_whose_ei_never_crossed():
     from yacrdl import chain
     lines = LISTING.splitlines()
-    last = max(i for i, l in enumerate(lines) if l.startswith("chain: c1 ") and " end 2 " in l)
+    last = max(i for i, l in enumerate(lines) if l.startswith("chain: c1 ") and " pass 3 " in l)
     for i in range(last, len(lines)):
-        if lines[i].startswith("c1_ei_3 "):
-            lines[i] = " .meas tran c1_ei_3 trig v(c1_ck) val=0.6 fall=1 targ v(c1_eic) val=0.96 rise=1 failed!"
+        if lines[i].startswith("c1_ei_l3 "):
+            lines[i] = " .meas tran c1_ei_l3 trig v(c1_ck) val=0.6 fall=1 targ v(c1_eic) val=0.96 rise=1 failed!"
             break
     text = "\n".join(lines) + "\n"
     found = chain.figures(text, CONF, {"c1": CELL})["c1"]

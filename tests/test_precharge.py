@@ -29,12 +29,12 @@ def rows(entries):
 
 
 def drivers_apart(text, millivolts):
-    """The log with the drivers' level of the last pass of end 2 moved off the mean precharge level."""
-    block = text.split("end 2 high 50n low 50n pass 3")[1]
+    """The log with the drivers' level of the last pass moved off the mean precharge level."""
+    block = text.split("end 1 high 10n low 10n pass 3")[1]
     block = block.split("chain: end of pass")[0]
     levels = [float(v) for v in re.findall(r"^c1_lxn?_\d +=\s+(\S+)", block, re.M)]
     vpf = (sum(levels) / len(levels) + millivolts * 1e-3) / 1.2
-    return re.sub(r"(end 2 high 50n low 50n pass 3 vpf )\S+", rf"\g<1>{vpf!r}", text)
+    return re.sub(r"(end 1 high 10n low 10n pass 3 vpf )\S+", rf"\g<1>{vpf!r}", text)
 
 
 # WORST OF SEVERAL ENTRIES
@@ -72,14 +72,15 @@ def test_values_past_limits_are_reported_unrounded(monkeypatch, capsys):
 
 # WHOLE LOGS
 
-# The listing's figures, read by hand from its lines (the last pass of each end): the split of A B = 00
-# at 10 ns (X_N 619.9906 mV, X 619.9732 mV), the lowest level X of A B = 11 with A a stage late at
-# 10 ns (616.331 mV), the highest level of the cell with held inputs at 50 ns, and the idle EO at 10 ns.
+# The listing's figures, read by hand from its lines (the last pass, with the hold run): the split of
+# the cell with held inputs in A B = 11 at 10 ns (X 616.4519 mV, X_N 616.4193 mV), the lowest level X_N
+# of A B = 11 with A a stage late at 10 ns (579.6082 mV), the highest level X_N of the cell with held
+# inputs before A B = 01 in the hold run (670.5363 mV), and the idle EO at 10 ns (5.948592 mV).
 REPORTED = {
-    "worst_split_mv": ("0.0174", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
-    "min_level_pct": ("51.36", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
-    "max_level_pct": ("58.08", "crdl_xor2_1 with inputs held, CK high 50 ns, low 50 ns"),
-    "worst_eo_idle_pct": ("1.119", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "worst_split_mv": ("0.0326", "crdl_xor2_1 with inputs held, CK high 10 ns, low 10 ns"),
+    "min_level_pct": ("48.30", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "max_level_pct": ("55.88", "crdl_xor2_1 with inputs held, CK high 50 ns, low 50 ns"),
+    "worst_eo_idle_pct": ("0.4957", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
 }
 
 

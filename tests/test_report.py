@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -139,3 +140,39 @@ def test_a_recorded_point_with_sizes_its_options_leave_out_or_need_fails(monkeyp
         report.sizes_of(dict(hand, restore="none", s_clear="none"), space)
     with pytest.raises(report.ReportError, match="group header has W '0.5' and L '', which its options need"):
         report.sizes_of(dict(hand, header_l=""), space)
+
+
+# BENCH CHANGES: every figure of two chain-state summaries
+def summary(stage, level, extra=None):
+    ends = {1: {"stage_ps": stage, "level_mv": level, "skewed": True}, 2: {"level_mv": level + 100}}
+    return dict({"ends": ends, "stage_ps": stage, "hazard": ["text"]}, **(extra or {}))
+
+
+@pytest.mark.parametrize("old, new", [((500.0, 600.0), (510.0, 603.0)), ((510.0, 603.0), (500.0, 600.0))])
+def test_the_largest_change_comes_first_in_either_order(old, new):
+    rows = report.figure_changes(summary(*old), summary(*new))
+    assert [r[0] for r in rows][:2] in (["stage_ps", "stage_ps_1"], ["stage_ps_1", "stage_ps"])
+    assert rows[0][3] == pytest.approx((new[0] - old[0]) / old[0])
+    assert {r[0] for r in rows} == {"stage_ps", "stage_ps_1", "level_mv_1", "level_mv_2"}
+
+
+def test_a_figure_of_one_summary_only_comes_first():
+    rows = report.figure_changes(summary(500.0, 600.0, {"energy_long_fj": 47.0}), summary(500.0, 600.0))
+    assert rows[0] == ("energy_long_fj", 47.0, None, None)
+
+
+def test_a_zero_figure_has_no_relative_change():
+    rows = report.figure_changes(summary(500.0, 600.0, {"e_data_fj": 0.0}), summary(500.0, 600.0, {"e_data_fj": 0.1}))
+    assert ("e_data_fj", 0.0, 0.1, None) in rows
+
+
+@pytest.mark.parametrize("text", [None, "{not json", '{"stage_ps": 1}'])
+def test_compare_of_a_missing_or_garbled_summary_fails(tmp_path, text):
+    from yacrdl import cli
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(summary(500.0, 600.0)))
+    bad = tmp_path / "bad.json"
+    if text is not None:
+        bad.write_text(text)
+    with pytest.raises(cli.StepError):
+        cli.compare(str(good), str(bad))

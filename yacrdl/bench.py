@@ -1,6 +1,6 @@
 """Chain-state decks: the cell under test fed by copies of itself on the same CK (DR-7, DR-18)."""
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 SETTINGS = Path("benches/chain_state.toml")
@@ -50,7 +50,7 @@ def settings(path=SETTINGS):
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise BenchError(f"{path}: {e}")
     need = ("passes", "settle_mv", "step_ps", "warmup", "out_ff", "eo_ff", "ck_edge_ps",
-            "input_delay_ps", "input_ramp_ps", "ei_delay_ps", "ei_edge_ps")
+            "input_delay_ps", "input_ramp_ps", "ei_delay_ps", "ei_edge_ps", "current_window_ps")
     missing = [k for k in need if k not in conf]
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}")
@@ -96,6 +96,8 @@ class Stage:
     prefix: str
     ends: tuple           # ((high ns, low ns), ...) in run order
     subckt: str = ""      # the netlist's name for the cell, where it is not the cell's own
+    periods: list = field(default_factory=list)
+    last: list = field(default_factory=list)      # measures taken after the last pass
 
     def __post_init__(self):
         self.subckt = self.subckt or self.cell
@@ -105,87 +107,164 @@ class Stage:
         return FAMILIES[family_of(self.cell)]
 
 
-def _times(st, conf):
-    """The vector of each period before the idle one: warm-up, the legal vectors, the skewed ones."""
+@dataclass(frozen=True)
+class Period:
+    """One CK period of a run: CK rises at start, falls after high and rises again after low (ns)."""
+    start: float
+    high: float
+    low: float
+    key: str              # measure key; "" for a warm-up period
+    bits: tuple           # the bit each pair's driver carries
+    late: int = -1        # the pair whose driver is a stage late, or -1
+    qbit: int = 0         # the bit that the late drivers' driver computes
+    evaluate: bool = True
+    hold: bool = False    # a period of the hold run
+
+    @property
+    def fall(self):
+        return self.start + self.high
+
+    @property
+    def end(self):
+        return self.start + self.high + self.low
+
+
+def schedule(st, conf):
+    """The periods of a stage's run: at the short phases the warm-up, the legal vectors, the skewed ones,
+    an idle period (no driver evaluates, EI stays low) and the hazard vectors; then, where the stage has
+    a long phase end, the hold run: a first long CK high, each legal and skewed vector after a long CK
+    high, and a long idle period."""
     fam = st.family
-    seq = list(fam.warmup[:conf["warmup"]]) + list(fam.vectors) + list(fam.skewed)
-    if len(seq) != conf["warmup"] + len(fam.vectors) + len(fam.skewed):
+    (high, low), long_ = st.ends[0], (st.ends[1] if len(st.ends) > 1 else None)
+    if len(fam.warmup) < conf["warmup"]:
         raise BenchError(f"{st.cell}: the family has fewer warm-up vectors than the settings ask")
-    return seq
+    idle_bits = (0,) * len(fam.pairs)
+    plan = [("", vec, -1, 0, True) for vec in fam.warmup[:conf["warmup"]]]
+    plan += [(str(k), vec, -1, 0, True) for k, vec in enumerate(fam.vectors, 1)]
+    plan += [(key, vec, fam.late, vec[fam.late], True) for key, vec in zip(skew_keys(fam), fam.skewed)]
+    plan += [("idle", idle_bits, -1, 0, False)]
+    plan += [(f"z{i}", vec, j, vec[j], True) for i, (vec, j) in enumerate(fam.hazard, 1)]
+    out, t = [], 0.0
+    for key, bits, late, qbit, evaluate in plan:
+        out.append(Period(t, high, low, key, tuple(bits), late, qbit, evaluate))
+        t += high + low
+    if long_:
+        # A first long CK high sets the level of the next; it evaluates the last warm-up vector, as the
+        # short run does before the first legal vector
+        hold = [("", fam.warmup[max(conf["warmup"], 1) - 1], -1, 0)]
+        hold += [(key, vec, -1, 0) for key, vec in zip(hold_keys(fam), fam.vectors)]
+        hold += [(key, vec, fam.late, vec[fam.late]) for key, vec in zip(hold_skew_keys(fam), fam.skewed)]
+        for key, vec, late, qbit in hold:
+            out.append(Period(t, long_[0], low, key, tuple(vec), late, qbit, hold=True))
+            t += long_[0] + low
+        out.append(Period(t, long_[0], long_[1], "lidle", idle_bits, evaluate=False, hold=True))
+    return out
 
 
-def periods(st, conf):
-    """Periods of a run: warm-up, legal vectors, skewed vectors, the idle period, the hazard vectors."""
-    return len(_times(st, conf)) + 1 + len(st.family.hazard)
+def hold_start(periods):
+    """Start of the hold run, or None."""
+    return next((p.start for p in periods if p.hold), None)
 
 
 def skew_keys(fam):
     return [f"s{i}" for i in range(1, len(fam.skewed) + 1)]
 
 
-def _pwl(name, node, bits, per, th):
-    # A bit changes in the middle of CK high, where no driver input moves.
-    points = [f"0 {bits[0]}"]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            t = f"{{{k}*{per}+{th}/2}}"
-            points.append(f"{t} {bits[k - 1]}")
-            points.append(f"{{{k}*{per}+{th}/2+1p}} {bits[k]}")
-    return f"V{name} {node} 0 PWL({' '.join(points)})"
+def hold_keys(fam):
+    return [f"l{k}" for k in range(1, len(fam.vectors) + 1)]
 
 
-def _inputs(fam, bit, vpf, on):
-    """Ideal sources of a stage that computes `bit`: {pin: expression}. Each input sits at vpf*vdd while
-    CK is high and goes to its rail while `on`."""
+def hold_skew_keys(fam):
+    return [f"l{key}" for key in skew_keys(fam)]
+
+
+def _t(ns_value):
+    return f"{ns_value:.6g}n"
+
+
+def _pwl(name, node, points):
+    return f"V{name} {node} 0 PWL({' '.join(f'{_t(t)} {v}' for t, v in points)})"
+
+
+def _steps(periods, value):
+    """A PWL that changes in the middle of CK high, where no driver input moves."""
+    points = [(0, value(periods[0]))]
+    for before, p in zip(periods, periods[1:]):
+        if value(p) != value(before):
+            t = p.start + p.high / 2
+            points += [(t, value(before)), (t + 0.001, value(p))]
+    return points
+
+
+def _ramps(periods, delay_ps, edge_ps):
+    """0 to 1 in CK low of each evaluating period, delay_ps after CK starts to fall; back to 0 in the
+    edge after the period ends."""
+    points = [(0, 0)]
+    for p in periods:
+        if not p.evaluate:
+            continue
+        rise = p.fall + delay_ps / 1000
+        points += [(rise, 0), (rise + edge_ps / 1000, 1), (p.end, 1), (p.end + edge_ps / 1000, 0)]
+    return points
+
+
+def _clock(periods, edge_ps):
+    edge = edge_ps / 1000
+    points = []
+    for p in periods:
+        points += [(p.start, 0), (p.start + edge, "{vdd}"), (p.fall, "{vdd}"), (p.fall + edge, 0)]
+    last = periods[-1].end
+    return points + [(last, 0), (last + edge, "{vdd}")]
+
+
+def _inputs(fam, bit, level, on):
+    """Ideal sources of a stage that computes `bit`: {pin: expression}. Each input sits at the level
+    while CK is high and goes to its rail while `on`."""
     out = {}
     for i, (true, comp) in enumerate(fam.pairs):
         dbit = fam.driver_bit(0)[i], fam.driver_bit(1)[i]
         b = bit if dbit == (0, 1) else f"(1-{bit})" if dbit == (1, 0) else str(dbit[0])
-        out[true] = f"{vpf}*vdd + (vdd*{b} - {vpf}*vdd)*{on}"
-        out[comp] = f"{vpf}*vdd + (vdd - vdd*{b} - {vpf}*vdd)*{on}"
+        out[true] = f"{level} + (vdd*{b} - {level})*{on}"
+        out[comp] = f"{level} + (vdd - vdd*{b} - {level})*{on}"
     return out
 
 
-def harness(st, conf):
+def harness(st, conf, periods):
     """Stimulus, drivers, the late drivers' driver, cell under test, the cell with held inputs, ammeters
     and loads of one stage."""
     p, fam = st.prefix, st.family
-    th, tl, per, vpf, stop = f"{p}_th", f"{p}_tl", f"{p}_per", f"{p}_vpf", f"{p}_stop"
-    ck_edge, d_in, ramp = conf["ck_edge_ps"], conf["input_delay_ps"], conf["input_ramp_ps"]
-    d_ei, ei_edge = conf["ei_delay_ps"], conf["ei_edge_ps"]
-    seq = _times(st, conf)
-    idle = len(seq)
-    hazard = [vec for vec, _ in fam.hazard]
-    high, low = st.ends[0]
+    vpf = f"{p}_vpf"
     lines = [
         f"* STAGE {p}: {st.cell}",
-        f".param {th}={ns(high)} {tl}={ns(low)} {vpf}=0.5",
-        f".param {per}={{{th}+{tl}}} {stop}={{{idle}*{per}+{th}/2}} {p}_back={{{idle + 1}*{per}}}",
-        f"VCK_{p} {p}_ck 0 PULSE(0 {{vdd}} 0 {ck_edge}p {ck_edge}p {{{th}-{ck_edge}p}} {{{per}}})",
+        f".param {vpf}=0.5",
+        _pwl(f"CK_{p}", f"{p}_ck", _clock(periods, conf["ck_edge_ps"])),
         f"VDDD_{p} {p}_vddd 0 {{vdd}}",
         f"VDDC_{p} {p}_vddc 0 {{vdd}}",
-        f"Vw_{p} {p}_w 0 PULSE(0 1 {{{th}+{d_in}p}} {ramp}p {ramp}p {{{tl}-{d_in + ramp}p}} {{{per}}})",
-        f"Ve_{p} {p}_e 0 PULSE(0 1 {{{th}+{d_ei}p}} {ei_edge}p {ei_edge}p {{{tl}-{d_ei + ei_edge}p}} {{{per}}})",
+        _pwl(f"w_{p}", f"{p}_w", _ramps(periods, conf["input_delay_ps"], conf["input_ramp_ps"])),
+        _pwl(f"e_{p}", f"{p}_e", _ramps(periods, conf["ei_delay_ps"], conf["ei_edge_ps"])),
     ]
-    ports = fam.ports
-    for j, pair in enumerate(fam.pairs):
-        bits = [vec[j] for vec in seq] + [0] + [vec[j] for vec in hazard]
-        lines.append(_pwl(f"bit{j}_{p}", f"{p}_bit{j}", bits, per, th))
-    # Which driver is a stage late in each period, and the bit that the late drivers' driver computes
-    late = [[0] * len(seq) + [0] + [0] * len(hazard) for _ in fam.pairs]
-    qbit = [0] * (len(seq) + 1 + len(hazard))
-    first = len(seq) - len(fam.skewed)
-    for i, vec in enumerate(fam.skewed):
-        late[fam.late][first + i], qbit[first + i] = 1, vec[fam.late]
-    for i, (vec, j) in enumerate(fam.hazard):
-        late[j][idle + 1 + i], qbit[idle + 1 + i] = 1, vec[j]
+    # Every ideal source sits at the drivers' level while CK is high. In the hold run that level is the
+    # cell under test's own mean level at the end of the CK high before, so the long phases need no
+    # passes of their own: node lvl tracks the cell while CK is high and holds while CK is low, and node
+    # hold copies lvl while CK is low and holds through CK high. 10 mS on 1 pF settles in 100 ps.
+    start = hold_start(periods)
+    level_target, level_track = f"{vpf}*vdd", "1"
+    held_target, held_track = f"{vpf}*vdd", "1"
+    if start is not None:
+        after = f"u(time - {start * 1e-9:.6g})"
+        level_target = f"({vpf}*vdd + (0.5*(v({p}_x) + v({p}_xn)) - {vpf}*vdd)*{after})"
+        level_track = f"(1 + (v({p}_ck)/vdd - 1)*{after})"
+        held_target = f"({vpf}*vdd + (v({p}_lvl) - {vpf}*vdd)*{after})"
+        held_track = f"(1 - v({p}_ck)/vdd*{after})"
+    lines += [f"B{p}_lvl 0 {p}_lvl i = 0.01*({level_target} - v({p}_lvl))*{level_track}", f"C{p}_lvl {p}_lvl 0 1p",
+              f"B{p}_hold 0 {p}_hold i = 0.01*({held_target} - v({p}_hold))*{held_track}", f"C{p}_hold {p}_hold 0 1p"]
+    level, on, ei = f"v({p}_hold)", f"v({p}_w)", f"vdd*v({p}_e)"
     for j in range(len(fam.pairs)):
-        lines.append(_pwl(f"late{j}_{p}", f"{p}_late{j}", late[j], per, th))
-    lines.append(_pwl(f"qbit_{p}", f"{p}_qbit", qbit, per, th))
-    # Each stage fed by ideal sources sits at vpf*vdd while CK is high and goes to its rails while CK is
-    # low, except in the idle period, where its inputs stay at that level and its EI stays low.
-    on = f"v({p}_w)*((time < {stop}) + (time > {p}_back))"
-    ei = f"vdd*v({p}_e)*((time < {stop}) + (time > {p}_back))"
+        lines.append(_pwl(f"bit{j}_{p}", f"{p}_bit{j}", _steps(periods, lambda q: q.bits[j])))
+    for j in range(len(fam.pairs)):
+        lines.append(_pwl(f"late{j}_{p}", f"{p}_late{j}", _steps(periods, lambda q: int(q.late == j))))
+    lines.append(_pwl(f"qbit_{p}", f"{p}_qbit", _steps(periods, lambda q: q.qbit)))
+    ports = fam.ports
 
     def stage(name, inputs, ei_node, x, xn, eo):
         nodes = dict(inputs, CK=f"{p}_ck", EI=ei_node, EO=eo, X=x, X_N=xn, VDD=f"{p}_vddd", VSS="0")
@@ -196,7 +275,7 @@ def harness(st, conf):
     # THE LATE DRIVERS' DRIVER: a copy of the cell fed by ideal sources, whose outputs a late driver's
     # inputs copy, so that the late driver evaluates a stage after the others.
     nodes = {}
-    for pin, expr in _inputs(fam, f"v({p}_qbit)", vpf, on).items():
+    for pin, expr in _inputs(fam, f"v({p}_qbit)", level, on).items():
         lines.append(f"B{p}_pre_{pin.lower()} {p}_pre_{pin.lower()} 0 v = {expr}")
         nodes[pin] = f"{p}_pre_{pin.lower()}"
     lines.append(f"B{p}_pre_ei {p}_pre_ei 0 v = {ei}")
@@ -205,7 +284,7 @@ def harness(st, conf):
     for j, pair in enumerate(fam.pairs):
         nodes = {}
         sel = f"v({p}_late{j})"
-        ideal = _inputs(fam, f"v({p}_bit{j})", vpf, on)
+        ideal = _inputs(fam, f"v({p}_bit{j})", level, on)
         for i, (true, comp) in enumerate(fam.pairs):
             dbit = fam.driver_bit(0)[i], fam.driver_bit(1)[i]
             copy = {(0, 1): (f"v({p}_pre_x)", f"v({p}_pre_xn)"), (1, 0): (f"v({p}_pre_xn)", f"v({p}_pre_x)")}.get(dbit)
@@ -223,7 +302,7 @@ def harness(st, conf):
     for j, (t, c) in enumerate(fam.pairs):
         for pin, value in ((t, f"v({p}_bit{j})"), (c, f"(1-v({p}_bit{j}))")):
             node = f"{p}_h_{pin.lower()}"
-            lines.append(f"B{node} {node} 0 v = {vpf}*vdd + (vdd*{value} - {vpf}*vdd)*{on}")
+            lines.append(f"B{node} {node} 0 v = {level} + (vdd*{value} - {level})*{on}")
             nodes[pin] = node
     lines.append(f"B{p}_h_ei {p}_h_ei 0 v = {ei}")
     lines += stage("h", nodes, f"{p}_h_ei", f"{p}_h_x", f"{p}_h_xn", f"{p}_h_eo")
@@ -260,151 +339,184 @@ def integrators(st):
     return lines
 
 
-def measures(st, conf, full):
-    """The .meas lines of one stage: precharge figures of the cell under test and of the cell with held
-    inputs, and with full also delays, energy, the drivers' crossings and the hazard's figures."""
+def saved(st, full):
+    """The vectors the measures read; ngspice keeps no other, which saves time and memory."""
     p, fam = st.prefix, st.family
-    th, per = f"{p}_th", f"{p}_per"
-    first = conf["warmup"]
-    lines = [f".meas tran {p}_vdd find v({p}_vddc) at={{{th}/2}}"]
+    nodes = ["x", "xn", "eo", "eic", "ck", "vddc", "h_x", "h_xn", "h_eo"]
     if full:
-        lines += integrators(st)
-    legal = [(str(k), vec, first + k - 1) for k, vec in enumerate(fam.vectors, 1)]
-    skewed = [(key, vec, first + len(fam.vectors) + i) for i, (key, vec) in enumerate(zip(skew_keys(fam), fam.skewed))]
-    idle = first + len(fam.vectors) + len(fam.skewed)
-    for k, vec, period in legal + skewed:
-        t0 = f"{period}*{per}"
-        lines += [f".meas tran {p}_lx_{k} find v({p}_x) at={{{t0}+{th}}}",
-                  f".meas tran {p}_lxn_{k} find v({p}_xn) at={{{t0}+{th}}}",
-                  f".meas tran {p}_hlx_{k} find v({p}_h_x) at={{{t0}+{th}}}",
-                  f".meas tran {p}_hlxn_{k} find v({p}_h_xn) at={{{t0}+{th}}}"]
-        if not full:
-            continue
-        x_value = fam.function(*vec)
-        fall, rise = (f"{p}_xn", f"{p}_x") if x_value else (f"{p}_x", f"{p}_xn")
-        ck = f"trig v({p}_ck) val={{vdd/2}} fall=1 td={{{t0}}}"
-        lines += [
-            f".meas tran {p}_fall_{k} {ck} targ v({fall}) val={{0.2*vdd}} fall=1 td={{{t0}}}",
-            f".meas tran {p}_rise_{k} {ck} targ v({rise}) val={{0.8*vdd}} rise=1 td={{{t0}}}",
-            f".meas tran {p}_eo_{k} {ck} targ v({p}_eo) val={{0.8*vdd}} rise=1 td={{{t0}}}",
-            f".meas tran {p}_ei_{k} {ck} targ v({p}_eic) val={{0.8*vdd}} rise=1 td={{{t0}}}",
-            f".meas tran {p}_hi_{k} find v({rise}) at={{{t0}+{per}}}",
-        ]
-        # Each driver's own crossings: the stage delay holds the driver's evaluation
-        for j, (t, c) in enumerate(fam.pairs):
-            dfall, drise = (f"{p}_{c.lower()}", f"{p}_{t.lower()}") if vec[j] else (f"{p}_{t.lower()}", f"{p}_{c.lower()}")
-            lines += [f".meas tran {p}_dfall{j}_{k} {ck} targ v({dfall}) val={{0.2*vdd}} fall=1 td={{{t0}}}",
-                      f".meas tran {p}_drise{j}_{k} {ck} targ v({drise}) val={{0.8*vdd}} rise=1 td={{{t0}}}"]
-        if not k.isdigit():
-            continue
-        lines += [
-            f".meas tran {p}_qvdd_{k}a find v({p}_q_vdd) at={{{t0}}}",
-            f".meas tran {p}_qvdd_{k}b find v({p}_q_vdd) at={{{t0}+{per}}}",
-            f".meas tran {p}_qvdd_{k} param='{p}_qvdd_{k}b-{p}_qvdd_{k}a'",
-            f".meas tran {p}_qvdd_{k}m find v({p}_q_vdd) at={{{t0}+{th}}}",
-            f".meas tran {p}_qck_{k}a find v({p}_q_ck) at={{{t0}}}",
-            f".meas tran {p}_qck_{k}b find v({p}_q_ck) at={{{t0}+{th}}}",
-            f".meas tran {p}_qck_{k} param='{p}_qck_{k}b-{p}_qck_{k}a'",
-            f".meas tran {p}_qei_{k}a find v({p}_q_ei) at={{{t0}+{th}}}",
-            f".meas tran {p}_qei_{k}b find v({p}_q_ei) at={{{t0}+{per}}}",
-            f".meas tran {p}_qei_{k} param='{p}_qei_{k}b-{p}_qei_{k}a'",
-            f".meas tran {p}_ipre_{k} find par('-i(VDDC_{p})') at={{{t0}+{th}}}",
-            f".meas tran {p}_ieval_{k} find par('-i(VDDC_{p})') at={{{t0}+{per}-1p}}",
-        ]
-        for n in ["ck", "ei"] + [q.lower() for pair in fam.pairs for q in pair]:
-            name = f"{p}_e{n}_{k}" if n in ("ck", "ei") else f"{p}_ein_{n}_{k}"
-            lines += [f".meas tran {name}a find v({p}_e_{n}) at={{{t0}}}",
-                      f".meas tran {name}b find v({p}_e_{n}) at={{{t0}+{per}}}",
-                      f".meas tran {name} param='{name}b-{name}a'"]
-    t0 = f"{idle}*{per}"
-    lines += [f".meas tran {p}_lx_idle find v({p}_x) at={{{t0}+{th}}}",
-              f".meas tran {p}_lxn_idle find v({p}_xn) at={{{t0}+{th}}}",
-              f".meas tran {p}_eo_idle max v({p}_eo) from={{{t0}+{th}}} to={{{t0}+{per}}}",
-              f".meas tran {p}_ei_idle max v({p}_eic) from={{{t0}+{th}}} to={{{t0}+{per}}}",
-              f".meas tran {p}_hlx_idle find v({p}_h_x) at={{{t0}+{th}}}",
-              f".meas tran {p}_hlxn_idle find v({p}_h_xn) at={{{t0}+{th}}}",
-              f".meas tran {p}_heo_idle max v({p}_h_eo) from={{{t0}+{th}}} to={{{t0}+{per}}}"]
+        nodes += [q.lower() for pair in fam.pairs for q in pair]
+        nodes += [f"q_{n}" for n in ("vdd", "ck", "ei")]
+        nodes += [f"e_{n}" for n in ["ck", "ei"] + [q.lower() for pair in fam.pairs for q in pair]]
+    lines = [".save " + " ".join(f"v({p}_{n})" for n in nodes)]
     if full:
-        lines += [f".meas tran {p}_ipre_idle find par('-i(VDDC_{p})') at={{{t0}+{th}}}",
-                  f".meas tran {p}_ieval_idle find par('-i(VDDC_{p})') at={{{t0}+{per}-1p}}"]
-        # THE HAZARD: where X and X_N are at the end of CK low and when EO crosses 80 %, and when each
-        # output first crosses 20 %
-        for i, (vec, j) in enumerate(fam.hazard, 1):
-            t0 = f"{idle + i}*{per}"
-            ck = f"trig v({p}_ck) val={{vdd/2}} fall=1 td={{{t0}}}"
-            eo = f"when v({p}_eo)={{0.8*vdd}} rise=1 td={{{t0}}}"
-            lines += [f".meas tran {p}_zx_{i} find v({p}_x) at={{{t0}+{per}}}",
-                      f".meas tran {p}_zxn_{i} find v({p}_xn) at={{{t0}+{per}}}",
-                      f".meas tran {p}_zeo_{i} {ck} targ v({p}_eo) val={{0.8*vdd}} rise=1 td={{{t0}}}",
-                      f".meas tran {p}_zxe_{i} find v({p}_x) {eo}",
-                      f".meas tran {p}_zxne_{i} find v({p}_xn) {eo}",
-                      f".meas tran {p}_zfx_{i} {ck} targ v({p}_x) val={{0.2*vdd}} fall=1 td={{{t0}}}",
-                      f".meas tran {p}_zfxn_{i} {ck} targ v({p}_xn) val={{0.2*vdd}} fall=1 td={{{t0}}}"]
+        lines.append(f".save i(VDDC_{p})")
     return lines
 
 
-def _control(stages, conf, early):
-    """Each phase end a fixed count of passes; each pass sets the drivers' input level to the last
-    pass's mean precharge level of the cell under test. With early, a pass before the last stops after
-    the legal vectors; the precharge deck runs every pass whole, so that no measure of signoff's run
-    has its window outside the run."""
-    n_ends = len(stages[0].ends)
-    if any(len(st.ends) != n_ends for st in stages):
-        raise BenchError("every stage of a deck needs the same number of phase ends")
-    lines = [".control", "set num_threads=1"]
-    for e in range(n_ends):
-        # Half a CK high past the last period, so that measures at a period's end fall inside the run
-        stop = max((st.ends[e][0] + st.ends[e][1]) * periods(st, conf) + st.ends[e][0] / 2 for st in stages)
-        # A pass before the last only sets the next one's driver level, from the legal vectors' levels,
-        # so it may stop half a CK high after the last legal vector, where that vector's measures end
-        short = max((st.ends[e][0] + st.ends[e][1]) * (conf["warmup"] + len(st.family.vectors)) + st.ends[e][0] / 2
-                    for st in stages)
-        for st in stages:
-            h, l = st.ends[e]
-            lines += [f"alterparam {st.prefix}_th = {ns(h)}", f"alterparam {st.prefix}_tl = {ns(l)}",
-                      f"let {st.prefix}_vpf = 0.5", f"alterparam {st.prefix}_vpf = 0.5"]
-        for n in range(1, conf["passes"] + 1):
-            lines.append("reset")
-            for st in stages:
-                h, l = st.ends[e]
-                lines.append(f'echo "chain: {st.prefix} {st.subckt} end {e + 1} high {ns(h)} low {ns(l)} '
-                             f'pass {n} vpf $&{st.prefix}_vpf"')
-            lines.append(f"tran 10p {ns(short if early and n < conf['passes'] else stop)} 0 {conf['step_ps']}p")
-            lines.append('echo "chain: end of pass"')
-            if n == conf["passes"]:
+def measures(st, conf, periods, full):
+    """The .meas lines of one stage: precharge figures of the cell under test and of the cell with held
+    inputs, and with full also delays, energy, the drivers' crossings and the hazard's figures."""
+    p, fam = st.prefix, st.family
+    # A VDD current is the mean over the phase's last window: a sample at one time point moves with
+    # the solver's steps
+    window = conf["current_window_ps"] / 1000
+    lines = [f".meas tran {p}_vdd find v({p}_vddc) at={_t(periods[0].high / 2)}"]
+    if full:
+        lines += integrators(st)
+    for q in periods:
+        k = q.key
+        if not k or k.startswith("z") or k.endswith("idle"):
+            continue
+        lines += [f".meas tran {p}_lx_{k} find v({p}_x) at={_t(q.fall)}",
+                  f".meas tran {p}_lxn_{k} find v({p}_xn) at={_t(q.fall)}",
+                  f".meas tran {p}_hlx_{k} find v({p}_h_x) at={_t(q.fall)}",
+                  f".meas tran {p}_hlxn_{k} find v({p}_h_xn) at={_t(q.fall)}"]
+        if not full:
+            continue
+        fall, rise = (f"{p}_xn", f"{p}_x") if fam.function(*q.bits) else (f"{p}_x", f"{p}_xn")
+        ck = f"trig v({p}_ck) val={{vdd/2}} fall=1 td={_t(q.start)}"
+        lines += [
+            f".meas tran {p}_fall_{k} {ck} targ v({fall}) val={{0.2*vdd}} fall=1 td={_t(q.start)}",
+            f".meas tran {p}_rise_{k} {ck} targ v({rise}) val={{0.8*vdd}} rise=1 td={_t(q.start)}",
+            f".meas tran {p}_eo_{k} {ck} targ v({p}_eo) val={{0.8*vdd}} rise=1 td={_t(q.start)}",
+            f".meas tran {p}_ei_{k} {ck} targ v({p}_eic) val={{0.8*vdd}} rise=1 td={_t(q.start)}",
+            f".meas tran {p}_ipre_{k} avg i(VDDC_{p}) from={_t(q.fall - window)} to={_t(q.fall)}",
+        ]
+        # Each driver's own crossings: the stage delay holds the driver's evaluation
+        for j, (t, c) in enumerate(fam.pairs):
+            dfall, drise = (f"{p}_{c.lower()}", f"{p}_{t.lower()}") if q.bits[j] else (f"{p}_{t.lower()}", f"{p}_{c.lower()}")
+            lines += [f".meas tran {p}_dfall{j}_{k} {ck} targ v({dfall}) val={{0.2*vdd}} fall=1 td={_t(q.start)}",
+                      f".meas tran {p}_drise{j}_{k} {ck} targ v({drise}) val={{0.8*vdd}} rise=1 td={_t(q.start)}"]
+        if k.startswith("l"):
+            continue
+        lines.append(f".meas tran {p}_hi_{k} find v({rise}) at={_t(q.end)}")
+        if not k.isdigit():
+            continue
+        a, m, b = _t(q.start), _t(q.fall), _t(q.end)
+        lines += [
+            f".meas tran {p}_qvdd_{k}a find v({p}_q_vdd) at={a}",
+            f".meas tran {p}_qvdd_{k}b find v({p}_q_vdd) at={b}",
+            f".meas tran {p}_qvdd_{k} param='{p}_qvdd_{k}b-{p}_qvdd_{k}a'",
+            f".meas tran {p}_qvdd_{k}m find v({p}_q_vdd) at={m}",
+            f".meas tran {p}_qck_{k}a find v({p}_q_ck) at={a}",
+            f".meas tran {p}_qck_{k}b find v({p}_q_ck) at={m}",
+            f".meas tran {p}_qck_{k} param='{p}_qck_{k}b-{p}_qck_{k}a'",
+            f".meas tran {p}_qei_{k}a find v({p}_q_ei) at={m}",
+            f".meas tran {p}_qei_{k}b find v({p}_q_ei) at={b}",
+            f".meas tran {p}_qei_{k} param='{p}_qei_{k}b-{p}_qei_{k}a'",
+            f".meas tran {p}_ieval_{k} avg i(VDDC_{p}) from={_t(q.end - window)} to={_t(q.end)}",
+        ]
+        for n in ["ck", "ei"] + [q.lower() for pair in fam.pairs for q in pair]:
+            name = f"{p}_e{n}_{k}" if n in ("ck", "ei") else f"{p}_ein_{n}_{k}"
+            lines += [f".meas tran {name}a find v({p}_e_{n}) at={a}",
+                      f".meas tran {name}b find v({p}_e_{n}) at={b}",
+                      f".meas tran {name} param='{name}b-{name}a'"]
+    for q in periods:
+        if not q.key.endswith("idle"):
+            continue
+        k, m, b = q.key, _t(q.fall), _t(q.end)
+        lines += [f".meas tran {p}_lx_{k} find v({p}_x) at={m}",
+                  f".meas tran {p}_lxn_{k} find v({p}_xn) at={m}",
+                  f".meas tran {p}_eo_{k} max v({p}_eo) from={m} to={b}",
+                  f".meas tran {p}_ei_{k} max v({p}_eic) from={m} to={b}",
+                  f".meas tran {p}_hlx_{k} find v({p}_h_x) at={m}",
+                  f".meas tran {p}_hlxn_{k} find v({p}_h_xn) at={m}",
+                  f".meas tran {p}_heo_{k} max v({p}_h_eo) from={m} to={b}"]
+        if full:
+            lines += [f".meas tran {p}_ipre_{k} avg i(VDDC_{p}) from={_t(q.fall - window)} to={m}",
+                      f".meas tran {p}_ieval_{k} avg i(VDDC_{p}) from={_t(q.end - window)} to={b}"]
+    if full:
+        # THE HAZARD: where X and X_N are at the end of CK low and when EO crosses 80 %, and when each
+        # output first crosses 20 %
+        for q in periods:
+            if not q.key.startswith("z"):
                 continue
-            for st in stages:
-                p, (h, l) = st.prefix, st.ends[e]
-                names = []
-                for k in range(1, len(st.family.vectors) + 1):
-                    at = ns((conf["warmup"] + k - 1) * (h + l) + h)
-                    for side in ("x", "xn"):
-                        lines.append(f"meas tran {p}_f{side}{k} find v({p}_{side}) at={at}")
-                        names.append(f"{p}_f{side}{k}")
-                lines.append(f"meas tran {p}_fv find v({p}_vddc) at={ns(h / 2)}")
-                lines.append(f"let {p}_vpf = ({' + '.join(names)})/{len(names)}/{p}_fv")
-                lines.append(f"alterparam {p}_vpf = $&{p}_vpf")
+            i, t0 = q.key[1:], _t(q.start)
+            ck = f"trig v({p}_ck) val={{vdd/2}} fall=1 td={t0}"
+            eo = f"when v({p}_eo)={{0.8*vdd}} rise=1 td={t0}"
+            lines += [f".meas tran {p}_zx_{i} find v({p}_x) at={_t(q.end)}",
+                      f".meas tran {p}_zxn_{i} find v({p}_xn) at={_t(q.end)}",
+                      f".meas tran {p}_zeo_{i} {ck} targ v({p}_eo) val={{0.8*vdd}} rise=1 td={t0}",
+                      f".meas tran {p}_zxe_{i} find v({p}_x) {eo}",
+                      f".meas tran {p}_zxne_{i} find v({p}_xn) {eo}",
+                      f".meas tran {p}_zfx_{i} {ck} targ v({p}_x) val={{0.2*vdd}} fall=1 td={t0}",
+                      f".meas tran {p}_zfxn_{i} {ck} targ v({p}_xn) val={{0.2*vdd}} fall=1 td={t0}"]
+    return lines
+
+
+def windowed(lines):
+    """The .meas lines less those over a window, and those as control commands: ngspice gives 0 for a
+    window that a pass stopped short of, and signoff reads an exact 0 as no value, so a window is
+    measured after the last pass only."""
+    kept, last = [], []
+    for line in lines:
+        if line.startswith(".meas") and line.split()[3] in ("max", "min", "avg", "integ"):
+            last.append(line[1:])
+        else:
+            kept.append(line)
+    return kept, last
+
+
+def _control(stages, conf):
+    """A fixed count of passes at the short phases, each setting the drivers' input level to the last
+    pass's mean precharge level of the cell under test. A pass before the last stops after the legal
+    vectors; the last runs every period and the hold run, and takes the measures over a window."""
+    lines = [".control", "set num_threads=1"] + [f"let {st.prefix}_vpf = 0.5" for st in stages]
+    whole = max(st.periods[-1].end + st.ends[0][0] / 2 for st in stages)
+    # A pass before the last only sets the next one's driver level, from the legal vectors' levels,
+    # so it may stop half a CK high after the last legal vector, where that vector's measures end
+    short = max(next(q for q in st.periods if q.key == str(len(st.family.vectors))).end + st.ends[0][0] / 2
+                for st in stages)
+    for n in range(1, conf["passes"] + 1):
+        lines.append("reset")
+        for st in stages:
+            (h, l), hold = st.ends[0], (f" hold {ns(st.ends[1][0])} {ns(st.ends[1][1])}" if len(st.ends) > 1 else "")
+            lines.append(f'echo "chain: {st.prefix} {st.subckt} end 1 high {ns(h)} low {ns(l)} '
+                         f'pass {n} vpf $&{st.prefix}_vpf{hold}"')
+        lines.append(f"tran 10p {_t(short if n < conf['passes'] else whole)} 0 {conf['step_ps']}p")
+        if n == conf["passes"]:
+            lines += [line for st in stages for line in st.last]
+        lines.append('echo "chain: end of pass"')
+        if n == conf["passes"]:
+            continue
+        for st in stages:
+            p = st.prefix
+            names = []
+            for q in st.periods:
+                if not q.key.isdigit():
+                    continue
+                for side in ("x", "xn"):
+                    lines.append(f"meas tran {p}_f{side}{q.key} find v({p}_{side}) at={_t(q.fall)}")
+                    names.append(f"{p}_f{side}{q.key}")
+            lines.append(f"meas tran {p}_fv find v({p}_vddc) at={_t(st.periods[0].high / 2)}")
+            lines.append(f"let {p}_vpf = ({' + '.join(names)})/{len(names)}/{p}_fv")
+            lines.append(f"alterparam {p}_vpf = $&{p}_vpf")
     lines += ['echo "chain: done"', ".endc"]
     return lines
 
 
-def deck(cells, ends_of, title, full, conf=None, subckt=None, early=True):
-    """A deck over cells; ends_of(cell) gives its phase ends in run order."""
+def deck(cells, ends_of, title, full, conf=None, subckt=None):
+    """A deck over cells; ends_of(cell) gives the short phases and, where the cell claims longer ones,
+    the long phases of its hold run."""
     conf = conf or settings()
     if not cells:
         raise BenchError("a deck needs at least one cell")
     stages = [Stage(c, f"c{i}", tuple(ends_of(c)), (subckt or {}).get(c, "")) for i, c in enumerate(cells, 1)]
     lines = [f"* {title}"]
     for st in stages:
-        lines += [""] + harness(st, conf) + [""] + measures(st, conf, full)
-    lines += [""] + _control(stages, conf, early) + [".end", ""]
+        if not 1 <= len(st.ends) <= 2:
+            raise BenchError(f"{st.cell}: a run takes the short phases and at most one long end")
+        st.periods = schedule(st, conf)
+        kept, st.last = windowed(measures(st, conf, st.periods, full))
+        lines += [""] + harness(st, conf, st.periods) + [""] + saved(st, full) + kept
+    lines += [""] + _control(stages, conf) + [".end", ""]
     return "\n".join(lines)
 
 
 def precharge_deck(cells, root=".", conf=None):
     text = deck(cells, lambda c: phases(c, root), "precharge bench: every CRDL cell in the chain state at "
                 "both ends of its CK phases; generated by python3 -m yacrdl.cli decks, do not edit",
-                full=False, conf=conf, early=False)
+                full=False, conf=conf)
     return text
 
 

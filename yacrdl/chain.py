@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from yacrdl import bench
 
-MARK = re.compile(r"^chain: (c\d+) (\S+) end (\d+) high (\S+)n low (\S+)n pass (\d+) vpf (\S*)\s*$")
+MARK = re.compile(r"^chain: (c\d+) (\S+) end (\d+) high (\S+)n low (\S+)n pass (\d+) vpf (\S*)(?: hold (\S+)n (\S+)n)?\s*$")
 VALUE = re.compile(r"^\s*(c\d+_\w+)\s*=\s*(\S+)")
 FAILED = re.compile(r"^\s*\.meas\s+tran\s+(c\d+_\w+)\s.*failed!?\s*$", re.I)
 
@@ -27,6 +27,7 @@ class Pass:
     low_ns: float
     vpf: dict = field(default_factory=dict)
     meas: dict = field(default_factory=dict)     # name -> float, or None where ngspice failed it
+    hold: dict = field(default_factory=dict)     # stage prefix -> (high ns, low ns) of its hold run
 
 
 def _float(text, where):
@@ -50,7 +51,7 @@ def parse(log):
             break
         m = MARK.match(line)
         if m:
-            prefix, subckt, end, high, low, number, vpf = m.groups()
+            prefix, subckt, end, high, low, number, vpf, hold_high, hold_low = m.groups()
             if stages.setdefault(prefix, subckt) != subckt:
                 raise ChainError(f"{where}: stage {prefix} names two cells")
             key = (int(end), int(number))
@@ -59,6 +60,8 @@ def parse(log):
                 passes.append(current)
                 printed = {}
             current.vpf[prefix] = _float(vpf, where)
+            if hold_high is not None:
+                current.hold[prefix] = (_float(hold_high, where), _float(hold_low, where))
             continue
         if line.startswith("chain: end of pass"):
             if current is None:
@@ -121,24 +124,35 @@ def maybe(p, name):
     return p.meas[name]
 
 
-def precharge(p, prefix, family, settle_mv):
-    """The precharge figures of one stage in one final pass."""
+def _keys(family, hold):
+    """The vector keys and the idle key of the short phases, or of the hold run."""
+    if hold:
+        return bench.hold_keys(family), bench.hold_keys(family) + bench.hold_skew_keys(family), "lidle"
+    legal = [str(k) for k in range(1, len(family.vectors) + 1)]
+    return legal, legal + bench.skew_keys(family), "idle"
+
+
+def precharge(p, prefix, family, settle_mv, hold=False):
+    """The precharge figures of one stage in one final pass. In the hold run the drivers' level follows
+    the cell's own, so there is no level to settle to."""
     vdd = need(p, f"{prefix}_vdd")
     if vdd <= 0:
         raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")
-    legal = [str(k) for k in range(1, len(family.vectors) + 1)]
-    keys = legal + bench.skew_keys(family) + ["idle"]
+    legal, vectors, idle = _keys(family, hold)
+    keys = vectors + [idle]
     levels = {k: (need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")) for k in keys}
     vector_levels = [v for k in legal for v in levels[k]]
     mean = sum(vector_levels) / len(vector_levels)
-    given = p.vpf.get(prefix)
-    if given is None:
-        raise ChainError(f"end {p.end}: no driver level for {prefix}")
-    settle = abs(mean - given * vdd) * 1e3
-    if settle > settle_mv:
-        raise Unsettled(f"end {p.end}: {prefix} not settled: the drivers' level {given * vdd * 1e3:.1f} mV "
-                         f"and the mean precharge level {mean * 1e3:.1f} mV differ by {settle:.1f} mV "
-                         f"after the last pass (at most {settle_mv} mV)")
+    settle = None
+    if not hold:
+        given = p.vpf.get(prefix)
+        if given is None:
+            raise ChainError(f"end {p.end}: no driver level for {prefix}")
+        settle = abs(mean - given * vdd) * 1e3
+        if settle > settle_mv:
+            raise Unsettled(f"end {p.end}: {prefix} not settled: the drivers' level {given * vdd * 1e3:.1f} mV "
+                             f"and the mean precharge level {mean * 1e3:.1f} mV differ by {settle:.1f} mV "
+                             f"after the last pass (at most {settle_mv} mV)")
     flat = [v for pair in levels.values() for v in pair]
     return {
         "vdd": vdd,
@@ -146,31 +160,32 @@ def precharge(p, prefix, family, settle_mv):
         "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
         "min_level_pct": min(flat) / vdd * 100,
         "max_level_pct": max(flat) / vdd * 100,
-        "eo_idle_pct": need(p, f"{prefix}_eo_idle") / vdd * 100,
-        "ei_idle_pct": need(p, f"{prefix}_ei_idle") / vdd * 100,
+        "eo_idle_pct": need(p, f"{prefix}_eo_{idle}") / vdd * 100,
+        "ei_idle_pct": need(p, f"{prefix}_ei_{idle}") / vdd * 100,
         "level_mv": mean * 1e3,
         "settle_mv": settle,
     }
 
 
-def held(p, prefix, family):
+def held(p, prefix, family, hold=False):
     """The precharge figures of the cell whose data inputs and EI come from ideal sources (DR-24)."""
     vdd = need(p, f"{prefix}_vdd")
-    keys = [str(k) for k in range(1, len(family.vectors) + 1)] + bench.skew_keys(family) + ["idle"]
-    levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}")) for k in keys}
+    _, vectors, idle = _keys(family, hold)
+    levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}")) for k in vectors + [idle]}
     flat = [v for pair in levels.values() for v in pair]
     return {
         "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
         "min_level_pct": min(flat) / vdd * 100,
         "max_level_pct": max(flat) / vdd * 100,
-        "eo_idle_pct": need(p, f"{prefix}_heo_idle") / vdd * 100,
+        "eo_idle_pct": need(p, f"{prefix}_heo_{idle}") / vdd * 100,
         "level_mv": sum(flat) / len(flat) * 1e3,
     }
 
 
 def vector(p, prefix, family, k, vec, vdd, energy=True):
     """The figures of one vector: delays in ps, energy in fJ, currents in uA. k is the vector's key in the
-    log: its number for a legal vector, s1, s2 ... for a skewed one, which has no energy measures."""
+    log: its number for a legal vector, s1, s2 ... for a skewed one, which has no energy measures, and
+    l1, l2 ... in the hold run, whose short CK low holds no level at its end and no energy."""
     x_value = family.function(*vec)
     low_ns = p.low_ns
     lx, lxn = need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")
@@ -223,8 +238,9 @@ def vector(p, prefix, family, k, vec, vdd, energy=True):
         out["eieo"] = out["eo"] - ei * 1e12
         out["eieo_reason"] = ""
 
-    out["hi"] = need(p, f"{prefix}_hi_{k}") * 1e3
+    out["hi"] = None if k.startswith("l") else need(p, f"{prefix}_hi_{k}") * 1e3
     out["level_x"], out["level_xn"] = lx * 1e3, lxn * 1e3
+    out["i_pre"] = -need(p, f"{prefix}_ipre_{k}") * 1e6
     if not energy:
         return out
     # ENERGY over the period, CK rise to CK rise
@@ -239,8 +255,7 @@ def vector(p, prefix, family, k, vec, vdd, energy=True):
         "energy": (e_vdd + e_data + e_ck + e_ei) * 1e15,
         "energy_vdd": e_vdd * 1e15,
         "energy_allnet": (e_vdd + e_data + e_ck_net + e_ei_net) * 1e15,
-        "i_pre": need(p, f"{prefix}_ipre_{k}") * 1e6,
-        "i_eval": need(p, f"{prefix}_ieval_{k}") * 1e6,
+        "i_eval": -need(p, f"{prefix}_ieval_{k}") * 1e6,
         "ck_ff": need(p, f"{prefix}_qck_{k}") / vdd * 1e15,
     })
     return out
@@ -279,7 +294,8 @@ def hazard_text(h):
 
 def figures(log, conf, cells=None, full=True):
     """Every stage of a chain-state log: {prefix: {"cell", "ends": {end: {...}}}}. Errors raise.
-    full is False for the precharge deck, which has no delay or energy measures."""
+    A final pass with a hold run gives the next end. full is False for the precharge deck, which has
+    no delay or energy measures."""
     stages, passes = parse(log)
     finals = final_passes(passes, conf["passes"])
     out = {}
@@ -293,21 +309,48 @@ def figures(log, conf, cells=None, full=True):
             pre = precharge(p, prefix, family, conf["settle_mv"])
             entry = {"high_ns": p.high_ns, "low_ns": p.low_ns, "precharge": pre, "held": held(p, prefix, family)}
             if full:
-                vecs = [vector(p, prefix, family, str(k), vec, pre["vdd"])
-                        for k, vec in enumerate(family.vectors, 1)]
-                skew = [vector(p, prefix, family, key, vec, pre["vdd"], energy=False)
-                        for key, vec in zip(bench.skew_keys(family), family.skewed)]
-                late = family.pairs[family.late][0]
-                for v in skew:
-                    v["vector"] = f"{v['vector']} with {late} a stage late"
-                entry["vectors"] = vecs
-                entry["skewed"] = skew
+                entry["vectors"] = [vector(p, prefix, family, str(k), vec, pre["vdd"])
+                                    for k, vec in enumerate(family.vectors, 1)]
+                entry["skewed"] = skewed(p, prefix, family, bench.skew_keys(family), pre["vdd"])
                 entry["hazard"] = [hazard(p, prefix, family, i, vec, j, pre["vdd"])
                                    for i, (vec, j) in enumerate(family.hazard, 1)]
-                entry["void"] = [f"{v['vector']}: {r}" for v in vecs + skew for r in v["void"]]
-                entry["errors"] = [f"{v['vector']}: {r}" for v in vecs + skew for r in v["errors"]]
-                entry["i_pre_idle"] = need(p, f"{prefix}_ipre_idle") * 1e6
-                entry["i_eval_idle"] = need(p, f"{prefix}_ieval_idle") * 1e6
+                _idle(entry, p, prefix, "idle")
             ends[end] = entry
+            if prefix in p.hold:
+                ends[end + 1] = hold_run(p, prefix, family, conf, full)
         out[prefix] = {"cell": cell, "subckt": subckt, "ends": ends}
     return out
+
+
+def skewed(p, prefix, family, keys, vdd):
+    late = family.pairs[family.late][0]
+    out = []
+    for key, vec in zip(keys, family.skewed):
+        v = vector(p, prefix, family, key, vec, vdd, energy=False)
+        v["vector"] = f"{v['vector']} with {late} a stage late"
+        out.append(v)
+    return out
+
+
+def _idle(entry, p, prefix, idle):
+    vecs = entry["vectors"] + entry["skewed"]
+    entry["void"] = [f"{v['vector']}: {r}" for v in vecs for r in v["void"]]
+    entry["errors"] = [f"{v['vector']}: {r}" for v in vecs for r in v["errors"]]
+    entry["i_pre_idle"] = -need(p, f"{prefix}_ipre_{idle}") * 1e6
+    entry["i_eval_idle"] = -need(p, f"{prefix}_ieval_{idle}") * 1e6
+
+
+def hold_run(p, prefix, family, conf, full):
+    """The long phase end, from the hold run of a final pass: each legal and skewed vector after a long
+    CK high (its CK low is the short one), and the precharge rows over every long CK high and the long
+    idle CK low."""
+    high, low = p.hold[prefix]
+    pre = precharge(p, prefix, family, conf["settle_mv"], hold=True)
+    entry = {"high_ns": high, "low_ns": low, "precharge": pre, "held": held(p, prefix, family, hold=True)}
+    if full:
+        entry["vectors"] = [vector(p, prefix, family, key, vec, pre["vdd"], energy=False)
+                            for key, vec in zip(bench.hold_keys(family), family.vectors)]
+        entry["skewed"] = skewed(p, prefix, family, bench.hold_skew_keys(family), pre["vdd"])
+        entry["hazard"] = []
+        _idle(entry, p, prefix, "lidle")
+    return entry

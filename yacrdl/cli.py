@@ -13,7 +13,10 @@
                                          the chain-state bench of CELL on NETLIST at both ends of its
                                          CK phases, or at the two ends given in ns; DIR defaults to
                                          build/chain/PARENT-STEM/CORNER, e.g.
-                                         build/chain/extracted-crdl_xor2_1/typ
+                                         build/chain/extracted-crdl_xor2_1/typ; it writes the
+                                         figures, the loop's summary of them and their tables there
+    python3 -m yacrdl.cli compare OLD NEW
+                                         every figure of two summary.json files, largest change first
 """
 import json
 import sys
@@ -170,6 +173,8 @@ def chain_(cell, path, corner, *words):
     found = chain.figures(log, conf, {"c1": cell})["c1"]
     found.update(netlist=str(path), corner=key)
     (folder / "figures.json").write_text(json.dumps(found, indent=1) + "\n")
+    summary = loop.summarise(found, loop.phase_energy(log, conf, cell))
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     text = report.chain_tables(found)
     (folder / "tables.md").write_text(text)
     print(text, end="")
@@ -179,6 +184,23 @@ def chain_(cell, path, corner, *words):
 
 
 STEPS["chain"] = STEPS.pop("chain_")
+
+
+@step
+def compare(old, new):
+    """Every figure of two chain-state runs' summary.json, largest change first."""
+    summaries = []
+    for path in (Path(old), Path(new)):
+        try:
+            summaries.append(json.loads(path.read_text()))
+        except (OSError, json.JSONDecodeError) as e:
+            raise StepError(f"{path}: {e}")
+        if not isinstance(summaries[-1], dict) or "ends" not in summaries[-1]:
+            raise StepError(f"{path}: no chain-state summary")
+    print(f"| figure | {old} | {new} | change (%) |\n|---|---|---|---|")
+    for name, x, y, change in report.figure_changes(*summaries):
+        print(f"| {name} | {report.num(x, 6)} | {report.num(y, 6)} | "
+              f"{'' if change is None else f'{100 * change:.3f}'} |")
 
 
 def main(argv=None):

@@ -351,8 +351,10 @@ def summarise(found, phase_split):
     ends = {}
     for e, end in found["ends"].items():
         pre, vecs, skew = end["precharge"], end["vectors"], end["skewed"]
-        if len(phase_split[e]) != len(vecs):
-            raise chain.ChainError(f"end {e}: {len(phase_split[e])} rows of phase energy for {len(vecs)} vectors")
+        # The hold run's vectors have a short CK low and no energy measures
+        energy = "energy" in vecs[0]
+        if energy and len(phase_split.get(e, [])) != len(vecs):
+            raise chain.ChainError(f"end {e}: {len(phase_split.get(e, []))} rows of phase energy for {len(vecs)} vectors")
         unresolved = [f"{v['vector']}: {n}" for v in vecs + skew for n in v["notes"]]
         hold = end["held"]
         ends[e] = {
@@ -365,12 +367,12 @@ def summarise(found, phase_split):
             "held_max_level_pct": hold["max_level_pct"], "held_eo_idle_pct": hold["eo_idle_pct"],
             "void": end["void"], "errors": end["errors"], "unresolved": unresolved,
             "eo_after_fall": [(v["vector"], v["eo_minus_fall"]) for v in vecs + skew],
+            "skewed": bool(skew),
             "skew_stage_ps": _worst([v["stage"] for v in skew], max),
             "skew_eo_ps": _worst([v["eo"] for v in skew], max),
             "skew_eo_minus_fall_ps": _worst([v["eo_minus_fall"] for v in skew], min),
             "driver_ps": _worst([v["driver"] for v in vecs], max),
             "increment_ps": _worst([v["increment"] for v in vecs], max),
-            "ck_ff": sum(v["ck_ff"] for v in vecs) / len(vecs),
             "hazard": end["hazard"],
             "stage_ps": _worst([v["stage"] for v in vecs], max),
             "fall_ps": _worst([v["fall"] for v in vecs], max),
@@ -381,25 +383,30 @@ def summarise(found, phase_split):
             "eieo_min_ps": min((v["eieo"] for v in vecs if v["eieo"] is not None), default=None),
             "eieo_max_ps": max((v["eieo"] for v in vecs if v["eieo"] is not None), default=None),
             "eieo_missing": [f"{v['vector']}: {v['eieo_reason']}" for v in vecs if v["eieo"] is None],
-            "rise_end_mv": min(v["hi"] for v in vecs),
-            "energy_fj": sum(v["energy"] for v in vecs) / len(vecs),
-            "energy_vdd_fj": sum(v["energy_vdd"] for v in vecs) / len(vecs),
-            "energy_allnet_fj": sum(v["energy_allnet"] for v in vecs) / len(vecs),
-            "e_pre_fj": sum(s["pre"] for s in phase_split[e]) / len(vecs),
-            "e_eval_fj": sum(s["eval"] for s in phase_split[e]) / len(vecs),
-            "e_data_fj": sum(v["e_data"] for v in vecs) / len(vecs),
+            "rise_end_mv": _worst([v["hi"] for v in vecs], min),
             "i_pre_ua": max(v["i_pre"] for v in vecs),
             "i_eval_idle_ua": end["i_eval_idle"],
         }
-    short, long_ = ends[1], ends[max(ends)]
+        if energy:
+            ends[e].update({
+                "ck_ff": sum(v["ck_ff"] for v in vecs) / len(vecs),
+                "energy_fj": sum(v["energy"] for v in vecs) / len(vecs),
+                "energy_vdd_fj": sum(v["energy_vdd"] for v in vecs) / len(vecs),
+                "energy_allnet_fj": sum(v["energy_allnet"] for v in vecs) / len(vecs),
+                "e_pre_fj": sum(s["pre"] for s in phase_split[e]) / len(vecs),
+                "e_eval_fj": sum(s["eval"] for s in phase_split[e]) / len(vecs),
+                "e_data_fj": sum(v["e_data"] for v in vecs) / len(vecs),
+            })
+    short = ends[1]
     stage = [v["stage_ps"] for v in ends.values()]
     return {
         "ends": ends,
         "stage_ps": _worst(stage, max),
         "driver_ps": _worst([v["driver_ps"] for v in ends.values()], max),
         "increment_ps": _worst([v["increment_ps"] for v in ends.values()], max),
-        "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values()], max),
-        "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values()], min),
+        # The hold run has no skewed vectors
+        "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values() if v["skewed"]], max),
+        "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values() if v["skewed"]], min),
         "ck_ff": short["ck_ff"],
         "hazard": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {chain.hazard_text(h)}" for v in ends.values()
                    for h in v["hazard"]],
@@ -411,9 +418,8 @@ def summarise(found, phase_split):
         "eieo_min_ps": min((v["eieo_min_ps"] for v in ends.values() if v["eieo_min_ps"] is not None), default=None),
         "eieo_max_ps": max((v["eieo_max_ps"] for v in ends.values() if v["eieo_max_ps"] is not None), default=None),
         "eieo_missing": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {m}" for v in ends.values() for m in v["eieo_missing"]],
-        # Energy per evaluation at the shortest phases the cell claims; the longest phases add leakage.
+        # Energy per evaluation at the shortest phases the cell claims
         "energy_fj": short["energy_fj"],
-        "energy_long_fj": long_["energy_fj"],
         "energy_vdd_fj": short["energy_vdd_fj"],
         "energy_allnet_fj": short["energy_allnet_fj"],
         "e_pre_fj": short["e_pre_fj"], "e_eval_fj": short["e_eval_fj"], "e_data_fj": short["e_data_fj"],
@@ -725,7 +731,7 @@ def columns(space):
         cols += [f"{name}_{corner}" for name in (
             "stage_ps", "driver_ps", "increment_ps", "fall_ps", "rise_ps", "eo_ps", "eo_minus_fall_ps",
             "eo_minus_rise_ps", "skew_stage_ps", "skew_eo_minus_fall_ps",
-            "eieo_min_ps", "eieo_max_ps", "energy_fj", "energy_long_fj", "energy_vdd_fj", "energy_allnet_fj",
+            "eieo_min_ps", "eieo_max_ps", "energy_fj", "energy_vdd_fj", "energy_allnet_fj",
             "e_pre_fj", "e_eval_fj", "e_data_fj", "ck_ff")]
         for e in (1, 2):
             cols += [f"{name}_{corner}_{e}" for name in END_FIGURES]

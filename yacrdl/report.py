@@ -14,8 +14,13 @@ def chain_tables(found):
     out = []
     for end in found["ends"].values():
         pre = end["precharge"]
-        out.append(f"CK high {end['high_ns']:g} ns, CK low {end['low_ns']:g} ns, VDD {pre['vdd']:g} V; "
-                   f"drivers' input level {pre['level_mv']:.1f} mV, settled within {pre['settle_mv']:.3f} mV\n")
+        if pre["settle_mv"] is None:
+            out.append(f"Hold run: CK high {end['high_ns']:g} ns before each vector and before a CK low of "
+                       f"{end['low_ns']:g} ns with no evaluation, VDD {pre['vdd']:g} V; mean precharge level "
+                       f"{pre['level_mv']:.1f} mV, which the drivers' level follows\n")
+        else:
+            out.append(f"CK high {end['high_ns']:g} ns, CK low {end['low_ns']:g} ns, VDD {pre['vdd']:g} V; "
+                       f"drivers' input level {pre['level_mv']:.1f} mV, settled within {pre['settle_mv']:.3f} mV\n")
         out.append("| split (mV) | lowest level (% VDD) | highest level (% VDD) | EO idle peak (% VDD) | "
                    "EI idle peak (% VDD) |\n|---|---|---|---|---|")
         out.append(f"| {num(pre['split_mv'])} | {num(pre['min_level_pct'])} | {num(pre['max_level_pct'])} | "
@@ -37,6 +42,10 @@ def chain_tables(found):
                        f"{num(v['eo'])} | {num(v['eo_minus_fall'])} | "
                        f"{num(v['eo_minus_rise'])} | {num(v['eieo'])} | {why} |")
         out.append("")
+        if "energy" not in end["vectors"][0]:
+            out.append(f"Idle VDD current: {num(end['i_pre_idle'])} uA at the end of CK high, "
+                       f"{num(end['i_eval_idle'])} uA at the end of CK low.\n")
+            continue
         out.append("The hazard, reported and never a rule:\n")
         for h in end["hazard"]:
             out.append(f"- {chain.hazard_text(h)}")
@@ -314,3 +323,38 @@ def main(argv=None):
 if __name__ == "__main__":
     import sys
     sys.exit(main())
+
+
+# BENCH CHANGES
+def summary_figures(summary):
+    """The numbers of a chain-state summary (yacrdl.loop.summarise) by record column, such as
+    stage_ps or split_mv_2."""
+    out = {}
+    for key, value in summary.items():
+        if key == "ends":
+            for end, figures in value.items():
+                for name, v in figures.items():
+                    if isinstance(v, (int, float)) and not isinstance(v, bool):
+                        out[f"{name}_{end}"] = v
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            out[key] = value
+    return out
+
+
+def figure_changes(old, new):
+    """[(figure, old, new, change)] over two summaries, largest change first. The change is relative to
+    the old value, None where it is zero; a figure that only one summary gives has None on the other side
+    and comes first."""
+    a, b = summary_figures(old), summary_figures(new)
+    rows = []
+    for name in sorted(set(a) | set(b)):
+        x, y = a.get(name), b.get(name)
+        change = None if x is None or y is None or x == 0 else (y - x) / abs(x)
+        rows.append((name, x, y, change))
+
+    def rank(row):
+        _, x, y, change = row
+        if x is None or y is None:
+            return (0, 0.0)
+        return (1, -abs(change) if change is not None else -abs(y - x))
+    return sorted(rows, key=rank)

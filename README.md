@@ -32,8 +32,9 @@ their CK phases or the bench settings.
 
 The chain-state bench drives the cell under test from two copies of itself on the same CK, so that its
 data inputs sit at a CRDL output's precharge level while CK is high and EI is a driver's EO. It runs
-at both ends of the CK phases the cell claims in `cells/FAMILY/ck_phases.toml`, and each end takes the
-fixed number of passes set in `benches/chain_state.toml`. Beside the legal vectors it runs:
+at the shortest CK phases the cell claims in `cells/FAMILY/ck_phases.toml`, in the fixed number of
+passes set in `benches/chain_state.toml`. Each pass sets the drivers' input level to the mean precharge
+level of the pass before. Beside the legal vectors it runs:
 
 - the skewed vectors, in which the driver of the late pair (A of crdl_xor2, which drives pass-transistor
   sources only) is fed by a third copy of the cell and so evaluates a stage late (DR-20); every rule
@@ -43,23 +44,35 @@ fixed number of passes set in `benches/chain_state.toml`. Beside the legal vecto
 - a fourth copy of the cell whose data inputs and EI come from sources, held at the drivers' level
   through CK high (DR-24); the four precharge rows hold for it too.
 
+The longest phases are judged by a hold run at the end of the last pass (DR-29): a long CK high that
+sets the level, then every legal and skewed vector after a long CK high of its own, each evaluated in
+the short CK low, and one long CK high followed by a long CK low in which nothing evaluates. The four
+precharge rows are judged there as at the short phases, and the delays after a long CK high are
+recorded as the second phase end. In the hold run the drivers' level is the cell's own mean level at
+the end of the CK high before, so the long phases need no passes of their own. A VDD current figure is
+the mean over the last `current_window_ps` of its phase.
+
 Each vector also records the drivers' own crossing (the later output of the later driver), so the
 stage delay less it, the increment a chain adds per stage, stands beside the stage delay. A pass
-before the last only sets the drivers' level for the next, so in the loop's deck it stops after the
-legal vectors; the precharge deck runs every pass whole, since signoff reads a measure whose window
-lies outside the run as an error.
+before the last only sets the drivers' level for the next, so it stops after the legal vectors. ngspice
+gives 0 for a measure over a window that a run stopped short of, and signoff reads an exact 0 as no
+value, so the measures over a window (EO idle peaks, VDD currents) are taken after the last pass only.
 
     python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow
     python3 -m yacrdl.cli chain crdl_xor2_1 cells/crdl_xor2/crdl_xor2.cdl slow build/chain/hand_2p5 --phases 2.5 2.5 50 50
+    python3 -m yacrdl.cli compare OLD/summary.json NEW/summary.json
 
 Any netlist of the cell will do (hand CDL, sized CDL, extraction). The run folder is
 build/chain/PARENT-STEM/CORNER/, for example build/chain/extracted-crdl_xor2_1/typ/ for the first
-command, and holds the deck, the ngspice log, `figures.json` and `tables.md`.
+command, and holds the deck, the ngspice log, `figures.json`, the loop's summary of them
+(`summary.json`, the figures a loop record holds) and `tables.md`. `compare` lists every figure of two
+such summaries, largest change first.
 Signoff's `precharge` bench runs `benches/precharge.sp` on its own extraction. That deck has the same
-drivers, stimulus and passes, for every cell that precharges on CK, without the delay and energy
-measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log, over the cell
-in the chain state and the cell with held inputs. The figures and their rules are in the report "Chain-state and precharge benches".
+drivers, stimulus, passes and hold run, for every cell that precharges on CK, without the delay and
+energy measures, and `yacrdl.precharge` picks the four figures of the locked rows from its log, over the
+cell in the chain state and the cell with held inputs, at both phase ends. The figures and their rules
+are in the report "Chain-state and precharge benches".
 `.ci/run` installs what the project uses (Debian packages where missing, the pinned Python packages
 into `.venv/` in the clone) and then runs `make test`.
 
