@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan ("yacrdl architecture") was reviewed before any cell was drawn, again after the first
-cell, and a third time on the CK-gated restore that the loop on crdl_xor2_1 proposed, by reviewers
-who had no part in it. Their findings are DR-1 to DR-24 of "Design review of the yacrdl plan". Five further cases came from a reading of the plan and the
+cell, a third time on the CK-gated restore that the loop on crdl_xor2_1 proposed, and a fourth time
+after that restore was drawn and characterised, by reviewers
+who had no part in it. Their findings are DR-1 to DR-29 of "Design review of the yacrdl plan". Five further cases came from a reading of the plan and the
 specification without simulation, and are numbered here as second-review cases 1 to 5. We keep one
 row for each, with the test or run that covers it today. The figures of the failing-case column are
 the reviewers' own, from that document's hand calculations and runs, and were not run again here. A
@@ -300,6 +301,53 @@ Findings
        point (MN8) 0.10 mV at slow with 5 ns phases, so the loop chose no MN8; at 2.5 ns phases, outside
        the claimed range, d053 splits 18.4 mV at slow with held inputs (report "crdl_xor2_1 sizing
        loop"). Signoff's precharge bench holds the four rows for the cell with held inputs in CI.
+   * - DR-25
+     - When CK rises, MN1 pulls both outputs to the precharge level within about 32 ps and no Liberty
+       arc shows it, so static timing gives a kit flip-flop on the same CK a whole CK high of hold
+       slack while its input moves.
+     - high
+     - Until crdl_d2s takes the outputs, the capturing flip-flops are clocked from a branch that
+       leads the CRDL cells' CK by a kit delay cell, a generated clock in the block's SDC.
+     - Not built (``yacrdl:routed``).
+   * - DR-26
+     - A source pair held at 0 V by kit gates while the gate pair rises pulls both outputs low, and
+       EO rises before the data.
+     - high
+     - A kit gate that stands in for a CRDL driver makes only the gate pairs low while CK is high;
+       the source pairs are static and settle before CK falls. The block's transistor-level check
+       runs the case and reports it as the hazard it is.
+     - Not built (``yacrdl:routed``).
+   * - DR-27
+     - Eight crdl_mcc with P high form a series pass ladder whose delay grows about as n(n+1)/2,
+       while static timing adds the stages linearly.
+     - medium
+     - The carry delay is measured for 2, 4 and 8 stages in the chain state, static timing is
+       compared with the transistors on the routed block's worst ripple, and every output has a
+       max_capacitance.
+     - Not built (``brief:cell:crdl_mcc_1``, ``yacrdl:routed``).
+   * - DR-28
+     - A constraint checked at 30 % short of a negative or zero value lies on the safe side, so the
+       check fails on a correct cell.
+     - medium
+     - Each constraint is checked at its value and at a signed step toward the failing side set in
+       the characteriser's configuration, with a stated failure criterion.
+     - Not built: Liberty holds no constraint yet (``review2:ei_before_late_input``).
+   * - DR-29
+     - The loop's candidate also runs the precharge deck; for crdl_fas that is about 270 s before
+       layout, 2.2 times the 120 s budget.
+     - low
+     - The precharge rows are judged inside the chain-state deck's hold run, so one deck serves the
+       loop and signoff's precharge bench, and each family's candidate cost is measured before CI's
+       N and K are set.
+     - The chain-state deck judges the longest phases in a hold run at the end of its last pass,
+       and signoff's precharge deck is the same deck less its delay and energy measures
+       (``tests/test_bench.py``). On d053's extraction it takes 91.1 s of one core at typ and 94.8 s
+       at slow, against 312.6 s and 316.5 s for the deck of commit 835d9b9, with every record
+       figure within 0.5 % but five named in report "Chain-state and precharge benches", section
+       Cost. One crdl_xor2_1 candidate through layout (67.7 s), ``signoff extract`` (3.5 s) and the
+       bench at both corners takes about 257 s of one core on this machine, over the 120 s aim;
+       the layout's share is the denser fallback's issue (``benches:chain_state_time``,
+       ``benches:candidate_time``).
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a

@@ -11,8 +11,8 @@ except the signoff table of commit eac459c, on the hand sizes with the restore n
 Since commit cd5e15d the bench also holds a third copy of the cell that feeds A's driver in two skewed
 vectors (A a stage late) and B's driver in a hazard vector (B a stage late), and a fourth copy whose
 data inputs and EI come from sources held at the drivers' level, for which the precharge rows hold
-too (DR-20, DR-24; README, section Benches). In the loop's deck the passes before the last stop after the
-legal vectors; the precharge deck runs every pass whole.
+too (DR-20, DR-24; README, section Benches). The passes before the last stop after the legal vectors.
+The longest CK phases are judged by a hold run at the end of the last pass (DR-29, section Cost below).
 The figures of the chosen point with the gated restore are in report "crdl_xor2_1 sizing loop".
 
 ## The bench
@@ -21,13 +21,20 @@ Each driver's own inputs are ideal sources. They sit at a level vp while CK is h
 after CK starts to fall and reach the rails 100 ps later. The driver's EI rises 150 ps after CK starts
 to fall. The drivers are set so that each one's X equals the bit it carries. vp starts at VDD/2, and
 after each pass it is set to the mean precharge level of the cell under test over the four vectors.
-Every phase end runs three passes (`benches/chain_state.toml`). The last pass must land within 5 mV
-of the level it was given, or the run is an error. In every run below it landed within 0.01 mV.
+The shortest phases run three passes (`benches/chain_state.toml`). The last pass must land within 5 mV
+of the level it was given, or the run is an error. In every run below it landed within 0.1 mV.
+
+The hold run follows the last pass's periods in the same transient. One long CK high sets the level,
+then each legal and skewed vector is evaluated after a long CK high of its own, in the short CK low,
+and a last long CK high is followed by a long CK low in which nothing evaluates. In the hold run vp is
+not set by passes. A node tracks the cell under test's mean output level while CK is high and holds
+it while CK is low, and a second node copies it while CK is low, so every source sits through each
+long CK high at the level the cell reached at the end of the one before.
 
 A transient has two warm-up periods, the vectors A B = 00, 01, 10, 11 in that order, and an idle
 period in which neither driver evaluates. X and X_N of every copy carry 5 fF and EO carries 2 fF. CK
 has 30 ps edges, and the time step is at most 20 ps. The bench runs at both ends of the CK phases that
-the cell claims in `cells/crdl_xor2/ck_phases.toml`. That claim is 5 ns and 50 ns for CK high and CK
+the cell claims in `cells/crdl_xor2/ck_phases.toml`, the longest in the hold run. That claim is 5 ns and 50 ns for CK high and CK
 low alike since the sizing loop chose its point (report "crdl_xor2_1 sizing loop"). The runs of commit
 4f8692a were made when the claim was 10 ns and 50 ns.
 
@@ -40,7 +47,7 @@ low alike since the sizing loop chose its point (report "crdl_xor2_1 sizing loop
 | EI to EO | CK to EO less CK to EI (EI through 80 %), signed, where negative means that EO came first (DR-19) |
 | energy | over one period from CK rising: the energy from VDD, plus the net energy into each data input, plus VDD times the charge into CK while it rises and is high, plus VDD times the charge into EI from CK falling to the period's end (DR-16) |
 | VDD only, all-net | the VDD term alone, and VDD plus the net energy of every pin |
-| static current | VDD current at the end of CK high and of CK low |
+| static current | mean VDD current over the last 0.5 ns of CK high and of CK low (a single sample moved by about a third with the solver's time points while every node voltage agreed within 0.1 mV) |
 | level, split | X and X_N at the end of CK high, in the vector periods and the idle one |
 | EO idle | the highest EO during the idle CK-low phase |
 
@@ -147,12 +154,64 @@ VDD. MN1's source and drain sit at the precharge level, so it barely inverts, an
 VDD less its threshold. The diode check is 4.5 mV inside its limit. In the bench X equalises to about
 0.58 V, not 0.6 V, and vectors 3 and 4 settle about 10 mV lower than 1 and 2.
 
-## Run time
+## Cost
 
-On this machine, with four runs at once, `python3 -m yacrdl.cli chain` takes 116 to 129 s per cell
-and corner (both phase ends, three passes each, one ngspice thread), on the extraction and on the hand
-CDL alike. In the CI run of commit 4f8692a, signoff's spec check, which is the precharge bench at
-both corners, took 168 s, and the whole of `.ci/run` took 364 s on eight cores.
+Before commit 0a50e37 each phase end ran three whole passes, and the 50 ns end took 87 % of the bench.
+The deck now runs its three passes at the shortest phases only and judges the longest in the hold run
+(DR-29). We timed each deck on d053's extraction (the committed cells/crdl_xor2/crdl_xor2_1.cdl, drawn
+and extracted by `signoff extract`), one ngspice thread pinned to a core of this machine with no more
+than three other runs beside it, and compared every figure of the loop's summary (the figures a loop
+record holds) with the old deck's run:
+
+    python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ    # and slow
+    python3 -m yacrdl.cli compare OLD/summary.json NEW/summary.json
+
+| deck | typ (s) | slow (s) | peak memory | largest change of a record figure |
+|---|---|---|---|---|
+| commit 835d9b9: three whole passes at 5 ns and at 50 ns | 312.6 | 316.5 | 503 MB | |
+| the hold run in place of the passes at 50 ns | 91.2 | | 155 MB | see below |
+| and `.save` of the measured nodes (commit 0a50e37) | 91.1 | 94.8 | 26 MB | none: every figure equal to the line above |
+| and two passes instead of three (not taken) | 80.7 | | 26 MB | split of the cell with held inputs at 5 ns, +0.53 % (typ) and +1.08 % (slow) |
+
+The hold run makes the bench 3.4 times faster at typ and 3.3 times at slow. `.save` gives no time on
+this deck, but it cuts the memory six-fold. The third pass stays, because with two the held split moves
+past 0.5 %. The slow change of the last line comes from runs with a hold run of an earlier form, which
+follows the short phases and does not reach their figures. The hold run's nine long phases at the
+20 ps step limit take 57 s of the 91 s at typ, and the passes at 5 ns take 34 s (`chain_deck` with
+the short phases alone).
+
+Against the old deck every figure of the record moves by at most 0.5 % but these:
+
+| figure | typ | slow | why |
+|---|---|---|---|
+| VDD current at the end of CK high and of CK low, 5 ns | +1.9 %, +18 % | +1.5 %, +2.7 % | now the mean over the last 0.5 ns of the phase; at the end of the idle CK low the old single sample moved by a third between two neighbouring time points of the two decks while every node voltage agreed within 0.1 mV, and the two decks' means over 89.5 ns to 90 ns agree within 0.1 % (0.5623 and 0.5617 uA, typ) |
+| VDD current at the end of the long idle CK low | -1.0 % | -0.5 % | as above, 0.006 uA |
+| net energy through the data inputs | +1.1 % | +0.6 % | a difference of charge in and out, -0.42 fJ and -0.31 fJ, moves 0.005 fJ and 0.002 fJ, 0.01 % of the energy per evaluation that holds it |
+| split at the long phases, in the chain state and with held inputs | +0.7 % (0.1 uV) | +2.0 %, +1.2 % (0.6 and 0.9 uV) | the splits are 6 to 75 uV, and they move by 0.4 to 1.1 % between two and three passes at 5 ns too |
+| highest idle EO with held inputs at the long phases | +0.64 % | +0.45 % | 0.236 % of VDD against 0.234 %, 18 uV |
+
+These stay with the new deck. None of them is a drop rule of the loop, and the two that a locked row
+reads (split and idle EO) lie nearly three orders of magnitude and forty times inside their limits. The stage
+delay, energy per evaluation, CK to EO, precharge levels and the delays after a long CK high move by
+less than 0.1 %. The old deck's figures at the longest phases that the hold run does not give are
+the energy per evaluation with 50 ns phases (`energy_long_fj`, 47.0 fJ at typ, a record column), the
+rising output's level at the end of a 50 ns CK low (1200 mV) and the hazard vector at 50 ns. The hold
+run evaluates in the short CK low, so these have no counterpart, and the next loop run records
+none of them.
+
+The old deck took 162 s at typ where the aim of 40 s a corner was set, and 312.6 s here, so this
+machine is about 1.9 times slower. The aim is not met here (`benches:chain_state_time`). The faster
+forms we tried each move a figure past 0.5 %: two passes (80.7 s, the held split), and a hold run
+without the skewed vectors (about 75 s, estimated from the rate of the hold run, since the lowest
+level at the long phases follows a skewed vector and moved +0.57 % at slow in an earlier form of the
+hold run without them).
+
+In CI, signoff's spec check runs the precharge deck at both corners at once. It holds the same
+passes and hold run, so it costs what this bench does less its delay and energy measures.
+`signoff sim signoff/yacrdl.toml precharge --corner typ_1p20V_25C` on it took 120 s, the extraction
+included, with other runs beside it. The passes before the last print failed `find` measures, which
+signoff lists as no value and does not judge, and the four rows are met (split 0.0563 mV, levels
+46.14 % to 55.88 % of VDD, idle EO 0.565 % of VDD at typ).
 
 ## What the first-cell probes showed
 
