@@ -9,7 +9,7 @@ family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 JOBS ?= 4
 LIBS := lib/yacrdl_typ_1p20V_25C.lib lib/yacrdl_slow_1p08V_125C.lib
 
-.PHONY: all views signoff test unit loop-ci lib lib-check update-lef update-decks clean
+.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -47,6 +47,11 @@ lib-check: $(CELLS:%=build/gds/%.gds)
 	signoff extract signoff/yacrdl.toml $(CELLS)
 	$(PYTHON) -m yacrdl.characterise check $(CELLS) --jobs $(JOBS)
 
+# The hand decks on the extraction that lib-check leaves: two energy entries and a source pin's
+# capacitance against the committed Liberty.
+extracted-check:
+	$(PYTHON) -m pytest -q tests/extracted
+
 # The Verilog model with its specify block from the committed Liberty; signoff compares it.
 build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.toml $(LIBS) yacrdl/characterise.py
 	$(PYTHON) -m yacrdl.characterise specify crdl_xor2_1 --out build/verilog
@@ -62,7 +67,7 @@ signoff: views
 	signoff run signoff/yacrdl.toml
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/extracted
 
 # The loop on a small draw, twice with the same seed: the two records must be equal (DR-10).
 # Both runs take the same command, so the records' header lines are equal too. Both phase ends are
@@ -78,7 +83,7 @@ loop-ci:
 	cmp build/loop_ci/first/crdl_xor2_1/records.csv build/loop_ci/second/crdl_xor2_1/records.csv
 	cmp build/loop_ci/first/crdl_xor2_1/pareto.csv build/loop_ci/second/crdl_xor2_1/pareto.csv
 
-test: unit all lib-check loop-ci
+test: unit all lib-check extracted-check loop-ci
 
 clean:
 	rm -rf build

@@ -134,9 +134,10 @@ Findings
        signoff.
      - low
      - Liberty is committed and rebuilt by ``make lib``. CI's arcs check simulates it again.
-     - CI runs no characterisation: ``make lib`` writes Liberty (516 runs a corner, fixed by the
+     - CI runs no characterisation: ``make lib`` writes Liberty (548 runs a corner, fixed by the
        grids of ``cells/crdl_xor2/liberty.toml``), and CI's signoff arcs check and ``make
-       lib-check`` simulate it again. Its wall time is in README.
+       lib-check`` simulate it again. ``make extracted-check`` compares two energy entries and A's
+       capacitance with hand-written decks on the extraction. Its wall time is in README.
    * - DR-12
      - A non-converging lclayout runs 1,000 router iterations (about 17 min a cell) in every build
        before the fallback, and an hv cell that it finishes lacks ThickGateOx.

@@ -257,3 +257,134 @@ def test_delay_without_transition_fails():
     # small.lib gives cell_rise with no rise_transition
     with pytest.raises(ch.CharError, match="without its transition"):
         ch.liberty_tables((CASES / "small.lib").read_text(), "crdl_xor2_1")
+
+
+# VECTOR HISTORY
+def test_every_replay_starts_before_a_ck_rise():
+    # the steps ahead of the first CK rise replay the last evaluation, so no run starts precharged
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    seq = ch.states(cell)
+    for e in ch.events(cell):
+        steps = e.lead + list(range(e.start, e.index))
+        assert seq[steps[0]]["CK"] == 0 and seq[steps[1]]["CK"] == 1, e.index
+    first = next(e for e in ch.events(cell) if e.pin == "CK" and not e.rising)
+    assert first.index == 1 and first.lead == [45, 46, 47]
+    _, t_edge, _ = ch.deck(cell, first, VDD, 0.03, 0.002, 10)
+    assert t_edge == 4 * cell.step_ns
+
+
+def test_vectors_that_end_elsewhere_fail():
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    cell.vectors = cell.vectors[:-1]
+    with pytest.raises(ch.CharError, match="end in the state they start in"):
+        ch.events(cell)
+
+
+# SOURCE PIN CAPACITANCE
+def linear_delay(calls):
+    """40 ps plus 5 ps a fF, counting its calls."""
+    def delay_of(cap_pf):
+        calls.append(cap_pf)
+        return 40e-12 + 5e-12 * cap_pf * 1e3
+    return delay_of
+
+
+def test_bisection_finds_the_capacitor_in_a_fixed_count():
+    calls = []
+    cap = ch.bisect_capacitance(64e-12, linear_delay(calls), 0.0005, 0.032, 12)
+    assert cap == pytest.approx(0.0048, abs=(0.032 - 0.0005) / 2 ** 12)
+    assert len(calls) == 12 + 2
+
+
+@pytest.mark.parametrize("cap_pf, match", [
+    (0.0005 * 0.99, "lies below"), (0.0005 * 1.01, None), (0.032 * 0.99, None), (0.032 * 1.01, "lies above"),
+])
+def test_bisection_bounds(cap_pf, match):
+    target = 40e-12 + 5e-12 * cap_pf * 1e3
+    if match:
+        with pytest.raises(ch.CharError, match=match):
+            ch.bisect_capacitance(target, linear_delay([]), 0.0005, 0.032, 12)
+    else:
+        cap = ch.bisect_capacitance(target, linear_delay([]), 0.0005, 0.032, 12)
+        assert cap == pytest.approx(cap_pf, abs=(0.032 - 0.0005) / 2 ** 12)
+
+
+def test_driver_delay_that_never_crosses_fails():
+    t, drive = ramp(0.1e-9, 0.15e-9, 0, VDD)
+    _, pin = ramp(0.12e-9, 0.6e-9, 0, 0.8 * VDD - 0.01)
+    with pytest.raises(ch.CharError, match="never crosses 0.96 V"):
+        ch.driver_delay(t, drive, pin, VDD, 0.1e-9)
+
+
+def test_driver_delay_from_eighty_to_eighty_percent():
+    t, drive = ramp(0.1e-9, 0.15e-9, 0, VDD)
+    _, pin = ramp(0.12e-9, 0.32e-9, 0, VDD)
+    # the input passes 80 % at 0.14 ns, the pin at 0.28 ns
+    assert ch.driver_delay(t, drive, pin, VDD, 0.1e-9) == pytest.approx(0.14e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [(63.7e-12, 64.0e-12), (64.0e-12, 63.7e-12)])
+def test_worst_state_is_the_largest_delay(order):
+    events = [ch.Event(index=n, start=0, pin="A", rising=True, before={}, after={}) for n in (27, 39)]
+    pairs = list(zip(events, order))
+    event, d = ch.worst_state(pairs)
+    assert d == 64.0e-12 and event is pairs[order.index(64.0e-12)][0]
+
+
+def test_worst_state_needs_a_state():
+    with pytest.raises(ch.CharError, match="no vector step"):
+        ch.worst_state([])
+
+
+SOURCES = {"pins": ["A", "A_N"], "gates": ["B", "B_N"], "driver": "sg13g2_buf_1", "low_pf": 0.0005,
+           "high_pf": 0.032, "steps": 12}
+INPUTS = ["A", "A_N", "B", "B_N", "CK", "EI"]
+
+
+def test_sources_read():
+    found = ch.read_sources({"sources": SOURCES}, "liberty.toml", INPUTS)
+    assert found.pins == ["A", "A_N"] and found.steps == 12 and found.high_pf == 0.032
+
+
+@pytest.mark.parametrize("key", sorted(SOURCES))
+def test_sources_missing_key_fails(key):
+    table = {k: v for k, v in SOURCES.items() if k != key}
+    with pytest.raises(ch.CharError, match=f"sources has no {key}"):
+        ch.read_sources({"sources": table}, "liberty.toml", INPUTS)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"steps": "12"}, "wrong kind"),
+    ({"steps": 12.0}, "wrong kind"),
+    ({"steps": True}, "wrong kind"),
+    ({"steps": 0}, "count of at least 1"),
+    ({"low_pf": "0.5f"}, "wrong kind"),
+    ({"low_pf": 0.032}, "low_pf < high_pf"),
+    ({"low_pf": 0}, "low_pf < high_pf"),
+    ({"pins": "A"}, "wrong kind"),
+    ({"pins": ["A", "Q"]}, "must name input pins"),
+    ({"gates": []}, "must name input pins"),
+    ({"gates": ["B", "A"]}, "both a source and a gate"),
+    ({"step": 12}, "unknown keys step"),
+])
+def test_garbled_sources_fail(change, match):
+    with pytest.raises(ch.CharError, match=match):
+        ch.read_sources({"sources": dict(SOURCES, **change)}, "liberty.toml", INPUTS)
+
+
+def test_cell_without_sources_fails(tmp_path):
+    root = tmp_path
+    (root / "signoff").mkdir()
+    (root / "signoff/yacrdl.toml").write_text((REPO / "signoff/yacrdl.toml").read_text())
+    (root / "cells/crdl_xor2").mkdir(parents=True)
+    (root / "cells/crdl_xor2/ck_phases.toml").write_text((REPO / "cells/crdl_xor2/ck_phases.toml").read_text())
+    (root / "cells/crdl_xor2/liberty.toml").write_text((CASES / "no_sources.toml").read_text())
+    with pytest.raises(ch.CharError, match="no sources table"):
+        ch.read_cell("crdl_xor2_1", root=root)
+
+
+@pytest.mark.parametrize("name, match", [("odd_buf", "not those of a buffer"), ("no_buf", "no subcircuit")])
+def test_driver_must_be_a_buffer(name, match):
+    with pytest.raises(ch.CharError, match=match):
+        ch._subckt_ports(CASES / "buffers.spice", name)
+    assert ch._subckt_ports(CASES / "buffers.spice", "good_buf") == ["X", "A", "VDD", "VSS"]

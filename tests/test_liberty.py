@@ -135,6 +135,8 @@ def test_edge_energy_against_a_second_deck(tmp_path):
     own = ch.event_energy(cell, data, t_edge * 1e-9, vdd)
     assert hand > 1e-15
     assert own == pytest.approx(hand, rel=0.03)
+    # approx alone also allows 1e-12, a thousand times the figure
+    assert own == pytest.approx(hand, rel=0.03, abs=0)
 
 
 # LEAKAGE AGAINST AN OPERATING POINT

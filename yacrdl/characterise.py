@@ -1,6 +1,7 @@
 """Liberty for the precharged cells, from ngspice on the netlist that `signoff extract` writes."""
 import argparse
 import bisect
+import functools
 import re
 import sys
 import time
@@ -50,9 +51,20 @@ class Cell:
     x_function: dict
     leakage: list
     hold_steps: int
+    sources: "Sources" = None
     ck_high_ns: float = 0.0
     ck_low_ns: float = 0.0
     area_um2: float = 0.0
+
+
+@dataclass
+class Sources:
+    pins: list          # pass-transistor sources
+    gates: list         # rails on the pass-transistor gates
+    driver: str         # kit cell that drives a source pin
+    low_pf: float
+    high_pf: float
+    steps: int
 
 
 def _load(path):
@@ -104,11 +116,39 @@ def read_cell(name, signoff=SIGNOFF, root="."):
                 max_step_ps=float(own["max_step_ps"]), specify_point=[i, j],
                 function=dict(own["function"]), x_function=dict(own["x_function"]),
                 leakage=list(own["leakage"]["states"]), hold_steps=int(own["leakage"]["hold_steps"]))
+    cell.sources = read_sources(own, path, inputs)
     phases = _load(root / "cells" / family(name) / "ck_phases.toml").get(name)
     if phases is None:
         raise CharError(f"cells/{family(name)}/ck_phases.toml: no [{name}] entry")
     cell.ck_high_ns, cell.ck_low_ns = float(min(phases["high_ns"])), float(min(phases["low_ns"]))
     return cell
+
+
+def read_sources(own, path, inputs):
+    table = own.get("sources")
+    if not isinstance(table, dict):
+        raise CharError(f"{path}: no sources table")
+    keys = {"pins": list, "gates": list, "driver": str, "low_pf": (int, float), "high_pf": (int, float),
+            "steps": int}
+    for key, kind in keys.items():
+        if key not in table:
+            raise CharError(f"{path}: sources has no {key}")
+        if not isinstance(table[key], kind) or isinstance(table[key], bool):
+            raise CharError(f"{path}: sources.{key} = {table[key]!r} is of the wrong kind")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise CharError(f"{path}: sources has unknown keys {', '.join(unknown)}")
+    for key in ("pins", "gates"):
+        if not table[key] or any(p not in inputs for p in table[key]):
+            raise CharError(f"{path}: sources.{key} must name input pins")
+    if set(table["pins"]) & set(table["gates"]):
+        raise CharError(f"{path}: a pin cannot be both a source and a gate")
+    if not 0 < table["low_pf"] < table["high_pf"]:
+        raise CharError(f"{path}: sources needs 0 < low_pf < high_pf")
+    if table["steps"] < 1:
+        raise CharError(f"{path}: sources.steps must be a count of at least 1")
+    return Sources(pins=list(table["pins"]), gates=list(table["gates"]), driver=table["driver"],
+                   low_pf=float(table["low_pf"]), high_pf=float(table["high_pf"]), steps=table["steps"])
 
 
 # LOGIC
@@ -168,6 +208,7 @@ class Event:
     before: dict
     after: dict
     edges: dict = field(default_factory=dict)   # output -> (rising, from_precharge)
+    lead: list = field(default_factory=list)    # steps replayed ahead of start
 
 
 def rise_before(seq, k):
@@ -188,7 +229,7 @@ def events(cell):
         if len(moved) != 1:
             continue
         e = Event(index=k, start=replay_start(seq, k), pin=moved[0], rising=bool(after[moved[0]]),
-                  before=before, after=after)
+                  before=before, after=after, lead=lead(seq, k))
         for out in cell.outputs:
             old, new = output_value(cell, out, before), output_value(cell, out, after)
             if new is not None and new != old:
@@ -203,6 +244,23 @@ def replay_start(seq, k):
     return max(rise_before(seq, k - 1) - 1, 0)
 
 
+def lead(seq, k):
+    """The steps a run replays ahead of step 0.
+
+    Step k ahead of the vectors' first CK rise would otherwise start from the operating point of a
+    precharge that no evaluation came before (X and X_N near 75 % of VDD, not 50 to 60 %), so its run
+    replays the vectors' last evaluation and precharge first. Their last state must be their first."""
+    if rise_before(seq, k - 1) > 0:
+        return []
+    if seq[-1] != seq[0]:
+        raise CharError("the vectors must end in the state they start in, since the steps ahead of "
+                        "the first CK rise replay their last evaluation")
+    last = rise_before(seq, len(seq) - 1)
+    if last < 2:
+        raise CharError("the vectors have no evaluation ahead of a CK rise")
+    return list(range(last - 1, len(seq) - 1))
+
+
 def when(cell, state, pin):
     """The side state of an arc as a Liberty condition."""
     return "&".join(p if state[p] else f"!{p}" for p in cell.inputs if p != pin)
@@ -214,10 +272,11 @@ def pwl(points):
     return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
 
 
-def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1):
-    """A run that replays steps event.start .. event.index - 1 and then the measured edge."""
+def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1, driver=None):
+    """A run that replays steps event.lead, event.start .. event.index - 1 and then the measured edge.
+    With a driver (a kit cell's name), the event's pin is driven by it from the node DRIVE."""
     seq = states(cell)
-    steps = list(range(event.start, event.index))
+    steps = event.lead + list(range(event.start, event.index))
     t_edge = len(steps) * cell.step_ns
     ramp = slew_ns / 0.6
     stop = t_edge + extra_steps * cell.step_ns
@@ -237,11 +296,14 @@ def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1):
         if p == event.pin:
             new = event.after[p] * vdd
             points += [(t_edge, level), (t_edge + ramp, new)]
-        lines.append(f"v{p.lower()} {p} 0 pwl({pwl(points)})")
+        node = "DRIVE" if driver and p == event.pin else p
+        lines.append(f"v{p.lower()} {node} 0 pwl({pwl(points)})")
+    if driver:
+        lines.append(driver_line(driver, "DRIVE", event.pin))
     for out in cell.outputs:
         lines.append(f"cload_{out.lower()} {out} 0 {load_pf}p")
     probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
-             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"]
+             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"] + (["v(DRIVE)"] if driver else [])
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.6g}n 0 {max_step_ps}p",
               f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
@@ -364,8 +426,8 @@ def integral(t, y, t0, t1):
 # RUNS
 
 def _run(job):
-    deck_text, netlist, folder, corner = job
-    sim.run(deck_text, netlist, folder, corner)
+    deck_text, netlist, folder, corner, *includes = job
+    sim.run(deck_text, netlist, folder, corner, *includes)
     return read_listing(Path(folder) / "run.txt")
 
 
@@ -382,7 +444,8 @@ class Tables:
     delay: dict = field(default_factory=dict)   # (pin, out, rising) -> [[s]] by slew, load
     slew: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)  # (pin, rising) -> [J] by slew
-    charge: dict = field(default_factory=dict)  # pin -> [C] over events
+    charge: dict = field(default_factory=dict)  # pin -> [(event, C)]
+    energy_events: dict = field(default_factory=dict)  # (pin, rising) -> [[(event, J)]] by slew
     leakage: list = field(default_factory=list)  # (state, W)
     sides: dict = field(default_factory=dict)    # (pin, out, rising) -> side state of the worst
     early: dict = field(default_factory=dict)    # (pin, out, rising) -> [(step, i, j, reason)]
@@ -477,11 +540,12 @@ def characterise(cell, netlist, corner, out_dir, jobs=1):
             t0 = t_edge * 1e-9
             energy = event_energy(cell, data, t0, vdd)
             tables.energy.setdefault((e.pin, e.rising), [[] for _ in range(ns)])[i].append(energy)
+            tables.energy_events.setdefault((e.pin, e.rising), [[] for _ in range(ns)])[i].append((e, energy))
             # Pin capacitance: the charge a rising edge draws while it ramps, over the swing
             if i == cell.specify_point[0] and e.rising:
                 ramp = cell.slews_ns[i] / 0.6 * 1e-9
                 q = -integral(t, data[f"i(v{e.pin.lower()})"], t0, t0 + ramp)
-                tables.charge.setdefault(e.pin, []).append(q / vdd)
+                tables.charge.setdefault(e.pin, []).append((e, q / vdd))
         else:
             t1 = (t_edge + cell.hold_steps * cell.step_ns) * 1e-9
             tail = cell.step_ns * 1e-9 / 4
@@ -515,6 +579,144 @@ def ei_charge(cell, netlist, corner, out_dir):
     return -integral(data["time"], data["i(vei)"], t0, t0 + cell.slews_ns[cell.specify_point[0]] / 0.6 * 1e-9) / vdd
 
 
+# SOURCE PIN CAPACITANCE
+
+def driver_ports(name):
+    """Port order of a kit buffer, whose ports must be A, X, VDD and VSS."""
+    return _subckt_ports(sim.stdcells(), name)
+
+
+@functools.cache
+def _subckt_ports(path, name):
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", Path(path).read_text(), re.M | re.I)
+    if not m:
+        raise CharError(f"the kit's standard cells have no subcircuit {name}")
+    ports = m.group(1).split()
+    if sorted(ports) != ["A", "VDD", "VSS", "X"]:
+        raise CharError(f"{name} has the ports {' '.join(ports)}, not those of a buffer (A X VDD VSS)")
+    return ports
+
+
+def driver_line(name, node_in, node_out):
+    nodes = {"A": node_in, "X": node_out, "VDD": "VDD", "VSS": "VSS"}
+    return f"xdriver {' '.join(nodes[p] for p in driver_ports(name))} {name}"
+
+
+def driver_deck(cell, vdd, cap_pf):
+    """The source pins' driver on a plain capacitor, with the input ramp of the pin's own runs."""
+    ramp = cell.slews_ns[cell.specify_point[0]] / 0.6
+    t_edge = cell.step_ns
+    lines = [f"* {cell.sources.driver} on {cap_pf * 1e3:.6g} fF",
+             driver_line(cell.sources.driver, "DRIVE", "PIN"),
+             f"vvdd VDD 0 {vdd}", "vvss VSS 0 0",
+             f"vdrive DRIVE 0 pwl({pwl([(0, 0), (t_edge, 0), (t_edge + ramp, vdd)])})",
+             f"cpin PIN 0 {cap_pf:.9g}p",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 1p {2 * t_edge:.6g}n 0 {cell.max_step_ps}p", "wrdata run.txt v(DRIVE) v(PIN)", "quit",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_edge
+
+
+def driver_delay(t, v_drive, v_pin, vdd, t_edge_s):
+    """The driver's delay from its input's 80 % to the pin's 80 %, both rising."""
+    d, _ = delay(t, v_drive, v_pin, vdd, True, True, t_edge_s)
+    return d
+
+
+def bisect_capacitance(target_s, delay_of, low_pf, high_pf, steps):
+    """The plain capacitor in pF whose driver delay (delay_of, rising with the capacitance) is target_s."""
+    at_low, at_high = delay_of(low_pf), delay_of(high_pf)
+    if target_s < at_low:
+        raise CharError(f"the pin's driver delay {target_s * 1e12:.2f} ps lies below "
+                        f"{at_low * 1e12:.2f} ps at low_pf {low_pf} pF")
+    if target_s > at_high:
+        raise CharError(f"the pin's driver delay {target_s * 1e12:.2f} ps lies above "
+                        f"{at_high * 1e12:.2f} ps at high_pf {high_pf} pF")
+    low, high = low_pf, high_pf
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if delay_of(middle) < target_s:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def worst_state(delays):
+    """The (event, delay) of the largest driver delay."""
+    if not delays:
+        raise CharError("no vector step raises the pin with a gate rail high")
+    return max(delays, key=lambda pair: pair[1])
+
+
+def source_events(cell, pin):
+    """The steps that raise a source pin while a gate rail is high."""
+    return [e for e in events(cell)
+            if e.pin == pin and e.rising and any(e.before[g] for g in cell.sources.gates)]
+
+
+@dataclass
+class SourceCap:
+    farads: float
+    event: Event
+    delay_s: float
+
+
+def _bisect_job(job):
+    cell, netlist, corner, pin, target_s, folder = job
+    _, c = sim.corner(corner)
+    tries = []
+
+    def delay_of(cap_pf):
+        text, t_edge = driver_deck(cell, c["vdd"], cap_pf)
+        data = _run((text, netlist, Path(folder) / f"cap{len(tries):02d}", corner, [sim.stdcells()]))
+        tries.append(cap_pf)
+        return driver_delay(data["time"], data["v(drive)"], data["v(pin)"], c["vdd"], t_edge * 1e-9)
+
+    try:
+        return bisect_capacitance(target_s, delay_of, cell.sources.low_pf, cell.sources.high_pf,
+                                  cell.sources.steps) * 1e-12
+    except CharError as err:
+        raise CharError(f"{cell.name} {corner}: {pin}: {err}")
+
+
+def source_capacitances(cell, netlist, corner, out_dir, jobs=1):
+    """Each source pin's capacitance: the plain capacitor that gives its driver the delay the pin gives
+    it in its worst state. Returns {pin: SourceCap} and the run count."""
+    key, c = sim.corner(corner)
+    vdd = c["vdd"]
+    out_dir = Path(out_dir) / key
+    slew = cell.slews_ns[cell.specify_point[0]]
+    work, where = [], []
+    for pin in cell.sources.pins:
+        found = source_events(cell, pin)
+        if not found:
+            raise CharError(f"{cell.name}: no vector step raises {pin} with a gate rail high")
+        for e in found:
+            text, t_edge, _ = deck(cell, e, vdd, slew, max(cell.loads_pf), cell.max_step_ps,
+                                   driver=cell.sources.driver)
+            work.append((text, netlist, out_dir / f"source_{pin}_{e.index:02d}", key, [sim.stdcells()]))
+            where.append((pin, e, t_edge))
+    delays = {}
+    for (pin, e, t_edge), data in zip(where, run_all(work, jobs)):
+        try:
+            d = driver_delay(data["time"], data["v(drive)"], data[f"v({pin.lower()})"], vdd, t_edge * 1e-9)
+        except CharError as err:
+            raise CharError(f"{cell.name} {corner}: {cell.sources.driver} on {pin} at step {e.index}: {err}")
+        delays.setdefault(pin, []).append((e, d))
+    worst = {pin: worst_state(delays[pin]) for pin in cell.sources.pins}
+    jobs_list = [(cell, netlist, key, pin, worst[pin][1], out_dir / f"bisect_{pin}") for pin in cell.sources.pins]
+    if jobs <= 1:
+        caps = [_bisect_job(j) for j in jobs_list]
+    else:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(jobs_list))) as pool:
+            caps = list(pool.map(_bisect_job, jobs_list))
+    found = {pin: SourceCap(farads=cap, event=worst[pin][0], delay_s=worst[pin][1])
+             for pin, cap in zip(cell.sources.pins, caps)}
+    runs = len(work) + len(cell.sources.pins) * (2 + cell.sources.steps)
+    return found, runs
+
+
 # LIBERTY
 
 def _values(rows, scale):
@@ -535,7 +737,7 @@ def timing_sense(edges):
     return "non_unate"
 
 
-def library(cell, corner, tables, ei_f, run_count):
+def library(cell, corner, tables, ei_f, sources, run_count):
     key, c = sim.corner(corner)
     name = f"yacrdl_{c['name']}"
     lib = Group("library", [name])
@@ -584,11 +786,15 @@ def library(cell, corner, tables, ei_f, run_count):
         pin = Group("pin", [p], [Attribute("direction", "input")])
         if p == "EI":
             cap = ei_f
+        elif p in cell.sources.pins:
+            if p not in sources:
+                raise CharError(f"{cell.name}: no driver-equivalent capacitance of {p}")
+            cap = sources[p].farads
         else:
             q = tables.charge.get(p)
             if not q:
                 raise CharError(f"{cell.name}: no vector step moves {p} alone, so it has no capacitance")
-            cap = sum(q) / len(q)
+            cap = sum(f for _, f in q) / len(q)
         pin.attributes.append(Attribute("capacitance", f"{cap * 1e12:.5g}"))
         pin.attributes.append(Attribute("max_transition", max(cell.slews_ns)))
         if p == "CK":
@@ -632,37 +838,105 @@ def library(cell, corner, tables, ei_f, run_count):
     head = (f"/* {name}: crdl cells at {c['name']} ({c['vdd']} V, {c['temp']} C), from ngspice on the\n"
             f"   netlists that signoff extract writes; {run_count} transient runs. Generated by\n"
             "   yacrdl.characterise (make lib): do not edit. Delays run from an input's 80 % (rising)\n"
-            "   or 20 % (falling) point to an output's 80 % or 20 % point. */\n")
+            "   or 20 % (falling) point to an output's 80 % or 20 % point. The capacitance of\n"
+            f"   {' and '.join(cell.sources.pins)} is the plain capacitor that gives {cell.sources.driver} the delay the pin gives\n"
+            "   it in its worst state; that of every other pin is its charge over the swing. */\n")
     parse_liberty(text)
     return head + text
 
 
-def summary(cell, corner, tables, runs, seconds):
-    """Lines for the report: what was written and what was left out, with the reason."""
+def high_inputs(event):
+    return " ".join(f"{p}=1" for p, v in event.before.items() if v) or "every input low"
+
+
+def summary(cell, corner, tables, sources, runs, seconds):
+    """Rows of the report's tables for one corner: runs, energy, source pins and arcs left out."""
     _, c = sim.corner(corner)
-    lines = [f"| {c['name']} | {runs} | {seconds:.0f} | {len(tables.delay)} | {len(tables.from_precharge)} |"]
-    left = []
+    rows = {"runs": [f"| {c['name']} | {runs} | {seconds:.0f} | {len(tables.delay)} | "
+                     f"{len(tables.from_precharge)} |"], "energy": [], "sources": [], "left": []}
+    i = cell.specify_point[0]
+    for (pin, rising), per_slew in sorted(tables.energy_events.items(), key=lambda kv: (
+            cell.inputs.index(kv[0][0]), not kv[0][1])):
+        fj = [1e15 * j for _, j in per_slew[i]]
+        rows["energy"].append(f"| {c['name']} | {pin} | {'rise' if rising else 'fall'} | {len(fj)} | "
+                              f"{sum(fj) / len(fj):.2f} | {min(fj):.2f} to {max(fj):.2f} |")
+    for pin in cell.sources.pins:
+        found = sources[pin]
+        charge = tables.charge.get(pin, [])
+        gated = [1e15 * f for e, f in charge if any(e.before[g] for g in cell.sources.gates)]
+        free = [1e15 * f for e, f in charge if not any(e.before[g] for g in cell.sources.gates)]
+        if not gated or not free:
+            raise CharError(f"{cell.name} {corner}: {pin} has no charge figure with the gate rails low "
+                            "and with one high")
+        mean = sum(gated + free) / len(gated + free)
+        rows["sources"].append(
+            f"| {c['name']} | {pin} | {1e15 * found.farads:.2f} | step {found.event.index} "
+            f"({high_inputs(found.event)}) | {1e12 * found.delay_s:.1f} | {mean:.2f} | "
+            f"{min(free):.2f} to {max(free):.2f} | {min(gated):.2f} to {max(gated):.2f} |")
     for (pin, out), levels in sorted(tables.from_precharge.items()):
-        left.append(f"| {c['name']} | {pin} | {out} | {100 * min(levels) / c['vdd']:.1f} to "
-                    f"{100 * max(levels) / c['vdd']:.1f} |")
-    return lines, left
+        rows["left"].append(f"| {c['name']} | {pin} | {out} | {100 * min(levels) / c['vdd']:.1f} to "
+                            f"{100 * max(levels) / c['vdd']:.1f} |")
+    return rows
 
 
-def report(path, cell, rows, left, command):
-    text = [f"# Liberty of {cell.name}", "",
-            f"Generated by `{command}` (make lib); do not edit.", "",
-            "Every run replays the cell entry's vectors of signoff/yacrdl.toml from the last CK rise: the data",
-            "rails are low while CK is high and one rail of each pair rises after CK falls. The tables hold the",
-            f"input slews {', '.join(f'{v:g}' for v in cell.slews_ns)} ns and the loads "
-            f"{', '.join(f'{1e3 * v:g}' for v in cell.loads_pf)} fF; the slowest",
-            "rising data input of the grid is also each input pin's max_transition, because a slower gate edge",
-            "lets a falling output pass 20 % of VDD before the input reaches 80 %.", "",
-            "| corner | runs | seconds | arcs written | arcs left out |", "|---|---|---|---|---|", *rows, "",
-            "An arc whose output leaves the precharge level is left out where, at every grid point, the output",
-            f"starts within {NEAR_PCT} % of VDD of its threshold or past it, or crosses it before the input does.",
-            "While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data",
-            "arrive. The arcs left out, with the output's level at the input edge in % of VDD:", "",
-            "| corner | input | output | start level |", "|---|---|---|---|", *left, ""]
+def report(path, cell, rows, command):
+    slew = cell.slews_ns[cell.specify_point[0]]
+    src = cell.sources
+    pins = " and ".join(src.pins)
+    text = [
+        f"# Liberty of {cell.name}", "",
+        f"Generated by `{command}` (make lib); do not edit.", "",
+        "Every run replays the cell entry's vectors of signoff/yacrdl.toml from the step before the last",
+        "CK rise ahead of the measured edge: the data rails are low while CK is high and one rail of each",
+        "pair rises after CK falls. A step ahead of the vectors' first CK rise is replayed after their",
+        "last evaluation and precharge, so every measured edge follows a precharge that follows an",
+        f"evaluation. The tables hold the input slews {', '.join(f'{v:g}' for v in cell.slews_ns)} ns and "
+        f"the loads {', '.join(f'{1e3 * v:g}' for v in cell.loads_pf)} fF.",
+        "The slowest rising data input of the grid is also each input pin's max_transition, because a",
+        "slower gate edge lets a falling output pass 20 % of VDD before the input reaches 80 %.", "",
+        "| corner | runs | seconds | arcs written | arcs left out |", "|---|---|---|---|---|", *rows["runs"], "",
+        "## Energy", "",
+        "The energy of an input edge is counted over one vector step. The window opens when the input's",
+        f"ramp starts and closes {cell.step_ns:g} ns later, and the run replays the steps ahead of it as",
+        "described above. From the energy that the VDD source delivers in the window we take out:", "",
+        "- the static power at the window's end (the mean over its last tenth) times the window's length;",
+        "- the energy that charges the output loads, C VDD dV for each output that ends the window higher",
+        "  than it starts it.", "",
+        "An internal_power entry is the mean of that energy over the vector steps that move its pin alone",
+        "in its sense, at each input slew of the grid, with the energy load of "
+        f"{1e3 * cell.energy_load_pf:g} fF on every output.",
+        "The steps of an entry differ in their history, so their energies spread about the mean. Where B",
+        "or B_N rises while both A rails are low, the pass devices pull X and X_N to those rails against",
+        "the restore, which draws a static current until A or A_N rises. The static power taken out of",
+        "such a step is then many times its own energy.",
+        f"The entries at the input slew of {slew:g} ns, in fJ:", "",
+        "| corner | pin | edge | steps | entry | spread |", "|---|---|---|---|---|---|", *rows["energy"], "",
+        "## Pin capacitance", "",
+        f"{pins} drive pass-transistor sources only. The charge such a pin draws depends on whether a",
+        f"gate rail ({' or '.join(src.gates)}) is high, and on the node and load the pass device then "
+        "connects.",
+        f"Its capacitance is therefore the plain capacitor that gives the kit's {src.driver} the same",
+        "delay as the pin in its worst state. The buffer's input takes the ramp of the "
+        f"{slew:g} ns slew, and",
+        "the delay runs from its input's 80 % point to its output's 80 % point, both rising, as every",
+        "delay of the Liberty does. The worst state is the vector step, among those that raise the pin",
+        "while a gate rail is high, that gives the buffer the largest delay, with "
+        f"{1e3 * max(cell.loads_pf):g} fF (the largest",
+        f"load of the grid) on every output. A bisection of {src.steps} steps between "
+        f"{1e3 * src.low_pf:g} fF and {1e3 * src.high_pf:g} fF finds",
+        "the capacitor, and a pin whose delay lies outside the delays at the two bounds is an error.", "",
+        "The gate pins and CK keep the charge a rising ramp draws over the swing, with the energy load",
+        f"on every output, and EI its own (DR-8). For {pins} the same charge stands beside the new",
+        "figure: its mean over the steps that raise the pin was their capacitance before.", "",
+        "| corner | pin | capacitance (fF) | worst state | driver delay (ps) | charge mean (fF) | "
+        "gate rails low (fF) | a gate rail high (fF) |",
+        "|---|---|---|---|---|---|---|---|", *rows["sources"], "",
+        "## Arcs left out", "",
+        "An arc whose output leaves the precharge level is left out where, at every grid point, the output",
+        f"starts within {NEAR_PCT} % of VDD of its threshold or past it, or crosses it before the input does.",
+        "While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data",
+        "arrive. The arcs left out, with the output's level at the input edge in % of VDD:", "",
+        "| corner | input | output | start level |", "|---|---|---|---|", *rows["left"], ""]
     Path(path).write_text("\n".join(text))
 
 
@@ -817,7 +1091,7 @@ def main(argv=None):
         if args.command == "lib":
             if len(args.cells) != 1:
                 raise CharError("one cell a library for now: the library holds crdl_xor2_1 alone")
-            rows, left = [], []
+            rows = {}
             name = args.cells[0]
             for corner in args.corner or list(sim.CORNERS):
                 started = time.monotonic()
@@ -828,16 +1102,18 @@ def main(argv=None):
                     raise CharError(f"{netlist}: no extracted netlist; run signoff extract first")
                 tables, count = characterise(cell, netlist, corner, args.work, args.jobs)
                 ei = ei_charge(cell, netlist, corner, args.work)
-                text = library(cell, corner, tables, ei, count + 1)
+                sources, source_runs = source_capacitances(cell, netlist, corner, args.work, args.jobs)
+                count += 1 + source_runs
+                text = library(cell, corner, tables, ei, sources, count)
                 path = Path(args.out) / f"yacrdl_{sim.corner(corner)[1]['name']}.lib"
                 path.parent.mkdir(parents=True, exist_ok=True)
                 path.write_text(text)
-                print(f"wrote {path} ({count + 1} runs)")
-                r, lft = summary(cell, corner, tables, count + 1, time.monotonic() - started)
-                rows += r
-                left += lft
+                print(f"wrote {path} ({count} runs)")
+                for part, lines in summary(cell, corner, tables, sources, count,
+                                           time.monotonic() - started).items():
+                    rows.setdefault(part, []).extend(lines)
             if args.report:
-                report(args.report, cell, rows, left,
+                report(args.report, cell, rows,
                        f"python3 -m yacrdl.characterise lib {name} --jobs {args.jobs} --report {args.report}")
                 print(f"wrote {args.report}")
         elif args.command == "check":

@@ -32,6 +32,17 @@ def kit():
     return path
 
 
+def stdcells():
+    """The kit's standard cells as SPICE subcircuits, included from where they lie."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set; it names the folder that holds ihp-sg13g2")
+    path = Path(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise SimError(f"{path}: no SPICE netlist of the kit's standard cells")
+    return path.resolve()
+
+
 def header(name):
     _, c = corner(name)
     models = kit() / "models"
@@ -50,13 +61,17 @@ def header(name):
     ])
 
 
-def run(deck, netlist, folder, corner_name):
-    """Runs deck on a copy of netlist at a corner in folder; returns the log. The folder is emptied first."""
+def run(deck, netlist, folder, corner_name, includes=()):
+    """Runs deck on a copy of netlist at a corner in folder; returns the log. The folder is emptied first.
+    Each of includes (the kit's own files) is included where it lies."""
     netlist, folder = Path(netlist), Path(folder)
     if not netlist.is_file():
         raise SimError(f"{netlist}: no netlist")
     if not shutil.which("ngspice"):
         raise SimError("ngspice is not on PATH")
+    missing = [str(path) for path in includes if not Path(path).is_file()]
+    if missing:
+        raise SimError(f"{', '.join(missing)}: no file to include")
     spiceinit = kit() / ".spiceinit"
     if folder.exists():
         shutil.rmtree(folder)
@@ -65,7 +80,8 @@ def run(deck, netlist, folder, corner_name):
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     shutil.copy(netlist, folder / "cells.spice")
     body = deck.split("\n", 1)[1] if deck.startswith("*") else deck
-    (folder / "run.sp").write_text(header(corner_name) + "\n.include cells.spice\n" + body)
+    own = "".join(f".include {Path(path)}\n" for path in includes)
+    (folder / "run.sp").write_text(header(corner_name) + "\n.include cells.spice\n" + own + body)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with (folder / "run.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,

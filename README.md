@@ -103,24 +103,35 @@ with both CK phase ends at 5 ns, and fails unless the two records are equal.
 ## Liberty
 
 Liberty comes from the project's own characteriser, `yacrdl.characterise`. Every run replays the cell
-entry's vectors in `signoff/yacrdl.toml` from the last CK rise, so the cell starts each measured edge
-precharged, as signoff's logic and arcs checks drive it: the data rails are low while CK is high and one
-rail of each pair rises after CK falls. With the data inputs at their rails through CK high the cell
-does not precharge. Delays run from an input's 80 % (rising) or 20 % (falling) point to an output's
-80 % or 20 % point, and the Liberty header says so (DR-2). An output that crosses before its input does
-is an error. `cells/FAMILY/liberty.toml` holds the grids (four input slews by four loads), the functions
-and the leakage states, so the run count is fixed: 516 transient runs a corner for crdl_xor2_1. The
-tables hold the slowest side state that the vectors show. An output that leaves the precharge level
-within 15 % of VDD of its threshold has no delay or slew to give; such an arc is left out where that
-holds at every grid point, and the report lists it.
+entry's vectors in `signoff/yacrdl.toml` from the step before the last CK rise, so the cell starts each
+measured edge precharged, as signoff's logic and arcs checks drive it: the data rails are low while CK
+is high and one rail of each pair rises after CK falls. A step ahead of the vectors' first CK rise is
+replayed after their last evaluation and precharge, which is why the vectors must end in the state they
+start in. With the data inputs at their rails through CK high the cell does not precharge. Delays run
+from an input's 80 % (rising) or 20 % (falling) point to an output's 80 % or 20 % point, and the
+Liberty header says so (DR-2). An output that crosses before its input does is an error.
+`cells/FAMILY/liberty.toml` holds the grids (four input slews by four loads), the functions, the
+leakage states and the source pins' bisection, so the run count is fixed: 548 transient runs a corner
+for crdl_xor2_1. The tables hold the slowest side state that the vectors show. An output that leaves
+the precharge level within 15 % of VDD of its threshold has no delay or slew to give; such an arc is
+left out where that holds at every grid point, and the report lists it. The report "Liberty of
+crdl_xor2_1" gives the energy convention (section Energy) and the source pins' capacitance (section Pin
+capacitance).
 
 | pin | in Liberty |
 |---|---|
 | X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N to X (both edges) and to X_N (falling) |
 | EO | function `!CK&(B\|B_N)`, arcs from B and B_N (rising) and from CK (falling) |
-| A, A_N, B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
+| A, A_N | capacitance (the plain capacitor that gives sg13g2_buf_1 the delay the pin gives it in its worst state), rise and fall energy, max_transition |
+| B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
 | CK | capacitance, energy, min_pulse_width_high and _low from `ck_phases.toml` |
 | EI | capacitance only (DR-8) |
+
+`make extracted-check`, which `make test` runs after `make lib-check`, reruns two hand-written decks
+of `benches/hand/` on the extraction and compares them with the committed Liberty: the CK-falling and
+B-rising energy entries at the 0.03 ns slew (within 10 %), and sg13g2_buf_1's delay into pin A in its
+worst state against its delay into a plain capacitor of A's capacitance (within 3 %). Its tests
+(`tests/extracted/`) fail where the extraction is missing, and `make unit` leaves them out.
 
 EO's function names B and B_N because EO rises only once a B rail has opened the pass network. The
 arcs left out and the reasons are rows of signoff/pending (`models:`).
@@ -181,10 +192,10 @@ time: layout, `signoff extract` and the chain-state bench at each corner, both p
 record before it (commit bc49201, three copies of the cell in the bench) took 2701 s with 4 workers for
 60 points, and 289 s to 446 s a point through layout.
 
-`make lib JOBS=7`, the run that wrote the committed Liberty, took 557 s on this machine: 516 transient
-runs at each corner (271 s at typ and 240 s at slow, as the report "Liberty of crdl_xor2_1" gives),
-the layout and `signoff extract`. `make lib-check JOBS=4` took 145 s, the layout and extraction
-included: 40 runs a corner.
+`make lib JOBS=3`, the run that wrote the committed Liberty, took 1524 s on this machine: 548 transient
+runs at each corner (770 s at typ and 678 s at slow, as the report "Liberty of crdl_xor2_1" gives),
+the layout and `signoff extract`. `make lib-check JOBS=3` took 143 s, the layout and extraction
+included: 40 runs a corner. `make extracted-check` took 57 s, its four ngspice runs one at a time.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
 extraction, four ngspice runs at once, when they were committed in f8388a1.
