@@ -285,6 +285,14 @@ Findings
        Liberty gives CK 4.87 fF at typ, the charge of the CK ramp over the swing (``make lib``,
        report "Liberty of crdl_xor2_1"); ``tests/test_liberty.py`` checks it against the gates' area
        and against the record's 6.13 fF.
+       A and A_N, which drive pass-transistor sources, take the plain capacitor that gives
+       sg13g2_buf_1 the delay the pin gives it in its worst state (a gate rail high, 8 fF on every
+       output): 4.86 fF at typ and 4.61 to 4.62 fF at slow, against 2.90 fF and 2.74 fF as a mean
+       charge before (report "Liberty of crdl_xor2_1", section Pin capacitance).
+       ``tests/extracted/test_source_pin.py`` drives the pin and that capacitor from sg13g2_buf_1 on
+       the extraction at both corners, and the delays agree within 3 %, where half the capacitor
+       moves the delay by 19 %. Signoff's charge over swing still fails A_N at both corners
+       (``yacrdl:arcs:crdl_xor2_1/*/capacitance/A_N``).
    * - DR-24
      - One stage of the proposal with ideal data inputs held at the precharge level through CK high
        ends CK high split by 56 mV after 2.5 ns at slow (19.8 mV at 5 ns), because the header node S
@@ -376,7 +384,13 @@ Findings
      - Every pin is counted (VDD, the data inputs, and for CK and EI what their drivers spend, as in
        DR-16), for kit cells the same way.
      - The chain-state bench counts every pin ("Chain-state and precharge benches"). The loop,
-       rederive and comparison benches are pending (``review2:pin_energy``).
+       rederive and comparison benches are pending (``review2:pin_energy``). Liberty's internal
+       energy has its own convention, written in report "Liberty of crdl_xor2_1", section Energy:
+       one vector step from the input edge, after the vectors' own history, less the static power
+       and the charge of the output loads. ``tests/extracted/test_vector_energy.py`` compares the
+       CK-falling and B-rising entries at the 0.03 ns slew with a hand-written deck
+       (``benches/hand/vector_energy.sp``) at both corners: 0.992 to 0.996 of the Liberty, within
+       the 10 % band that twice or half an entry leaves.
    * - case 4
      - The precharge level follows the CK-high time. A bench with 5 ns phases passes eo_idle where a
        user with 0.5 ns starts evaluation near 0.6 V and EO rises, and a clock stopped high lets

@@ -181,22 +181,26 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit 53a8193 in a fresh clone as CI runs it, with an empty HOME, twice on this
-machine: pinned to the six cores 2-7 with `taskset -c 2-7` it took 1417 s (24 min), and pinned to two
-cores with `taskset -c 0,1`, started ten minutes later, 1823 s (30 min). The two shared the machine
-for about 13 minutes. Both passed, with the last line `SIGNOFF OPEN`.
+`.ci/run` of commit 9fcd8ff in a fresh clone as CI runs it, with an empty HOME and pinned to two
+cores with `taskset -c 0,1`, took 1772 s (30 min) on this machine, within the specification's 60
+minutes for a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. No other run
+shared those two cores. The second column is commit 53a8193's run, also pinned to two cores.
 
-| step | two cores | six cores |
+| step | commit 9fcd8ff | commit 53a8193 |
 |---|---|---|
-| unit tests (tests/test_hand.py and the layout builds take most of it) | 424 s | 396 s |
-| signoff's spec check (the precharge bench at both corners, every pass whole) | 414 s | 351 s |
-| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | 166 s | 69 s |
-| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 375 s and 358 s | 237 s and 273 s |
+| unit tests (tests/test_hand.py and the layout builds take most of it) | 534 s | 424 s |
+| signoff's spec check (the precharge bench at both corners) | 142 s | 414 s |
+| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | about 160 s | 166 s |
+| `make extracted-check` (four ngspice runs one at a time) | 54 s | |
+| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 373 s and 372 s | 375 s and 358 s |
+| all of `.ci/run` | 1772 s | 1823 s |
 
-The unit tests run one at a time and the spec check runs its two corners at once, so only the loops
-and `make lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state bench and no
-restore in the layouts, `.ci/run` took 830 s on eight cores and its unit tests 153 s; the hand checks
-now run the five-copy bench, and the layout tests route the gated cell.
+The precharge bench judges the longest CK phases in its hold run since commit 0a50e37, which cut the
+spec check to a third. The unit tests grew with the tests of the Liberty and of the benches. The unit
+tests run one at a time and the spec check runs its two corners at once, so only the loops and `make
+lib-check` gain from more cores. Commit 53a8193 took 1417 s pinned to six cores. At commit 26c4386,
+with three copies of the cell in the chain-state bench and no restore in the layouts, `.ci/run` took
+830 s on eight cores.
 
 The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit cd5e15d: 72 points
 drawn over 18 option combinations, 20 through layout) took 4436 s on this machine with 7 workers,
