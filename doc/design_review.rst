@@ -352,7 +352,7 @@ Findings
        and signoff's precharge deck is the same deck less its delay and energy measures
        (``tests/test_bench.py``). On d053's extraction it takes 91.1 s of one core at typ and 94.8 s
        at slow, against 312.6 s and 316.5 s for the deck of commit 835d9b9, with every record
-       figure within 0.5 % but five named in report "Chain-state and precharge benches", section
+       figure within 0.5 % but those named in report "Chain-state and precharge benches", section
        Cost. One crdl_xor2_1 candidate through layout (67.7 s), ``signoff extract`` (3.5 s) and the
        bench at both corners takes about 257 s of one core on this machine, over the 120 s aim;
        the layout's share is the denser fallback's issue (``benches:chain_state_time``,

@@ -189,9 +189,10 @@ Against the old deck every figure of the record moves by at most 0.5 % but these
 | net energy through the data inputs | +1.1 % | +0.6 % | a difference of charge in and out, -0.42 fJ and -0.31 fJ, moves 0.005 fJ and 0.002 fJ, 0.01 % of the energy per evaluation that holds it |
 | split at the long phases, in the chain state and with held inputs | +0.7 % (0.1 uV) | +2.0 %, +1.2 % (0.6 and 0.9 uV) | the splits are 6 to 75 uV, and they move by 0.4 to 1.1 % between two and three passes at 5 ns too |
 | highest idle EO with held inputs at the long phases | +0.64 % | +0.45 % | 0.236 % of VDD against 0.234 %, 18 uV |
+| hazard vector (B a stage late): CK to EO, CK to X_N through 20 % | -3.1 %, -16 % | -0.7 %, -5.7 % | the old deck gated its idle period with a step in time, so at the start of the hazard period's CK high the drivers' inputs jumped to their rails for up to 100 ps (0.012 V on driver A's input 2 ps after CK started to rise, in a probe of the old deck); the stimulus is now a ramp that stays at the level there; the value stays right (X 1200 mV, X_N 0 mV at typ) |
 
-These stay with the new deck. None of them is a drop rule of the loop, and the two that a locked row
-reads (split and idle EO) lie nearly three orders of magnitude and forty times inside their limits. The stage
+These stay with the new deck; the hazard's old figures held the old deck's fault. None of them is a
+drop rule of the loop, and the two that a locked row reads (split and idle EO) lie nearly three orders of magnitude and forty times inside their limits. The stage
 delay, energy per evaluation, CK to EO, precharge levels and the delays after a long CK high move by
 less than 0.1 %. The old deck's figures at the longest phases that the hold run does not give are
 the energy per evaluation with 50 ns phases (`energy_long_fj`, 47.0 fJ at typ, a record column), the
