@@ -144,7 +144,7 @@ def test_a_recorded_point_with_sizes_its_options_leave_out_or_need_fails(monkeyp
 
 # BENCH CHANGES: every figure of two chain-state summaries
 def summary(stage, level, extra=None):
-    ends = {1: {"stage_ps": stage, "level_mv": level, "skewed": True}, 2: {"level_mv": level + 100}}
+    ends = {1: {"stage_ps": stage, "level_mv": level}, 2: {"level_mv": level + 100}}
     return dict({"ends": ends, "stage_ps": stage, "hazard": ["text"]}, **(extra or {}))
 
 

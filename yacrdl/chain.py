@@ -133,8 +133,8 @@ def _keys(family, hold):
 
 
 def precharge(p, prefix, family, settle_mv, hold=False):
-    """The precharge figures of one stage in one final pass. In the hold run the drivers' level follows
-    the cell's own, so there is no level to settle to."""
+    """The precharge figures of one stage in one final pass. In the hold run the drivers' level is the
+    cell's own at the end of the CK high before, so there is no level to settle to."""
     vdd = need(p, f"{prefix}_vdd")
     if vdd <= 0:
         raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")

@@ -367,7 +367,6 @@ def summarise(found, phase_split):
             "held_max_level_pct": hold["max_level_pct"], "held_eo_idle_pct": hold["eo_idle_pct"],
             "void": end["void"], "errors": end["errors"], "unresolved": unresolved,
             "eo_after_fall": [(v["vector"], v["eo_minus_fall"]) for v in vecs + skew],
-            "skewed": bool(skew),
             "skew_stage_ps": _worst([v["stage"] for v in skew], max),
             "skew_eo_ps": _worst([v["eo"] for v in skew], max),
             "skew_eo_minus_fall_ps": _worst([v["eo_minus_fall"] for v in skew], min),
@@ -404,9 +403,8 @@ def summarise(found, phase_split):
         "stage_ps": _worst(stage, max),
         "driver_ps": _worst([v["driver_ps"] for v in ends.values()], max),
         "increment_ps": _worst([v["increment_ps"] for v in ends.values()], max),
-        # The hold run has no skewed vectors
-        "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values() if v["skewed"]], max),
-        "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values() if v["skewed"]], min),
+        "skew_stage_ps": _worst([v["skew_stage_ps"] for v in ends.values()], max),
+        "skew_eo_minus_fall_ps": _worst([v["skew_eo_minus_fall_ps"] for v in ends.values()], min),
         "ck_ff": short["ck_ff"],
         "hazard": [f"CK {v['high_ns']:g}/{v['low_ns']:g} ns: {chain.hazard_text(h)}" for v in ends.values()
                    for h in v["hazard"]],

@@ -17,7 +17,7 @@ def chain_tables(found):
         if pre["settle_mv"] is None:
             out.append(f"Hold run: CK high {end['high_ns']:g} ns before each vector and before a CK low of "
                        f"{end['low_ns']:g} ns with no evaluation, VDD {pre['vdd']:g} V; mean precharge level "
-                       f"{pre['level_mv']:.1f} mV, which the drivers' level follows\n")
+                       f"{pre['level_mv']:.1f} mV; the drivers' level is the cell's own at the end of the CK high before\n")
         else:
             out.append(f"CK high {end['high_ns']:g} ns, CK low {end['low_ns']:g} ns, VDD {pre['vdd']:g} V; "
                        f"drivers' input level {pre['level_mv']:.1f} mV, settled within {pre['settle_mv']:.3f} mV\n")
