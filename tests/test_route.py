@@ -1,6 +1,11 @@
 """The grid router on small synthetic grids: spacing between nets, walled terminals, the round limit."""
 
+import hashlib
+import json
+import re
+from collections import defaultdict
 from itertools import combinations
+from pathlib import Path
 
 import pytest
 
@@ -100,3 +105,138 @@ def test_terminals_on_one_point_are_connected():
     router = Router(grid(3), grid(3), RULES, Shapes())
     routes = router.route_all({"A": [[("m1", 500, 500)], [("m1", 500, 500)]]}, 1)
     assert routes["A"] == []
+
+
+# GRID OF CRDL_XOR2_1
+GRID = Path(__file__).parent / "cases/route/xor2_grid.json"
+
+
+def grid_record(blocked, conflicts):
+    """A router's blocked resources and conflict sets as the case file holds them. Resources are numbered in
+    sorted order. Blocked resources are listed under the nets they may still serve, joined by spaces, and
+    each conflict set is kept as its size and the first 16 hex digits of the SHA-256 of its sorted numbers."""
+    order = sorted(blocked)
+    number = {res: k for k, res in enumerate(order)}
+    groups = defaultdict(list)
+    for k, res in enumerate(order):
+        if blocked[res] is not None:
+            groups[" ".join(sorted(blocked[res]))].append(k)
+    entries = []
+    for res in order:
+        numbers = " ".join(str(k) for k in sorted(number[other] for other in conflicts[res]))
+        entries.append(f"{len(conflicts[res])} {hashlib.sha256(numbers.encode()).hexdigest()[:16]}")
+    return {"resources": len(order), "blocked": dict(sorted(groups.items())), "conflicts": entries}
+
+
+def integers(values, size=None):
+    return isinstance(values, list) and all(type(v) is int for v in values) and size in (None, len(values))
+
+
+def read_grid(path):
+    """The router's inputs and the reference record of a case file. A garbled file raises ValueError."""
+    data = json.loads(Path(path).read_text())
+    try:
+        rules = Rules(**{name: tuple(v) if isinstance(v, list) else v for name, v in data["rules"].items()})
+        fixed = Shapes(**{layer: [(Box(*box), net) for *box, net in shapes] for layer, shapes in data["fixed"].items()})
+        boxes = [[b.x1, b.y1, b.x2, b.y2] for layer in ("m1", "m2", "v1") for b, _ in fixed.layer(layer)]
+        inputs = (data["xs"], data["ys"], rules, fixed)
+        record = {key: data[key] for key in ("resources", "blocked", "conflicts")}
+    except (AttributeError, KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"{path}: garbled router case ({e!r})")
+    if not (integers(inputs[0]) and integers(inputs[1]) and all(integers(b, 4) for b in boxes)):
+        raise ValueError(f"{path}: a grid line or fixed box that is not integers in nm")
+    count = record["resources"]
+    if not (type(count) is int and isinstance(record["conflicts"], list) and isinstance(record["blocked"], dict)):
+        raise ValueError(f"{path}: resources, blocked or conflicts of the wrong type")
+    if len(record["conflicts"]) != count:
+        raise ValueError(f"{path}: {len(record['conflicts'])} conflict entries for {count} resources")
+    garbled = [e for e in record["conflicts"] if not (isinstance(e, str) and re.fullmatch(r"\d+ [0-9a-f]{16}", e))]
+    if garbled:
+        raise ValueError(f"{path}: garbled conflict entry {garbled[0]!r}")
+    for nets, numbers in record["blocked"].items():
+        if not (integers(numbers) and all(0 <= k < count for k in numbers)):
+            raise ValueError(f"{path}: blocked for '{nets}' lists a number that is no resource")
+    return inputs, record
+
+
+def grid_differences(router, record):
+    """Where a router's blocked resources and conflict sets differ from a record, a line each."""
+    built = grid_record(router.blocked, router.conflicts)
+    if built["resources"] != record["resources"]:
+        return [f"{built['resources']} resources, the reference has {record['resources']}"]
+    order = sorted(router.blocked)
+    out = []
+    for nets in sorted(set(built["blocked"]) | set(record["blocked"])):
+        ours, theirs = set(built["blocked"].get(nets, [])), set(record["blocked"].get(nets, []))
+        out += [f"{order[k]} blocked for '{nets}' only here" for k in sorted(ours - theirs)]
+        out += [f"{order[k]} blocked for '{nets}' only in the reference" for k in sorted(theirs - ours)]
+    out += [f"{order[k]} conflicts '{ours}', the reference '{theirs}'"
+            for k, (ours, theirs) in enumerate(zip(built["conflicts"], record["conflicts"])) if ours != theirs]
+    return out
+
+
+@pytest.fixture(scope="module")
+def xor2_grid():
+    inputs, record = read_grid(GRID)
+    return Router(*inputs), record
+
+
+def test_xor2_grid_is_the_reference_build(xor2_grid):
+    router, record = xor2_grid
+    assert record["resources"] > 1000 and record["blocked"]
+    differences = grid_differences(router, record)
+    assert not differences, "\n".join(differences[:20])
+
+
+def test_a_changed_conflict_set_is_reported(xor2_grid):
+    router, record = xor2_grid
+    conflicts = list(record["conflicts"])
+    size, digest = conflicts[100].split()
+    conflicts[100] = f"{int(size) + 1} {digest}"
+    differences = grid_differences(router, dict(record, conflicts=conflicts))
+    assert len(differences) == 1 and f"{sorted(router.blocked)[100]} conflicts" in differences[0]
+
+
+def test_a_resource_blocked_for_another_net_is_reported(xor2_grid):
+    router, record = xor2_grid
+    blocked = {nets: list(numbers) for nets, numbers in record["blocked"].items()}
+    first, second = [nets for nets in blocked if nets][:2]
+    blocked[second].append(blocked[first].pop())
+    assert len(grid_differences(router, dict(record, blocked=blocked))) == 2
+
+
+def test_a_missing_case_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_grid(tmp_path / "xor2_grid.json")
+
+
+def truncated(text):
+    return text[:len(text) // 2]
+
+
+def edited(change):
+    def edit(text):
+        data = json.loads(text)
+        change(data)
+        return json.dumps(data)
+    return edit
+
+
+GARBLED = {
+    "truncated": truncated,
+    "no_rules": edited(lambda data: data.pop("rules")),
+    "fixed_box_without_net": edited(lambda data: data["fixed"]["m1"][0].pop()),
+    "fixed_box_in_um": edited(lambda data: data["fixed"]["m1"][0].__setitem__(0, 0.5)),
+    "conflict_entry_dropped": edited(lambda data: data["conflicts"].pop()),
+    "conflicts_not_a_list": edited(lambda data: data.__setitem__("conflicts", "7156")),
+    "conflict_digest_cut": edited(lambda data: data["conflicts"].__setitem__(0, data["conflicts"][0][:-1])),
+    "blocked_past_the_last_resource": edited(lambda data: data["blocked"][""].append(data["resources"])),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(GARBLED))
+def test_a_garbled_case_fails(tmp_path, fault):
+    path = tmp_path / "xor2_grid.json"
+    path.write_text(GARBLED[fault](GRID.read_text()))
+    with pytest.raises(ValueError):
+        read_grid(path)

@@ -9,6 +9,7 @@ one net, minimum areas) is mended or judged later by the kit's DRC.
 """
 import heapq
 import math
+from bisect import bisect_left, bisect_right
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -58,23 +59,52 @@ class Shapes:
 
 
 class _Index:
-    """Boxes binned by x for near-neighbour queries."""
-    BIN = 1000
+    """Boxes grouped by their x extent, each group sorted by its lowest y."""
 
-    def __init__(self):
-        self.bins = defaultdict(list)
+    def __init__(self, entries):
+        groups = defaultdict(list)
+        for box, item in entries:
+            groups[box.x1, box.x2].append((box.y1, box.y2, item))
+        self.columns = []
+        for (x1, x2), rows in sorted(groups.items()):
+            rows.sort(key=lambda row: row[0])
+            lows = [y1 for y1, _, _ in rows]
+            items = [item for _, _, item in rows]
+            self.columns.append((x1, x2, lows, rows, items, max(y2 - y1 for y1, y2, _ in rows)))
+        self.lefts = [column[0] for column in self.columns]
+        self.widest = max((x2 - x1 for x1, x2, *_ in self.columns), default=0)
+        self.reached = {}
 
-    def add(self, box, item):
-        for b in range(box.x1 // self.BIN - 1, box.x2 // self.BIN + 2):
-            self.bins[b].append((box, item))
+    def _columns_near(self, x1, x2, reach):
+        """The columns closer than reach in x to the extent x1 to x2, each with the least gap in y (span)
+        that keeps its rows out of reach. The answer is kept, since most queries share a column's extent."""
+        key = (x1, x2, reach)
+        if key not in self.reached:
+            found = []
+            first = bisect_right(self.lefts, x1 - reach - self.widest)
+            last = bisect_left(self.lefts, x2 + reach)
+            for cx1, cx2, lows, rows, items, tallest in self.columns[first:last]:
+                dx = max(0, cx1 - x2, x1 - cx2)
+                if dx < reach:
+                    # dy * dy < reach * reach - dx * dx holds exactly where dy < span
+                    span = math.isqrt(reach * reach - dx * dx - 1) + 1
+                    found.append((span, lows, rows, items, tallest))
+            self.reached[key] = found
+        return self.reached[key]
 
     def near(self, box, reach):
-        seen = set()
-        for b in range((box.x1 - reach) // self.BIN, (box.x2 + reach) // self.BIN + 1):
-            for other, item in self.bins.get(b, ()):
-                if id(other) not in seen and box.dist(other) < reach:
-                    seen.add(id(other))
-                    yield other, item
+        """The items whose boxes come closer to box than reach."""
+        found = []
+        for span, lows, rows, items, tallest in self._columns_near(box.x1, box.x2, reach):
+            # Rows that start above floor and below box.y2 + span are all near, so only the rows that start
+            # lower are tested.
+            floor = box.y1 - span
+            start = bisect_right(lows, floor - tallest)
+            middle = bisect_right(lows, floor)
+            end = bisect_left(lows, box.y2 + span)
+            found.extend(item for _, y2, item in rows[start:middle] if y2 > floor)
+            found.extend(items[middle:end])
+        return found
 
 
 class Router:
@@ -98,7 +128,23 @@ class Router:
         ax, ay, bx, by = self.xs[i], self.ys[j], self.xs[ni], self.ys[nj]
         return [(layer, Box(min(ax, bx) - w, min(ay, by) - w, max(ax, bx) + w, max(ay, by) + w))]
 
+    def _moves(self, node):
+        """The steps out of a node in search order, each as (next node, resource, base cost)."""
+        layer, i, j = node
+        out = []
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            ni, nj = i + di, j + dj
+            if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
+                continue
+            res = (layer, min(i, ni), min(j, nj), max(i, ni), max(j, nj))
+            length = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
+            wrong = (layer == "m1" and dj == 0) or (layer == "m2" and di == 0)
+            out.append(((layer, ni, nj), res, length * (3 if wrong else 1)))
+        out.append((("m2" if layer == "m1" else "m1", i, j), ("via", i, j), 600))
+        return out
+
     def _build(self):
+        # Resources and their shapes
         self.res = []
         for i in range(len(self.xs)):
             for j in range(len(self.ys)):
@@ -108,30 +154,36 @@ class Router:
                         self.res.append((layer, i, j, i + 1, j))
                     if j + 1 < len(self.ys):
                         self.res.append((layer, i, j, i, j + 1))
-        fixed = {layer: _Index() for layer in ("m1", "m2", "v1")}
-        for layer in ("m1", "m2", "v1"):
+        self.shape = {res: self._shapes_of(res) for res in self.res}
+        self.moves = {(layer, i, j): self._moves((layer, i, j))
+                      for layer in ("m1", "m2") for i in range(len(self.xs)) for j in range(len(self.ys))}
+
+        # Shape index per layer
+        drawn = defaultdict(list)
+        for res, shapes in self.shape.items():
+            for layer, box in shapes:
+                drawn[layer].append((box, res))
+        index = {layer: _Index(entries) for layer, entries in drawn.items()}
+
+        # Nets of the fixed shapes near each resource
+        near_nets = defaultdict(set)
+        for layer, grid in index.items():
             for box, net in self.fixed.layer(layer):
-                fixed[layer].add(box, net)
-        index = {layer: _Index() for layer in ("m1", "m2", "v1")}
-        self.shape = {}
+                for res in grid.near(box, self.space[layer]):
+                    near_nets[res].add(net)
         self.blocked = {}   # resource -> nets it may still serve (None: any), from fixed shapes
         for res in self.res:
-            shapes = self._shapes_of(res)
-            self.shape[res] = shapes
-            allowed = None
-            for layer, box in shapes:
-                for _, net in fixed[layer].near(box, self.space[layer]):
-                    allowed = {net} if allowed is None else allowed & {net}
-                    if not allowed:
-                        break
-                index[layer].add(box, res)
-            self.blocked[res] = allowed
+            nets = near_nets.get(res)
+            if nets is not None and len(nets) > 1:
+                nets = set()
+            self.blocked[res] = nets
+
+        # Resources whose shapes come too close
         self.conflicts = {}
-        for res in self.res:
+        for res, shapes in self.shape.items():
             near = set()
-            for layer, box in self.shape[res]:
-                for _, other in index[layer].near(box, self.space[layer]):
-                    near.add(other)
+            for layer, box in shapes:
+                near.update(index[layer].near(box, self.space[layer]))
             self.conflicts[res] = near
 
     # -- search ------------------------------------------------------------------------------------------------
@@ -140,24 +192,33 @@ class Router:
         return allowed is None or allowed == {net}
 
     def _cost(self, res, net, base):
-        others = {n for r in self.conflicts[res] for n in self.used[r] if n != net}
-        return (base + self.hist[res]) * (1 + self.pres * len(others))
+        nets = self.nearby[res]
+        others = len(nets) - (net in nets)
+        return (base + self.hist[res]) * (1 + self.pres * others)
+
+    # A net taking or leaving res is counted at every resource in conflict with res, which relies on the
+    # conflicts being symmetric.
+    def _take(self, res, net):
+        if net not in self.used[res]:
+            self.used[res].add(net)
+            for other in self.conflicts[res]:
+                nets = self.nearby[other]
+                nets[net] = nets.get(net, 0) + 1
+
+    def _release(self, res, net):
+        if net in self.used[res]:
+            self.used[res].discard(net)
+            for other in self.conflicts[res]:
+                nets = self.nearby[other]
+                if nets[net] == 1:
+                    del nets[net]
+                else:
+                    nets[net] -= 1
 
     def _steps(self, node, net):
-        layer, i, j = node
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            ni, nj = i + di, j + dj
-            if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)):
-                continue
-            res = (layer, min(i, ni), min(j, nj), max(i, ni), max(j, nj))
-            if not self._usable(res, net):
-                continue
-            length = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
-            wrong = (layer == "m1" and dj == 0) or (layer == "m2" and di == 0)
-            yield (layer, ni, nj), res, self._cost(res, net, length * (3 if wrong else 1))
-        res = ("via", i, j)
-        if self._usable(res, net):
-            yield ("m2" if layer == "m1" else "m1", i, j), res, self._cost(res, net, 600)
+        for nxt, res, base in self.moves[node]:
+            if self._usable(res, net):
+                yield nxt, res, self._cost(res, net, base)
 
     def _search(self, sources, targets, net):
         dist = {s: 0 for s in sources}
@@ -217,6 +278,7 @@ class Router:
         if rounds < 1:
             raise RouteError(f"route_rounds is {rounds}; it must be a count of at least 1")
         self.used = defaultdict(set)
+        self.nearby = defaultdict(dict)   # resource -> net -> how many resources in conflict with it the net holds
         self.hist = defaultdict(int)
         self.pres = 0.5
         routes = {}
@@ -224,10 +286,10 @@ class Router:
         for round_no in range(1, rounds + 1):
             for net in order:
                 for res in routes.get(net, ()):
-                    self.used[res].discard(net)
+                    self._release(res, net)
                 routes[net] = self._route_net(net, terminals[net])
                 for res in routes[net]:
-                    self.used[res].add(net)
+                    self._take(res, net)
             clashes = self._clashes(routes)
             if not clashes:
                 self.rounds = round_no
@@ -242,9 +304,9 @@ class Router:
         out = set()
         for net, rs in routes.items():
             for res in rs:
-                for other in self.conflicts[res]:
-                    if any(n != net for n in self.used[other]):
-                        out.add(res)
+                nets = self.nearby[res]
+                if len(nets) > (net in nets):
+                    out.add(res)
         return out
 
     def shapes(self, routes):
