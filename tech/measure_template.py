@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Measure the SG13G2 standard-cell template from the kit and write tech/template.toml.
 
-Every number comes from a kit file: the sg13g2_stdcell GDS and LEF, the tech
-LEF, the KLayout layer properties and the DRC rule values. Nothing is retyped.
+Every number comes from a kit file: the sg13g2_stdcell GDS, LEF and CDL, the
+sg13g2_io GDS, the tech LEF, the KLayout layer properties and the DRC rule values.
+Nothing is retyped.
 
     python3 tech/measure_template.py [--out tech/template.toml] [--gds PATH]
-        [--lef PATH] [--tech-lef PATH] [--lyp PATH] [--rules PATH]
+        [--lef PATH] [--tech-lef PATH] [--lyp PATH] [--rules PATH] [--cdl PATH]
+        [--thick-gds PATH]
 """
 import argparse
 import json
@@ -26,7 +28,10 @@ KIT_FILES = {
     "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
     "lyp": "libs.tech/klayout/tech/sg13g2.lyp",
     "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    "cdl": "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
+    "thick_gds": "libs.ref/sg13g2_io/gds/sg13g2_io.gds",
 }
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 # Kit layer names (.lyp "name.purpose") the template uses.
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
           "Metal1.pin", "Metal1.text", "Via1.drawing", "Metal2.drawing",
@@ -70,7 +75,7 @@ def read_rules(path):
     except (json.JSONDecodeError, KeyError, TypeError):
         raise Fail(f"{path}: not a DRC rule value file (no drc_rules table)")
     for key in ("grid", "TGO_a", "TGO_b", "TGO_c", "TGO_d", "TGO_e", "TGO_f",
-                "NW_c1", "Gat_a3", "Gat_a4"):
+                "NW_c1", "Gat_a3", "Gat_a4", "Gat_b", "Gat_b1", "Cnt_a", "Cnt_f"):
         need(isinstance(rules.get(key), (int, float)), path, f"no rule value {key}")
     return rules
 
@@ -99,16 +104,64 @@ def read_tracks(tech_lef):
     return tracks
 
 
-def read_gds(gds):
+def read_gds(gds, cells=(REF_CELL,) + CHECK_CELLS):
     need(Path(gds).is_file(), gds, "file not found")
     ly = db.Layout()
     try:
         ly.read(str(gds))
     except RuntimeError as e:
         raise Fail(f"{gds}: not a readable GDS ({str(e).splitlines()[0]})")
-    for name in (REF_CELL,) + CHECK_CELLS:
+    for name in cells:
         need(ly.has_cell(name), gds, f"no cell {name}")
     return ly
+
+
+def read_sizes(lef):
+    """Cell name -> (width, height) in um of every MACRO of the cell LEF."""
+    sizes = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\b", read_text(lef), re.M | re.S):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2), re.M)
+        need(size, lef, f"MACRO {m.group(1)} has no SIZE")
+        sizes[m.group(1)] = (float(size.group(1)), float(size.group(2)))
+    need(sizes, lef, "no MACRO with a SIZE")
+    return sizes
+
+
+def read_cdl(cdl):
+    """Cell name -> transistor count of every .SUBCKT of the kit CDL."""
+    cells, cell = {}, None
+    for no, raw in enumerate(read_text(cdl).splitlines(), 1):
+        where, words = f"{cdl}:{no}", raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            need(cell is None, where, "a .SUBCKT inside another")
+            need(len(words) >= 2, where, ".SUBCKT without a name")
+            cell = words[1]
+            need(cell not in cells, where, f"a second .SUBCKT {cell}")
+            cells[cell] = 0
+        elif head == ".ENDS":
+            need(cell is not None, where, ".ENDS outside a .SUBCKT")
+            cell = None
+        elif head[0] in "MD" and cell is not None:
+            nodes = 6 if head[0] == "M" else 4
+            params = [w.split("=", 1) for w in words[nodes:]]
+            need(len(words) > nodes and "=" not in "".join(words[:nodes])
+                 and all(len(kv) == 2 and all(kv) for kv in params), where,
+                 f"cannot read device line '{raw.strip()}'")
+            need(head[0] == "D" or words[5] in KIT_MOS, where, f"unknown transistor model {words[5]}")
+            mult = dict(params).get("m", "1")
+            need(mult.isdigit() and int(mult) > 0, where, f"multiplier m={mult} is not a count")
+            # A transistor counts m times and not once per finger (ng), to match how the
+            # project's own CDLs count devices.
+            if head[0] == "M":
+                cells[cell] += int(mult)
+        else:
+            raise Fail(f"{where}: cannot read '{raw.strip()}'")
+    need(cell is None, cdl, f".SUBCKT {cell} has no .ENDS")
+    need(cells, cdl, "no .SUBCKT")
+    return cells
 
 
 def region(ly, cell, layers, name):
@@ -320,13 +373,185 @@ def thick_oxide(rules, t, site_w, act_side, gate_side, dbu):
     }
 
 
+# GATE PITCHES
+
+def boxes_region(boxes):
+    """A region that keeps every box as given, so a filtered box can be found again."""
+    r = db.Region()
+    r.merged_semantics = False
+    for b in boxes:
+        r.insert(b)
+    return r
+
+
+def piece_of(pieces, box):
+    """Index of the merged Activ piece holding a gate box."""
+    centre = box.center()
+    for i, piece in pieces.get((centre.x // 10000, centre.y // 10000), ()):
+        if piece.inside(centre):
+            return i
+    raise Fail(f"gate at {box} lies on no Activ")
+
+
+def gate_pairs(act, gat, cont, tgo, thick):
+    """Neighbouring gates (GatPoly over Activ) on one merged Activ that run along y and
+    overlap in y, with thin or thick oxide. Yields (gap, twice the pitch, lengths, contacted)
+    in database units."""
+    gates = act & gat
+    oxide = {p.bbox() for p in (gates.inside(tgo) if thick else gates.outside(tgo)).each()}
+    if not oxide:
+        return
+
+    # Activ pieces by 10 um bins
+    pieces = {}
+    for i, piece in enumerate(act.each()):
+        b = piece.bbox()
+        for bx in range(b.left // 10000, b.right // 10000 + 1):
+            for by in range(b.bottom // 10000, b.top // 10000 + 1):
+                pieces.setdefault((bx, by), []).append((i, piece))
+    by_piece = {}
+    for g in (p.bbox() for p in gates.each()):
+        by_piece.setdefault(piece_of(pieces, g), []).append(g)
+
+    # gates with source or drain left or right of them
+    strips = {}
+    for g in oxide:
+        strips[db.Box(g.left - 1, g.bottom, g.left, g.top)] = g
+        strips[db.Box(g.right, g.bottom, g.right + 1, g.top)] = g
+    along_y = {strips[p.bbox()] for p in boxes_region(strips).overlapping(act - gat).each()}
+
+    # neighbours overlapping in y
+    between = {}
+    for row in by_piece.values():
+        row.sort(key=lambda b: (b.left, b.bottom))
+        for i, left in enumerate(row):
+            if left not in along_y:
+                continue
+            for j in range(i + 1, len(row)):
+                right = row[j]
+                low, high = max(left.bottom, right.bottom), min(left.top, right.top)
+                if right not in along_y or right.left <= left.right or low >= high:
+                    continue
+                box = db.Box(left.right, low, right.left, high)
+                if not any(g.overlaps(box) for g in row[i + 1:j]):
+                    between.setdefault(box, []).append((left, right))
+    region = boxes_region(between)
+    on_activ = {p.bbox() for p in region.overlapping(act).each()}
+    contacted = {p.bbox() for p in region.overlapping(cont & act).each()}
+    for box in on_activ:
+        for left, right in between[box]:
+            yield (right.left - left.right, right.left + right.right - left.left - left.right,
+                   (left.width(), right.width()), box in contacted)
+
+
+def cell_pairs(ly, layers, thick):
+    """Gate pairs of every cell that draws GatPoly itself, its subcells included, each with
+    its cell name and its hierarchy depth."""
+    names = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "ThickGateOx.drawing")
+    for cell in ly.each_cell():
+        # A cell that only places others is skipped. The io pads and the gallery flatten to
+        # thousands of gates, took a minute, and showed no gap their subcells lack.
+        if cell.shapes(ly.layer(*layers["GatPoly.drawing"])).is_empty():
+            continue
+        act, gat, cont, tgo = (region(ly, cell, layers, n) for n in names)
+        gates = act & gat
+        if gates.is_empty():
+            continue
+        for g in gates.each():
+            need(g.is_box(), cell.name, f"gate at {g.bbox()} is not a rectangle")
+        need((gates - gates.inside(tgo) - gates.outside(tgo)).is_empty(), cell.name,
+             "a gate lies partly under ThickGateOx")
+
+        # gates along y, then gates along x mirrored onto y
+        for flip in (db.Trans(), db.Trans(db.Trans.M45)):
+            for pair in gate_pairs(*(r.transformed(flip) for r in (act, gat, cont, tgo)), thick):
+                yield pair + (cell.hierarchy_levels(), cell.name)
+
+
+def least(pairs, contacted, key):
+    """The pair of least key, the lowest cell and then the first name breaking a tie."""
+    found = [p for p in pairs if p[3] == contacted]
+    return min(found, key=lambda p: (key(p), p[4], p[5], p[2])) if found else None
+
+
+def thin_pitches(ly, layers, rules, gds):
+    """Least thin-oxide gate pitches of the kit cells, with and without a Cont between the
+    gates, checked against the rule pitches, in nm."""
+    nm = {k: round(v * 1000) for k, v in rules.items() if isinstance(v, (int, float))}
+    u = lambda v: round(v * ly.dbu * 1000)
+    pairs = list(cell_pairs(ly, layers, thick=False))
+    out = {}
+    for contacted, word, rule, formula in (
+            (True, "contacted", nm["Cnt_a"] + 2 * nm["Cnt_f"], "Cnt.a + 2*Cnt.f + L"),
+            (False, "uncontacted", nm["Gat_b"], "Gat.b + L")):
+        pitch = least(pairs, contacted, lambda p: p[1])
+        need(pitch, gds, f"no two thin-oxide gates on one Activ {'with' if contacted else 'without'} "
+             "a Cont between them")
+        gap = least(pairs, contacted, lambda p: p[0])
+        lengths = {u(v) for v in pitch[2]}
+        need(len(lengths) == 1, pitch[5], f"the gates of the least {word} pitch differ in length")
+        length, measured = lengths.pop(), u(pitch[1]) / 2
+        need(measured >= rule + length, gds,
+             f"{word} gate pitch {fmt(measured / 1000)} in {pitch[5]} is below the rule "
+             f"{formula} = {fmt((rule + length) / 1000)} (L {fmt(length / 1000)})")
+        out[word] = dict(pitch=measured, length=length, cell=pitch[5], gap=u(gap[0]),
+                         rule=rule + length, formula=formula)
+    need(out["contacted"]["length"] == out["uncontacted"]["length"], gds,
+         "the least contacted and uncontacted pitches differ in gate length")
+    return out
+
+
+def thick_gaps(ly, layers, rules, gds):
+    """Least gate edge to gate edge gaps of thick-oxide gates in the kit's other cells, in nm;
+    where no cell shows one, the rule minimum (SG13G2 Layout Rules, sections 5.8 and 5.14)."""
+    nm = {k: round(v * 1000) for k, v in rules.items() if isinstance(v, (int, float))}
+    u = lambda v: round(v * ly.dbu * 1000)
+    library = Path(gds).stem
+    pairs = list(cell_pairs(ly, layers, thick=True))
+    out = {"library": library}
+    for contacted, word, rule, formula, sections in (
+            (True, "contacted", max(nm["Cnt_a"] + 2 * nm["Cnt_f"], nm["Gat_b1"]),
+             "max(Cnt.a + 2*Cnt.f, Gat.b1)", "sections 5.8 and 5.14"),
+            (False, "uncontacted", max(nm["Gat_b"], nm["Gat_b1"]), "max(Gat.b, Gat.b1)",
+             "section 5.8")):
+        gap = least(pairs, contacted, lambda p: p[0])
+        if gap is None:
+            out[word] = dict(gap=rule, source=f"rule: {formula} = {fmt(rule / 1000)}, "
+                                              f"SG13G2 Layout Rules, {sections}")
+            continue
+        need(u(gap[0]) >= rule, gds, f"{word} thick-oxide gate gap {fmt(u(gap[0]) / 1000)} in "
+             f"{gap[5]} is below the rule {formula} = {fmt(rule / 1000)}")
+        out[word] = dict(gap=u(gap[0]), source=f"measured in {gap[5]} of {library}",
+                         lengths=sorted(u(v) for v in gap[2]), cell=gap[5])
+    return out
+
+
+# KIT DENSITY
+
+def kit_density(devices, sizes, cdl, lef, floor=10):
+    """Mean LEF area per transistor over the kit cells of at least floor transistors, and
+    over every cell that has one."""
+    missing = sorted(set(devices) - set(sizes))
+    need(not missing, lef, f"no MACRO for {', '.join(missing)} of the CDL")
+    extra = sorted(set(sizes) - set(devices))
+    need(not extra, cdl, f"no .SUBCKT for {', '.join(extra)} of the LEF")
+    out = {}
+    for name, low in (("main", floor), ("all", 1)):
+        ratios = [sizes[c][0] * sizes[c][1] / n for c, n in sorted(devices.items()) if n >= low]
+        need(ratios, cdl, f"no cell of {low} transistors or more")
+        out[name] = dict(mean=sum(ratios) / len(ratios), min_devices=low, cells=len(ratios))
+    out["empty"] = sorted(c for c, n in devices.items() if n == 0)
+    return out
+
+
 def fmt(v):
     """A length in um rounded to 0.001, as a TOML float."""
     s = f"{round(v, 3) + 0.0:.3f}".rstrip("0")
     return s + "0" if s.endswith(".") else s
 
 
-def write_toml(out, sources, layers, site, tracks, t, checked, psd_other, cells, tgo, dbu):
+def write_toml(out, sources, layers, site, tracks, t, checked, psd_other, cells, tgo, dbu,
+               thin, thick, density):
     um = lambda v: fmt(v * dbu)
     pair = lambda a, b: f"[{um(a)}, {um(b)}]"
     box, (bot, top) = t["box"], t["strips"]
@@ -381,6 +606,41 @@ def write_toml(out, sources, layers, site, tracks, t, checked, psd_other, cells,
             lines.append(f"Activ_y = [{lo}, {hi}]")
         if "note" in e:
             lines.append(f'note = "{e["note"]}"')
+
+    # gate pitches
+    c, n = thin["contacted"], thin["uncontacted"]
+    lines += ["", "# Least gate pitches of the kit cells (gate centre to gate centre on one Activ), with and",
+              "# without a Cont between the gates, checked against "
+              f"{c['formula']} = {fmt(c['rule'] / 1000)} and {n['formula']} = {fmt(n['rule'] / 1000)}.",
+              "[gate_pitch.thin]", f"contacted = {fmt(c['pitch'] / 1000)}",
+              f"uncontacted = {fmt(n['pitch'] / 1000)}", f"length = {fmt(c['length'] / 1000)}",
+              f'contacted_cell = "{c["cell"]}"', f'uncontacted_cell = "{n["cell"]}"',
+              f"contacted_gap = {fmt(c['gap'] / 1000)}", f"uncontacted_gap = {fmt(n['gap'] / 1000)}",
+              "", "# Gate edge to gate edge. A chain's pitch adds the devices' own L.",
+              "[gate_pitch.thick]"]
+    for word in ("contacted", "uncontacted"):
+        lines.append(f"{word}_gap = {fmt(thick[word]['gap'] / 1000)}")
+    lines.append("source = { " + ", ".join(f'{w} = "{thick[w]["source"]}"'
+                                           for w in ("contacted", "uncontacted")) + " }")
+    for word in ("contacted", "uncontacted"):
+        e = thick[word]
+        if "cell" in e:
+            lengths = " and ".join(dict.fromkeys(fmt(v / 1000) for v in e["lengths"]))
+            lines.append(f"# The {word} gap lies between gates of L {lengths} in {e['cell']}.")
+        else:
+            lines.append(f"# No {thick['library']} cell has two thick-oxide gates on one Activ "
+                         f"{'with' if word == 'contacted' else 'without'} a Cont between them.")
+
+    # kit density
+    lines += ["", "# Mean over the sg13g2_stdcell cells of LEF area per CDL transistor (each m counted,",
+              "# fingers not)"]
+    for name, title in (("main", "[kit_density]"), ("all", "[kit_density.all]")):
+        e = density[name]
+        lines += [title, f"mean_area_per_device_um2 = {fmt(e['mean'])}",
+                  f"min_devices = {e['min_devices']}", f"cells = {e['cells']}"]
+        if name == "main":
+            lines.append("")
+    lines.append("# These cells hold no transistor and are left out: " + ", ".join(density["empty"]))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
@@ -417,12 +677,15 @@ def main(argv=None):
                 psd_other[name] = other["psd_overhang"]
         act_side, gate_side, cells = kit_side_distances(ly, layers, site[1])
         tgo = thick_oxide(rules, ref, site[1], act_side, gate_side, ly.dbu)
+        thin = thin_pitches(ly, layers, rules, a.gds)
+        thick = thick_gaps(read_gds(a.thick_gds, ()), layers, rules, a.thick_gds)
+        density = kit_density(read_cdl(a.cdl), read_sizes(a.lef), a.cdl, a.lef)
     except Fail as e:
         sys.exit(f"measure_template: {e}")
     sources = [f"$PDK_ROOT/ihp-sg13g2/{rel}" if getattr(a, key) == str(kit / rel)
                else getattr(a, key) for key, rel in KIT_FILES.items()]
     write_toml(a.out, sources, layers, site, tracks, ref, (REF_CELL,) + CHECK_CELLS,
-               psd_other, cells, tgo, ly.dbu)
+               psd_other, cells, tgo, ly.dbu, thin, thick, density)
 
 
 if __name__ == "__main__":
