@@ -17,13 +17,18 @@
                                          figures, the loop's summary of them and their tables there
     python3 -m yacrdl.cli compare OLD NEW
                                          every figure of two summary.json files, largest change first
+    python3 -m yacrdl.cli split CELL NETLIST [DIR]
+                                         the charge per evaluation that each node of CELL takes on
+                                         NETLIST, by branch and as capacitance times swing, at typ and
+                                         the shortest claimed CK phases; DIR defaults to
+                                         build/split/PARENT-STEM
 """
 import json
 import sys
 import tomllib
 from pathlib import Path
 
-from yacrdl import bench, chain, lef, loop, netlist, report, sim, template
+from yacrdl import bench, chain, lef, loop, netlist, report, sim, split, template
 from yacrdl.layout import fallback
 
 STEPS = {}
@@ -201,6 +206,17 @@ def compare(old, new):
     for name, x, y, change in report.figure_changes(*summaries):
         print(f"| {name} | {report.num(x, 6)} | {report.num(y, 6)} | "
               f"{'' if change is None else f'{100 * change:.3f}'} |")
+
+
+@step
+def split_(cell, path, folder=""):
+    try:
+        print(split.run(cell, path, folder), end="")
+    except split.SplitError as e:
+        raise StepError(str(e))
+
+
+STEPS["split"] = STEPS.pop("split_")
 
 
 def main(argv=None):
