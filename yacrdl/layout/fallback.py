@@ -18,6 +18,8 @@ from yacrdl import netlist, template
 from yacrdl.layout.route import Box, Router, Rules, Shapes, RouteError, around
 
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# Tries of a layout in which the contact columns that its routes left short of M1.d are drawn long enough
+LONG_TRIES = 3
 Y_STEP = 130   # nm between the router's rows: a third of a Metal2 pitch, so tracks can land on either side
 
 
@@ -50,6 +52,16 @@ class Placed:
     row: str        # "n" or "p"
 
 
+@dataclass
+class Column:
+    x: int
+    net: str
+    contacted: bool
+    low: int        # Activ bottom and the top the column's contacts may use
+    high: int
+    row: str
+
+
 class Generator:
     def __init__(self, cell, placement, tpl, rules):
         self.cell, self.placement, self.t, self.k = cell, placement, tpl, rules
@@ -57,8 +69,9 @@ class Generator:
         self.fixed = []   # (layer, Box) drawn as they are
         self.terms = {}   # net -> list of terminals, each a list of (layer, x, y)
         self.rounds = int(placement.get("route_rounds", 1))
+        self.long = set()  # (row, x) of the contact columns drawn to M1.d on their own
 
-    # -- placement -------------------------------------------------------------------------------------------
+    # PLACEMENT
     def rows(self):
         names = {d.name: d for d in self.cell.devices}
         # Devices that a sized CDL may leave out (a group whose option is none)
@@ -102,9 +115,21 @@ class Generator:
                 raise LayoutError(f"the generator cannot place {d.name}: W {d.w} um leaves no room for a contact")
         return rows
 
-    @staticmethod
-    def _shares(a, b):
-        return a.w == b.w and a.l == b.l and a.model == b.model and bool({a.d, a.s} & {b.d, b.s})
+    def _shares(self, a, b):
+        """One diffusion can hold a and b side by side: same model and a common net. Unequal widths share
+        it through a notch unless the rules leave no room for one."""
+        if a.model != b.model or not {a.d, a.s} & {b.d, b.s}:
+            return False
+        return a.w == b.w or self.notch_fits(a.hv)
+
+    def notch_fits(self, hv):
+        # The step keeps Act.c from the wider gate and Gat.d from the narrower one's poly.
+        return self.gaps(hv)[0] >= self.k["Act_c"] + self.k["Gat_d"]
+
+    def gaps(self, hv):
+        """Gate edge to gate edge with a contact between and without one, in nm."""
+        pitch = self.t["gate_gap"]["thick" if hv else "thin"]
+        return pitch["contacted"], pitch["uncontacted"]
 
     def joins(self, chain):
         """Whether one diffusion can hold the chain as orient() turns it: each device's left net is its
@@ -126,22 +151,33 @@ class Generator:
             out.append((left, right))
         return out
 
-    # -- drawing ---------------------------------------------------------------------------------------------
-    def half_pitch(self, dev):
-        # Contact and gate columns are routing columns too, so they keep column_pitch apart (rounded to 5 nm).
-        least = self.k["Cnt_a"] // 2 + self.k["Cnt_f"] + nm(dev.l) // 2
-        return -(-max(least, column_pitch(self.k)) // 5) * 5
+    def internal(self, net):
+        """A net that lives on one diffusion column between two devices: no port, no gate, and exactly two
+        source or drain ends in the cell. It needs no contact."""
+        if net in self.cell.ports:
+            return False
+        ends = sum((d.d == net) + (d.s == net) for d in self.cell.devices)
+        return ends == 2 and not any(d.g == net for d in self.cell.devices)
 
+    # DRAWING
     def row_limits(self, kind, hv):
         return row_limits(self.t, self.k, kind, hv)
+
+    def row_hv(self, kind):
+        return any(d.hv for d in self.cell.devices if d.kind == kind)
+
+    def _ybounds(self, kind, dev):
+        y1, _ = self.row_limits(kind, self.row_hv(kind))
+        return y1, y1 + nm(dev.w)
 
     def draw(self):
         rows = self.rows()
         k = self.k
         end = k["Cnt_a"] // 2 + k["Cnt_c"]            # Activ beyond the outer contact centre
-        x0 = {"n": 0, "p": 0}
-        placed = {"n": [], "p": []}
-        contacts = {"n": [], "p": []}                   # (x, net, chain width)
+        extent = {"n": 0, "p": 0}
+        self.placed = {"n": [], "p": []}
+        self.columns = {"n": [], "p": []}
+        self.strips = {"n": [], "p": []}
         self.hv_chains = []
         for kind, chains in rows.items():
             x, prev = None, None
@@ -152,96 +188,147 @@ class Generator:
                 else:
                     # Activ to Activ: Act.b, or across a ThickGateOx edge TGO.a + TGO.b.
                     x += (k["Act_b"] if hv == prev else k["TGO_a"] + k["TGO_b"]) + 2 * end
-                nets = self.orient(chain)
-                xs = [x]
-                for dev, (left, right) in zip(chain, nets):
-                    hp = self.half_pitch(dev)
-                    placed[kind].append(Placed(dev, left, right, xs[-1] + hp, kind))
-                    xs.append(xs[-1] + 2 * hp)
-                col_nets = [nets[0][0]] + [r for _, r in nets]
-                for cx, net in zip(xs, col_nets):
-                    contacts[kind].append((cx, net, nm(chain[0].w)))
-                self._activ(kind, chain, xs[0] - end, xs[-1] + end)
-                if hv:
-                    self.hv_chains.append((xs[0] - end, xs[-1] + end))
-                x, prev = xs[-1], hv
-            x0[kind] = x + end + self._edge_gap(prev)
+                x = self._chain(kind, chain, x, end)
+                prev = hv
+            extent[kind] = x + end + self._edge_gap(prev)
         site = self.t["site_width"]
-        width = -(-max(x0.values()) // site) * site
-        self.width = width
-        self._row_template(width)
+        self.width = -(-max(extent.values()) // site) * site
+        self._row_template(self.width)
+        self.pads()
         for kind in ("n", "p"):
-            for p in placed[kind]:
+            for p in self.placed[kind]:
                 self._gate(p)
-            for cx, net, w in contacts[kind]:
-                self._contact_column(kind, cx, net, w)
-        self._tgo(placed["p"], width)
-        return width
+            for col in self.columns[kind]:
+                if col.contacted:
+                    self._contact_column(kind, col)
+        self._tgo(self.placed["p"], self.width)
+        return self.width
 
-    def _activ(self, kind, chain, x1, x2):
+    def _chain(self, kind, chain, x, end):
+        """Place one diffusion chain from its first contact column at x; returns its last column's x."""
+        k = self.k
+        hv = chain[0].hv
+        contacted_gap, uncontacted_gap = self.gaps(hv)
+        contacted_gap += getattr(self, "spread", 0)
+        y1 = self.row_limits(kind, self.row_hv(kind))[0]
+        nets = self.orient(chain)
+        col_nets = [nets[0][0]] + [right for _, right in nets]
+        contacted = [True] + [not self.internal(n) for n in col_nets[1:-1]] + [True]
+        widths = [nm(d.w) for d in chain]
+        cols = [x]
+        edges = []
+        for i, dev in enumerate(chain):
+            w_left = widths[i - 1] if i else widths[i]
+            gap = self._gap(contacted[i], contacted_gap, uncontacted_gap, w_left != widths[i])
+            left = cols[-1] + (gap - gap // 2 if i else contacted_gap // 2)
+            right = left + nm(dev.l)
+            self.placed[kind].append(Placed(dev, nets[i][0], nets[i][1], left + nm(dev.l) // 2, kind))
+            edges.append((left, right))
+            if i + 1 < len(chain):
+                gap = self._gap(contacted[i + 1], contacted_gap, uncontacted_gap, widths[i + 1] != widths[i])
+                cols.append(right + gap // 2)
+            else:
+                cols.append(right + contacted_gap // 2)
+        # Activ: each device from its step to the next; a step sits Act.c from the wider gate
+        steps = [cols[0] - end]
+        for i in range(1, len(chain)):
+            if widths[i] == widths[i - 1]:
+                steps.append(cols[i])
+            elif widths[i] > widths[i - 1]:
+                steps.append(edges[i][0] - k["Act_c"])
+            else:
+                steps.append(edges[i - 1][1] + k["Act_c"])
+        steps.append(cols[-1] + end)
+        for i, dev in enumerate(chain):
+            self._activ(kind, dev, steps[i], steps[i + 1])
+        for i, (cx, net) in enumerate(zip(cols, col_nets)):
+            near = [widths[j] for j in (i - 1, i) if 0 <= j < len(chain)]
+            self.columns[kind].append(Column(cx, net, contacted[i], y1, y1 + min(near), kind))
+        if hv:
+            self.hv_chains.append((steps[0], steps[-1]))
+        return cols[-1]
+
+    def _gap(self, contacted, contacted_gap, uncontacted_gap, unequal):
+        if contacted:
+            return contacted_gap
+        if unequal:
+            # Without a contact the step needs Act.c from one gate and Gat.d from the other.
+            return max(uncontacted_gap, self.k["Act_c"] + self.k["Gat_d"])
+        return uncontacted_gap
+
+    def _activ(self, kind, dev, x1, x2):
         y1, ymax = self.row_limits(kind, self.row_hv(kind))
-        w = nm(chain[0].w)
+        w = nm(dev.w)
         if y1 + w > ymax:
-            raise LayoutError(f"the generator cannot place {chain[0].name}: W {chain[0].w} um is over the "
+            raise LayoutError(f"the generator cannot place {dev.name}: W {dev.w} um is over the "
                               f"{(ymax - y1) / 1000:.3f} um the row allows")
         self.fixed.append(("Activ", Box(x1, y1, x2, y1 + w)))
         if kind == "p":
-            self.fixed.append(("pSD", Box(x1 - self.k["pSD_c"], y1 - self.k["pSD_c"],
-                                          x2 + self.k["pSD_c"], y1 + w + self.k["pSD_c"])))
-
-    def row_hv(self, kind):
-        return any(d.hv for d in self.cell.devices if d.kind == kind)
-
-    def _ybounds(self, kind, dev):
-        y1, _ = self.row_limits(kind, self.row_hv(kind))
-        return y1, y1 + nm(dev.w)
+            c = self.k["pSD_c"]
+            self.fixed.append(("pSD", Box(x1 - c, y1 - c, x2 + c, y1 + w + c)))
 
     def _gate(self, p):
         k = self.k
         y1, y2 = self._ybounds(p.row, p.dev)
-        hl = nm(p.dev.l) // 2
+        l = nm(p.dev.l)
+        hl = l // 2
         pad = k["Cnt_a"] // 2 + k["Cnt_d"]
-        # Gate contacts sit above the Activ in both rows: the NMOS ones in the channel, the PMOS ones
-        # between the PMOS row and the VDD rail.
-        yc = self.gate_y[p.row]
-        poly = Box(p.xg - hl, y1 - k["Gat_c"], p.xg + hl, yc + pad)
+        yc, xc = self.gate_contact(p)
+        if yc > y2:
+            poly = Box(p.xg - hl, y1 - k["Gat_c"], p.xg + hl, yc + pad)
+        else:
+            poly = Box(p.xg - hl, yc - pad, p.xg + hl, y2 + k["Gat_c"])
         self.fixed.append(("GatPoly", poly))
-        self.fixed.append(("GatPoly", around(p.xg, yc, max(pad, hl), pad)))
-        self.fixed.append(("Cont", around(p.xg, yc, k["Cnt_a"] // 2, k["Cnt_a"] // 2)))
-        # The gate's Metal1 is one via pad wide and tall enough for M1.d on its own.
-        w = self.rules.m1_pad[0]
-        h = max(self.rules.m1_pad[1], min_height(self.k, w))
-        m1 = around(p.xg, yc, w // 2, h // 2)
+        self.fixed.append(("GatPoly", Box(min(p.xg - hl, xc - pad), yc - pad, max(p.xg + hl, xc + pad), yc + pad)))
+        self.fixed.append(("Cont", around(xc, yc, k["Cnt_a"] // 2, k["Cnt_a"] // 2)))
+        # The routes that reach it bring the pad's Metal1 to its least area (M1.d); the kit's DRC checks it.
+        m1 = around(xc, yc, k["Cnt_a"] // 2, pad_half(k))
         self.shapes.m1.append((m1, p.dev.g))
-        self.terms.setdefault(p.dev.g, []).append([("m1", p.xg, yc)])
-        self.xs.add(p.xg)
+        self.terms.setdefault(p.dev.g, []).append([("m1", xc, yc)])
+        self.xs.add(xc)
         self.ys.add(yc)
 
-    def _contact_column(self, kind, cx, net, w):
+    def gate_contact(self, p):
+        x, y = self.pad[p.dev.name]
+        return y, x
+
+    def _contact_column(self, kind, col):
         k = self.k
-        y1, _ = self.row_limits(kind, self.row_hv(kind))
+        w = col.high - col.low
         n = max(1, (w - 2 * k["Cnt_c"] + k["Cnt_b"]) // (k["Cnt_a"] + k["Cnt_b"]))
         span = n * k["Cnt_a"] + (n - 1) * k["Cnt_b"]
-        cy0 = y1 + (w - span) // 2
+        cy0 = col.low + (w - span) // 2
         ys = []
         for i in range(n):
             cy = cy0 + i * (k["Cnt_a"] + k["Cnt_b"]) + k["Cnt_a"] // 2
-            self.fixed.append(("Cont", around(cx, cy, k["Cnt_a"] // 2, k["Cnt_a"] // 2)))
+            self.fixed.append(("Cont", around(col.x, cy, k["Cnt_a"] // 2, k["Cnt_a"] // 2)))
             ys.append(cy)
-        # Metal1 over the column: one routing wire wide, M1.c1 beyond the contacts, and tall enough for M1.d.
-        hw = self.rules.m1_width // 2
-        h = max(span + 2 * k["M1_c1"], min_height(k, self.rules.m1_width))
+        # Metal1 over the column, M1.c1 beyond the contacts. A column that the routes left short of M1.d
+        # in an earlier try is drawn a via pad wide and long enough, running on towards its rail first
+        # (NMOS down to the VSS rail's M1.e, PMOS up to M1.b below the gate contacts) and then away.
+        long = (kind, col.x) in self.long
+        hw = self.rules.m1_pad[0] // 2 if long else k["Cnt_a"] // 2
+        h = span + 2 * k["M1_c1"]
         mid = cy0 + span // 2
-        strip = Box(cx - hw, mid - h // 2, cx + hw, mid + h - h // 2)
+        strip = Box(col.x - hw, mid - h // 2, col.x + hw, mid + h - h // 2)
         rails = self.t["rails"]
-        if net == "VSS":
+        tall = min_height(k, 2 * hw)
+        if long and strip.y2 - strip.y1 < tall:
+            if kind == "n":
+                y1 = max(rails["VSS"][1] + k["M1_e"], strip.y2 - tall)
+                strip = Box(strip.x1, min(strip.y1, y1), strip.x2, max(strip.y2, y1 + tall))
+            else:
+                y2 = min(self.gate_y["p_above"] - pad_half(k) - k["M1_b"], strip.y1 + tall)
+                strip = Box(strip.x1, min(strip.y1, y2 - tall), strip.x2, max(strip.y2, y2))
+        if col.net == "VSS":
             strip = Box(strip.x1, rails["VSS"][0], strip.x2, strip.y2)
-        elif net == "VDD":
+        elif col.net == "VDD":
             strip = Box(strip.x1, strip.y1, strip.x2, rails["VDD"][1])
-        self.shapes.m1.append((strip, net))
-        if net not in ("VDD", "VSS"):
-            self.terms.setdefault(net, []).append([("m1", cx, y) for y in ys])
-            self.xs.add(cx)
+        self.shapes.m1.append((strip, col.net))
+        self.strips[kind].append((strip, col.net))
+        if col.net not in ("VDD", "VSS"):
+            self.terms.setdefault(col.net, []).append([("m1", col.x, y) for y in ys])
+            self.xs.add(col.x)
             self.ys.update(ys)
 
     def _row_template(self, width):
@@ -276,7 +363,8 @@ class Generator:
         hv = [p for p in pplaced if p.dev.hv]
         if not hv:
             return
-        y1, y2 = self._ybounds("p", hv[0].dev)
+        y1 = self.row_limits("p", True)[0]
+        y2 = y1 + max(nm(p.dev.w) for p in hv)
         boxes = []
         for x1, x2 in self.hv_chains:
             x1 = max(self.t["tgo_edge_in"], x1 - self.k["TGO_a"])
@@ -295,16 +383,80 @@ class Generator:
             self.fixed.append(("ThickGateOx", Box(x1, y1 - self.k["TGO_c"], x2, y2 + self.k["TGO_c"])))
 
 
+    # GATE CONTACTS
+    def pads(self):
+        """Gate contact (x, y) of every placed device, in self.pad. Each row's contacts sit in one line,
+        NMOS above the row in the channel and PMOS above the row under the VDD rail. A contact may move
+        along its gate (a long gate) or on a GatPoly jog (a short one), to keep GatPoly.b from its
+        neighbours' and Metal1.b from a VDD column that runs up past it; a PMOS gate that finds no place
+        takes its contact below the row."""
+        self.pad = {}
+        for kind in ("n", "p"):
+            placed = sorted(self.placed[kind], key=lambda p: p.xg)
+            vdd = [c.x for c in self.columns[kind] if c.net == "VDD" and c.contacted] if kind == "p" else []
+            got = self._line(placed, vdd)
+            for p in placed:
+                if p.dev.name in got:
+                    self.pad[p.dev.name] = (got[p.dev.name], self.gate_y["n" if kind == "n" else "p_above"])
+                elif kind == "p":
+                    self.pad[p.dev.name] = (p.xg, self.gate_y["p_below"])
+                else:
+                    raise LayoutError(f"the generator cannot place the gate contact of {p.dev.name}: no room "
+                                      f"beside its neighbours' (GatPoly.b)")
+
+    def _line(self, placed, vdd):
+        """Contact x of each gate in one line, as near its gate as the neighbours allow: a backward pass keeps
+        the places that leave the gates to the right a place, a forward pass takes the nearest of them."""
+        k = self.k
+        half = k["Cnt_a"] // 2 + k["Cnt_d"]
+        clear = k["Cnt_a"] + k["M1_b"]
+        spans = []
+        for p in placed:
+            hl = nm(p.dev.l) // 2
+            if hl >= half:
+                lo, hi = p.xg - hl + half, p.xg + hl - half
+            else:
+                reach = self.t["gate_gap"]["thin"]["contacted"] // 2 + hl
+                lo, hi = p.xg - reach, p.xg + reach
+            xs = [x for x in range(lo - lo % 5, hi + 1, 5) if all(abs(x - v) >= clear for v in vdd)]
+            box = {x: (min(p.xg - hl, x - half), max(p.xg + hl, x + half)) for x in xs}
+            spans.append(box)
+        # backward: a place is kept only if the next gate still has one Gat.b beyond it
+        for i in range(len(spans) - 2, -1, -1):
+            right = max((b[0] for b in spans[i + 1].values()), default=None)
+            spans[i] = {x: b for x, b in spans[i].items() if right is not None and b[1] + k["Gat_b"] <= right}
+        got = {}
+        edge = None
+        for p, box in zip(placed, spans):
+            fits = [x for x, b in box.items() if edge is None or b[0] >= edge + k["Gat_b"]]
+            if not fits:
+                return got
+            # on a Metal2 column the contact can take a via without a jog
+            x = min(fits, key=lambda v: (v % self.t["m2_pitch"] != 0, abs(v - p.xg), v))
+            got[p.dev.name] = x
+            edge = box[x][1]
+        return got
+
 def row_limits(t, k, kind, hv):
     """Lowest and highest Activ y in nm of a device in the NMOS ("n") or PMOS ("p") row."""
     if kind == "n":
         return t["psd_tie"][1] + k["pSD_j"], t["nwell_y"][0] - k["NW_d"]
     # The PMOS gate contacts sit above the row, with their Metal1 M1.e below the VDD rail.
-    gate_room = t["rails"]["VDD"][0] - k["M1_e"] - min_height(k, route_rules(k).m1_pad[0]) // 2 \
-        - k["Cnt_e"] - k["Cnt_a"] // 2
+    gate_room = t["rails"]["VDD"][0] - k["M1_e"] - pad_half(k) - pad_rise(k)
     if hv:
         return t["nwell_y"][0] + k["NW_c1"], min(t["tgo_top_max"] - k["TGO_c"], gate_room)
     return t["nwell_y"][0] + k["NW_c"], min(t["tie_top"][0] - k["Act_b"], gate_room)
+
+
+def pad_half(k):
+    """Half the height of the Metal1 over a gate contact: M1.c1 beyond the contact."""
+    return k["Cnt_a"] // 2 + k["M1_c1"]
+
+
+def pad_rise(k):
+    """Activ top to the gate contacts' line: the contact columns' Metal1 ends M1.c1 past their last contact,
+    which sits Cnt.c inside the Activ, and the gate contacts' Metal1 keeps M1.b from it."""
+    return -k["Cnt_c"] + k["M1_c1"] + k["M1_b"] + pad_half(k)
 
 
 def widest(kind, hv):
@@ -328,14 +480,32 @@ def row_template(t):
             "psd_overhang": nm(t["psd"]["x_overhang"]),
             "tgo_edge_in": nm(t["thick_oxide"]["side_inset_min"]["value"]),
             "tgo_top_max": nm(t["thick_oxide"]["top_max"]["value"]),
+            "m2_pitch": nm(t["tracks"]["Metal2"]["pitch"]),
+            "gate_gap": {oxide: gate_gaps(t, oxide) for oxide in ("thin", "thick")},
         }
     except (KeyError, TypeError, IndexError) as e:
         raise LayoutError(f"tech/template.toml lacks or garbles {e}")
 
 
+def gate_gaps(t, oxide):
+    """Gate edge to gate edge in nm with a contact between and without one, as tech/template.toml gives
+    them from the kit's cells."""
+    entry = t.get("gate_pitch", {}).get(oxide)
+    if not isinstance(entry, dict):
+        raise LayoutError(f"tech/template.toml has no [gate_pitch.{oxide}]; run tech/measure_template.py")
+    out = {}
+    for key in ("contacted", "uncontacted"):
+        value = entry.get(f"{key}_gap")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.05 <= value <= 5:
+            raise LayoutError(f"tech/template.toml: [gate_pitch.{oxide}] {key}_gap is {value!r}, "
+                              f"not a length in um")
+        out[key] = nm(value)
+    return out
+
+
 def route_rules(k):
     via, end = k["V1_a"], k["V1_c1"]
-    return Rules(m1_width=via + 2 * k["V1_c"], m1_space=k["M1_b"], m2_width=k["Mn_a"], m2_space=k["Mn_b"],
+    return Rules(m1_width=k["M1_a"], m1_space=k["M1_b"], m2_width=k["Mn_a"], m2_space=k["Mn_b"],
                  via=via, via_space=k["V1_b"],
                  m1_pad=(via + 2 * k["V1_c"], via + 2 * end), m2_pad=(via + 2 * end, max(k["Mn_a"], via + 2 * k["Mn_c"])))
 
@@ -363,9 +533,13 @@ def place(gen):
     pbot = gen.row_limits("p", hv)[0]
     # Gate contacts sit Cnt.e above the Activ; their Metal1 lies in gate columns, which keep column_pitch
     # from the contact columns, so it needs no more room.
-    pw = max(nm(d.w) for d in pdevs)
-    gen.gate_y = {"n": ntop + k["Cnt_e"] + k["Cnt_a"] // 2, "p": pbot + pw + k["Cnt_e"] + k["Cnt_a"] // 2}
-    return gen.draw()
+    ptop = pbot + max(nm(d.w) for d in pdevs)
+    gen.gate_y = {"n": ntop + pad_rise(k), "p_above": ptop + pad_rise(k), "p_below": pbot - pad_rise(k)}
+    width = gen.draw()
+    # One Metal1 track in the channel, midway between the NMOS gate contacts and the PMOS contact columns
+    bottom = min(b.y1 for b, _ in gen.strips["p"])
+    gen.track_y = (gen.gate_y["n"] + pad_half(k) + bottom) // 10 * 5
+    return width
 
 
 def draw(gen):
@@ -375,19 +549,22 @@ def draw(gen):
     rails = gen.t["rails"]
     lo = rails["VSS"][1] + k["M1_e"] + gen.rules.m1_pad[1] // 2
     hi = rails["VDD"][0] - k["M1_e"] - gen.rules.m1_pad[1] // 2
-    # The grid: every terminal's x and y, rows every Y_STEP between the rails' keep-outs, and a column
-    # midway across any gap wider than a column pitch. The router's spacing checks decide what fits.
+    # The grid: every terminal's x and y, rows every Y_STEP between the rails' keep-outs, the Metal2
+    # columns, and a column midway across any gap wider than a column pitch. The router's spacing checks
+    # decide what fits.
     off_grid = sorted(y for y in gen.ys if not lo <= y <= hi)
     if off_grid:
         raise LayoutError(f"terminals at y {off_grid} nm lie in the rails' keep-out ({lo} to {hi} nm is free)")
-    ys = set(gen.ys) | set(range(lo - lo % 10, hi, Y_STEP))
-    xs = set(gen.xs)
+    ys = set(gen.ys) | set(range(lo - lo % 10, hi, Y_STEP)) | {gen.track_y}
+    # Metal2 prefers the template's column grid
+    columns = set(range(gen.t["m2_pitch"], width, gen.t["m2_pitch"]))
+    xs = set(gen.xs) | columns
     srt = sorted(xs)
     for a, b in zip(srt, srt[1:]):
         if b - a > column_pitch(k):
             xs.add((a + b) // 2 // 5 * 5)
     nets = {n: t for n, t in gen.terms.items() if len(t) > 1}
-    router = Router(xs, ys, gen.rules, gen.shapes)
+    router = Router(xs, ys, gen.rules, gen.shapes, m2_xs=columns)
     try:
         routes = router.route_all(nets, gen.rounds)
     except RouteError as e:
@@ -405,6 +582,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 
 
 def _write(gen, width):
+    gen.short = []
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(gen.cell.name)
@@ -419,18 +597,119 @@ def _write(gen, width):
                 continue  # the rail's keep-out; the rail itself is in gen.fixed
             nets.setdefault(net, db.Region()).insert(db.Box(b.x1, b.y1, b.x2, b.y2))
         space = {"m1": gen.k["M1_b"], "m2": gen.k["Mn_b"]}.get(layer)
-        for region in nets.values():
+        least = {"m1": gen.k["M1_d"], "m2": gen.k["Mn_d"]}.get(layer)
+        width = {"m1": gen.k["M1_a"], "m2": gen.k["Mn_a"]}.get(layer)
+        for net, region in nets.items():
             if space:
                 # A gap within one net narrower than the spacing is a notch (M1.b, Mn.b), so fill it: grow
                 # by half the spacing and shrink back. The fill can come within half a spacing of another
                 # net only where the router left exactly the spacing; the kit's DRC judges the result.
                 region = region.sized(space // 2).sized(-(space // 2))
+                others = [b for b, other in gen.shapes.layer(layer) if other != net]
+                region = _widen_necks(region, width, space, others)
+                region, short = _least_area(region, least * 1000, space, others, width)
+                gen.short += [(layer, b) for b in short]
             regions.setdefault(name, db.Region()).insert(region)
     for name, region in regions.items():
         top.shapes(idx[name]).insert(region.merged())
     for layer_name, text, x, y in gen.labels + _port_labels(gen):
         top.shapes(idx[layer_name]).insert(db.Text(text, db.Trans(db.Vector(x, y))))
     return layout
+
+
+def _widen_necks(region, narrowest, space, others):
+    """Fill each neck narrower than the layer's least width (M1.a, M2.a) that two wires of one net leave
+    where they join a step apart, with a box of the least width across it, where that keeps the spacing
+    from every box of another net."""
+    for pair in region.width_check(narrowest).each():
+        b = pair.bbox()
+        if b.width() >= b.height():
+            grow = narrowest - b.height()
+            box = Box(b.left, b.bottom - grow // 2, b.right, b.top + grow - grow // 2)
+        else:
+            grow = narrowest - b.width()
+            box = Box(b.left - grow // 2, b.bottom, b.right + grow - grow // 2, b.top)
+        box = Box(box.x1 // 5 * 5, box.y1 // 5 * 5, -(-box.x2 // 5) * 5, -(-box.y2 // 5) * 5)
+        if all(box.dist(o) >= space for o in others):
+            region = region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
+    return region.merged()
+
+
+def _least_area(region, area, space, others, narrowest):
+    """Lengthen every piece of region under the least area (M1.d, Mn.d): its lowest, highest, leftmost or
+    rightmost rectangle runs on past the piece's edge, as far as the area needs, where the part added keeps
+    the spacing from every box of another net. A piece with no such room stays as it is, for the kit's DRC
+    to report."""
+    out = db.Region()
+    short = []
+    for poly in region.merged().each():
+        missing = area - poly.area()
+        if missing <= 0:
+            out.insert(poly)
+            continue
+        ways = [way for more in (1, 1.5, 2, 3) for way in _lengthened(poly, int(missing * more), narrowest)]
+        for added in ways:
+            if not all(a.dist(o) >= space for a in added for o in others):
+                continue
+            region = db.Region(poly)
+            for a in added:
+                region.insert(db.Box(a.x1, a.y1, a.x2, a.y2))
+            region.merge()
+            if (region.area() >= area and region.width_check(narrowest).is_empty()
+                    and region.notch_check(space).is_empty()):
+                out.insert(region)
+                break
+        else:
+            out.insert(poly)
+            short.append(poly.bbox())
+    return out, short
+
+
+def _lengthened(poly, missing, narrowest):
+    """Candidate pieces to add to poly, one list per way of lengthening it, the shortest first. A rectangle
+    narrower than the layer's least width is never lengthened."""
+    boxes = [t.bbox() for t in poly.decompose_trapezoids(db.Polygon.TD_simple)]
+    bottom = min(boxes, key=lambda b: (b.bottom, b.left))
+    top = max(boxes, key=lambda b: (b.top, b.left))
+    left = min(boxes, key=lambda b: (b.left, b.bottom))
+    right = max(boxes, key=lambda b: (b.right, b.bottom))
+    step = lambda across: -(-missing // across // 10) * 10
+    ways = []
+    if bottom.width() >= narrowest:
+        d = step(bottom.width())
+        ways.append([Box(bottom.left, bottom.bottom - d, bottom.right, bottom.bottom)])
+    if top.width() >= narrowest:
+        u = step(top.width())
+        ways.append([Box(top.left, top.top, top.right, top.top + u)])
+    if left.height() >= narrowest:
+        l = step(left.height())
+        ways.append([Box(left.left - l, left.bottom, left.left, left.top)])
+    if right.height() >= narrowest:
+        r = step(right.height())
+        ways.append([Box(right.right, right.bottom, right.right + r, right.top)])
+    # a foot or a head: the lowest or highest rectangle widened at its outer edge, one side or both
+    for box, at_bottom in ((bottom, True), (top, False)):
+        if box.width() < narrowest:
+            continue
+        rise = max(narrowest, min(box.height(), narrowest))
+        y1, y2 = (box.bottom, box.bottom + rise) if at_bottom else (box.top - rise, box.top)
+        e = step(rise)
+        ways.append([Box(box.left - e, y1, box.left, y2)])
+        ways.append([Box(box.right, y1, box.right + e, y2)])
+        half = -(-e // 2 // 10) * 10
+        ways.append([Box(box.left - half, y1, box.left, y2), Box(box.right, y1, box.right + half, y2)])
+    # both ends, in steps of a tenth
+    if bottom.width() == top.width() >= narrowest:
+        d = step(bottom.width())
+        for part in range(10, d, max(10, d // 100 * 10)):
+            ways.append([Box(bottom.left, bottom.bottom - part, bottom.right, bottom.bottom),
+                         Box(top.left, top.top, top.right, top.top + d - part)])
+    if left.height() == right.height() >= narrowest:
+        l = step(left.height())
+        for part in range(10, l, max(10, l // 100 * 10)):
+            ways.append([Box(left.left - part, left.bottom, left.left, left.top),
+                         Box(right.right, right.bottom, right.right + l - part, right.top)])
+    return sorted(ways, key=lambda way: sum((a.x2 - a.x1) + (a.y2 - a.y1) for a in way))
 
 
 def _port_labels(gen):
@@ -470,8 +749,17 @@ def build(cdl, layout_toml, out_gds):
     out_gds = Path(out_gds)
     if out_gds.exists():
         out_gds.unlink()
-    gen = generator(cdl, layout_toml)
-    layout = draw(gen)
+    long = set()
+    for _ in range(LONG_TRIES):
+        gen = generator(cdl, layout_toml)
+        gen.long = set(long)
+        layout = draw(gen)
+        found = {(kind, (b.x1 + b.x2) // 2) for kind in ("n", "p") for b, _ in gen.strips[kind]
+                 for layer, piece in gen.short
+                 if layer == "m1" and piece.contains(db.Point((b.x1 + b.x2) // 2, (b.y1 + b.y2) // 2))}
+        if found <= long:
+            break
+        long |= found
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = out_gds.with_name(out_gds.name + ".tmp")
     layout.write(str(tmp), db.SaveLayoutOptions())

@@ -14,6 +14,9 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 
+OFF_COLUMN = 4
+
+
 class RouteError(Exception):
     """Nets that the router could not connect without a conflict."""
 
@@ -108,18 +111,26 @@ class _Index:
 
 
 class Router:
-    def __init__(self, xs, ys, rules, fixed):
+    PRESENT = (0.5, 1.6)   # the cost of a shared resource: first factor, growth a round
+    HISTORY = 200          # cost added to a resource each round it ends shared
+    def __init__(self, xs, ys, rules, fixed, m2_xs=None):
         self.xs, self.ys, self.r, self.fixed = sorted(set(xs)), sorted(set(ys)), rules, fixed
+        # Columns where vertical Metal2 and vias cost their plain price, elsewhere OFF_COLUMN times it, and
+        # Metal2 runs only vertically; None: Metal2 runs either way on every column.
+        self.m2_cols = None if m2_xs is None else {i for i, x in enumerate(self.xs) if x in set(m2_xs)}
         self.space = {"m1": rules.m1_space, "m2": rules.m2_space, "v1": rules.via_space}
         self._build()
 
     # -- resources ---------------------------------------------------------------------------------------------
     def _shapes_of(self, res):
         kind = res[0]
-        if kind == "via":
+        if kind in ("via", "turned"):
             x, y = self.xs[res[1]], self.ys[res[2]]
             w1, h1 = self.r.m1_pad
             w2, h2 = self.r.m2_pad
+            if kind == "turned":
+                # the same via with each pad turned a quarter: Metal1 along x, Metal2 along y
+                w1, h1, w2, h2 = h1, w1, h2, w2
             v = self.r.via // 2
             return [("m1", around(x, y, w1 // 2, h1 // 2)), ("m2", around(x, y, w2 // 2, h2 // 2)),
                     ("v1", around(x, y, v, v))]
@@ -138,9 +149,17 @@ class Router:
                 continue
             res = (layer, min(i, ni), min(j, nj), max(i, ni), max(j, nj))
             length = abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])
-            wrong = (layer == "m1" and dj == 0) or (layer == "m2" and di == 0)
-            out.append(((layer, ni, nj), res, length * (3 if wrong else 1)))
-        out.append((("m2" if layer == "m1" else "m1", i, j), ("via", i, j), 600))
+            if self.m2_cols is None:
+                wrong = (layer == "m1" and dj == 0) or (layer == "m2" and di == 0)
+                out.append(((layer, ni, nj), res, length * (3 if wrong else 1)))
+            elif layer == "m1":
+                out.append(((layer, ni, nj), res, length))
+            else:
+                out.append(((layer, ni, nj), res, length * (1 if dj and i in self.m2_cols else OFF_COLUMN)))
+        off = self.m2_cols is not None and i not in self.m2_cols
+        out.append((("m2" if layer == "m1" else "m1", i, j), ("via", i, j), 600 * (OFF_COLUMN if off else 1)))
+        if self.m2_cols is not None:
+            out.append((("m2" if layer == "m1" else "m1", i, j), ("turned", i, j), 600 * (OFF_COLUMN if off else 1)))
         return out
 
     def _build(self):
@@ -149,6 +168,8 @@ class Router:
         for i in range(len(self.xs)):
             for j in range(len(self.ys)):
                 self.res.append(("via", i, j))
+                if self.m2_cols is not None:
+                    self.res.append(("turned", i, j))
                 for layer in ("m1", "m2"):
                     if i + 1 < len(self.xs):
                         self.res.append((layer, i, j, i + 1, j))
@@ -268,7 +289,7 @@ class Router:
 
     @staticmethod
     def _ends(res):
-        if res[0] == "via":
+        if res[0] in ("via", "turned"):
             return [("m1", res[1], res[2]), ("m2", res[1], res[2])]
         layer, i, j, ni, nj = res
         return [(layer, i, j), (layer, ni, nj)]
@@ -280,7 +301,7 @@ class Router:
         self.used = defaultdict(set)
         self.nearby = defaultdict(dict)   # resource -> net -> how many resources in conflict with it the net holds
         self.hist = defaultdict(int)
-        self.pres = 0.5
+        self.pres = self.PRESENT[0]
         routes = {}
         order = sorted(terminals, key=lambda n: (-len(terminals[n]), n))
         for round_no in range(1, rounds + 1):
@@ -295,8 +316,8 @@ class Router:
                 self.rounds = round_no
                 return routes
             for res in clashes:
-                self.hist[res] += 200
-            self.pres *= 1.6
+                self.hist[res] += self.HISTORY
+            self.pres *= self.PRESENT[1]
         raise RouteError(f"{len(clashes)} conflicting grid steps left after {rounds} rounds, "
                          f"nets {sorted({n for r in clashes for n in self.used[r]})}")
 
