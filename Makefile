@@ -9,7 +9,7 @@ family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 JOBS ?= 4
 LIBS := lib/yacrdl_typ_1p20V_25C.lib lib/yacrdl_slow_1p08V_125C.lib
 
-.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks clean
+.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks pin-access clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -55,6 +55,16 @@ extracted-check:
 # The Verilog model with its specify block from the committed Liberty; signoff compares it.
 build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.toml $(LIBS) yacrdl/characterise.py
 	$(PYTHON) -m yacrdl.characterise specify crdl_xor2_1 --out build/verilog
+
+# The detailed router's pin access on every LEF of lef/ (or PIN_ACCESS_LEFS), each cell placed
+# between kit cells in CoreSite rows with the ORFS platform's tracks. Not part of `make test` yet,
+# because crdl_xor2_1 has signal pins without an access point.
+pin-access:
+	rm -rf build/pin_access
+	mkdir -p build/pin_access
+	openroad -exit -no_init -log build/pin_access/openroad.log flow/pin_access.tcl > /dev/null \
+		|| { tail -n 20 build/pin_access/openroad.log; exit 1; }
+	$(PYTHON) -m yacrdl.pin_access build/pin_access/report.txt
 
 # The committed LEF and deck are the built ones; signoff's rebuilt check compares them.
 update-lef: $(CELLS:%=build/lef/%.lef)

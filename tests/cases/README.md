@@ -15,6 +15,7 @@ A file's name says what is wrong with it. Files taken from elsewhere belong in t
 | loop | test_loop.py, test_loop_picks.py | `valid_space.toml`, a copy of cells/crdl_xor2/space.toml with CK phases of 2.5 ns to 50 ns and every range at the row's limit (every PMOS at 0.535 um, the window beside a thick-oxide device), `thin_row_space.toml`, that file without its thick-oxide options, so the PMOS window is the thin-oxide row's 0.845 um, and `*.space.toml`, each one of these with the one fault its name gives (a range just past a row limit, the header's among them, loads unlike the bench's, an unknown choice rule, a missing reason, a missing or extra group, k over n, a reversed range, a model of the wrong kind or unknown, a seed that is no integer, no draws, broken TOML, an option none with a size, a group drawn with an unknown group or with one that has no option none, a group drawn with another whose own options lack none); `chosen.toml`, a chosen point of crdl_xor2_1 with the restore none, `chosen_gated.toml`, one with the restore gated and MN8 left out, and `chosen_*.toml`, the first with one fault; `hand_typ_2p5_50.txt`, the measure listing of the chain-state bench on the hand sizes (the restore gated, MN8 drawn) before layout at typ with 2.5 ns phases and a hold run at 50 ns, cut from the log as `xor2_1_typ.txt` is: `python3 -m yacrdl.cli chain crdl_xor2_1 build/hand/crdl_xor2_1.cdl typ build/chain/hand_2p5/typ --phases 2.5 2.5 50 50` with the deck of the commit that added it, with build/hand/crdl_xor2_1.cdl written by `python3 -c "from yacrdl import netlist; print(netlist.sized_text('cells/crdl_xor2/crdl_xor2.cdl', 'crdl_xor2_1'), end='')"` |
 | characterise | test_characterise.py | `no_grid.toml`, `falling_grid.toml`, `point_outside.toml` and `no_sources.toml`, each a cells/crdl_xor2/liberty.toml with small grids and the one fault its name gives (no slew grid, a slew grid that falls, a specify point past the grid, no table of source pins); `buffers.spice`, two made-up buffer subcircuits, one with a buffer's ports and one whose output is not named X; `small.lib`, a made-up Liberty cell with a rise and a fall table on one arc and a rise table on another, none with its transition table, for the specify block and the check that refuses a delay without its transition; `both_edges.lib`, one arc with all four tables |
 | report | test_report.py | `records.csv`, a hand-written excerpt of a loop record with the columns the option ranking reads, and `hand_point.csv`, the hand point's row copied whole from the committed record of crdl_xor2_1 for the option tables, whose levels the test replaces |
+| pin_access | test_pin_access.py | `cell.lef`, a made-up cell crdl_test_1, 1.44 um wide, with the signal pins A and X (X without a USE line) beside VDD and VSS; `valid.txt`, a report of flow/pin_access.tcl written by hand for it, four placements in R0 and MX whose counts differ between the two R0 placements in opposite order for A and X, the lesser at 1 access point; `reversed.txt`, the same report with the placements and the pin lines of each in reverse order; each other `.txt` but the logs is `valid.txt` with the one fault its name gives (`zero_access` puts A at 0, `missing_pin` drops a pin line of the MX placement, `unknown_pin` adds a pin Y, `garbled_count` has a letter O for a count, `garbled_line` lacks the space before a count, `truncated` stops before its end line, `end_count` counts one pin too many, `empty` is empty, `no_placement` has the header alone, `no_rows` lacks its rows line, `missing_lef` names a LEF that is not there); `log_clean.txt`, a short openroad log without errors, and `log_drt_0073.txt`, the same with a DRT-0073 line |
 
 GDS is never committed, so a layout case is a TOML description of its boxes and labels in nm, and the
 test draws the GDS into its own temporary folder. Values that a test sweeps, such as 10 mV either side
