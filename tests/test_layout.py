@@ -72,10 +72,10 @@ BAD = {
     "pmos_in_nmos_row": (["pmos_in_nmos_row.placement.toml"], "XMP2 is a sg13_hv_pmos placed in the nmos row"),
     # One router round keeps the case short; placement refuses the width first.
     "hv_pmos_past_row_limit": (["hv_pmos_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
-                               "W 0.555 um is over the 0.550 um the row allows"),
+                               "W 0.54 um is over the 0.535 um the row allows"),
     # The header is thin-oxide, but it shares the PMOS row with the thick-oxide devices (DR-21)
     "header_past_row_limit": (["header_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
-                              "cannot place XMP7A: W 0.555 um is over the 0.550 um the row allows"),
+                              "cannot place XMP7A: W 0.54 um is over the 0.535 um the row allows"),
     "unknown_device": (["unknown_device.placement.toml"], "placement names XMP9, which is not a device"),
 }
 
@@ -90,7 +90,7 @@ def test_bad_input_stops_gds(project, capsys, case):
 
 @pytest.mark.parametrize("case", ["hv_pmos_at_row_limit.sizes.toml", "header_at_row_limit.sizes.toml"])
 def test_pmos_at_the_row_limit_is_placed(project, capsys, case):
-    # 0.55 um: the gate contacts above the row keep their Metal1 M1.e below the VDD rail. Placement
+    # 0.535 um: the gate contacts above the row keep a via's Metal1 M1.e below the VDD rail. Placement
     # passes; one router round may not finish, which must end in the router's own one-line error.
     use_case(case)
     use_case("one_route_round.placement.toml")

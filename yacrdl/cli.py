@@ -83,7 +83,8 @@ def gds(cell):
     record = Path("build/layout", f"{cell}.toml")
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(f'path = "fallback"\nwidth_um = {gen.width / 1000:.2f}\n'
-                      f'route_rounds_used = {gen.route_rounds}\nroute_rounds_limit = {gen.rounds}\n')
+                      f'route_rounds_used = {gen.route_rounds}\nroute_rounds_limit = {gen.rounds}\n'
+                      f'spread_nm = {gen.spread}\n')
 
 
 @step

@@ -528,6 +528,7 @@ def layout_task(args):
     try:
         gen = fallback.build(cdl, layout_toml, gds)
         out["route_rounds"] = gen.route_rounds
+        out["width_um"] = gen.width / 1000
     except (fallback.LayoutError, netlist.NetlistError) as e:
         out["refused"] = f"the generator refuses it: {e}"
         out["seconds"] = time.monotonic() - start
@@ -630,6 +631,9 @@ def run(space, out_dir, jobs, hand, layout_toml, log=print, header=""):
             for res in laid:
                 c = by_id[res["id"]]
                 c["layout"] = res
+                if "width_um" in res:
+                    c["width_um"] = res["width_um"]
+                    c["area_um2"] = round(res["width_um"] * template.load()["cell"]["height"], 4)
                 if "error" in res:
                     c["status"], c["reasons"] = "error", [res["error"]]
                 elif "refused" in res:

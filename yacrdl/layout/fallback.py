@@ -18,6 +18,8 @@ from yacrdl import netlist, template
 from yacrdl.layout.route import Box, Router, Rules, Shapes, RouteError, around
 
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# Widening of every contacted gap in nm, tried in turn until the cell routes: the kit's own pitch first
+SPREADS = (0, 100, 170, 250)
 # Tries of a layout in which the contact columns that its routes left short of M1.d are drawn long enough
 LONG_TRIES = 3
 Y_STEP = 130   # nm between the router's rows: a third of a Metal2 pitch, so tracks can land on either side
@@ -70,6 +72,7 @@ class Generator:
         self.terms = {}   # net -> list of terminals, each a list of (layer, x, y)
         self.rounds = int(placement.get("route_rounds", 1))
         self.long = set()  # (row, x) of the contact columns drawn to M1.d on their own
+        self.spread = 0    # nm added to every contacted gap, where the routes need room
 
     # PLACEMENT
     def rows(self):
@@ -209,7 +212,7 @@ class Generator:
         k = self.k
         hv = chain[0].hv
         contacted_gap, uncontacted_gap = self.gaps(hv)
-        contacted_gap += getattr(self, "spread", 0)
+        contacted_gap += self.spread
         y1 = self.row_limits(kind, self.row_hv(kind))[0]
         nets = self.orient(chain)
         col_nets = [nets[0][0]] + [right for _, right in nets]
@@ -441,8 +444,8 @@ def row_limits(t, k, kind, hv):
     """Lowest and highest Activ y in nm of a device in the NMOS ("n") or PMOS ("p") row."""
     if kind == "n":
         return t["psd_tie"][1] + k["pSD_j"], t["nwell_y"][0] - k["NW_d"]
-    # The PMOS gate contacts sit above the row, with their Metal1 M1.e below the VDD rail.
-    gate_room = t["rails"]["VDD"][0] - k["M1_e"] - pad_half(k) - pad_rise(k)
+    # The PMOS gate contacts sit above the row, with a via's Metal1 on them M1.e below the VDD rail.
+    gate_room = t["rails"]["VDD"][0] - k["M1_e"] - route_rules(k).m1_pad[1] // 2 - pad_rise(k)
     if hv:
         return t["nwell_y"][0] + k["NW_c1"], min(t["tgo_top_max"] - k["TGO_c"], gate_room)
     return t["nwell_y"][0] + k["NW_c"], min(t["tie_top"][0] - k["Act_b"], gate_room)
@@ -568,7 +571,8 @@ def draw(gen):
     try:
         routes = router.route_all(nets, gen.rounds)
     except RouteError as e:
-        raise LayoutError(f"the generator cannot route {gen.cell.name}: {e}")
+        e.width = width
+        raise
     gen.route_rounds = router.rounds
     drawn = router.shapes(routes)
     for layer in ("m1", "m2", "v1"):
@@ -749,9 +753,30 @@ def build(cdl, layout_toml, out_gds):
     out_gds = Path(out_gds)
     if out_gds.exists():
         out_gds.unlink()
+    refusals = []
+    for spread in SPREADS:
+        try:
+            gen, layout = _draw_long(cdl, layout_toml, spread)
+            break
+        except RouteError as e:
+            refusals.append(f"{e} at {e.width / 1000:.2f} um")
+    else:
+        raise LayoutError(f"the generator cannot route {netlist.read(cdl).name}: " + "; ".join(refusals))
+    gen.refusals = refusals
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out_gds.with_name(out_gds.name + ".tmp")
+    layout.write(str(tmp), db.SaveLayoutOptions())
+    tmp.rename(out_gds)
+    return gen
+
+
+def _draw_long(cdl, layout_toml, spread):
+    """Draw the cell with every contacted gap widened by spread nm; where the routes leave a contact
+    column short of M1.d, draw it again with that column long enough."""
     long = set()
     for _ in range(LONG_TRIES):
         gen = generator(cdl, layout_toml)
+        gen.spread = spread
         gen.long = set(long)
         layout = draw(gen)
         found = {(kind, (b.x1 + b.x2) // 2) for kind in ("n", "p") for b, _ in gen.strips[kind]
@@ -760,11 +785,7 @@ def build(cdl, layout_toml, out_gds):
         if found <= long:
             break
         long |= found
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out_gds.with_name(out_gds.name + ".tmp")
-    layout.write(str(tmp), db.SaveLayoutOptions())
-    tmp.rename(out_gds)
-    return gen
+    return gen, layout
 
 
 def _read_toml(path):

@@ -1,2 +1,2 @@
-XMP7A = [0.55, 0.13]  # W, L in um
-XMP7B = [0.55, 0.13]
+XMP7A = [0.535, 0.13]  # W, L in um
+XMP7B = [0.535, 0.13]

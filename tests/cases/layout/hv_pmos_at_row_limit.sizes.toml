@@ -1,4 +1,4 @@
-XMP1 = [0.55, 0.45]  # W, L in um
-XMP2 = [0.55, 0.45]
-XMP3 = [0.55, 0.45]
-XMP4 = [0.55, 0.45]
+XMP1 = [0.535, 0.45]  # W, L in um
+XMP2 = [0.535, 0.45]
+XMP3 = [0.535, 0.45]
+XMP4 = [0.535, 0.45]

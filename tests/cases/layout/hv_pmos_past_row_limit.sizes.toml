@@ -1,4 +1,4 @@
-XMP1 = [0.555, 0.45]  # W, L in um
-XMP2 = [0.555, 0.45]
-XMP3 = [0.555, 0.45]
-XMP4 = [0.555, 0.45]
+XMP1 = [0.54, 0.45]  # W, L in um
+XMP2 = [0.54, 0.45]
+XMP3 = [0.54, 0.45]
+XMP4 = [0.54, 0.45]
