@@ -115,3 +115,54 @@ def test_committed_lef_misses_pin_a(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "crdl_xor2_1 pin A has no access point in 2 of 2 placements (R0, MX)" in err
     assert "[ERROR DRT-0073] No access point for crdl_xor2_1_row0_phase0/A (crdl_xor2_1)" in err
+
+
+# KNOWN MISSES FROM THE PENDING LIST
+DRT_LOG = CASES / "log_drt_0073.txt"
+
+
+def pending(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("# what is not met\n" + "".join(f"{key}   a reason\n" for key in keys)
+                    + "yacrdl:routed   another row\n")
+    return path
+
+
+def test_a_listed_miss_passes(tmp_path, capsys):
+    rows = pending(tmp_path, "layout:pin_access:crdl_test_1/A")
+    assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG), "--pending", str(rows)]) == 0
+    assert "crdl_test_1 pin A: listed in" in capsys.readouterr().out
+
+
+def test_a_miss_without_its_row_fails(tmp_path, capsys):
+    rows = pending(tmp_path, "layout:pin_access:crdl_test_1/X")
+    assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG), "--pending", str(rows)]) == 1
+    err = capsys.readouterr().err
+    assert "crdl_test_1 pin A has no access point in 1 of 4 placements (R0)" in err
+    assert "DRT-0073" in err
+
+
+def test_a_row_whose_pin_has_access_must_go(tmp_path, capsys):
+    rows = pending(tmp_path, "layout:pin_access:crdl_test_1/A")
+    assert pin_access.main([str(CASES / "valid.txt"), "--log", str(CLEAN_LOG), "--pending", str(rows)]) == 1
+    assert "crdl_test_1 pin A has an access point in every placement: remove its pending row" in \
+        capsys.readouterr().err
+
+
+def test_a_row_naming_no_pin_of_the_cell_fails(tmp_path, capsys):
+    rows = pending(tmp_path, "layout:pin_access:crdl_test_1/A", "layout:pin_access:crdl_test_1/Q")
+    assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG), "--pending", str(rows)]) == 1
+    assert "crdl_test_1 has no signal pin Q" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["layout:pin_access:crdl_test_1", "layout:pin_access:/A", "layout:pin_access:crdl_test_1/"])
+def test_a_garbled_row_key_fails(tmp_path, capsys, key):
+    rows = pending(tmp_path, key)
+    assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG), "--pending", str(rows)]) == 1
+    assert "is not layout:pin_access:CELL/PIN" in capsys.readouterr().err
+
+
+def test_a_missing_pending_list_fails(tmp_path, capsys):
+    assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG),
+                            "--pending", str(tmp_path / "none")]) == 1
+    assert "cannot read the pending list" in capsys.readouterr().err

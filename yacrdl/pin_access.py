@@ -218,19 +218,80 @@ def section(report_path):
     return section_text(read_report(report_path))
 
 
+PENDING_KEY = "layout:pin_access:"
+
+
+def listed(pending):
+    """(cell, pin) of every row `layout:pin_access:CELL/PIN` of a pending list."""
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError as e:
+        raise PinAccessError(f"cannot read the pending list: {e}") from None
+    out = set()
+    for line in lines:
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith(PENDING_KEY):
+            cell, slash, pin = key[len(PENDING_KEY):].partition("/")
+            if not (cell and slash and pin):
+                raise PinAccessError(f"{pending}: row key {key} is not {PENDING_KEY}CELL/PIN")
+            out.add((cell, pin))
+    return out
+
+
+def judge_listed(report, log, rows):
+    """Problems once the listed misses are taken out: a miss without its row, a row whose pin has access
+    in every placement, a listed pin the report lacks, and every log error but a listed pin's DRT-0073."""
+    problems = []
+    missed = set()
+    for cell, pins in report.pins.items():
+        placed = [p for p in report.placements.values() if p.cell == cell]
+        for pin in pins:
+            if any(p.counts[pin] < MINIMUM_ACCESS_POINTS for p in placed):
+                missed.add((cell, pin))
+    known = {(cell, pin) for cell, pins in report.pins.items() for pin in pins}
+    for line in misses(report):
+        cell, _, rest = line.partition(" pin ")
+        if (cell, rest.split()[0]) not in rows:
+            problems.append(line)
+    for cell, pin in sorted(rows - missed):
+        if (cell, pin) in known:
+            problems.append(f"{cell} pin {pin} has an access point in every placement: remove its pending row")
+        elif cell in report.pins:
+            problems.append(f"{cell} has no signal pin {pin}, which the pending list names")
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as e:
+        raise PinAccessError(f"cannot read the openroad log: {e}") from None
+    for line in text.splitlines():
+        if "[ERROR " not in line and "[CRITICAL " not in line:
+            continue
+        excused = "DRT-0073" in line and any(f"/{pin} ({cell})" in line for cell, pin in rows)
+        if not excused:
+            problems.append(f"{log}: {line.strip()}")
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yacrdl.pin_access")
     parser.add_argument("report", type=Path)
     parser.add_argument("--log", type=Path)
+    parser.add_argument("--pending", type=Path, help="a pending list whose layout:pin_access rows are known misses")
     args = parser.parse_args(argv)
     log = args.log or args.report.parent / "openroad.log"
     try:
         report = read_report(args.report)
-        problems = misses(report) + log_errors(log)
+        if args.pending:
+            rows = listed(args.pending)
+            problems = judge_listed(report, log, rows)
+        else:
+            rows = set()
+            problems = misses(report) + log_errors(log)
     except PinAccessError as e:
         print(f"pin_access: {e}", file=sys.stderr)
         return 1
     print(section_text(report), end="")
+    for cell, pin in sorted(rows):
+        print(f"pin_access: {cell} pin {pin}: listed in {args.pending}")
     for problem in problems:
         print(f"pin_access: {problem}", file=sys.stderr)
     return 1 if problems else 0
