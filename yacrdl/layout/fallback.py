@@ -603,16 +603,21 @@ def _write(gen, width):
         space = {"m1": gen.k["M1_b"], "m2": gen.k["Mn_b"]}.get(layer)
         least = {"m1": gen.k["M1_d"], "m2": gen.k["Mn_d"]}.get(layer)
         width = {"m1": gen.k["M1_a"], "m2": gen.k["Mn_a"]}.get(layer)
+        mended = []   # (Box, net) of every net's Metal after its mends, for the nets mended after it
         for net, region in nets.items():
             if space:
                 # A gap within one net narrower than the spacing is a notch (M1.b, Mn.b), so fill it: grow
                 # by half the spacing and shrink back. The fill can come within half a spacing of another
                 # net only where the router left exactly the spacing; the kit's DRC judges the result.
                 region = region.sized(space // 2).sized(-(space // 2))
-                others = [b for b, other in gen.shapes.layer(layer) if other != net]
+                others = [b for b, other in gen.shapes.layer(layer) + mended if other != net]
                 region = _widen_necks(region, width, space, others)
                 region, short = _least_area(region, least * 1000, space, others, width)
                 gen.short += [(layer, b) for b in short]
+                for poly in region.each():
+                    for trap in poly.decompose_trapezoids(db.Polygon.TD_simple):
+                        b = trap.bbox()
+                        mended.append((Box(b.left, b.bottom, b.right, b.top), net))
             regions.setdefault(name, db.Region()).insert(region)
     for name, region in regions.items():
         top.shapes(idx[name]).insert(region.merged())
