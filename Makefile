@@ -27,8 +27,8 @@ build/cdl/%.cdl: $$(wildcard cells/$$(call family,$$*)/$$(call family,$$*).cdl c
 build/lef/%.lef: build/gds/%.gds
 	$(PYTHON) -m yacrdl.cli lef $*
 
-reports/layout_paths.md: $(CELLS:%=build/gds/%.gds)
-	$(PYTHON) -m yacrdl.cli paths $(CELLS)
+reports/layout_paths.md: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) tech/template.toml build/pin_access/report.txt
+	$(PYTHON) -m yacrdl.cli paths $(CELLS) --pin-access build/pin_access/report.txt
 
 # The precharge bench over every cell of signoff/yacrdl.toml that precharges on CK.
 build/benches/precharge.sp: $(DECK_SOURCES)
@@ -59,12 +59,20 @@ build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.t
 # The detailed router's pin access on every LEF of lef/ (or PIN_ACCESS_LEFS), each cell placed
 # between kit cells in CoreSite rows with the ORFS platform's tracks. Not part of `make test` yet,
 # because crdl_xor2_1 has signal pins without an access point.
-pin-access:
+pin-access: build/pin_access/report.txt
+
+# Two of the seven x offsets to the platform's tracks in an R0 and an MX row keep CI's run to minutes;
+# every offset, PIN_ACCESS_PHASES=7, took 27 min on crdl_xor2_1.
+PIN_ACCESS_PHASES ?= 2
+export PIN_ACCESS_PHASES
+
+# A pin in a layout:pin_access row of signoff/pending is a known miss; any other miss fails.
+build/pin_access/report.txt: $(CELLS:%=build/lef/%.lef) flow/pin_access.tcl
 	rm -rf build/pin_access
 	mkdir -p build/pin_access
-	openroad -exit -no_init -log build/pin_access/openroad.log flow/pin_access.tcl > /dev/null \
-		|| { tail -n 20 build/pin_access/openroad.log; exit 1; }
-	$(PYTHON) -m yacrdl.pin_access build/pin_access/report.txt
+	PIN_ACCESS_LEFS="$(CELLS:%=build/lef/%.lef)" openroad -exit -no_init -log build/pin_access/openroad.log \
+		flow/pin_access.tcl > /dev/null || { tail -n 20 build/pin_access/openroad.log; exit 1; }
+	$(PYTHON) -m yacrdl.pin_access build/pin_access/report.txt --pending signoff/pending
 
 # The committed LEF and deck are the built ones; signoff's rebuilt check compares them.
 update-lef: $(CELLS:%=build/lef/%.lef)

@@ -9,8 +9,10 @@ specification without simulation, and are numbered here as second-review cases 1
 row for each, with the test or run that covers it today. The figures of the failing-case column are
 the reviewers' own, from that document's hand calculations and runs, and were not run again here. A
 fix that is not built yet is a row of the pending list (signoff/pending), named below by its key.
-The loop's run of record is on commit cd5e15d; figures of its run on commit bc49201, before the
-restore option, are in that run's records, kept in the history at commit 26c4386.
+The loop's run of record is on commit 562cd9c, the first on the denser fallback layout; a figure
+that names commit cd5e15d is from the run before it, on the old layout, whose records are in the
+history at commit e96c75f, and figures of the run on commit bc49201, before the restore option, are
+in that run's records at commit 26c4386.
 
 Severity is high when the cell or a check fails in use, medium when a figure is wrong or a limit holds
 only under a stated condition, and low when the fault costs run time or convenience.
@@ -116,9 +118,15 @@ Findings
      - high
      - The limits, with the rules that set them, are in the row template, and the generator keeps to
        them. We measured two that differ from the plan: the hv finger is at most 0.64 um because
-       TGO.c outweighs TGO.a, and sg13_hv_nmos needs Gat.a3 (0.45 um).
+       TGO.c outweighs TGO.a, and sg13_hv_nmos needs Gat.a3 (0.45 um). The denser generator keeps
+       every one of them: a thick-oxide chain still starts the side inset and TGO.a in from the cell's
+       side, thin and thick chains stay TGO.a + TGO.b apart, and a thick chain's gates take the gaps
+       measured in the kit's sg13g2_LevelUp (0.38 um with a contact) or Gat.b1 (0.25 um without).
+       The PMOS row's limit stays 0.535 um, since a via on a gate contact above the row keeps M1.e
+       below the VDD rail.
      - ``tests/test_template.py``, ``tests/test_layout.py`` (hv PMOS at 0.535 um placed, at 0.54 um
-       refused), and signoff's drc and abutment on crdl_xor2_1 in CI.
+       refused, ThickGateOx apart from thin oxide), ``tests/test_dense.py``, and signoff's drc and
+       abutment on crdl_xor2_1 in CI.
    * - DR-10
      - CI's small loop rewrites chosen.toml and reports/loop, so the proof compares against a record
        CI has just written. Two workers write one GDS, and an empty front leaves a stale chosen.toml.
@@ -254,20 +262,21 @@ Findings
        of 0.85 um; ``tests/test_layout.py``: the header at 0.535 um is placed and at 0.54 um refused
        as XMP7A, thin-oxide Activ keeps TGO.a plus TGO.b from thick-oxide Activ with no ThickGateOx
        over it, and a thin-oxide device between thick-oxide regions that a wider TGO.e would merge is refused.
-       In the run of record (commit cd5e15d) the generator placed the restore of every gated point in
-       the PMOS row; d053 passes signoff's DRC, LVS and abutment checks in CI, and the hand point's GDS
-       passed them in a run of ``signoff run signoff/yacrdl.toml --only drawn`` on it while the
-       generator was written. The router refused 10 of the 18 drawn points (``layout:loop_routing``).
+       In the run of record (commit 562cd9c) the generator placed the restore of every gated point in
+       the PMOS row, at the kit's pitches; the chosen point passes signoff's DRC, LVS and abutment
+       checks in CI at 16 sites. The router refused 5 of the 18 drawn points and the hand point
+       (``layout:loop_routing``).
    * - DR-22
      - The hand point's extracted-to-pre-layout ratios put the proposal's 355 ps near 490 ps after
        extraction, and its slow CK to EO of 2046 ps near 2.8 ns, longer than a 2.5 ns CK low.
      - medium
      - Aims, kit ratios and the CK-phase claim are stated from extracted figures of a drawn cell;
        pre-layout figures are labelled as such.
-     - Report "crdl_xor2_1 sizing loop" states the aims from the extraction of d053 only (520 ps,
-       39.8 fJ, EO late at 2.5 ns at slow), and each pre-layout figure there is labelled "before
-       layout". The proposal's 355 ps before layout became 475 ps (hand point) and 520 ps (d053)
-       after extraction, as DR-22 expected. The shortfalls are rows ``design:stage_delay``,
+     - Report "crdl_xor2_1 sizing loop" states the aims from the extraction of the chosen point only
+       (472 ps, 32.2 fJ, the held split at 2.5 ns at slow; run of record on commit 562cd9c), and each
+       pre-layout figure there is labelled "before layout". The proposal's 355 ps before layout became
+       475 ps (hand point) and 520 ps (d053) after extraction on the old layout (commit cd5e15d), as
+       DR-22 expected, and 472 ps for the same sizes on the denser one. The shortfalls are rows ``design:stage_delay``,
        ``design:energy`` and ``design:ck_phase_range``.
    * - DR-23
      - The header's gate puts about 2.9 fF on CK and costs about 3.2 fJ a cycle whatever the data; the
@@ -278,8 +287,8 @@ Findings
        kind of netlist and gives each point's CK pin capacitance (charge into CK over the swing).
      - The header is the group ``header`` (W 0.3 um to 0.535 um a device). The report's table of
        restore options gives energy against the hand point on the extracted netlist of both and the
-       CK pin capacitance: d053 takes 39.8 fJ with 6.13 fF on CK, the hand sizes with the restore
-       none 29.1 fJ with 2.94 fF (run of record, commit cd5e15d). ``tests/test_report.py`` checks
+       CK pin capacitance: the chosen point takes 32.2 fJ with 5.43 fF on CK, d070 with the restore
+       none 25.6 fJ with 2.14 fF (run of record, commit 562cd9c). ``tests/test_report.py`` checks
        the ratio and the ranking in both orders; ``tests/test_hand.py`` checks the CK pin
        capacitance against the CK driver's energy.
        Liberty gives CK 4.87 fF at typ, the charge of the CK ramp over the swing (``make lib``,
@@ -306,10 +315,10 @@ Findings
        ``tests/test_chain.py``: the held cell's split, levels and idle EO from the listing, in both
        orders, and a listing without one of its levels fails; ``tests/test_precharge.py``: a held
        split larger than the chain state's is the one signoff's post script prints.
-       In the run of record, with held inputs, d053 (no MN8) split at most 0.26 mV and the hand
-       point (MN8) 0.10 mV at slow with 5 ns phases, so the loop chose no MN8; at 2.5 ns phases, outside
-       the claimed range, d053 splits 18.4 mV at slow with held inputs (report "crdl_xor2_1 sizing
-       loop"). Signoff's precharge bench holds the four rows for the cell with held inputs in CI.
+       In the run of record (commit 562cd9c), with held inputs at slow and 5 ns phases, the chosen
+       point (no MN8) splits 32.4 mV and d018 (MN8) 0.014 mV; the loop chose no MN8, since both hold
+       the 50 mV row. At 2.5 ns phases, outside the claimed range, the chosen point splits 83.1 mV at
+       slow with held inputs and d018 1.12 mV (report "crdl_xor2_1 sizing loop", section Aim). Signoff's precharge bench holds the four rows for the cell with held inputs in CI.
    * - DR-25
      - When CK rises, MN1 pulls both outputs to the precharge level within about 32 ps and no Liberty
        arc shows it, so static timing gives a kit flip-flop on the same CK a whole CK high of hold
@@ -437,9 +446,9 @@ crdl_xor2_1 CK limits
 ---------------------
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
-benches. The loop wrote that range with its chosen point, d053, which held every rule at both ends and
-both corners on the extraction (run of record on commit cd5e15d), and signoff's precharge bench holds
-the four locked rows there, in the chain state and with held inputs. In the CI run of commit 8ff9e7f
-its worst split was 0.26 mV (slow, held inputs), its levels 46.1 % to 58.2 % of VDD and its idle EO at
-most 0.60 % of VDD. With 2.5 ns phases d053 holds every rule at typ, but at slow its EO does not reach
-80 % of VDD within CK low (report "crdl_xor2_1 sizing loop", section Aim; ``design:ck_phase_range``).
+benches. The loop wrote that range with its chosen point, which held every rule at both ends and
+both corners on the extraction (run of record on commit 562cd9c), and signoff's precharge bench holds
+the four locked rows there, in the chain state and with held inputs. In the loop's records its worst
+split is 32.4 mV (slow, 5 ns, held inputs), its levels 50.9 % to 61.5 % of VDD and its idle EO at most
+0.81 % of VDD. With 2.5 ns phases it holds every rule at typ, but at slow its split with held inputs
+is 83.1 mV (report "crdl_xor2_1 sizing loop", section Aim; ``design:ck_phase_range``).

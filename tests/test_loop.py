@@ -538,6 +538,7 @@ def test_missing_signoff_ends_the_loop_with_exit_1_and_commits_nothing(tmp_path,
     # no routing: the fault under test is the extraction's
     class Drawn:
         route_rounds = 1
+        width = 7680
     monkeypatch.setattr(loop.fallback, "build", lambda cdl, layout_toml, gds: Drawn())
     before = committed_files(root)
     assert loop.main([CELL, "--commit", "--n", "1", "--k", "1", "--jobs", "1"]) == 1

@@ -7,7 +7,7 @@
                                          the sizing loop (python3 -m yacrdl.loop -h)
     python3 -m yacrdl.cli gds CELL       build/gds/CELL.gds by the cell's committed layout path
     python3 -m yacrdl.cli lef CELL       build/lef/CELL.lef from the GDS
-    python3 -m yacrdl.cli paths CELL...  reports/layout_paths.md
+    python3 -m yacrdl.cli paths CELL... [--pin-access REPORT]  reports/layout_paths.md
     python3 -m yacrdl.cli decks DIR      DIR/precharge.sp, the precharge bench over every CRDL cell
     python3 -m yacrdl.cli chain CELL NETLIST CORNER [DIR] [--phases H1 L1 H2 L2]
                                          the chain-state bench of CELL on NETLIST at both ends of its
@@ -28,7 +28,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from yacrdl import bench, chain, lef, loop, netlist, report, sim, split, template
+from yacrdl import bench, chain, lef, loop, netlist, pin_access, report, sim, split, template
 from yacrdl.layout import fallback
 
 STEPS = {}
@@ -99,7 +99,14 @@ STEPS["lef"] = STEPS.pop("lef_")
 
 
 @step
-def paths(*cells):
+def paths(*words):
+    cells, access = list(words), None
+    if "--pin-access" in cells:
+        at = cells.index("--pin-access")
+        if at + 1 >= len(cells):
+            raise StepError("--pin-access takes the report of flow/pin_access.tcl")
+        access = Path(cells[at + 1])
+        del cells[at:at + 2]
     row = template.load()
     try:
         site, height = row["site"]["width"], row["cell"]["height"]
@@ -137,6 +144,11 @@ def paths(*cells):
             "| cell | path | placement file | iterations used | width (um) | sites | area (um2) | devices "
             "| area per device (um2) | kit area per device (um2) | why lclayout did not serve |\n"
             "|---|---|---|---|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+    if access is not None:
+        try:
+            text += "\n" + pin_access.section(access)
+        except pin_access.PinAccessError as e:
+            raise StepError(str(e))
     Path("reports").mkdir(exist_ok=True)
     Path("reports/layout_paths.md").write_text(text)
 

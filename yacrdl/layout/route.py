@@ -242,13 +242,16 @@ class Router:
                 yield nxt, res, self._cost(res, net, base)
 
     def _search(self, sources, targets, net):
+        # _steps, _usable and _cost written out, since this loop takes most of a layout's time
         dist = {s: 0 for s in sources}
         prev = {}
         heap = [(0, s) for s in sources]
         heapq.heapify(heap)
+        moves, blocked, nearby, hist, pres = self.moves, self.blocked, self.nearby, self.hist, self.pres
+        pop, push, inf = heapq.heappop, heapq.heappush, math.inf
         while heap:
-            d, node = heapq.heappop(heap)
-            if d > dist.get(node, math.inf):
+            d, node = pop(heap)
+            if d > dist.get(node, inf):
                 continue
             if node in targets:
                 path = []
@@ -256,12 +259,17 @@ class Router:
                     node, res = prev[node]
                     path.append(res)
                 return path, node
-            for nxt, res, cost in self._steps(node, net):
-                nd = d + cost
-                if nd < dist.get(nxt, math.inf):
+            for nxt, res, base in moves[node]:
+                allowed = blocked[res]
+                if allowed is not None and (len(allowed) != 1 or net not in allowed):
+                    continue
+                nets = nearby.get(res)
+                others = (len(nets) - (net in nets)) if nets else 0
+                nd = d + (base + hist.get(res, 0)) * (1 + pres * others)
+                if nd < dist.get(nxt, inf):
                     dist[nxt] = nd
                     prev[nxt] = (node, res)
-                    heapq.heappush(heap, (nd, nxt))
+                    push(heap, (nd, nxt))
         return None, None
 
     def node(self, layer, x, y):

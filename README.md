@@ -24,9 +24,32 @@ committed Liberty again at two grid points on the fresh extraction and fails on 
 or 2 ps. A table value that the fresh runs give no figure for is a miss as well, with the reason, for
 example an output that crosses its threshold before the input does.
 
+`make pin-access` places every row cell between sg13g2_inv_1 cells in CoreSite rows of an odb block with
+the ORFS platform's tracks and runs OpenROAD's detailed-router pin access on each signal pin
+(`flow/pin_access.tcl`, described in flow/README.md). A pin without an access point fails the build
+unless signoff/pending lists it as `layout:pin_access:CELL/PIN`, and a listed pin that has one fails
+too. `make` runs it, and its table goes into the report "Layout paths".
+
+`python3 -m yacrdl.cli split CELL NETLIST [DIR]` splits the chain-state bench's energy per evaluation
+by node (X, X_N, EO, S, the CK and EI pins, with T and H inside X, X_N and EO) from ammeters in a copy of
+the netlist, and checks each node's charge against its capacitance times its swing.
+
 `make update-lef` copies the built LEF over the committed one after an intended layout change, and
 `make update-decks` the built precharge deck over `benches/precharge.sp` after a change of the cells,
 their CK phases or the bench settings.
+
+## Layout
+
+Each cell is drawn by the fallback generator (`yacrdl/layout/fallback.py`, DR-12) in two rows on the
+kit's 3.78 um template. A row's devices, in the order of `cells/FAMILY/placement.toml`, share one
+diffusion wherever neighbours of one model share a net, at the gate pitches that
+`tech/measure_template.py` measures in the kit's cells (tech/template.toml, `gate_pitch`): a column
+is contacted only where its net leaves the chain, and unequal widths meet at a notch. Gate contacts
+lie in a line above each row. A small negotiated router (`yacrdl/layout/route.py`) joins the nets in
+Metal1 and Metal2, vertical Metal2 on the template's 0.48 um columns; where the kit's pitch does not
+route, the generator widens every contacted gap in fixed steps. `python3 -m yacrdl.cli gds CELL`
+draws a cell and records its width and router rounds in build/layout/CELL.toml; the report "Layout
+paths" gives each cell's sites and area per device beside the kit's.
 
 ## Benches
 
@@ -170,9 +193,10 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 | path | holds |
 |---|---|
-| tech/ | `measure_template.py` and the row template it writes, `template.toml` |
+| tech/ | `measure_template.py` and the row template it writes, `template.toml` (the kit's row, gate pitches and area per device) |
+| flow/ | the OpenROAD pin-access check |
 | cells/FAMILY/ | the hand CDL, the Verilog model (its specify block generated), `liberty.toml`, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), report, cli |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), report, cli |
 | benches/ | the chain-state bench settings, the generated precharge deck and the hand-check decks |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ lib/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |
@@ -202,13 +226,16 @@ lib-check` gain from more cores. Commit 53a8193 took 1417 s pinned to six cores.
 with three copies of the cell in the chain-state bench and no restore in the layouts, `.ci/run` took
 830 s on eight cores.
 
-The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 7` on commit cd5e15d: 72 points
-drawn over 18 option combinations, 20 through layout) took 4436 s on this machine with 7 workers,
-2926 s of it screening before layout, while two chain-state runs and the hand checks shared the
-machine for part of the screening. One point through the fallback path took 455 s to 721 s of worker
-time: layout, `signoff extract` and the chain-state bench at each corner, both phase ends. The run of
-record before it (commit bc49201, three copies of the cell in the bench) took 2701 s with 4 workers for
-60 points, and 289 s to 446 s a point through layout.
+The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 6` on commit 562cd9c: 72 points
+drawn over 18 option combinations, 20 through layout) took 1678 s on this machine with 6 workers,
+1094 s of it screening before layout, while the pin-access check ran on a seventh core. One point
+through the fallback path took 133 s to 280 s of worker time: layout, `signoff extract` and the
+chain-state bench at each corner, both phase ends. The run of record before it (commit cd5e15d, the
+old generator and the old decks) took 4436 s with 7 workers.
+
+One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes about 5 s of one core,
+against 67.7 s before the router built its grid from a shape index and the generator placed the
+devices at the kit's pitches.
 
 `make lib JOBS=3`, the run that wrote the committed Liberty, took 1524 s on this machine: 548 transient
 runs at each corner (770 s at typ and 678 s at slow, as the report "Liberty of crdl_xor2_1" gives),

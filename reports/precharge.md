@@ -11,8 +11,8 @@ extraction, at both ends of the CK phases the cell claims. The locked rows are a
 ## crdl_xor2_1
 
 From the run of record of the "crdl_xor2_1 sizing loop" report (`yacrdl loop crdl_xor2_1 --commit
---jobs 7` on commit cd5e15d, seed 1), made by `python3 -m yacrdl.report options crdl_xor2_1` (its second
-table) on this report's commit. The best point of an option is the kept one of least energy times
+--jobs 6` on commit 562cd9c, seed 1, the denser fallback layout), made by `python3 -m yacrdl.report
+options crdl_xor2_1` (its second table) on commit 0ef73a8. The best point of an option is the kept one of least energy times
 delay, else the dropped one with the fewest reasons. The VDD currents are those of the cell under test,
 at the end of CK high and at the end of the idle CK low, where the data inputs stay at their precharge
 level and EI stays low. The columns "inputs held" are the same cell with its data inputs and EI from
@@ -21,58 +21,59 @@ its outputs.
 
 | option | point | corner | CK high/low (ns) | level (mV) | lowest / highest (% VDD) | split (mV) | EO idle peak (% VDD) | inputs held: split (mV), lowest / highest (% VDD), EO idle (% VDD) | VDD current, end of CK high (uA) | idle, end of CK low (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pair lv_long | d063 | typ | 5/5 | 780 | 64.2 / 66 | 20.7 | 2.82 | 106, 61.5 / 70.4, 2.75 | 0.358 | 0.161 |
-| pair lv_long | d063 | typ | 50/50 | 920 | 69.7 / 88 | 219 | 3.03 | 341, 67.4 / 95.8, 3 | 0.0525 | -0.00134 |
-| pair lv_long | d063 | slow | 5/5 | 663 | 60 / 63.3 | 35.9 | 2.38 | 98, 58.1 / 67.2, 2.33 | 0.425 | 0.385 |
-| pair lv_long | d063 | slow | 50/50 | 849 | 67.7 / 92.1 | 263 | 2.92 | 312, 66.2 / 95.1, 2.8 | 0.0639 | 0.00305 |
-| pair hv | d053 | typ | 5/5 | 570 | 46.1 / 48.1 | 0.0267 | 0.566 | 0.0563, 49.2 / 50.6, 0.405 | 0.46 | 0.471 |
-| pair hv | d053 | typ | 50/50 | 658 | 54.5 / 55.1 | 0.006 | 0.304 | 0.015, 55.2 / 55.9, 0.234 | 0.0909 | 0.00617 |
-| pair hv | d053 | slow | 5/5 | 518 | 46.5 / 48.5 | 0.0903 | 0.605 | 0.26, 49.7 / 51, 0.453 | 0.319 | 0.552 |
-| pair hv | d053 | slow | 50/50 | 616 | 56.5 / 57.3 | 0.0293 | 0.28 | 0.0736, 57.5 / 58.2, 0.216 | 0.0741 | 0.0063 |
-| eo_p lv | d019 | typ | 5/5 | 810 | 65.2 / 70.4 | 63.2 | 2.44 | 156, 63.1 / 76.2, 2.04 | 0.953 | 0.924 |
-| eo_p lv | d019 | typ | 50/50 | 961 | 71.2 / 95.4 | 291 | 0.358 | 346, 70.5 / 99.3, 0.341 | 0.148 | 0.589 |
-| eo_p lv | d019 | slow | 5/5 | 705 | 62.2 / 69.4 | 77.6 | 3.44 | 138, 61 / 73.7, 2.95 | 0.881 | 0.946 |
-| eo_p lv | d019 | slow | 50/50 | 877 | 70.9 / 95.2 | 262 | 0.32 | 303, 70.3 / 98.4, 0.302 | 0.111 | 0.305 |
-| eo_p lv_long | d032 | typ | 5/5 | 580 | 47.4 / 49.2 | 0.0658 | 12.6 | 0.0498, 48.8 / 50.6, 9.73 | 6.35 | 1.53 |
-| eo_p lv_long | d032 | typ | 50/50 | 695 | 57.8 / 58 | 0.0528 | 3.14 | 0.0254, 57.9 / 58.1, 2.96 | 2.08 | 0.235 |
-| eo_p lv_long | d032 | slow | 5/5 | 513 | 46.2 / 48.7 | 0.179 | 15.2 | 0.252, 48 / 50.2, 11.8 | 3.72 | 1.66 |
-| eo_p lv_long | d032 | slow | 50/50 | 642 | 59.2 / 59.6 | 0.244 | 2.71 | 0.106, 59.4 / 59.8, 2.51 | 0.948 | 0.219 |
-| eo_p hv | d053 | typ | 5/5 | 570 | 46.1 / 48.1 | 0.0267 | 0.566 | 0.0563, 49.2 / 50.6, 0.405 | 0.46 | 0.471 |
-| eo_p hv | d053 | typ | 50/50 | 658 | 54.5 / 55.1 | 0.006 | 0.304 | 0.015, 55.2 / 55.9, 0.234 | 0.0909 | 0.00617 |
-| eo_p hv | d053 | slow | 5/5 | 518 | 46.5 / 48.5 | 0.0903 | 0.605 | 0.26, 49.7 / 51, 0.453 | 0.319 | 0.552 |
-| eo_p hv | d053 | slow | 50/50 | 616 | 56.5 / 57.3 | 0.0293 | 0.28 | 0.0736, 57.5 / 58.2, 0.216 | 0.0741 | 0.0063 |
-| restore none | committed | typ | 5/5 | 587 | 48.5 / 49.2 | 0.0189 | 2.24 | 0.0052, 50 / 50.7, 1.25 | 0.367 | 0.429 |
-| restore none | committed | typ | 50/50 | 695 | 57.9 / 58 | 0.0171 | 0.204 | 0.0043, 58 / 58.1, 0.167 | 0.0398 | 0.0669 |
-| restore none | committed | slow | 5/5 | 522 | 47.8 / 48.7 | 0.0437 | 3.65 | 0.0185, 49.7 / 50.5, 2.02 | 0.331 | 0.363 |
-| restore none | committed | slow | 50/50 | 650 | 60 / 60.2 | 0.104 | 0.236 | 0.0263, 60.2 / 60.4, 0.196 | 0.0458 | 0.0454 |
-| restore gated | d053 | typ | 5/5 | 570 | 46.1 / 48.1 | 0.0267 | 0.566 | 0.0563, 49.2 / 50.6, 0.405 | 0.46 | 0.471 |
-| restore gated | d053 | typ | 50/50 | 658 | 54.5 / 55.1 | 0.006 | 0.304 | 0.015, 55.2 / 55.9, 0.234 | 0.0909 | 0.00617 |
-| restore gated | d053 | slow | 5/5 | 518 | 46.5 / 48.5 | 0.0903 | 0.605 | 0.26, 49.7 / 51, 0.453 | 0.319 | 0.552 |
-| restore gated | d053 | slow | 50/50 | 616 | 56.5 / 57.3 | 0.0293 | 0.28 | 0.0736, 57.5 / 58.2, 0.216 | 0.0741 | 0.0063 |
-| s_clear none | d053 | typ | 5/5 | 570 | 46.1 / 48.1 | 0.0267 | 0.566 | 0.0563, 49.2 / 50.6, 0.405 | 0.46 | 0.471 |
-| s_clear none | d053 | typ | 50/50 | 658 | 54.5 / 55.1 | 0.006 | 0.304 | 0.015, 55.2 / 55.9, 0.234 | 0.0909 | 0.00617 |
-| s_clear none | d053 | slow | 5/5 | 518 | 46.5 / 48.5 | 0.0903 | 0.605 | 0.26, 49.7 / 51, 0.453 | 0.319 | 0.552 |
-| s_clear none | d053 | slow | 50/50 | 616 | 56.5 / 57.3 | 0.0293 | 0.28 | 0.0736, 57.5 / 58.2, 0.216 | 0.0741 | 0.0063 |
-| s_clear nmos | hand | typ | 5/5 | 568 | 46.8 / 47.8 | 0.0433 | 0.57 | 0.0507, 47.7 / 49, 0.456 | 0.512 | 0.366 |
-| s_clear nmos | hand | typ | 50/50 | 692 | 57.6 / 57.7 | 0.0255 | 0.192 | 0.0339, 57.5 / 57.7, 0.171 | 0.0431 | 0.0213 |
-| s_clear nmos | hand | slow | 5/5 | 500 | 45.4 / 47 | 0.0797 | 0.636 | 0.103, 46.7 / 48.4, 0.517 | 0.462 | 0.276 |
-| s_clear nmos | hand | slow | 50/50 | 644 | 59.5 / 59.8 | 0.149 | 0.159 | 0.202, 59.4 / 59.7, 0.142 | 0.0507 | 0.0293 |
+| pair lv_long | d044 | typ | 5/5 | 797 | 65.5 / 67.7 | 26.8 | 0.149 | 127, 63.2 / 73.8, 0.0912 | 0.301 | 0.181 |
+| pair lv_long | d044 | typ | 50/50 | 925 | 72.1 / 84.4 | 147 | 0.0181 | 309, 70.9 / 96.6, 0.014 | 0.0285 | 0.000898 |
+| pair lv_long | d044 | slow | 5/5 | 689 | 62.1 / 66.1 | 42.2 | 0.23 | 113, 60.9 / 71.4, 0.158 | 0.327 | 0.272 |
+| pair lv_long | d044 | slow | 50/50 | 841 | 71.8 / 85.6 | 150 | 0.0219 | 252, 70.6 / 93.9, 0.0181 | 0.0329 | 0.00339 |
+| pair hv | committed | typ | 5/5 | 634 | 50.9 / 54.6 | 0.0497 | 0.798 | 1.44, 54.6 / 57.2, 0.488 | 0.173 | 0.471 |
+| pair hv | committed | typ | 50/50 | 680 | 55.9 / 57.4 | 0.0311 | 0.566 | 0.0187, 57.5 / 59.1, 0.38 | 0.0619 | 0.0157 |
+| pair hv | committed | slow | 5/5 | 581 | 51.8 / 55.8 | 8.7 | 0.807 | 32.4, 55.3 / 59.2, 0.462 | 0.141 | 0.311 |
+| pair hv | committed | slow | 50/50 | 641 | 58.5 / 60.2 | 0.243 | 0.471 | 0.172, 60.3 / 61.5, 0.318 | 0.0503 | 0.0182 |
+| eo_p lv | d047 | typ | 5/5 | 632 | 50.1 / 54.3 | 0.0228 | 21.4 | 4.96, 54.2 / 57.9, 8.7 | 7.82 | 1.77 |
+| eo_p lv | d047 | typ | 50/50 | 690 | 56.8 / 58 | 0.0084 | 8.83 | 0.0186, 58.1 / 60, 5.51 | 3.46 | 0.225 |
+| eo_p lv | d047 | slow | 5/5 | 576 | 50.7 / 55.4 | 9.33 | 16.5 | 46.8, 54.5 / 60.3, 7.37 | 3.09 | 0.9 |
+| eo_p lv | d047 | slow | 50/50 | 646 | 59 / 60.4 | 0.0398 | 4.94 | 0.131, 60.5 / 62.1, 3.16 | 0.988 | 0.137 |
+| eo_p lv_long | d022 | typ | 5/5 | 806 | 64.4 / 70.1 | 68.1 | 0.963 | 194, 62.1 / 78.2, 1.08 | 0.665 | 0.769 |
+| eo_p lv_long | d022 | typ | 50/50 | 991 | 70.4 / 96.3 | 311 | 0.174 | 361, 69.5 / 99.6, 0.197 | 0.102 | 0.211 |
+| eo_p lv_long | d022 | slow | 5/5 | 704 | 60.9 / 69.8 | 95.7 | 1.91 | 180, 59.4 / 76.1, 2.08 | 0.735 | 0.792 |
+| eo_p lv_long | d022 | slow | 50/50 | 902 | 69.5 / 98 | 307 | 0.249 | 328, 68.9 / 99.3, 0.267 | 0.097 | 0.174 |
+| eo_p hv | committed | typ | 5/5 | 634 | 50.9 / 54.6 | 0.0497 | 0.798 | 1.44, 54.6 / 57.2, 0.488 | 0.173 | 0.471 |
+| eo_p hv | committed | typ | 50/50 | 680 | 55.9 / 57.4 | 0.0311 | 0.566 | 0.0187, 57.5 / 59.1, 0.38 | 0.0619 | 0.0157 |
+| eo_p hv | committed | slow | 5/5 | 581 | 51.8 / 55.8 | 8.7 | 0.807 | 32.4, 55.3 / 59.2, 0.462 | 0.141 | 0.311 |
+| eo_p hv | committed | slow | 50/50 | 641 | 58.5 / 60.2 | 0.243 | 0.471 | 0.172, 60.3 / 61.5, 0.318 | 0.0503 | 0.0182 |
+| restore none | d070 | typ | 5/5 | 608 | 49.4 / 51.2 | 0.142 | 0.37 | 0.135, 52.3 / 53.5, 0.155 | 0.228 | 0.223 |
+| restore none | d070 | typ | 50/50 | 702 | 58.3 / 58.6 | 0.117 | 0.0283 | 0.109, 58.8 / 59.2, 0.0202 | 0.0255 | 0.0188 |
+| restore none | d070 | slow | 5/5 | 545 | 49 / 51.4 | 0.606 | 0.758 | 8, 51.8 / 54.1, 0.362 | 0.231 | 0.235 |
+| restore none | d070 | slow | 50/50 | 659 | 60.6 / 61.2 | 0.839 | 0.0482 | 0.837, 61.2 / 61.8, 0.0369 | 0.0345 | 0.024 |
+| restore gated | committed | typ | 5/5 | 634 | 50.9 / 54.6 | 0.0497 | 0.798 | 1.44, 54.6 / 57.2, 0.488 | 0.173 | 0.471 |
+| restore gated | committed | typ | 50/50 | 680 | 55.9 / 57.4 | 0.0311 | 0.566 | 0.0187, 57.5 / 59.1, 0.38 | 0.0619 | 0.0157 |
+| restore gated | committed | slow | 5/5 | 581 | 51.8 / 55.8 | 8.7 | 0.807 | 32.4, 55.3 / 59.2, 0.462 | 0.141 | 0.311 |
+| restore gated | committed | slow | 50/50 | 641 | 58.5 / 60.2 | 0.243 | 0.471 | 0.172, 60.3 / 61.5, 0.318 | 0.0503 | 0.0182 |
+| s_clear none | committed | typ | 5/5 | 634 | 50.9 / 54.6 | 0.0497 | 0.798 | 1.44, 54.6 / 57.2, 0.488 | 0.173 | 0.471 |
+| s_clear none | committed | typ | 50/50 | 680 | 55.9 / 57.4 | 0.0311 | 0.566 | 0.0187, 57.5 / 59.1, 0.38 | 0.0619 | 0.0157 |
+| s_clear none | committed | slow | 5/5 | 581 | 51.8 / 55.8 | 8.7 | 0.807 | 32.4, 55.3 / 59.2, 0.462 | 0.141 | 0.311 |
+| s_clear none | committed | slow | 50/50 | 641 | 58.5 / 60.2 | 0.243 | 0.471 | 0.172, 60.3 / 61.5, 0.318 | 0.0503 | 0.0182 |
+| s_clear nmos | d018 | typ | 5/5 | 585 | 47.9 / 49.3 | 0.0124 | 0.52 | 0.0046, 49.7 / 51.2, 0.399 | 0.405 | 0.437 |
+| s_clear nmos | d018 | typ | 50/50 | 702 | 58.4 / 58.5 | 0.0127 | 0.177 | 0.0053, 58.5 / 58.7, 0.154 | 0.0314 | 0.00114 |
+| s_clear nmos | d018 | slow | 5/5 | 516 | 46.7 / 48.6 | 0.0315 | 0.642 | 0.0141, 49.1 / 50.8, 0.489 | 0.386 | 0.529 |
+| s_clear nmos | d018 | slow | 50/50 | 648 | 59.8 / 60.1 | 0.0733 | 0.172 | 0.0124, 60 / 60.4, 0.147 | 0.0466 | 0.00406 |
 
 We read the table as follows:
 
-- The thick-oxide pair holds the level at 46 % to 60 % of VDD with a split under 0.15 mV in the chain
-  state and under 0.27 mV with held inputs, with the restore none or gated (committed point, d053,
-  hand point). d053's levels sit 4 mV to 37 mV below the committed point's, and since the
-  restore is off while CK is high, its split does not grow with CK-high time.
-- MN8, which empties the restore's node S while CK is high, made no difference a row can see at
-  these phases: the hand point with it split 0.10 mV at slow and 5 ns with held inputs, d053 without
-  it 0.26 mV. At 2.5 ns d053 splits 18.4 mV with held inputs at slow (report "crdl_xor2_1 sizing
-  loop", section Aim), still inside the 50 mV row.
-- The long thin-oxide pair sits higher (60 % to 96 %) and its split grows with CK-high time, to
-  263 mV at slow after 50 ns in the chain state and 341 mV at typ with held inputs. It keeps
+- The thick-oxide pair holds the level at 47 % to 62 % of VDD with a split under 9 mV in the chain
+  state, with the restore none or gated (d070, the committed point, d018). With held inputs the
+  committed point, the gated restore without MN8, splits 32.4 mV at slow and 5 ns, inside the 50 mV
+  row; on the old layout the same sizes split 0.26 mV (run of commit cd5e15d).
+- MN8, which empties the restore's node S while CK is high, now shows in the rows: d018 with it
+  splits 0.014 mV at slow and 5 ns with held inputs. At 2.5 ns the committed point splits 83.1 mV
+  with held inputs at slow, past the row, and d018 1.12 mV (report "crdl_xor2_1 sizing loop", section
+  Aim). S, charged through the header while CK is low, feeds X and X_N through MP5/MP6 unequally
+  until MN1 equalises them.
+- The long thin-oxide pair sits higher (62 % to 97 %) and its split grows with CK-high time, to
+  150 mV at slow after 50 ns in the chain state and 309 mV at typ with held inputs (d044). It keeps
   amplifying the leftover split while CK is high, so no single CK phase range can hold it (DR-15).
 - The thin-oxide MP3/MP4 hold EO only above the level of a thin-oxide pair, and no drawn thin-oxide
-  pair held its split. With a thick-oxide pair d032 (lv_long MP3/MP4) let an idle EO rise to 12.6 %
-  at typ and 15.2 % at slow; every other such point failed eo_idle before layout.
+  pair held its split. With a thick-oxide pair d047 (lv MP3/MP4) let an idle EO rise to 21.4 % at
+  typ and 16.5 % at slow.
 
 The other cells' tables come with them.
