@@ -322,30 +322,31 @@ def test_every_table_value_has_a_line():
 
 
 def test_early_crossing_on_an_arc_of_the_liberty_is_a_miss():
-    # B rising with X starting at 90 % of VDD at 80 ps and 8 fF
+    # B rising with X_N starting at 90 % of VDD at 80 ps and 8 fF
     cell, tables, fresh = checked()
-    del fresh[("B", "X", True, 3, 3)]
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
+    del fresh[("B", "X_N", True, 3, 3)]
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
     assert misses == 2
     assert len(lines) == len(tables) * 2 * 2
     missed = [line for line in lines if line.startswith("miss ")]
     assert len(missed) == 2
-    assert all("B->X rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
+    assert all("B->X_N rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
     assert {"delay", "slew"} == {line.split()[4] for line in missed}
 
 
 def test_early_crossing_beside_a_fresh_value_passes():
     # another side state of the same arc and point gave a value
     cell, tables, fresh = checked()
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
+    assert ("B", "X_N", True) in tables
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
     assert misses == 0
     assert all(line.startswith("pass ") for line in lines)
 
 
 def test_early_crossing_on_an_arc_left_out_is_no_miss():
     cell, tables, fresh = checked()
-    assert ("B", "X_N", True) not in tables
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
+    assert ("B", "X", True) not in tables
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
     assert misses == 0
     assert len(lines) == len(tables) * 2 * 2
 
@@ -361,10 +362,10 @@ def test_arc_of_the_liberty_without_a_run_is_a_miss_at_both_points():
 
 def test_fresh_arc_without_a_table_is_a_miss():
     cell, tables, fresh = checked()
-    fresh[("B", "X_N", True, 1, 1)] = (100e-12, 20e-12)
+    fresh[("B", "X", True, 1, 1)] = (100e-12, 20e-12)
     lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
     assert misses == 1
-    assert any(line.startswith("miss ") and "B->X_N rise: no table" in line for line in lines)
+    assert any(line.startswith("miss ") and "B->X rise: no table" in line for line in lines)
 
 # VECTOR HISTORY
 def test_every_replay_starts_before_a_ck_rise():

@@ -74,7 +74,11 @@ def test_only_an_internal_node_goes_without_a_contact(project):
     assert bare == ["H"]
 
 
-@pytest.mark.parametrize("value", ["0.38", '"0.38"', "0.0", "9.0", "true"])
+with open(CASES / "garbled_gate_pitch.toml", "rb") as f:
+    GARBLED_PITCH = tomllib.load(f)
+
+
+@pytest.mark.parametrize("value", ["0.38"] + list(GARBLED_PITCH.values()))
 def test_a_garbled_gate_pitch_fails_with_the_key(project, value):
     text = Path("tech/template.toml").read_text()
     text = text.replace("[gate_pitch.thick]\ncontacted_gap = 0.38", f"[gate_pitch.thick]\ncontacted_gap = {value}")

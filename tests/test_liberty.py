@@ -43,12 +43,13 @@ def test_thresholds_are_twenty_and_eighty(corner):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_edges_of_the_data_arcs(corner):
-    # B rising falls X where A = 1 and raises it where A_N = 1; with B high and A, A_N low both outputs
-    # fall, and A rising then raises X_N. X_N rising from its level is left out (signoff/pending).
+    # B rising falls X_N where A_N = 1 and raises it where A = 1; with B high and A, A_N low both outputs
+    # fall, and A_N rising then raises X. X rising from its level is left out, since the restore lifts
+    # it before any data arrive (signoff/pending).
     _, cell = cell_group(corner)
     x = arcs(cell, "X")
-    assert x["B"] == {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
-    assert arcs(cell, "X_N")["B"] == {"cell_fall", "fall_transition"}
+    assert arcs(cell, "X_N")["B"] == {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
+    assert x["B"] == {"cell_fall", "fall_transition"}
     assert x["A_N"] == {"cell_rise", "rise_transition"}
     assert arcs(cell, "X_N")["A"] == {"cell_rise", "rise_transition"}
     assert arcs(cell, "EO")["CK"] == {"cell_fall", "fall_transition"}
