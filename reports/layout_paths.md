@@ -7,4 +7,29 @@ sg13g2_stdcell cells of 10 devices or more (tech/template.toml, kit_density).
 
 | cell | path | placement file | iterations used | width (um) | sites | area (um2) | devices | area per device (um2) | kit area per device (um2) | why lclayout did not serve |
 |---|---|---|---|---|---|---|---|---|---|---|
-| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 7 of 120 router rounds | 12.48 | 26 | 47.174 | 19 | 2.483 | 1.499 | hv PMOS (ThickGateOx, L 0.45 um) that lclayout cannot draw |
+| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 12 of 120 router rounds | 7.68 | 16 | 29.030 | 19 | 1.528 | 1.499 | hv PMOS (ThickGateOx, L 0.41 um and 0.59 um) that lclayout cannot draw |
+
+## Pin access
+
+Access points that the detailed router found on each signal pin (`make pin-access`). Each cell is placed between sg13g2_inv_1 cells in 2 CoreSite rows, which alternate R0 and MX, with the ORFS platform's tracks. The rows meet the tracks at 2 of the 8 y offsets that 3.78 um rows give, and in each row the cell is placed at 2 of the 7 x offsets that its sites give. A pin needs 1 access point in every placement.
+
+| cell | pin | orientation | access points | placements without access |
+|---|---|---|---|---|
+| crdl_xor2_1 | A | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | A | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | A_N | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | A_N | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | B | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | B | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | B_N | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | B_N | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | CK | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | CK | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | EI | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | EI | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | EO | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | EO | MX | 0 | 2 of 2 |
+| crdl_xor2_1 | X | R0 | 3 | 0 of 2 |
+| crdl_xor2_1 | X | MX | 3 | 0 of 2 |
+| crdl_xor2_1 | X_N | R0 | 0 | 2 of 2 |
+| crdl_xor2_1 | X_N | MX | 0 | 2 of 2 |
