@@ -252,9 +252,11 @@ file mkdir $out_dir
 set report [file join $out_dir report.txt]
 set stream [open $report.partial w]
 puts $stream "# openroad -exit -no_init flow/pin_access.tcl (make pin-access)"
-puts $stream "tech $tech_lef"
-puts $stream "kit $kit_cell_lef"
-puts $stream "tracks $make_tracks"
+# the kit's and the flow's folders by name, so that a report reads the same on every machine
+set roots [list $::env(PDK_ROOT) {$PDK_ROOT} $::env(FLOW_HOME) {$FLOW_HOME}]
+puts $stream "tech [string map $roots $tech_lef]"
+puts $stream "kit [string map $roots $kit_cell_lef]"
+puts $stream "tracks [string map $roots $make_tracks]"
 puts $stream "neighbour $neighbour_name"
 puts $stream "rows $rows $all_rows"
 puts $stream "phases $phases $all_phases"
