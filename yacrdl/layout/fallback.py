@@ -1,6 +1,6 @@
-"""The klayout.db layout generator: one NMOS row and one PMOS row on the kit's row template, diffusion shared
-where neighbours share a net, thin- and thick-oxide PMOS in one row ThickGateOx's spacing apart, Metal1 and
-Metal2 routing by yacrdl.layout.route.
+"""The klayout.db layout generator: one NMOS row and one PMOS row on the kit's row template at the kit's gate
+pitches, diffusion shared where neighbours share a net, thin- and thick-oxide PMOS in one row ThickGateOx's
+spacing apart, Metal1 and Metal2 routing by yacrdl.layout.route.
 
     build(CDL, LAYOUT_TOML, OUT_GDS); `python3 -m yacrdl.cli gds CELL` runs it for a cell.
 
@@ -534,8 +534,8 @@ def place(gen):
     pdevs = [d for d in gen.cell.devices if d.kind == "p"]
     hv = any(d.hv for d in pdevs)
     pbot = gen.row_limits("p", hv)[0]
-    # Gate contacts sit Cnt.e above the Activ; their Metal1 lies in gate columns, which keep column_pitch
-    # from the contact columns, so it needs no more room.
+    # Each row's gate contacts lie in a line above its tallest Activ, their Metal1 M1.b clear of the
+    # contact columns'; a PMOS gate with no room there takes the line below the PMOS row.
     ptop = pbot + max(nm(d.w) for d in pdevs)
     gen.gate_y = {"n": ntop + pad_rise(k), "p_above": ptop + pad_rise(k), "p_below": pbot - pad_rise(k)}
     width = gen.draw()
