@@ -113,10 +113,11 @@ class _Index:
 class Router:
     PRESENT = (0.5, 1.6)   # the cost of a shared resource: first factor, growth a round
     HISTORY = 200          # cost added to a resource each round it ends shared
+
     def __init__(self, xs, ys, rules, fixed, m2_xs=None):
         self.xs, self.ys, self.r, self.fixed = sorted(set(xs)), sorted(set(ys)), rules, fixed
-        # Columns where vertical Metal2 and vias cost their plain price, elsewhere OFF_COLUMN times it, and
-        # Metal2 runs only vertically; None: Metal2 runs either way on every column.
+        # Columns where vertical Metal2 and vias cost their plain price; horizontal Metal2 and Metal2 or a via
+        # off them cost OFF_COLUMN times it. None: the old pricing, the wrong way three times.
         self.m2_cols = None if m2_xs is None else {i for i, x in enumerate(self.xs) if x in set(m2_xs)}
         self.space = {"m1": rules.m1_space, "m2": rules.m2_space, "v1": rules.via_space}
         self._build()
@@ -208,15 +209,6 @@ class Router:
             self.conflicts[res] = near
 
     # -- search ------------------------------------------------------------------------------------------------
-    def _usable(self, res, net):
-        allowed = self.blocked[res]
-        return allowed is None or allowed == {net}
-
-    def _cost(self, res, net, base):
-        nets = self.nearby[res]
-        others = len(nets) - (net in nets)
-        return (base + self.hist[res]) * (1 + self.pres * others)
-
     # A net taking or leaving res is counted at every resource in conflict with res, which relies on the
     # conflicts being symmetric.
     def _take(self, res, net):
@@ -236,13 +228,9 @@ class Router:
                 else:
                     nets[net] -= 1
 
-    def _steps(self, node, net):
-        for nxt, res, base in self.moves[node]:
-            if self._usable(res, net):
-                yield nxt, res, self._cost(res, net, base)
-
     def _search(self, sources, targets, net):
-        # _steps, _usable and _cost written out, since this loop takes most of a layout's time
+        # A step is usable where no fixed shape of another net is near it; its cost grows with the nets
+        # that share it now (present) and with the rounds it ended shared (history).
         dist = {s: 0 for s in sources}
         prev = {}
         heap = [(0, s) for s in sources]
