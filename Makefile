@@ -56,9 +56,8 @@ extracted-check:
 build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.toml $(LIBS) yacrdl/characterise.py
 	$(PYTHON) -m yacrdl.characterise specify crdl_xor2_1 --out build/verilog
 
-# The detailed router's pin access on every LEF of lef/ (or PIN_ACCESS_LEFS), each cell placed
-# between kit cells in CoreSite rows with the ORFS platform's tracks. Not part of `make test` yet,
-# because crdl_xor2_1 has signal pins without an access point.
+# The detailed router's pin access on every built LEF, each cell placed between kit cells in CoreSite
+# rows with the ORFS platform's tracks. Its table goes into the report "Layout paths", so `make` runs it.
 pin-access: build/pin_access/report.txt
 
 # Two of the seven x offsets to the platform's tracks in an R0 and an MX row keep CI's run to minutes;

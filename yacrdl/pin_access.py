@@ -1,6 +1,7 @@
 """Judge the report of flow/pin_access.tcl and give its table.
 
-    python3 -m yacrdl.pin_access REPORT [--log LOG]    LOG defaults to openroad.log beside REPORT
+    python3 -m yacrdl.pin_access REPORT [--log LOG] [--pending signoff/pending]
+        LOG defaults to openroad.log beside REPORT; a pending list's layout:pin_access rows are known misses
 """
 import argparse
 import sys

@@ -18,22 +18,24 @@ is counted with 0 access points, and any other failure ends the script with stat
     make pin-access
 
 The target writes `build/pin_access/report.txt` and the tool's log, `build/pin_access/openroad.log`,
-and then runs `python3 -m yacrdl.pin_access build/pin_access/report.txt`. The parser prints a table
-of the least and greatest access-point count of each pin in each orientation. It exits with status 1
-where a signal pin has no access point in some placement, where the log holds an error, or where the
-report is missing, cut short or unreadable, or lacks a signal pin of the cell's LEF. `section()` in the
-same module gives the table as a section for the layout path report.
+and then runs `python3 -m yacrdl.pin_access build/pin_access/report.txt --pending signoff/pending`.
+The parser prints a table of the least and greatest access-point count of each pin in each
+orientation. It exits with status 1 where a signal pin has no access point in some placement and no
+row `layout:pin_access:CELL/PIN` of the pending list names it, where a listed pin has an access point
+in every placement, where the log holds an error other than a listed pin's DRT-0073, or where the
+report is missing, cut short or unreadable, or lacks a signal pin of the cell's LEF. `section()` in
+the same module gives the table as a section for the report "Layout paths", so `make` runs the target.
 
-The target is not part of `make test`, because crdl_xor2_1 has signal pins without an access point.
-With every x offset in two rows it takes about 4 minutes on one core, because the router spends one
-to five seconds on each of crdl_xor2_1's pins.
+The Makefile runs 2 of the 7 x offsets in each of two rows (`PIN_ACCESS_PHASES=2`), which took
+7.6 min of one core on crdl_xor2_1 at commit 5415ec6; all seven took 27 min, since the router spends
+several seconds on each of the cell's pins in a block of 14 placements.
 
 | setting | default | meaning |
 |---|---|---|
-| `PIN_ACCESS_LEFS` | `lef/*.lef` | LEF files of the cells under test, separated by spaces |
+| `PIN_ACCESS_LEFS` | `lef/*.lef` (the Makefile passes build/lef) | LEF files of the cells under test, separated by spaces |
 | `PIN_ACCESS_DIR` | `build/pin_access` | folder of the report |
 | `PIN_ACCESS_ROWS` | 2 | rows, 1 to 8 |
-| `PIN_ACCESS_PHASES` | 7 | x offsets to the tracks in each row, 1 to 7 |
+| `PIN_ACCESS_PHASES` | 7 (the Makefile sets 2) | x offsets to the tracks in each row, 1 to 7 |
 | `PIN_ACCESS_NEIGHBOUR` | `sg13g2_inv_1` | kit cell beside the cell under test |
 
 The settings are read from the environment, so `make pin-access PIN_ACCESS_ROWS=8` covers every row
