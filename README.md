@@ -205,26 +205,27 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit 9fcd8ff in a fresh clone as CI runs it, with an empty HOME and pinned to two
-cores with `taskset -c 0,1`, took 1772 s (30 min) on this machine, within the specification's 60
+`.ci/run` of commit 7d492dc in a fresh clone as CI runs it, with an empty HOME and pinned to two
+cores with `taskset -c 0,1`, took 1611 s (27 min) on this machine, within the specification's 60
 minutes for a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. No other run
-shared those two cores. The second column is commit 53a8193's run, also pinned to two cores.
+shared those two cores. The second column is commit 9fcd8ff's run, also pinned to two cores; the times
+of commit 7d492dc's steps are read from its log and its build folder's file times.
 
-| step | commit 9fcd8ff | commit 53a8193 |
+| step | commit 7d492dc | commit 9fcd8ff |
 |---|---|---|
-| unit tests (tests/test_hand.py and the layout builds take most of it) | 534 s | 424 s |
-| signoff's spec check (the precharge bench at both corners) | 142 s | 414 s |
-| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | about 160 s | 166 s |
-| `make extracted-check` (four ngspice runs one at a time) | 54 s | |
-| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 373 s and 372 s | 375 s and 358 s |
-| all of `.ci/run` | 1772 s | 1823 s |
+| unit tests (tests/test_hand.py, the pin-access test and the layout builds take most of it) | 519 s | 534 s |
+| the layout, LEF and `make pin-access` (2 of 7 x offsets in two rows) | 359 s | 11 s |
+| signoff (its spec check runs the precharge bench at both corners) | about 114 s | about 160 s |
+| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | about 160 s | about 160 s |
+| `make extracted-check` (four ngspice runs one at a time) | 41 s | 54 s |
+| `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 216 s and 191 s | 373 s and 372 s |
+| all of `.ci/run` | 1611 s | 1772 s |
 
-The precharge bench judges the longest CK phases in its hold run since commit 0a50e37, which cut the
-spec check to a third. The unit tests grew with the tests of the Liberty and of the benches. The unit
-tests run one at a time and the spec check runs its two corners at once, so only the loops and `make
-lib-check` gain from more cores. Commit 53a8193 took 1417 s pinned to six cores. At commit 26c4386,
-with three copies of the cell in the chain-state bench and no restore in the layouts, `.ci/run` took
-830 s on eight cores.
+The pin-access check added six minutes, and the faster router took about as much off the two loops.
+The precharge bench judges the longest CK phases in its hold run since commit 0a50e37. The unit tests
+run one at a time and the spec check runs its two corners at once, so only the loops and `make
+lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state
+bench and no restore in the layouts, `.ci/run` took 830 s on eight cores.
 
 The loop's run of record (`yacrdl loop crdl_xor2_1 --commit --jobs 6` on commit 562cd9c: 72 points
 drawn over 18 option combinations, 20 through layout) took 1678 s on this machine with 6 workers,
