@@ -214,14 +214,14 @@ of commit 7d492dc's steps are read from its log and its build folder's file time
 | step | commit 7d492dc | commit 9fcd8ff |
 |---|---|---|
 | unit tests (tests/test_hand.py, the pin-access test and the layout builds take most of it) | 519 s | 534 s |
-| the layout, LEF and `make pin-access` (2 of 7 x offsets in two rows) | 359 s | 11 s |
-| signoff (its spec check runs the precharge bench at both corners) | about 114 s | about 160 s |
-| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | about 160 s | about 160 s |
+| the layout, LEF and `make pin-access` (2 of 7 x offsets in two rows) | 359 s | no pin-access check |
+| signoff's spec check (the precharge bench at both corners) | 97 s | 142 s |
+| `make lib-check` after `signoff extract` (4 jobs, 40 runs a corner) | about 120 s | about 160 s |
 | `make extracted-check` (four ngspice runs one at a time) | 41 s | 54 s |
 | `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 216 s and 191 s | 373 s and 372 s |
 | all of `.ci/run` | 1611 s | 1772 s |
 
-The pin-access check added six minutes, and the faster router took about as much off the two loops.
+The pin-access check added six minutes, and the faster layout took about five off the two loops.
 The precharge bench judges the longest CK phases in its hold run since commit 0a50e37. The unit tests
 run one at a time and the spec check runs its two corners at once, so only the loops and `make
 lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state
