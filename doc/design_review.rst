@@ -362,10 +362,11 @@ Findings
        (``tests/test_bench.py``). On d053's extraction it takes 91.1 s of one core at typ and 94.8 s
        at slow, against 312.6 s and 316.5 s for the deck of commit 835d9b9, with every record
        figure within 0.5 % but those named in report "Chain-state and precharge benches", section
-       Cost. One crdl_xor2_1 candidate through layout (67.7 s), ``signoff extract`` (3.5 s) and the
-       bench at both corners takes about 257 s of one core on this machine, over the 120 s aim;
-       the layout's share is the denser fallback's issue (``benches:chain_state_time``,
-       ``benches:candidate_time``).
+       Cost. One crdl_xor2_1 candidate through layout, ``signoff extract`` and the bench at both
+       corners took 133 s to 280 s of worker time in the loop's run of record on commit 562cd9c, over
+       the 120 s aim; the layout now takes 6.6 s to 8.2 s of one core, against 67.7 s before, so the
+       benches hold most of it (``benches:chain_state_time``, ``benches:candidate_time``,
+       ``layout:time``).
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a

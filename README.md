@@ -234,9 +234,10 @@ through the fallback path took 133 s to 280 s of worker time: layout, `signoff e
 chain-state bench at each corner, both phase ends. The run of record before it (commit cd5e15d, the
 old generator and the old decks) took 4436 s with 7 workers.
 
-One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes about 5 s of one core,
-against 67.7 s before the router built its grid from a shape index and the generator placed the
-devices at the kit's pitches.
+One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes 6.6 s to 8.2 s of one core,
+pinned with taskset, on commit 5415ec6, against 67.7 s before the router built its grid from a shape
+index and the generator placed the devices at the kit's pitches. About half of it is a second try that
+draws two contact columns long enough for M1.d (`layout:time`).
 
 `make lib JOBS=3`, the run that wrote the committed Liberty, took 1524 s on this machine: 548 transient
 runs at each corner (770 s at typ and 678 s at slow, as the report "Liberty of crdl_xor2_1" gives),

@@ -253,7 +253,8 @@ one line above each row, moved along a long gate or onto a short GatPoly jog to 
 their neighbours and Metal1.b from the VDD columns. Metal1 runs over the devices and in one channel
 track between the rows; vertical Metal2 keeps to the template's 0.48 um columns and horizontal Metal2
 costs the router four times its length. The router builds its grid from a shape index (about 0.7 s on
-this cell) and the whole layout of the committed point takes about 5 s of one core. Where the kit's
+this cell), and the whole layout of the committed point takes 6.6 s to 8.2 s of one core, about half
+of it a second try that draws two contact columns long enough for M1.d. Where the kit's
 pitch does not route, every contacted gap is widened by 100, 170 and 250 nm in turn.
 
 Of the 20 points taken through layout 14 routed, at 6.72 um to 10.56 um (14 to 22 sites), against
@@ -289,7 +290,7 @@ terminals in their own right.
 
 `timing.txt` of the run of record on this machine (8 cores, 6 workers, the pin-access check on a
 seventh): 1678 s in all, 1094 s of screening 74 points before layout and 584 s for 20 points through
-layout. One point through layout took 133 s to 280 s of worker time: the layout (about 5 s when the
+layout. One point through layout took 133 s to 280 s of worker time: the layout (7 s or so when the
 kit's pitch routes, and about 35 s for each wider try that does not), `signoff extract` and the
 chain-state bench at typ and slow, both phase ends. The run of record before it (commit cd5e15d, the
 old generator and the old decks) took 4436 s with 7 workers.
