@@ -157,7 +157,7 @@ capacitance).
 
 | pin | in Liberty |
 |---|---|
-| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N to X (both edges) and to X_N (falling) |
+| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N to X_N (both edges) and to X (falling) |
 | EO | function `!CK&(B\|B_N)`, arcs from B and B_N (rising) and from CK (falling) |
 | A, A_N | capacitance (the plain capacitor that gives sg13g2_buf_1 the delay the pin gives it in its worst state), rise and fall energy, max_transition |
 | B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
