@@ -276,7 +276,7 @@ class Generator:
         l = nm(p.dev.l)
         hl = l // 2
         pad = k["Cnt_a"] // 2 + k["Cnt_d"]
-        yc, xc = self.gate_contact(p)
+        xc, yc = self.pad[p.dev.name]
         if yc > y2:
             poly = Box(p.xg - hl, y1 - k["Gat_c"], p.xg + hl, yc + pad)
         else:
@@ -290,10 +290,6 @@ class Generator:
         self.terms.setdefault(p.dev.g, []).append([("m1", xc, yc)])
         self.xs.add(xc)
         self.ys.add(yc)
-
-    def gate_contact(self, p):
-        x, y = self.pad[p.dev.name]
-        return y, x
 
     def _contact_column(self, kind, col):
         k = self.k
@@ -660,13 +656,13 @@ def _least_area(region, area, space, others, narrowest):
         for added in ways:
             if not all(a.dist(o) >= space for a in added for o in others):
                 continue
-            region = db.Region(poly)
+            grown = db.Region(poly)
             for a in added:
-                region.insert(db.Box(a.x1, a.y1, a.x2, a.y2))
-            region.merge()
-            if (region.area() >= area and region.width_check(narrowest).is_empty()
-                    and region.notch_check(space).is_empty()):
-                out.insert(region)
+                grown.insert(db.Box(a.x1, a.y1, a.x2, a.y2))
+            grown.merge()
+            if (grown.area() >= area and grown.width_check(narrowest).is_empty()
+                    and grown.notch_check(space).is_empty()):
+                out.insert(grown)
                 break
         else:
             out.insert(poly)
@@ -700,9 +696,8 @@ def _lengthened(poly, missing, narrowest):
     for box, at_bottom in ((bottom, True), (top, False)):
         if box.width() < narrowest:
             continue
-        rise = max(narrowest, min(box.height(), narrowest))
-        y1, y2 = (box.bottom, box.bottom + rise) if at_bottom else (box.top - rise, box.top)
-        e = step(rise)
+        y1, y2 = (box.bottom, box.bottom + narrowest) if at_bottom else (box.top - narrowest, box.top)
+        e = step(narrowest)
         ways.append([Box(box.left - e, y1, box.left, y2)])
         ways.append([Box(box.right, y1, box.right + e, y2)])
         half = -(-e // 2 // 10) * 10
@@ -767,7 +762,6 @@ def build(cdl, layout_toml, out_gds):
             refusals.append(f"{e} at {e.width / 1000:.2f} um")
     else:
         raise LayoutError(f"the generator cannot route {netlist.read(cdl).name}: " + "; ".join(refusals))
-    gen.refusals = refusals
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = out_gds.with_name(out_gds.name + ".tmp")
     layout.write(str(tmp), db.SaveLayoutOptions())
