@@ -253,7 +253,7 @@ one line above each row, moved along a long gate or onto a short GatPoly jog to 
 their neighbours and Metal1.b from the VDD columns. Metal1 runs over the devices and in one channel
 track between the rows; vertical Metal2 keeps to the template's 0.48 um columns and horizontal Metal2
 costs the router four times its length. With Metal2 vertical only, trial runs while the generator was
-written (40 rounds, the placement order of the run before) left 306 conflicting steps at 16 sites, 261
+written (40 rounds, an earlier device order) left 306 conflicting steps at 16 sites, 261
 at 8.64 um and 272 at 9.12 um, so the chosen point runs some Metal2 across the cell and 2 of its 26 vias lie off the columns
 (`layout:metal2_grid`). The router builds its grid from a shape index (about 0.7 s on
 this cell), and the whole layout of the committed point takes 6.6 s to 8.2 s of one core, about half
