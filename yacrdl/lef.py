@@ -1,7 +1,8 @@
 """LEF abstract of one row cell, written from its GDS.
 
-Each port's PIN is the whole merged Metal1 (or Metal2) shape under its
-label; every other Metal1 and Metal2 shape is OBS.  The text follows the
+Each port's PIN is all the Metal1 and Metal2 of its net: the merged shape
+under its label and every shape that Via1 joins to it. Every other Metal1
+and Metal2 shape is OBS.  The text follows the
 kit's cell LEF: no UNITS (the kit's tech LEF holds DATABASE MICRONS 1000),
 microns with at most 3 decimals and trailing zeros dropped.
 
@@ -202,6 +203,15 @@ def lef_text(gds_path, cell_name, directions, template_path="tech/template.toml"
         "  SYMMETRY X Y ;",
         f"  SITE {site_name} ;",
     ]
+    # the router may reach a net wherever its metal is free
+    members = {}
+    for name in METALS:
+        for i in range(len(polygons[name])):
+            members.setdefault(nets.find((name, i)), []).append((name, i))
+    for port, keys in pins.items():
+        for key in list(keys):
+            keys.update(members[nets.find(key)])
+    on_pin = set().union(*pins.values())
     for port in sorted(directions):
         direction, use = DIRECTIONS[directions[port]]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -216,7 +226,7 @@ def lef_text(gds_path, cell_name, directions, template_path="tech/template.toml"
         lines += ["    END", f"  END {port}"]
     obs = []
     for name in METALS:
-        rest = [p for i, p in enumerate(polygons[name]) if (name, i) not in ports_on]
+        rest = [p for i, p in enumerate(polygons[name]) if (name, i) not in on_pin]
         if rest:
             obs.append(f"    LAYER {name} ;")
             obs += ["      " + r for r in _rects(rest)]

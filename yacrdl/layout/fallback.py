@@ -65,8 +65,13 @@ class Column:
 
 
 class Generator:
-    def __init__(self, cell, placement, tpl, rules):
+    def __init__(self, cell, placement, tpl, rules, metal2_pins=()):
         self.cell, self.placement, self.t, self.k = cell, placement, tpl, rules
+        signals = [p for p in cell.ports if p not in ("VDD", "VSS")]
+        for port in metal2_pins:
+            if port not in signals:
+                raise LayoutError(f"metal2_pins names {port}, which is not a signal port of {cell.name}")
+        self.metal2_pins = list(metal2_pins)
         self.shapes = Shapes()
         self.fixed = []   # (layer, Box) drawn as they are
         self.terms = {}   # net -> list of terminals, each a list of (layer, x, y)
@@ -563,6 +568,10 @@ def draw(gen):
         if b - a > column_pitch(k):
             xs.add((a + b) // 2 // 5 * 5)
     nets = {n: t for n, t in gen.terms.items() if len(t) > 1}
+    # A port of metal2_pins must reach a Metal2 column, where the block's router can land a Via2 on it
+    anywhere_on_metal2 = [("m2", x, y) for x in sorted(columns) for y in sorted(ys)]
+    for port in gen.metal2_pins:
+        nets[port] = gen.terms[port] + [anywhere_on_metal2]
     router = Router(xs, ys, gen.rules, gen.shapes, m2_xs=columns)
     try:
         routes = router.route_all(nets, gen.rounds)
@@ -738,7 +747,10 @@ def generator(cdl, layout_toml):
     if "placement" not in conf:
         raise LayoutError(f"{layout_toml}: no placement file named")
     placement = _read_toml(conf["placement"])
-    return Generator(cell, placement, row_template(template.load()), kit_rules())
+    pins = conf.get("metal2_pins", [])
+    if not isinstance(pins, list) or not all(isinstance(p, str) for p in pins):
+        raise LayoutError(f"{layout_toml}: metal2_pins must be a list of port names")
+    return Generator(cell, placement, row_template(template.load()), kit_rules(), pins)
 
 
 def fit(cdl, layout_toml):
