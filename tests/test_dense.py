@@ -180,3 +180,35 @@ def test_a_neck_beside_another_net_is_left_for_the_drc():
     neck = region((0, 0, 300, 200), (300, 10, 600, 190), (600, 0, 900, 200))
     out = fallback._widen_necks(neck, 200, 210, [Box(300, 200 + 205, 600, 600)])
     assert not out.width_check(200).is_empty()
+
+
+def test_a_staircase_of_two_pads_is_buried():
+    # two Metal2 pads meeting a step apart leave corners 209.9 nm apart across the step
+    stair = region((2445, 2950, 2735, 3150), (2570, 3150, 2780, 3195), (2735, 2990, 2945, 3080),
+                   (2780, 3080, 2980, 3325))
+    assert not stair.merged().notch_check(SPACE + 30).is_empty()
+    out = fallback._fill_notches(stair.merged(), SPACE + 30, [])
+    assert out.notch_check(SPACE + 30).is_empty()
+
+
+def test_a_staircase_beside_another_net_is_left_for_the_drc():
+    stair = region((2445, 2950, 2735, 3150), (2570, 3150, 2780, 3195), (2735, 2990, 2945, 3080),
+                   (2780, 3080, 2980, 3325))
+    out = fallback._fill_notches(stair.merged(), SPACE + 30, [Box(2900, 2700, 3100, 2800)])
+    assert not out.notch_check(SPACE + 30).is_empty()
+
+
+def test_metal2_pins_naming_no_signal_port_fails(project):
+    conf = Path("cells/crdl_xor2/layout.toml")
+    conf.write_text(conf.read_text().replace('metal2_pins = ["A"', 'metal2_pins = ["VDD", "A"'))
+    with pytest.raises(fallback.LayoutError, match="VDD, which is not a signal port"):
+        fallback.generator(SIZED, conf)
+
+
+def test_metal2_pins_that_is_no_list_fails(project):
+    conf = Path("cells/crdl_xor2/layout.toml")
+    text = conf.read_text()
+    start = text.index("metal2_pins")
+    conf.write_text(text[:start] + 'metal2_pins = "A"\n')
+    with pytest.raises(fallback.LayoutError, match="must be a list"):
+        fallback.generator(SIZED, conf)

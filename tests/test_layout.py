@@ -3,6 +3,7 @@ import shutil
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from yacrdl import cli
@@ -151,7 +152,7 @@ def test_devices_a_sized_cdl_leaves_out_are_skipped_but_no_other(project):
 
 @pytest.fixture(scope="module")
 def full_build(tmp_path_factory):
-    """One build of crdl_xor2_1 (about 12 s, mostly routing): the exit codes of gds and lef, and the root."""
+    """One build of crdl_xor2_1 (about 2 min, mostly routing): the exit codes of gds and lef, and the root."""
     root = tmp_path_factory.mktemp("project")
     copy_project(root)
     with pytest.MonkeyPatch.context() as mp:
@@ -169,3 +170,21 @@ def test_full_build_succeeds(full_build):
 def test_built_lef_is_committed_lef(full_build):
     root, _ = full_build
     assert filecmp.cmp(root / LEF, root / "lef/crdl_xor2_1.lef", shallow=False)
+
+
+def test_every_listed_pin_holds_metal2_of_the_least_area(full_build):
+    root, _ = full_build
+    with open(root / "cells/crdl_xor2/layout.toml", "rb") as f:
+        listed = tomllib.load(f)["metal2_pins"]
+    assert listed
+    layout = db.Layout()
+    layout.read(str(root / GDS))
+    top = layout.top_cell()
+    m1 = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    m2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    via = db.Region(top.begin_shapes_rec(layout.layer(19, 0)))
+    labels = {s.text.string: db.Point(s.text.x, s.text.y) for s in top.shapes(layout.layer(8, 25)).each()}
+    for port in listed:
+        net_m1 = db.Region([p for p in m1.each() if p.inside(labels[port])])
+        reached = m2.interacting(via.interacting(net_m1))
+        assert any(p.area() >= 144000 for p in reached.each()), port

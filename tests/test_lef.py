@@ -98,18 +98,17 @@ def test_metal2_label_gives_metal2_pin(tmp_path):
     gds = build(tmp_path / "t.gds", variant("pin_a_on_metal2.toml"))
     text = write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text()
     shapes = lef_shapes(text)
-    # the Metal1 that Via1 joins to the labelled strip is A's too; A's old Metal1 column is not
-    assert shapes["PIN A"] == {"Metal1": [(330, 2200, 590, 3300)], "Metal2": [(200, 2500, 1300, 2700)]}
+    # the Metal1 under the labelled strip's Via1 stays OBS, as does A's unlabelled column
+    assert shapes["PIN A"] == {"Metal2": [(200, 2500, 1300, 2700)]}
     assert "Metal2" not in shapes["OBS"]
-    assert shapes["OBS"]["Metal1"] == [(310, 1520, 625, 1850)]
+    assert shapes["OBS"]["Metal1"] == [(310, 1520, 625, 1850), (330, 2200, 590, 3300)]
 
 
 def test_pin_holds_the_metal2_its_net_reaches_through_via1(tmp_path):
     gds = build(tmp_path / "t.gds", variant("pin_y_through_via1.toml"))
     shapes = lef_shapes(write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text())
-    assert shapes["PIN Y"]["Metal2"] == [(200, 2500, 1300, 2700)]
-    assert (330, 2200, 590, 3300) in shapes["PIN Y"]["Metal1"]
-    assert "OBS" not in shapes
+    assert shapes["PIN Y"] == {"Metal1": [(855, 610, 1085, 3175)], "Metal2": [(200, 2500, 1300, 2700)]}
+    assert shapes["OBS"] == {"Metal1": [(330, 2200, 590, 3300)]}
 
 
 def test_l_shaped_pin_decomposes_exactly(tmp_path):

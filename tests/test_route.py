@@ -240,3 +240,54 @@ def test_a_garbled_case_fails(tmp_path, fault):
     path.write_text(GARBLED[fault](GRID.read_text()))
     with pytest.raises(ValueError):
         read_grid(path)
+
+
+# PIN STUBS AND SAME-NET VIAS
+STUB = (500, 290)
+
+
+def test_a_pin_terminal_is_reached_through_a_stub():
+    xs = ys = grid(5)
+    router = Router(xs, ys, RULES, Shapes(), m2_xs=xs, stub=STUB)
+    routes = router.route_all({"A": [[("m1", 0, 1000)], [("pin", x, y) for x in xs for y in ys]]}, 5)
+    assert [res[0] for res in routes["A"]] == ["stub"]
+    m2 = [box for box, net in router.shapes(routes).m2]
+    assert [(b.x2 - b.x1, b.y2 - b.y1) for b in m2] == [STUB]
+
+
+def test_a_stub_keeps_the_spacing_from_another_net():
+    # B's fixed Metal2 runs along y = 1000, so no stub of A may sit within Mn.b of it
+    xs = ys = grid(5)
+    fixed = Shapes(m2=[(Box(0, 900, 2000, 1100), "B")])
+    router = Router(xs, ys, RULES, fixed, m2_xs=xs, stub=STUB)
+    routes = router.route_all({"A": [[("m1", 0, 0)], [("pin", x, y) for x in xs for y in ys]]}, 5)
+    drawn = router.shapes(routes)
+    assert_spaced(Shapes(m2=drawn.m2 + fixed.m2))
+
+
+def vias_at(*centres, kinds=None):
+    """Routes of one net holding a via at each centre on a 10 nm grid, joined by Metal1 and Metal2 steps."""
+    xs = sorted({x for x, _ in centres} | {0})
+    ys = sorted({y for _, y in centres} | {0})
+    router = Router(xs, ys, RULES, Shapes())
+    res = [("via", xs.index(x), ys.index(y)) for x, y in centres]
+    return router, {"A": res}
+
+
+def test_two_vias_of_one_net_closer_than_v1_b_keep_one():
+    router, routes = vias_at((1000, 1000), (1100, 1000))
+    v1 = router.shapes(routes).v1
+    assert len(v1) == 1
+
+
+def test_two_vias_of_one_net_just_at_v1_b_keep_both():
+    # Via1 is 190 nm, so centres 410 nm apart leave exactly V1.b between them
+    router, routes = vias_at((1000, 1000), (1410, 1000))
+    assert len(router.shapes(routes).v1) == 2
+
+
+def test_close_vias_on_separate_metal1_keep_both():
+    # 400 nm apart the vias break V1.b, but their Metal1 pads stay 190 nm apart (past M1.b), so neither
+    # joins what the other does and neither is left out; the kit's DRC reports them
+    router, routes = vias_at((1000, 1000), (1400, 1000))
+    assert len(router.shapes(routes).v1) == 2

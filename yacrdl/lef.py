@@ -1,8 +1,8 @@
 """LEF abstract of one row cell, written from its GDS.
 
-Each port's PIN is all the Metal1 and Metal2 of its net: the merged shape
-under its label and every shape that Via1 joins to it. Every other Metal1
-and Metal2 shape is OBS.  The text follows the
+Each port's PIN is the merged shape under its label and every piece of
+Metal2 that its net reaches through Via1; every other Metal1 and Metal2
+shape is OBS, the rest of the net's Metal1 too.  The text follows the
 kit's cell LEF: no UNITS (the kit's tech LEF holds DATABASE MICRONS 1000),
 microns with at most 3 decimals and trailing zeros dropped.
 
@@ -203,14 +203,15 @@ def lef_text(gds_path, cell_name, directions, template_path="tech/template.toml"
         "  SYMMETRY X Y ;",
         f"  SITE {site_name} ;",
     ]
-    # the router may reach a net wherever its metal is free
+    # A router lands a Via2 on the net's Metal2. Access points on the rest of its Metal1 left OpenROAD
+    # with no valid access pattern for the cell (DRT-0085), so that Metal1 stays OBS.
     members = {}
     for name in METALS:
         for i in range(len(polygons[name])):
             members.setdefault(nets.find((name, i)), []).append((name, i))
     for port, keys in pins.items():
         for key in list(keys):
-            keys.update(members[nets.find(key)])
+            keys.update(m for m in members[nets.find(key)] if m[0] == "Metal2")
     on_pin = set().union(*pins.values())
     for port in sorted(directions):
         direction, use = DIRECTIONS[directions[port]]

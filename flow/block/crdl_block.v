@@ -20,11 +20,13 @@ module crdl_block (clk, rst_n, a, b, c, y, y_n);
       sg13g2_dfrbp_1 reg_b (.CLK(clk), .D(b[i]), .RESET_B(rst_n), .Q(rb), .Q_N(rb_n));
       sg13g2_dfrbp_1 reg_c (.CLK(clk), .D(c[i]), .RESET_B(rst_n), .Q(rc), .Q_N(rc_n));
 
-      // GATE PAIRS, low while ck is high
-      sg13g2_nor2_1 gate_b (.A(ck), .B(rb_n), .Y(b_t));
-      sg13g2_nor2_1 gate_b_n (.A(ck), .B(rb), .Y(b_f));
-      sg13g2_nor2_1 gate_c (.A(ck), .B(rc_n), .Y(c_t));
-      sg13g2_nor2_1 gate_c_n (.A(ck), .B(rc), .Y(c_f));
+      // GATE PAIRS, low while clk or ck is high
+      // clk takes the rails low before the input registers change, so a new word cannot reach the
+      // cells in the lead, while ck is still low; ck keeps them low until it falls at the cells
+      sg13g2_nor3_1 gate_b (.A(clk), .B(ck), .C(rb_n), .Y(b_t));
+      sg13g2_nor3_1 gate_b_n (.A(clk), .B(ck), .C(rb), .Y(b_f));
+      sg13g2_nor3_1 gate_c (.A(clk), .B(ck), .C(rc_n), .Y(c_t));
+      sg13g2_nor3_1 gate_c_n (.A(clk), .B(ck), .C(rc), .Y(c_f));
       sg13g2_or2_1 enable_1 (.A(b_t), .B(b_f), .X(ei1));
 
       // TWO RANKS, the late pair x1 driving the second rank's sources

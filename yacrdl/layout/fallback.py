@@ -7,6 +7,7 @@ spacing apart, Metal1 and Metal2 routing by yacrdl.layout.route.
 Rule values come from the kit's DRC rule table and the row from tech/template.toml; nothing is typed twice.
 """
 import json
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -568,11 +569,16 @@ def draw(gen):
         if b - a > column_pitch(k):
             xs.add((a + b) // 2 // 5 * 5)
     nets = {n: t for n, t in gen.terms.items() if len(t) > 1}
-    # A port of metal2_pins must reach a Metal2 column, where the block's router can land a Via2 on it
-    anywhere_on_metal2 = [("m2", x, y) for x in sorted(columns) for y in sorted(ys)]
-    for port in gen.metal2_pins:
-        nets[port] = gen.terms[port] + [anywhere_on_metal2]
-    router = Router(xs, ys, gen.rules, gen.shapes, m2_xs=columns)
+    # Each port of metal2_pins ends on a Via1 whose Metal2 pad is long enough for Mn.d, so the block's
+    # router can land a Via2 there: the cell's own wiring walls in its Metal1.
+    stub = None
+    if gen.metal2_pins:
+        across = gen.rules.m2_pad[0]
+        stub = (10 * math.ceil(k["Mn_d"] * 1000 / across / 10), across)
+        anywhere = [("pin", x, y) for x in sorted(columns) for y in sorted(ys)]
+        for port in gen.metal2_pins:
+            nets[port] = gen.terms[port] + [anywhere]
+    router = Router(xs, ys, gen.rules, gen.shapes, m2_xs=columns, stub=stub)
     try:
         routes = router.route_all(nets, gen.rounds)
     except RouteError as e:
@@ -617,6 +623,7 @@ def _write(gen, width):
                 region = region.sized(space // 2).sized(-(space // 2))
                 others = [b for b, other in gen.shapes.layer(layer) + mended if other != net]
                 region = _widen_necks(region, width, space, others)
+                region = _fill_notches(region, space, others)
                 region, short = _least_area(region, least * 1000, space, others, width)
                 gen.short += [(layer, b) for b in short]
                 for poly in region.each():
@@ -644,6 +651,20 @@ def _widen_necks(region, narrowest, space, others):
             grow = narrowest - b.width()
             box = Box(b.left - grow // 2, b.bottom, b.right + grow - grow // 2, b.top)
         box = Box(box.x1 // 5 * 5, box.y1 // 5 * 5, -(-box.x2 // 5) * 5, -(-box.y2 // 5) * 5)
+        if all(box.dist(o) >= space for o in others):
+            region = region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
+    return region.merged()
+
+
+def _fill_notches(region, space, others):
+    """Bury each pair of corners of one net closer than the spacing (a staircase where two pads meet a
+    step apart) in a box reaching half a spacing past both, where that keeps the spacing from every box of
+    another net."""
+    for pair in region.notch_check(space).each():
+        b = pair.bbox()
+        half = space // 2
+        box = Box((b.left - half) // 5 * 5, (b.bottom - half) // 5 * 5,
+                  -(-(b.right + half) // 5) * 5, -(-(b.top + half) // 5) * 5)
         if all(box.dist(o) >= space for o in others):
             region = region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
     return region.merged()

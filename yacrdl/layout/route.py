@@ -114,8 +114,10 @@ class Router:
     PRESENT = (0.5, 1.6)   # the cost of a shared resource: first factor, growth a round
     HISTORY = 200          # cost added to a resource each round it ends shared
 
-    def __init__(self, xs, ys, rules, fixed, m2_xs=None):
+    def __init__(self, xs, ys, rules, fixed, m2_xs=None, stub=None):
         self.xs, self.ys, self.r, self.fixed = sorted(set(xs)), sorted(set(ys)), rules, fixed
+        # (w, h) of a pin's Metal2 over a Via1 on a column; a node ("pin", x, y) is reached through one
+        self.stub = stub
         # Columns where vertical Metal2 and vias cost their plain price; horizontal Metal2 and Metal2 or a via
         # off them cost OFF_COLUMN times it. None: the old pricing, the wrong way three times.
         self.m2_cols = None if m2_xs is None else {i for i, x in enumerate(self.xs) if x in set(m2_xs)}
@@ -125,6 +127,13 @@ class Router:
     # -- resources ---------------------------------------------------------------------------------------------
     def _shapes_of(self, res):
         kind = res[0]
+        if kind == "stub":
+            x, y = self.xs[res[1]], self.ys[res[2]]
+            w1, h1 = self.r.m1_pad
+            w2, h2 = self.stub
+            v = self.r.via // 2
+            return [("m1", around(x, y, w1 // 2, h1 // 2)), ("m2", around(x, y, w2 // 2, h2 // 2)),
+                    ("v1", around(x, y, v, v))]
         if kind in ("via", "turned"):
             x, y = self.xs[res[1]], self.ys[res[2]]
             w1, h1 = self.r.m1_pad
@@ -161,6 +170,8 @@ class Router:
         out.append((("m2" if layer == "m1" else "m1", i, j), ("via", i, j), 600 * (OFF_COLUMN if off else 1)))
         if self.m2_cols is not None:
             out.append((("m2" if layer == "m1" else "m1", i, j), ("turned", i, j), 600 * (OFF_COLUMN if off else 1)))
+        if self.stub is not None and not off:
+            out.append((("pin", i, j), ("stub", i, j), 600))
         return out
 
     def _build(self):
@@ -169,6 +180,8 @@ class Router:
         for i in range(len(self.xs)):
             for j in range(len(self.ys)):
                 self.res.append(("via", i, j))
+                if self.stub is not None and (self.m2_cols is None or i in self.m2_cols):
+                    self.res.append(("stub", i, j))
                 if self.m2_cols is not None:
                     self.res.append(("turned", i, j))
                 for layer in ("m1", "m2"):
@@ -179,6 +192,7 @@ class Router:
         self.shape = {res: self._shapes_of(res) for res in self.res}
         self.moves = {(layer, i, j): self._moves((layer, i, j))
                       for layer in ("m1", "m2") for i in range(len(self.xs)) for j in range(len(self.ys))}
+        self.moves.update({("pin", res[1], res[2]): [] for res in self.res if res[0] == "stub"})
 
         # Shape index per layer
         drawn = defaultdict(list)
@@ -287,6 +301,8 @@ class Router:
     def _ends(res):
         if res[0] in ("via", "turned"):
             return [("m1", res[1], res[2]), ("m2", res[1], res[2])]
+        if res[0] == "stub":
+            return [("m1", res[1], res[2]), ("m2", res[1], res[2]), ("pin", res[1], res[2])]
         layer, i, j, ni, nj = res
         return [(layer, i, j), (layer, ni, nj)]
 
@@ -327,10 +343,38 @@ class Router:
         return out
 
     def shapes(self, routes):
-        """The drawn shapes of the routes as Shapes, each with its net."""
+        """The drawn shapes of the routes as Shapes, each with its net. Where two vias of one net come
+        closer than V1.b and join the same Metal1 and Metal2 pieces, the second Via1 is left out. Pieces
+        of one net closer than the spacing count as one, since the mends fill the gap between them."""
         out = Shapes()
         for net, rs in routes.items():
-            for res in set(rs):
-                for layer, box in self.shape[res]:
-                    out.layer(layer).append((box, net))
+            drawn = [(layer, box) for res in sorted(set(rs), key=repr) for layer, box in self.shape[res]]
+            m1 = _pieces([box for layer, box in drawn if layer == "m1"], self.r.m1_space)
+            m2 = _pieces([box for layer, box in drawn if layer == "m2"], self.r.m2_space)
+            kept = []   # (Via1, the pieces it joins)
+            for layer, box in drawn:
+                if layer == "v1":
+                    joins = (m1(box), m2(box))
+                    if any(joins == other and box.dist(v) < self.r.via_space for v, other in kept):
+                        continue
+                    kept.append((box, joins))
+                out.layer(layer).append((box, net))
         return out
+
+
+def _pieces(boxes, space):
+    """A function giving the piece (a number) that touches a box, the boxes joined where they come
+    closer than space."""
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(boxes):
+        for j in range(i):
+            if a.dist(boxes[j]) < space:
+                parent[find(i)] = find(j)
+    return lambda box: min((find(i) for i, b in enumerate(boxes) if b.dist(box) == 0), default=None)
