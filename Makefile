@@ -9,7 +9,7 @@ family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 JOBS ?= 4
 LIBS := lib/yacrdl_typ_1p20V_25C.lib lib/yacrdl_slow_1p08V_125C.lib
 
-.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks pin-access clean
+.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks pin-access block-function clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -79,6 +79,20 @@ update-lef: $(CELLS:%=build/lef/%.lef)
 
 update-decks: build/benches/precharge.sp
 	cp $^ benches/
+
+# The block's function at transistor level: every cell of a flat netlist as its extraction, both corners
+# at once, one ngspice thread each. BLOCK_NETLIST=build/blocksim/flat.v runs it on the hand netlist.
+BLOCK_NETLIST ?= build/block/6_final.v
+block-function: $(BLOCK_NETLIST) $(CELLS:%=build/gds/%.gds)
+	cells=$$($(PYTHON) -m yacrdl.blocksim cells $(BLOCK_NETLIST)) && signoff extract signoff/yacrdl.toml $$cells
+	$(PYTHON) -m yacrdl.blocksim run $(BLOCK_NETLIST) --jobs 2
+	$(PYTHON) -m yacrdl.blocksim check build/blocksim --pending signoff/pending
+
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+build/blocksim/flat.v: flow/block/crdl_block.v lib/yacrdl_typ_1p20V_25C.lib
+	mkdir -p build/blocksim
+	yosys -q -p "read_liberty -lib $(KIT_LIBERTY); read_liberty -lib lib/yacrdl_typ_1p20V_25C.lib; \
+		read_verilog $<; hierarchy -top crdl_block; flatten; write_verilog -noattr $@"
 
 signoff: views
 	signoff run signoff/yacrdl.toml
