@@ -317,7 +317,7 @@ def test_d_off_its_rail_at_the_edge_is_a_lead_failure(tmp_path):
     folder = run_folder(tmp_path, lambda key, text: set_measure(text, "level0_4", "1.300000e-01")
                         if key == "typ" else text)
     assert check(folder) == ["typ_1p20V_25C: D of capture 0 stood at 0.130 V at the edge of word 4, "
-                             "not within 10% of VDD of 0 V"]
+                             "not within 10 % of VDD of 0 V"]
 
 
 @pytest.mark.parametrize("edit, message", [

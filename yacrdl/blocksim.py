@@ -859,7 +859,7 @@ def off_rail(lead, vdd):
     rail = vdd if lead.high else 0.0
     if abs(lead.level_v - rail) > LEAVING * vdd:
         return (f"D of capture {lead.capture} stood at {lead.level_v:.3f} V at the edge of word {lead.word}, "
-                f"not within {LEAVING:.0%} of VDD of {rail:g} V")
+                f"not within {LEAVING * 100:g} % of VDD of {rail:g} V")
     return None
 
 
@@ -1017,7 +1017,7 @@ def table(verdict, conf):
     lines += ["", f"| lead of the capture, bit {conf['bit']} | ps | at |", "|---|---|---|",
               f"| clk at {captures[0]}/CLK to ck at {stage}/CK, least | {verdict.ck.ck_ps:.1f} | "
               f"word {verdict.ck.word} |",
-              f"| clk at CLK to D leaving its level by {LEAVING:.0%} of VDD, least | {worst.ps:.1f} | word "
+              f"| clk at CLK to D leaving its level by {LEAVING * 100:g} % of VDD, least | {worst.ps:.1f} | word "
               f"{worst.word}, {captures[worst.capture]}/D {'falling' if worst.high else 'rising'} |",
               f"| CLK transition (20 % to 80 %), greatest | {max(f.transition_ps for f in verdict.leads):.1f} | |",
               f"| hold of {conf['flip_flop']} (hold_rising, CLK to D), {hold.table} | {hold.ps:.1f} | related "

@@ -30,6 +30,15 @@ the ORFS platform's tracks and runs OpenROAD's detailed-router pin access on eac
 unless signoff/pending lists it as `layout:pin_access:CELL/PIN`, and a listed pin that has one fails
 too. `make` runs it, and its table goes into the report "Layout paths".
 
+`make block-function` simulates the block's final netlist (`BLOCK_NETLIST`, by default
+build/block/6_final.v) at both corners with every cell as its extraction: eight words of the bench
+settings `benches/block_function.toml` through the block, the lead of the capture flip-flops against the
+kit's hold time, and the DR-26 case (`yacrdl.blocksim`). A mismatch or a lead below the hold fails
+unless signoff/pending lists it as `block:function:CORNER` or `block:lead:CORNER`.
+`make block-function BLOCK_NETLIST=build/blocksim/flat.v` runs it on the hand netlist, flattened by
+yosys. It is not part of `make test` yet. On two cores it takes about six minutes (the block's report,
+section "Function at transistor level").
+
 `python3 -m yacrdl.cli split CELL NETLIST [DIR]` splits the chain-state bench's energy per evaluation
 by node (X, X_N, EO, S, the CK and EI pins, with T and H inside X, X_N and EO) from ammeters in a copy of
 the netlist, and checks each node's charge against its capacitance times its swing.
@@ -196,8 +205,8 @@ one's own, and it measures no leakage, internal energy or pulse width.
 | tech/ | `measure_template.py` and the row template it writes, `template.toml` (the kit's row, gate pitches and area per device) |
 | flow/ | the OpenROAD pin-access check |
 | cells/FAMILY/ | the hand CDL, the Verilog model (its specify block generated), `liberty.toml`, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), report, cli |
-| benches/ | the chain-state bench settings, the generated precharge deck and the hand-check decks |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), blocksim (the block's function at transistor level), report, cli |
+| benches/ | the chain-state bench settings, the generated precharge deck, the hand-check decks and the block function check's settings |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ lib/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |
 | doc/ | the review table |
