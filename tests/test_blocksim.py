@@ -170,7 +170,7 @@ def test_captured_word_and_unresolved_bit():
 
 # LOGS
 # typ.txt and slow.txt are the listings of the block's run on the hand netlist (tests/cases/README.md)
-HOLD = Hold(70.0, 516.36, 18.6, "fall_constraint")
+HOLD = Hold("sg13g2_dfrbp_1", 70.0, 516.36, 18.6, "fall_constraint")
 
 
 def run_folder(tmp_path, edit=None, corners=("typ", "slow")):
@@ -200,7 +200,7 @@ def pending(tmp_path, *rows):
 
 
 def check(folder, rows=None, hold=HOLD):
-    return blocksim.check(folder, blocksim.settings(SETTINGS), rows, hold_of=lambda ps: hold)
+    return blocksim.check(folder, blocksim.settings(SETTINGS), rows, hold_of=lambda cell, ps: hold)
 
 
 def test_every_word_matches_at_both_corners(tmp_path, capsys):
@@ -266,7 +266,7 @@ def test_listed_row_without_mismatch_fails(tmp_path):
 
 
 def test_listed_lead_within_the_hold_passes_and_says_so(tmp_path, capsys):
-    hold = Hold(least_lead("typ") + 1, 516.36, 18.6, "fall_constraint")
+    hold = Hold("sg13g2_dfrbp_1", least_lead("typ") + 1, 516.36, 18.6, "fall_constraint")
     rows = pending(tmp_path, "block:lead:typ_1p20V_25C")
     assert check(run_folder(tmp_path / "run"), rows, hold) == []
     assert "within the hold time of" in capsys.readouterr().out
@@ -285,7 +285,7 @@ def least_lead(key):
 @pytest.mark.parametrize("key", ["typ", "slow"])
 @pytest.mark.parametrize("past, fails", [(-0.01, False), (0.01, True)])
 def test_lead_against_hold_just_past_each_side(tmp_path, key, past, fails):
-    hold = Hold(least_lead(key) + past, 516.36, 18.6, "fall_constraint")
+    hold = Hold("sg13g2_dfrbp_1", least_lead(key) + past, 516.36, 18.6, "fall_constraint")
     problems = check(run_folder(tmp_path), hold=hold)
     corner = blocksim.CORNERS[key]["name"]
     assert any(p.startswith(f"{corner}: D of capture") and "within the hold time" in p for p in problems) == fails
@@ -299,7 +299,7 @@ def test_least_lead_in_either_order(tmp_path):
     for first, second in (("lead0_2", "lead1_7"), ("lead1_7", "lead0_2")):
         edited = set_measure(set_measure(text, first, f"{low:.6e}"), second, f"{high:.6e}")
         (tmp_path / "run.log").write_text(edited)
-        verdict = blocksim.judge_corner(blocksim.read_log(tmp_path / "run.log"), conf, lambda ps: HOLD)
+        verdict = blocksim.judge_corner(blocksim.read_log(tmp_path / "run.log"), conf, lambda cell, ps: HOLD)
         assert (verdict.worst.capture, verdict.worst.word) == ((0, 2) if first == "lead0_2" else (1, 7))
         assert verdict.worst.ps == pytest.approx(low * 1e12)
 
@@ -309,8 +309,21 @@ def test_least_ck_lead_in_either_order(tmp_path):
     text = (CASES / "typ.txt").read_text()
     for word in (3, 5):
         (tmp_path / "run.log").write_text(set_measure(text, f"cklead_{word}", "7.000000e-10"))
-        verdict = blocksim.judge_corner(blocksim.read_log(tmp_path / "run.log"), conf, lambda ps: HOLD)
+        verdict = blocksim.judge_corner(blocksim.read_log(tmp_path / "run.log"), conf, lambda cell, ps: HOLD)
         assert (verdict.ck.word, verdict.ck.ck_ps) == (word, pytest.approx(700))
+
+
+@pytest.mark.parametrize("cells", [("toy_slow", "toy_fast"), ("toy_fast", "toy_slow")])
+def test_greater_hold_of_two_capture_cells_stands(tmp_path, cells):
+    holds = {"toy_fast": Hold("toy_fast", 50.0, 516.36, 18.6, "rise_constraint"),
+             "toy_slow": Hold("toy_slow", 80.0, 516.36, 18.6, "fall_constraint")}
+    text = (CASES / "typ.txt").read_text()
+    for k, cell in enumerate(cells):
+        text = re.sub(rf"^blocksim: capture {k} \S+", f"blocksim: capture {k} {cell}", text, flags=re.M)
+    (tmp_path / "run.log").write_text(text)
+    verdict = blocksim.judge_corner(blocksim.read_log(tmp_path / "run.log"), blocksim.settings(SETTINGS),
+                                    lambda cell, ps: holds[cell])
+    assert verdict.hold.cell == "toy_slow"
 
 
 def test_d_off_its_rail_at_the_edge_is_a_lead_failure(tmp_path):
@@ -333,6 +346,7 @@ def test_d_off_its_rail_at_the_edge_is_a_lead_failure(tmp_path):
     (lambda t: re.sub(r"blocksim: word 3 12 ", "blocksim: word 3 13 ", t), "its words are not the settings' words"),
     (lambda t: re.sub(r"^(w1_o0_b0 .*\n)", r"\1\1", t, flags=re.M), "w1_o0_b0 is printed twice"),
     (lambda t: t.replace("typ_1p20V_25C", "slow_1p08V_125C"), "a run at slow_1p08V_125C, not typ_1p20V_25C"),
+    (lambda t: re.sub(r"^blocksim: capture 1 .*\n", "", t, flags=re.M), "no corner, stop or two capture lines"),
 ])
 def test_garbled_or_unfinished_log_fails(tmp_path, edit, message):
     folder = run_folder(tmp_path, lambda key, text: edit(text) if key == "typ" else text)

@@ -51,7 +51,7 @@ def settings(path=SETTINGS):
             raise BlockSimError(f"{path}: {where}{key} is missing or not a {KINDS[kind]}")
         return value
 
-    for key in ("clock", "reset", "stage", "flip_flop"):
+    for key in ("clock", "reset", "stage"):
         need(conf, key, str)
     need(hazard, "cell", str, "hazard.")
     for key in NUMBERS:
@@ -527,22 +527,24 @@ def expected(word, width):
 @dataclass
 class Probe:
     capture: list       # (CLK node, D node) of each capture flip-flop
+    cells: list         # the cell of each capture flip-flop
     ck: str             # node at the stage's CK pin
 
 
 def probe(circuit, nodes, conf):
     by_name = {i.name: i for i in circuit.instances}
     captures, stage = probe_names(conf)
-    found = []
+    found, cells = [], []
     for name in captures:
         instance = by_name.get(name)
-        if instance is None or instance.cell != conf["flip_flop"]:
-            raise BlockSimError(f"{circuit.netlist.path}: no {conf['flip_flop']} instance {name} to probe")
+        if instance is None or instance.pins.get("CLK") is None or instance.pins.get("D") is None:
+            raise BlockSimError(f"{circuit.netlist.path}: no flip-flop {name} with CLK and D to probe")
         found.append((nodes(circuit.nets[instance.pins["CLK"]]), nodes(circuit.nets[instance.pins["D"]])))
+        cells.append(instance.cell)
     instance = by_name.get(stage)
     if instance is None or instance.pins.get("CK") is None:
         raise BlockSimError(f"{circuit.netlist.path}: no instance {stage} with a CK pin to probe")
-    return Probe(found, nodes(circuit.nets[instance.pins["CK"]]))
+    return Probe(found, cells, nodes(circuit.nets[instance.pins["CK"]]))
 
 
 def check_ports(netlist, conf):
@@ -661,6 +663,8 @@ def deck(circuit, conf, corner_name, hazard_cell):
 
     lines += ["", ".control", "set num_threads=1", f'echo "blocksim: corner {c["name"]}"']
     lines += [f'echo "blocksim: word {w} {" ".join(str(v) for v in word)}"' for w, word in enumerate(words, 1)]
+    lines += [f'echo "blocksim: capture {k} {cell} {name}"'
+              for k, (cell, name) in enumerate(zip(found.cells, probe_names(conf)[0]))]
     lines += [f'echo "blocksim: stop {nanoseconds(stop)}"',
               f"tran 10p {nanoseconds(stop)} 0 {conf['step_ps']}p",
               "let blocksim_end = time[length(time) - 1]",
@@ -702,7 +706,7 @@ def run_deck(text, folder):
 
 
 # LOG
-MARK = re.compile(r"^blocksim: (corner|word|stop|end|done)\b ?(.*)$")
+MARK = re.compile(r"^blocksim: (corner|word|capture|stop|end|done)\b ?(.*)$")
 MEASURE = r"(?:w\d+_o\d_b\d+|(?:tran|lead|level)\d_\d+|cklead_\d+|hz_[a-z0-9_]+)"
 VALUE = re.compile(rf"^\s*({MEASURE})\s*=\s*(\S+)", re.I)
 FAILED = re.compile(rf"^\s*\.meas\s+tran\s+({MEASURE})\s.*failed!?\s*$", re.I)
@@ -715,6 +719,7 @@ class Log:
     path: str
     corner: str = None
     words: list = field(default_factory=list)
+    captures: list = field(default_factory=list)    # the cell of each capture flip-flop
     stop_ns: float = None
     end_ns: float = None
     meas: dict = field(default_factory=dict)    # name -> value, or None where ngspice failed it
@@ -751,6 +756,11 @@ def read_log(path):
                 if len(parts) < 2 or not all(p.isdigit() for p in parts) or int(parts[0]) != len(log.words) + 1:
                     raise BlockSimError(f"{where}: cannot read '{line.strip()}'")
                 log.words.append([int(v) for v in parts[1:]])
+            elif kind == "capture":
+                parts = rest.split()
+                if len(parts) != 3 or parts[0] != str(len(log.captures)):
+                    raise BlockSimError(f"{where}: cannot read '{line.strip()}'")
+                log.captures.append(parts[1])
             elif kind == "stop":
                 log.stop_ns = ns_value(rest.strip(), where)
             elif kind == "end":
@@ -773,8 +783,8 @@ def read_log(path):
             log.meas[name] = None if m.group(2).lower() == "failed" else number(m.group(2), f"{where} ({name})")
     if not done or log.end_ns is None:
         raise BlockSimError(f"{path}: the log ends before 'blocksim: done'; the run did not finish")
-    if log.corner is None or log.stop_ns is None:
-        raise BlockSimError(f"{path}: no corner or stop line")
+    if log.corner is None or log.stop_ns is None or len(log.captures) != 2:
+        raise BlockSimError(f"{path}: no corner, stop or two capture lines")
     if log.end_ns < log.stop_ns * (1 - 1e-9):
         raise BlockSimError(f"{path}: the transient stopped at {log.end_ns:g} ns of {log.stop_ns:g} ns")
     return log
@@ -896,6 +906,7 @@ def constraint_table(library, group):
 
 @dataclass
 class Hold:
+    cell: str
     ps: float
     related_ps: float       # the column's related pin transition
     constrained_ps: float   # the row that holds the value
@@ -926,7 +937,7 @@ def hold_time(library, cell_name, transition_ps, pin="D", related="CLK"):
                                     f"is past the table's last, {related_axis[-1]:g} ps")
             for i, row in enumerate(rows):
                 if best is None or row[column] > best.ps:
-                    best = Hold(row[column], related_axis[column], constrained[i], table)
+                    best = Hold(cell_name, row[column], related_axis[column], constrained[i], table)
         return best
     except KitError as e:
         raise BlockSimError(str(e)) from None
@@ -975,11 +986,13 @@ class Verdict:
 
 
 def judge_corner(log, conf, hold_of):
-    """hold_of(greatest CLK transition in ps) gives the Hold at the log's corner."""
+    """hold_of(cell, greatest CLK transition in ps) gives the cell's Hold at the log's corner; the greater
+    of the two capture flip-flops' holds stands for both."""
     rows = word_rows(log, conf)
     figures = leads(log, conf)
     vdd = corner_vdd(log)
-    hold = hold_of(max(f.transition_ps for f in figures))
+    transition = max(f.transition_ps for f in figures)
+    hold = max((hold_of(cell, transition) for cell in dict.fromkeys(log.captures)), key=lambda h: h.ps)
     worst = min(figures, key=lambda f: f.ps)
     problem = next((p for p in (off_rail(f, vdd) for f in figures) if p), None)
     if problem is None and worst.ps < hold.ps:
@@ -1020,7 +1033,7 @@ def table(verdict, conf):
               f"| clk at CLK to D leaving its level by {LEAVING * 100:g} % of VDD, least | {worst.ps:.1f} | word "
               f"{worst.word}, {captures[worst.capture]}/D {'falling' if worst.high else 'rising'} |",
               f"| CLK transition (20 % to 80 %), greatest | {max(f.transition_ps for f in verdict.leads):.1f} | |",
-              f"| hold of {conf['flip_flop']} (hold_rising, CLK to D), {hold.table} | {hold.ps:.1f} | related "
+              f"| hold of {hold.cell} (hold_rising, CLK to D), {hold.table} | {hold.ps:.1f} | related "
               f"{hold.related_ps:.1f} ps, constrained {hold.constrained_ps:.1f} ps |",
               f"| lead less hold | {worst.ps - hold.ps:.1f} | {'pass' if verdict.lead_problem is None else 'fail'} |"]
 
@@ -1047,7 +1060,7 @@ def check(folder, conf, pending=None, hold_of=None):
                 raise BlockSimError(f"{path}: a run at {log.corner}, not {c['name']}")
             if log.words != conf["words"]:
                 raise BlockSimError(f"{path}: its words are not the settings' words; run it again")
-            kit_hold = lambda ps: hold_time(kit_library(key), conf["flip_flop"], ps)
+            kit_hold = lambda cell, ps: hold_time(kit_library(key), cell, ps)
             verdict = judge_corner(log, conf, hold_of or kit_hold)
         except BlockSimError as e:
             problems.append(str(e))

@@ -17,7 +17,6 @@ step_ps = 20
 bit = 0
 capture = ["bit_[{bit}].reg_y", "bit_[{bit}].reg_y_n"]
 stage = "bit_[{bit}].rank_2"
-flip_flop = "toy_dff_1"
 
 [hazard]
 cell = "toy_crdl_1"
