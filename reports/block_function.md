@@ -23,8 +23,9 @@ cells, and the deck 1867 transistors with the DR-26 cell. The routed block's fin
 
 ### Result
 
-Run: `make block-function BLOCK_NETLIST=build/blocksim/flat.v` on commit c9f4927, both corners at once
-on two cores. Every word matched at both corners.
+Run: `make block-function BLOCK_NETLIST=build/blocksim/flat.v` on commit 03988cb, both corners at once
+on two cores. Every word matched at both corners. The same target on commit c9f4927 gave the same
+figures.
 
 | word | a | b | c | a ^ b ^ c | y, typ | y_n, typ | y, slow | y_n, slow |
 |---|---|---|---|---|---|---|---|---|
@@ -46,8 +47,8 @@ CLK pin:
 - to D of reg_y (x2) and of reg_y_n (x2_n) leaving its evaluated level, that is crossing 10 % of VDD
   away from its rail.
 
-The hold time is that of the hold_rising arc from CLK to D of sg13g2_dfrbp_1 in the kit's Liberty at the
-corner. We take the column at the first related_pin_transition at or above the greatest CLK transition
+The hold time is that of the hold_rising arc from CLK to D of the capture flip-flops' cell, as the netlist
+places it (sg13g2_dfrbp_1 here), in the kit's Liberty at the corner. We take the column at the first related_pin_transition at or above the greatest CLK transition
 seen (60.0 ps from 20 % to 80 %, so the 516.36 ps column) and the greatest value of rise_constraint and
 fall_constraint in it. At both corners that is fall_constraint at a constrained_pin_transition of
 18.6 ps. The check fails where D is not within 10 % of VDD of its rail at the edge, or where the least
@@ -114,9 +115,10 @@ as such.
 
 ### Run time
 
-Each corner, run alone on one core on commit c9f4927 (`taskset -c 6` for typ and `taskset -c 7` for
-slow, at the same time, `python3 -m yacrdl.blocksim run build/blocksim/flat.v --corner CORNER`), took
-310.9 s at typ and 346.1 s at slow. The whole make target, pinned to two cores with `taskset -c 6,7`, took
-377 s with the layout and `signoff extract`. The transient's 20 ps step limit, the limit of the
-chain-state bench, sets the count: 4918 time points over 95 ns, 63 ms to 70 ms each for the 1867
-transistors.
+Each corner, run alone on one core with the deck of commit c9f4927 (`taskset -c 6` for typ and
+`taskset -c 7` for slow, at the same time, `python3 -m yacrdl.blocksim run build/blocksim/flat.v
+--corner CORNER`), took 310.9 s at typ and 346.1 s at slow. The whole make target, pinned to two cores
+with `taskset -c 6,7`, took 377 s on commit c9f4927 and 323 s on commit 03988cb, the layout and
+`signoff extract` included, while other work shared the machine. The transient's 20 ps step limit, the
+limit of the chain-state bench, sets the count: 4918 time points over 95 ns, 63 ms to 70 ms each for
+the 1867 transistors.
