@@ -206,10 +206,12 @@ set_routing_layers -signal Metal2-Metal5
 
 # PIN ACCESS
 # Only one pin of the block is joined in each run. The router stops at the first pin without an
-# access point (DRT-0073), and it keeps access points per master pin, not per instance, so a run over
-# more pins would lose the count of the others.
+# access point (DRT-0073) or at the first cell with no valid pattern of access points (DRT-0085), and
+# it keeps access points per master pin, not per instance, so a run over more pins would lose the
+# count of the others.
 proc run_pin_access {iterm} {
-  set name [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+  set instance [[$iterm getInst] getName]
+  set name $instance/[[$iterm getMTerm] getName]
   utl::report "pin_access: $name"
   utl::teeStringBegin
   set failed [catch {pin_access} message]
@@ -217,6 +219,9 @@ proc run_pin_access {iterm} {
   if {$failed} {
     if {[string first "No access point for $name (" $output] >= 0} {
       return 0
+    }
+    if {[regexp "Valid access pattern combination not found for\\s+$instance\\s" "$output\n$message\n"]} {
+      return pattern
     }
     fail "pin_access failed on $name: $message"
   }

@@ -367,6 +367,17 @@ def test_fresh_arc_without_a_table_is_a_miss():
     assert misses == 1
     assert any(line.startswith("miss ") and "B->X rise: no table" in line for line in lines)
 
+
+def test_fresh_arc_left_out_for_a_point_with_no_delay_passes():
+    # the characteriser leaves an arc out where a grid point gives no delay in any side state
+    cell, tables, fresh = checked()
+    (i1, j1), (i2, j2) = ch.check_points(cell)
+    fresh[("B", "X", True, i1, j1)] = (100e-12, 20e-12)
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, i2, j2): EARLY})
+    assert misses == 0
+    assert any(line.startswith("pass ") and "B->X rise: no table, and no delay at" in line for line in lines)
+
+
 # VECTOR HISTORY
 def test_every_replay_starts_before_a_ck_rise():
     # the steps ahead of the first CK rise replay the last evaluation, so no run starts precharged
@@ -496,3 +507,25 @@ def test_driver_must_be_a_buffer(name, match):
     with pytest.raises(ch.CharError, match=match):
         ch._subckt_ports(CASES / "buffers.spice", name)
     assert ch._subckt_ports(CASES / "buffers.spice", "good_buf") == ["X", "A", "VDD", "VSS"]
+
+
+# EARLY CROSSINGS IN SOME SIDE STATES
+def early_tables(grid):
+    tables = ch.Tables()
+    tables.early[("B", "X_N", True)] = [(3, 0, 0, "the output starts within 15 % of VDD of 0.96 V")]
+    if grid is not None:
+        tables.delay[("B", "X_N", True)] = grid
+        tables.slew[("B", "X_N", True)] = grid
+    return tables
+
+
+def test_an_arc_early_in_one_side_state_keeps_its_full_table():
+    tables = early_tables([[1e-10, 2e-10], [3e-10, 4e-10]])
+    ch.check_early(tables)
+    assert ("B", "X_N", True) in tables.delay
+
+
+def test_an_arc_with_a_grid_point_no_side_state_gave_is_left_out():
+    tables = early_tables([[1e-10, None], [3e-10, 4e-10]])
+    ch.check_early(tables)
+    assert ("B", "X_N", True) not in tables.delay and ("B", "X_N", True) not in tables.slew

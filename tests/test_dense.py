@@ -212,3 +212,11 @@ def test_metal2_pins_that_is_no_list_fails(project):
     conf.write_text(text[:start] + 'metal2_pins = "A"\n')
     with pytest.raises(fallback.LayoutError, match="must be a list"):
         fallback.generator(SIZED, conf)
+
+
+def test_a_dent_in_a_wire_is_filled():
+    dented = region((0, 0, 1000, 200), (0, 200, 300, 210), (470, 200, 1000, 210))
+    assert not dented.merged().notch_check(SPACE + 30).is_empty()
+    out = fallback._fill_notches(dented.merged(), SPACE + 30, [])
+    assert out.notch_check(SPACE + 30).is_empty()
+    assert out.area() == 1000 * 210

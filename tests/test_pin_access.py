@@ -83,7 +83,8 @@ def test_router_error_in_log_fails(capsys):
 def test_section_for_the_layout_path_report():
     text = section(CASES / "valid.txt")
     assert text.startswith("## Pin access\n\n")
-    assert "| cell | pin | orientation | access points | placements without access |" in text
+    assert ("| cell | pin | orientation | access points | placements without access "
+            "| of them without a valid pattern |") in text
     with pytest.raises(PinAccessError):
         section(CASES / "garbled_line.txt")
 
@@ -104,8 +105,9 @@ def test_flow_without_a_lef_fails(tmp_path):
     assert not (tmp_path / "report.txt").exists()
 
 
-def test_committed_lef_misses_pin_a(tmp_path, capsys):
-    done, log = run_flow(tmp_path, PIN_ACCESS_LEFS="lef/crdl_xor2_1.lef", PIN_ACCESS_PHASES="1")
+def test_sixteen_site_lef_misses_pin_a(tmp_path, capsys):
+    # crdl_xor2_1's LEF before its ports were brought up to Metal2 (commit 60efcb8)
+    done, log = run_flow(tmp_path, PIN_ACCESS_LEFS=str(CASES / "xor2_16_sites.lef"), PIN_ACCESS_PHASES="1")
     assert done.returncode == 0, log.read_text()[-2000:]
     report = read_report(tmp_path / "report.txt")
     placements = list(report.placements.values())
@@ -166,3 +168,40 @@ def test_a_missing_pending_list_fails(tmp_path, capsys):
     assert pin_access.main([str(CASES / "zero_access.txt"), "--log", str(DRT_LOG),
                             "--pending", str(tmp_path / "none")]) == 1
     assert "cannot read the pending list" in capsys.readouterr().err
+
+
+# NO VALID ACCESS PATTERN (DRT-0085)
+PATTERN_LOG = CASES / "log_drt_0085.txt"
+
+
+def test_a_pin_without_a_valid_pattern_is_a_miss(capsys):
+    report = read_report(CASES / "no_pattern.txt")
+    rows = {(pin, orientation): row for _, pin, orientation, *row in table_rows(report)}
+    assert rows[("X", "MX")] == [2, 2, 1, 1, 2]
+    assert rows[("X", "R0")] == [1, 4, 0, 0, 2]
+    assert judge(CASES / "no_pattern.txt", PATTERN_LOG) == 1
+    err = capsys.readouterr().err
+    assert "crdl_test_1 pin X has no access point in 1 of 4 placements (MX, 1 of them with no valid access pattern)" in err
+    assert "DRT-0085" in err
+
+
+def test_a_listed_pin_without_a_valid_pattern_passes(tmp_path, capsys):
+    rows = pending(tmp_path, "layout:pin_access:crdl_test_1/X")
+    assert pin_access.main([str(CASES / "no_pattern.txt"), "--log", str(PATTERN_LOG), "--pending", str(rows)]) == 0
+
+
+def test_a_drt_0085_in_another_pins_run_fails(tmp_path, capsys):
+    # the two runs' markers swapped: the error now falls in A's run, which X's row does not excuse
+    log = tmp_path / "log"
+    log.write_text(PATTERN_LOG.read_text().replace("row1_phase0/X\n", "row1_phase0/A\n", 1)
+                   .replace("phase0/A\n[INFO DRT-0165] Start pin access.\n[INFO DRT-0166]",
+                            "phase0/X\n[INFO DRT-0165] Start pin access.\n[INFO DRT-0166]", 1))
+    assert pin_access.main([str(CASES / "no_pattern.txt"), "--log", str(log), "--pending",
+                            str(pending(tmp_path, "layout:pin_access:crdl_test_1/X"))]) == 1
+    assert "DRT-0085" in capsys.readouterr().err
+
+
+def test_a_section_counts_the_placements_without_a_pattern():
+    text = section(CASES / "no_pattern.txt")
+    assert "| crdl_test_1 | X | MX | 2 | 1 of 2 | 1 |" in text
+    assert "| crdl_test_1 | A | R0 | 3 | 0 of 2 | 0 |" in text

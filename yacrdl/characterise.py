@@ -485,6 +485,17 @@ def keep_worst(tables, arc, event, i, j, delay_s, slew_s, shape):
         grid_s[i][j] = slew_s
 
 
+def check_early(tables):
+    """An arc whose output passes its threshold first in every side state at some grid point has no
+    delay there, so it is left out of the Liberty. Where some side states cross early and others give a
+    delay at every grid point, the table holds the delays, each later than the early crossing."""
+    for arc in tables.early:
+        grid = tables.delay.get(arc)
+        if grid is not None and any(d is None for row in grid for d in row):
+            for table in (tables.delay, tables.slew, tables.sides, tables.senses):
+                table.pop(arc, None)
+
+
 def characterise(cell, netlist, corner, out_dir, jobs=1):
     """Every arc at every grid point, energy and charge per input edge, and the leakage states."""
     key, c = sim.corner(corner)
@@ -554,15 +565,7 @@ def characterise(cell, netlist, corner, out_dir, jobs=1):
             tail = cell.step_ns * 1e-9 / 4
             power = -vdd * integral(t, data["i(vvdd)"], t1 - tail, t1) / tail
             tables.leakage.append((j, power))
-    # An arc whose output passes its threshold first in some side state is left out of the Liberty
-    # only where it does so at every grid point; a table with holes is an error.
-    for arc, where_early in tables.early.items():
-        grid = tables.delay.get(arc)
-        if grid is not None:
-            raise CharError(f"{cell.name} {corner}: {arc[0]} to {arc[1]} "
-                            f"{'rise' if arc[2] else 'fall'}: {where_early[0][3]} at step "
-                            f"{where_early[0][0]}, slew index {where_early[0][1]}, load index "
-                            f"{where_early[0][2]}, but not in every run")
+    check_early(tables)
     missing = [f"{a[0]}->{a[1]}" for a, g in tables.delay.items() if any(v is None for r in g for v in r)]
     if missing:
         raise CharError(f"{cell.name} {corner}: grid points missing for {', '.join(missing)}")
@@ -855,8 +858,9 @@ def high_inputs(event):
 def summary(cell, corner, tables, sources, runs, seconds):
     """Rows of the report's tables for one corner: runs, energy, source pins and arcs left out."""
     _, c = sim.corner(corner)
-    rows = {"runs": [f"| {c['name']} | {runs} | {seconds:.0f} | {len(tables.delay)} | "
-                     f"{len(tables.from_precharge)} |"], "energy": [], "sources": [], "left": []}
+    left = sorted({arc for arc in tables.early if arc not in tables.delay})
+    rows = {"runs": [f"| {c['name']} | {runs} | {seconds:.0f} | {len(tables.delay)} | {len(left)} |"],
+            "energy": [], "sources": [], "left": [], "kept": []}
     i = cell.specify_point[0]
     for (pin, rising), per_slew in sorted(tables.energy_events.items(), key=lambda kv: (
             cell.inputs.index(kv[0][0]), not kv[0][1])):
@@ -877,8 +881,10 @@ def summary(cell, corner, tables, sources, runs, seconds):
             f"({high_inputs(found.event)}) | {1e12 * found.delay_s:.1f} | {mean:.2f} | "
             f"{min(free):.2f} to {max(free):.2f} | {min(gated):.2f} to {max(gated):.2f} |")
     for (pin, out), levels in sorted(tables.from_precharge.items()):
-        rows["left"].append(f"| {c['name']} | {pin} | {out} | {100 * min(levels) / c['vdd']:.1f} to "
-                            f"{100 * max(levels) / c['vdd']:.1f} |")
+        kept = any(arc[:2] == (pin, out) and arc not in left for arc in tables.early)
+        rows["kept" if kept else "left"].append(
+            f"| {c['name']} | {pin} | {out} | {100 * min(levels) / c['vdd']:.1f} to "
+            f"{100 * max(levels) / c['vdd']:.1f} |")
     return rows
 
 
@@ -939,7 +945,11 @@ def report(path, cell, rows, command):
         f"starts within {NEAR_PCT} % of VDD of its threshold or past it, or crosses it before the input does.",
         "While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data",
         "arrive. The arcs left out, with the output's level at the input edge in % of VDD:", "",
-        "| corner | input | output | start level |", "|---|---|---|---|", *rows["left"], ""]
+        "| corner | input | output | start level |", "|---|---|---|---|", *rows["left"], "",
+        "An arc kept in the Liberty may still start early in some side states at some grid points. Its",
+        "table holds the side states that gave a delay, each later than the early crossing. The outputs'",
+        "levels at the input edge in those runs, in % of VDD:", "",
+        "| corner | input | output | start level |", "|---|---|---|---|", *rows["kept"], ""]
     Path(path).write_text("\n".join(text))
 
 
@@ -1016,8 +1026,15 @@ def compare(cell, corner_name, tables, fresh, early):
         arc = (pin, out, rising)
         edge = "rise" if rising else "fall"
         if arc not in tables:
-            lines.append(f"miss {corner_name} {pin}->{out} {edge}: no table")
-            misses += 1
+            # left out by the characteriser where some grid point gives no delay in any side state
+            holes = [(i2, j2) for i2, j2 in points if (*arc, i2, j2) in early and (*arc, i2, j2) not in fresh]
+            if holes:
+                lines.append(f"pass {corner_name} {pin}->{out} {edge}: no table, and no delay at "
+                             f"{cell.slews_ns[holes[0][0]]} ns, {cell.loads_pf[holes[0][1]] * 1e3:g} fF: "
+                             f"{early[(*arc, *holes[0])]}")
+            else:
+                lines.append(f"miss {corner_name} {pin}->{out} {edge}: no table")
+                misses += 1
             continue
         got = fresh.get((*arc, i, j))
         for k, what in enumerate(("delay", "slew")):

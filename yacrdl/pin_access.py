@@ -4,11 +4,13 @@
         LOG defaults to openroad.log beside REPORT; a pending list's layout:pin_access rows are known misses
 """
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 MINIMUM_ACCESS_POINTS = 1
+NO_PATTERN = -1   # a pin's count where the router found no valid access pattern for its cell
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY", "MXR90", "MYR90")
 SUPPLY_USES = ("POWER", "GROUND")
 SETTINGS = {"tech": 1, "kit": 1, "tracks": 1, "neighbour": 1, "rows": 2, "phases": 2}
@@ -127,7 +129,8 @@ def read_report(path):
                 raise PinAccessError(f"{where}: {pin} is no signal pin of {placement.cell}'s LEF")
             if pin in placement.counts:
                 raise PinAccessError(f"{where}: {instance} {pin} is given twice")
-            placement.counts[pin] = number(values[2], int, where)
+            # "pattern": access points, but no valid pattern of them for the cell (DRT-0085)
+            placement.counts[pin] = NO_PATTERN if values[2] == "pattern" else number(values[2], int, where)
             pin_lines += 1
         elif key == "end":
             ended = number(values[0], int, where)
@@ -152,7 +155,8 @@ def read_report(path):
 
 
 def table_rows(report):
-    """(cell, pin, orientation, least, most, placements without access, placements), in LEF order."""
+    """(cell, pin, orientation, least, most, placements without access, of them without a valid pattern,
+    placements), in LEF order; least and most are None where no placement gave a count."""
     rows = []
     for cell, pins in report.pins.items():
         placed = [p for p in report.placements.values() if p.cell == cell]
@@ -160,8 +164,10 @@ def table_rows(report):
         for pin in pins:
             for orientation in orientations:
                 counts = [p.counts[pin] for p in placed if p.orientation == orientation]
+                found = [c for c in counts if c != NO_PATTERN]
                 without = sum(1 for c in counts if c < MINIMUM_ACCESS_POINTS)
-                rows.append((cell, pin, orientation, min(counts), max(counts), without, len(counts)))
+                rows.append((cell, pin, orientation, min(found, default=None), max(found, default=None),
+                             without, counts.count(NO_PATTERN), len(counts)))
     return rows
 
 
@@ -174,8 +180,10 @@ def misses(report):
             without = [p for p in placed if p.counts[pin] < MINIMUM_ACCESS_POINTS]
             if without:
                 orientations = sorted({p.orientation for p in without}, key=ORIENTATIONS.index)
+                patterns = sum(1 for p in without if p.counts[pin] == NO_PATTERN)
+                why = f", {patterns} of them with no valid access pattern" if patterns else ""
                 lines.append(f"{cell} pin {pin} has no access point in {len(without)} of {len(placed)} "
-                             f"placements ({', '.join(orientations)})")
+                             f"placements ({', '.join(orientations)}{why})")
     return lines
 
 
@@ -203,14 +211,14 @@ def section_text(report):
         f"with the ORFS platform's tracks. The rows meet the tracks at {rows} of the {all_rows} y "
         f"offsets that 3.78 um rows give, and in each row the cell is placed at {phases} of the "
         f"{all_phases} x offsets that its sites give. A pin needs {MINIMUM_ACCESS_POINTS} access point "
-        f"in every placement.",
+        f"in every placement, and the cell a valid pattern of access points (no DRT-0085).",
         "",
-        "| cell | pin | orientation | access points | placements without access |",
-        "|---|---|---|---|---|",
+        "| cell | pin | orientation | access points | placements without access | of them without a valid pattern |",
+        "|---|---|---|---|---|---|",
     ]
-    for cell, pin, orientation, least, most, without, placed in table_rows(report):
-        points = f"{least}" if least == most else f"{least} to {most}"
-        lines.append(f"| {cell} | {pin} | {orientation} | {points} | {without} of {placed} |")
+    for cell, pin, orientation, least, most, without, patterns, placed in table_rows(report):
+        points = "none" if least is None else f"{least}" if least == most else f"{least} to {most}"
+        lines.append(f"| {cell} | {pin} | {orientation} | {points} | {without} of {placed} | {patterns} |")
     return "\n".join(lines) + "\n"
 
 
@@ -241,7 +249,8 @@ def listed(pending):
 
 def judge_listed(report, log, rows):
     """Problems once the listed misses are taken out: a miss without its row, a row whose pin has access
-    in every placement, a listed pin the report lacks, and every log error but a listed pin's DRT-0073."""
+    in every placement, a listed pin the report lacks, and every log error but a listed pin's DRT-0073 or
+    the DRT-0085 of a listed pin's own run."""
     problems = []
     missed = set()
     for cell, pins in report.pins.items():
@@ -263,10 +272,16 @@ def judge_listed(report, log, rows):
         text = Path(log).read_text(errors="replace")
     except OSError as e:
         raise PinAccessError(f"cannot read the openroad log: {e}") from None
+    running = None   # (cell, pin) of the run the log is in, from the script's "pin_access: INSTANCE/PIN"
     for line in text.splitlines():
+        marker = re.match(r"pin_access: (\S+)/(\S+)$", line.strip())
+        if marker:
+            placement = report.placements.get(marker.group(1))
+            running = (placement.cell, marker.group(2)) if placement else None
         if "[ERROR " not in line and "[CRITICAL " not in line:
             continue
-        excused = "DRT-0073" in line and any(f"/{pin} ({cell})" in line for cell, pin in rows)
+        excused = (("DRT-0073" in line and any(f"/{pin} ({cell})" in line for cell, pin in rows))
+                   or ("DRT-0085" in line and running in rows))
         if not excused:
             problems.append(f"{log}: {line.strip()}")
     return problems

@@ -622,6 +622,7 @@ def _write(gen, width):
                 # net only where the router left exactly the spacing; the kit's DRC judges the result.
                 region = region.sized(space // 2).sized(-(space // 2))
                 others = [b for b, other in gen.shapes.layer(layer) + mended if other != net]
+                region = _fill_notches(region, space, others)
                 region = _widen_necks(region, width, space, others)
                 region = _fill_notches(region, space, others)
                 region, short = _least_area(region, least * 1000, space, others, width)
@@ -640,34 +641,49 @@ def _write(gen, width):
 
 def _widen_necks(region, narrowest, space, others):
     """Fill each neck narrower than the layer's least width (M1.a, M2.a) that two wires of one net leave
-    where they join a step apart, with a box of the least width across it, where that keeps the spacing
-    from every box of another net."""
+    where they join a step apart, with a box of the least width across it in y or in x, whichever leaves
+    fewer necks, where that keeps the spacing from every box of another net."""
+    region = region.merged()
     for pair in region.width_check(narrowest).each():
         b = pair.bbox()
-        if b.width() >= b.height():
-            grow = narrowest - b.height()
-            box = Box(b.left, b.bottom - grow // 2, b.right, b.top + grow - grow // 2)
-        else:
-            grow = narrowest - b.width()
-            box = Box(b.left - grow // 2, b.bottom, b.right + grow - grow // 2, b.top)
-        box = Box(box.x1 // 5 * 5, box.y1 // 5 * 5, -(-box.x2 // 5) * 5, -(-box.y2 // 5) * 5)
-        if all(box.dist(o) >= space for o in others):
-            region = region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
-    return region.merged()
+        before = region.width_check(narrowest).count()
+        grow_y, grow_x = narrowest - b.height(), narrowest - b.width()
+        candidates = []
+        if grow_y > 0:
+            candidates.append(Box(b.left, b.bottom - grow_y // 2, b.right, b.top + grow_y - grow_y // 2))
+        if grow_x > 0:
+            candidates.append(Box(b.left - grow_x // 2, b.bottom, b.right + grow_x - grow_x // 2, b.top))
+        for box in candidates:
+            box = Box(box.x1 // 5 * 5, box.y1 // 5 * 5, -(-box.x2 // 5) * 5, -(-box.y2 // 5) * 5)
+            if not all(box.dist(o) >= space for o in others):
+                continue
+            trial = (region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))).merged()
+            if trial.width_check(narrowest).count() < before:
+                region = trial
+                break
+    return region
 
 
 def _fill_notches(region, space, others):
-    """Bury each pair of corners of one net closer than the spacing (a staircase where two pads meet a
-    step apart) in a box reaching half a spacing past both, where that keeps the spacing from every box of
-    another net."""
+    """Fill each notch of one net narrower than the spacing: a dent with the box between its sides, and a
+    pair of corners closer than the spacing (a staircase where two pads meet a step apart) with a box
+    reaching half a spacing past both, where the box keeps the spacing from every box of another net
+    and leaves fewer notches."""
+    region = region.merged()
     for pair in region.notch_check(space).each():
         b = pair.bbox()
+        before = region.notch_check(space).count()
         half = space // 2
-        box = Box((b.left - half) // 5 * 5, (b.bottom - half) // 5 * 5,
-                  -(-(b.right + half) // 5) * 5, -(-(b.top + half) // 5) * 5)
-        if all(box.dist(o) >= space for o in others):
-            region = region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))
-    return region.merged()
+        for box in (Box(b.left, b.bottom, b.right, b.top),
+                    Box((b.left - half) // 5 * 5, (b.bottom - half) // 5 * 5,
+                        -(-(b.right + half) // 5) * 5, -(-(b.top + half) // 5) * 5)):
+            if box.x1 == box.x2 or box.y1 == box.y2 or not all(box.dist(o) >= space for o in others):
+                continue
+            trial = (region + db.Region(db.Box(box.x1, box.y1, box.x2, box.y2))).merged()
+            if trial.notch_check(space).count() < before:
+                region = trial
+                break
+    return region
 
 
 def _least_area(region, area, space, others, narrowest):

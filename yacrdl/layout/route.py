@@ -170,7 +170,7 @@ class Router:
         out.append((("m2" if layer == "m1" else "m1", i, j), ("via", i, j), 600 * (OFF_COLUMN if off else 1)))
         if self.m2_cols is not None:
             out.append((("m2" if layer == "m1" else "m1", i, j), ("turned", i, j), 600 * (OFF_COLUMN if off else 1)))
-        if self.stub is not None and not off:
+        if self.stub is not None and layer == "m1" and not off:
             out.append((("pin", i, j), ("stub", i, j), 600))
         return out
 
