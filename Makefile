@@ -1,7 +1,7 @@
 # yacrdl: build the cell library's views and sign them off. `make` is the main job; `make test` is CI's.
 PYTHON ?= python3
 CELLS := crdl_xor2_1
-SOURCES := $(wildcard yacrdl/*.py yacrdl/layout/*.py) tech/template.toml
+SOURCES := $(filter-out yacrdl/block.py,$(wildcard yacrdl/*.py yacrdl/layout/*.py)) tech/template.toml
 DECK_SOURCES := yacrdl/bench.py benches/chain_state.toml signoff/yacrdl.toml $(wildcard cells/*/ck_phases.toml)
 # A cell's family: its name without the drive suffix.
 family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
@@ -9,10 +9,10 @@ family = $(patsubst %_1,%,$(patsubst %_2,%,$1))
 JOBS ?= 4
 LIBS := lib/yacrdl_typ_1p20V_25C.lib lib/yacrdl_slow_1p08V_125C.lib
 
-.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks pin-access clean
+.PHONY: all views signoff test unit loop-ci lib lib-check extracted-check update-lef update-decks pin-access block block-sta clean
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: views block-sta signoff
 
 views: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) reports/layout_paths.md build/benches/precharge.sp build/verilog/crdl_xor2.v
 
@@ -80,7 +80,44 @@ update-lef: $(CELLS:%=build/lef/%.lef)
 update-decks: build/benches/precharge.sp
 	cp $^ benches/
 
-signoff: views
+# THE ROUTED BLOCK
+# ORFS runs from its own Makefile in build/block/orfs, so nothing is written under $FLOW_HOME. Each run
+# starts clean, because ORFS does not track its configuration. The final database, GDS and SPEF are
+# copied to build/block/.
+BLOCK_CORES ?= 2
+BLOCK_WORK := $(CURDIR)/build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/crdl_block/base
+BLOCK_FINAL := build/block/6_final.odb build/block/6_final.gds build/block/6_final.spef
+ORFS = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
+
+block: $(BLOCK_FINAL)
+
+$(BLOCK_FINAL) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(wildcard flow/block/*) $(LIBS) yacrdl/block.py
+	$(PYTHON) -m yacrdl.block check
+	rm -rf build/block
+	mkdir -p $(BLOCK_WORK)
+	$(ORFS) finish > build/block/flow.txt 2>&1 || { tail -n 30 build/block/flow.txt; exit 1; }
+	cp $(BLOCK_FINAL:build/block/%=$(BLOCK_RESULTS)/%) build/block/
+
+# Static timing of the routed block at both corners, on the SPEF that ORFS extracts with the platform's
+# rules, then the table for the report "Routed block"; each violation kind is a row of signoff/pending.
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+BLOCK_CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+block-sta: $(BLOCK_FINAL)
+	rm -rf build/block/sta
+	mkdir -p build/block/sta
+	for corner in $(BLOCK_CORNERS); do \
+		BLOCK_STA_CORNER=$$corner BLOCK_STA_DIR=build/block/sta BLOCK_STA_SDC=flow/block/constraint.sdc \
+		BLOCK_STA_ODB=build/block/6_final.odb BLOCK_STA_SPEF=build/block/6_final.spef \
+		BLOCK_STA_LIBS="$(KIT_LIB)/sg13g2_stdcell_$$corner.lib lib/yacrdl_$$corner.lib" \
+		openroad -exit -no_init -threads 1 -log build/block/sta/$$corner.log flow/block/sta.tcl > /dev/null \
+		|| { tail -n 20 build/block/sta/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m yacrdl.block sta --dir build/block/sta --pending signoff/pending --out build/block/sta/table.md
+
+signoff: views $(BLOCK_FINAL)
 	signoff run signoff/yacrdl.toml
 
 unit:

@@ -19,6 +19,7 @@ A file's name says what is wrong with it. Files taken from elsewhere belong in t
 | report | test_report.py | `records.csv`, a hand-written excerpt of a loop record with the columns the option ranking reads, and `hand_point.csv`, the hand point's row copied whole from the committed record of crdl_xor2_1 for the option tables, whose levels the test replaces |
 | split | test_split.py | `hand_cell.sp`, a cell with crdl_xor2's ports whose X, X_N, S and EO are CK inverters loaded with 50 fF, 50 fF, 50 fF and 10 fF (X_N is filled from S through a restore device), for the hand check of yacrdl.split; `no_node_h.sp`, that cell without H; `with_resistor.sp`, that cell with X's capacitor behind a resistor; `restore_none.sp`, that cell with no S and X_N filled from VDD; `hand_typ.txt`, the measure listing of `python3 -m yacrdl.cli split crdl_xor2_1 tests/cases/split/hand_cell.sp build/split/hand` with the deck of the commit that added it, cut from its log by `awk '/^chain: c1 .* pass 3 /{last=1} /^chain: done/{last=0} /^chain: /{print; next} last && /^(c[0-9]+_[a-z0-9_]+ *=\|[ \t]*\.meas .*failed)/' run.log`, which keeps every `chain:` marker line and the measure lines of the last pass. Its measure names can fill the 20 columns that ngspice gives them, so no space need come before the `=` |
 | pin_access | test_pin_access.py | `cell.lef`, a made-up cell crdl_test_1, 1.44 um wide, with the signal pins A and X (X without a USE line) beside VDD and VSS; `valid.txt`, a report of flow/pin_access.tcl written by hand for it, four placements in R0 and MX whose counts differ between the two R0 placements in opposite order for A and X, the lesser at 1 access point; `reversed.txt`, the same report with the placements and the pin lines of each in reverse order; each other `.txt` but the logs is `valid.txt` with the one fault its name gives (`zero_access` puts A at 0, `missing_pin` drops a pin line of the MX placement, `unknown_pin` adds a pin Y, `garbled_count` has a letter O for a count, `garbled_line` lacks the space before a count, `truncated` stops before its end line, `end_count` counts one pin too many, `empty` is empty, `no_placement` has the header alone, `no_rows` lacks its rows line, `missing_lef` names a LEF that is not there); `log_clean.txt`, a short openroad log without errors, and `log_drt_0073.txt`, the same with a DRT-0073 line |
+| block | test_block.py | configurations of the block for `yacrdl.block check`, each the committed flow/block/config.mk cut down to the variables the check reads, with the one fault its name gives (`garbled_line` lacks the `=` of ADDITIONAL_LEFS, `function_call` sets PROJECT_HOME with `$(abspath ...)`, which the check does not expand, `no_gds` lacks ADDITIONAL_GDS, `extra_lef` names the LEF of a second cell that is not built); `typ_1p20V_25C.txt` and `slow_1p08V_125C.txt`, reports of flow/block/sta.tcl written by hand in OpenSTA's summary and check-type formats, the typ one with a hold slack of -0.001 ns beside one of 0.000 ns and the two corners with two max_slew and two gate_pair_window violations in opposite orders; `pending`, the pending rows those violations need, and `pending_*`, that list with the one fault its name gives (a missing row, an extra row, a key without its kind); each folder holds the two reports with the one fault its name gives in the typ one (`missing_section` lacks max_capacitance, `garbled_line` has a letter O for a zero in a slew slack, `cut_short` stops before its capture_lead section, `wrong_corner` is the slow report under the typ name) |
 
 GDS is never committed, so a layout case is a TOML description of its boxes and labels in nm, and the
 test draws the GDS into its own temporary folder. Values that a test sweeps, such as 10 mV either side
