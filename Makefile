@@ -93,7 +93,9 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
 
 block: $(BLOCK_FINAL)
 
-$(BLOCK_FINAL) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(wildcard flow/block/*) $(LIBS) yacrdl/block.py
+BLOCK_SOURCES := $(addprefix flow/block/,config.mk crdl_block.v constraint.sdc synth.tcl keep.tcl release.tcl)
+
+$(BLOCK_FINAL) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(BLOCK_SOURCES) $(LIBS)
 	$(PYTHON) -m yacrdl.block check
 	rm -rf build/block
 	mkdir -p $(BLOCK_WORK)

@@ -140,9 +140,13 @@ def test_reports_with_every_violation_listed_pass(tmp_path, capsys):
     assert sta(CASES, out=tmp_path / "table.md") == 0
     out = capsys.readouterr().out
     assert out == (tmp_path / "table.md").read_text()
-    assert "| typ_1p20V_25C | setup | 4.159 | ck_lag/X to bit_[1].reg_y_n/D |" in out
-    assert "| typ_1p20V_25C | max_capacitance | 0 |  |" in out
-    assert "| typ_1p20V_25C | data check sources_settled | no path |  |" in out
+    typ, slow = out.split("### slow_1p08V_125C")
+    assert "| setup | 4.159 | 0 | ck_lag/X to bit_[1].reg_y_n/D |" in typ
+    assert "| hold | -0.001 | 1 | bit_[1].reg_a/Q_N to bit_[1].reg_y_n/D |" in typ
+    assert "| max_slew | -0.577 | 2 | 0.657 ns at bit_[1].rank_2/X_N, limit 0.080 ns |" in typ
+    assert "| max_capacitance |  | 0 |  |" in typ
+    assert "| data check sources_settled | no path | 0 |  |" in typ
+    assert "| max_slew | -0.817 | 3 | 0.897 ns at bit_[1].rank_2/X_N, limit 0.080 ns |" in slow
 
 
 def test_a_slack_just_past_zero_is_a_violation_and_zero_is_not():
@@ -150,10 +154,15 @@ def test_a_slack_just_past_zero_is_a_violation_and_zero_is_not():
     assert block.violations(report)["hold"] == (1, "-0.001 ns", "bit_[1].reg_a/Q_N to bit_[1].reg_y_n/D")
 
 
+def test_a_limit_slack_printed_as_minus_zero_is_a_violation():
+    slow = block.read_sta(CASES / "slow_1p08V_125C.txt", "slow_1p08V_125C")
+    assert [row.pin for row in slow.limits["max_slew"] if row.violated][-1] == "bit_[3].rank_2/B_N"
+
+
 def test_worst_is_taken_by_value_in_either_order():
     typ, slow = block.read_corners(CASES)
     assert block.violations(typ)["max_slew"] == (2, "0.657 ns against 0.080 ns", "bit_[1].rank_2/X_N")
-    assert block.violations(slow)["max_slew"] == (2, "0.897 ns against 0.080 ns", "bit_[1].rank_2/X_N")
+    assert block.violations(slow)["max_slew"] == (3, "0.897 ns against 0.080 ns", "bit_[1].rank_2/X_N")
     assert block.violations(typ)["gate_pair_window"][1] == "-0.301 ns"
     assert block.violations(slow)["gate_pair_window"][1] == "-0.402 ns"
 

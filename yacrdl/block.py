@@ -224,8 +224,9 @@ LIMIT_ROW = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((
 LIMIT_TITLES = {"max_slew": ("max slew", "Slew"), "max_capacitance": ("max capacitance", "Cap")}
 PENDING_KEY = "block:sta:"
 
-TimingPath = namedtuple("TimingPath", "start end slack")
-Limit = namedtuple("Limit", "pin limit value slack")
+# A slack printed as -0.000 is a violation that rounds to zero, so the sign is read from the text.
+TimingPath = namedtuple("TimingPath", "start end slack violated")
+Limit = namedtuple("Limit", "pin limit value slack violated")
 Corner = namedtuple("Corner", "name paths limits checks")
 
 
@@ -306,9 +307,9 @@ def read_line(section, line, where):
         if not match:
             raise BlockError(f"{where}: cannot read '{line}'")
         pin, limit, value, slack, verdict = match.groups()
-        rows.append(Limit(pin, float(limit), float(value), float(slack)))
-        if (float(slack) < 0) != (verdict == "VIOLATED"):
+        if slack.startswith("-") != (verdict == "VIOLATED"):
             raise BlockError(f"{where}: slack {slack} and {verdict} disagree")
+        rows.append(Limit(pin, float(limit), float(value), float(slack), slack.startswith("-")))
         return
     if line == "No paths found." or line.split() == ["Startpoint", "Endpoint", "Slack"]:
         return
@@ -316,7 +317,7 @@ def read_line(section, line, where):
     if not match:
         raise BlockError(f"{where}: cannot read '{line}'")
     start, _, end, _, slack = match.groups()
-    rows.append(TimingPath(start, end, float(slack)))
+    rows.append(TimingPath(start, end, float(slack), slack.startswith("-")))
 
 
 def read_corners(folder):
@@ -327,12 +328,12 @@ def violations(report):
     """{kind: (count, worst figure, where)} of every kind with a violation, worst taken by value."""
     out = {}
     for name, rows in list(report.paths.items()) + list(report.checks.items()):
-        bad = [row for row in rows if row.slack < 0]
+        bad = [row for row in rows if row.violated]
         if bad:
             worst = min(bad, key=lambda row: row.slack)
             out[name] = (len(bad), f"{worst.slack:.3f} ns", f"{worst.start} to {worst.end}")
     for name, rows in report.limits.items():
-        bad = [row for row in rows if row.slack < 0]
+        bad = [row for row in rows if row.violated]
         if bad:
             worst = min(bad, key=lambda row: row.slack)
             unit = "ns" if name == "max_slew" else "pF"
@@ -361,34 +362,34 @@ def judge_listed(reports, rows):
     return problems
 
 
-def worst_path(rows):
+def path_row(name, rows):
     if not rows:
-        return "no path", ""
+        return f"| {name} | no path | 0 |  |"
     worst = min(rows, key=lambda row: row.slack)
-    return f"{worst.slack:.3f}", f"{worst.start} to {worst.end}"
+    count = sum(1 for row in rows if row.violated)
+    return f"| {name} | {worst.slack:.3f} | {count} | {worst.start} to {worst.end} |"
 
 
-def worst_limit(rows, unit):
-    bad = [row for row in rows if row.slack < 0]
+def limit_row(name, rows, unit):
+    bad = [row for row in rows if row.violated]
     if not bad:
-        return "0", ""
+        return f"| {name} |  | 0 |  |"
     worst = min(bad, key=lambda row: row.slack)
-    return f"{len(bad)}", f"{worst.value:.3f} {unit} at {worst.pin} (limit {worst.limit:.3f})"
+    return (f"| {name} | {worst.slack:.3f} | {len(bad)} | "
+            f"{worst.value:.3f} {unit} at {worst.pin}, limit {worst.limit:.3f} {unit} |")
 
 
 def table(reports):
-    lines = ["| corner | check | worst slack (ns) or violations | path or pin |", "|---|---|---|---|"]
+    """A markdown table for each corner: the worst of each check and its count of violations."""
+    lines = []
     for report in reports:
-        for name in PATH_SECTIONS:
-            slack, where = worst_path(report.paths[name])
-            lines.append(f"| {report.name} | {name} | {slack} | {where} |")
-        for name, unit in zip(LIMIT_SECTIONS, ("ns", "pF")):
-            count, where = worst_limit(report.limits[name], unit)
-            lines.append(f"| {report.name} | {name} | {count} | {where} |")
-        for name, rows in report.checks.items():
-            slack, where = worst_path(rows)
-            lines.append(f"| {report.name} | data check {name} | {slack} | {where} |")
-    return "\n".join(lines) + "\n"
+        lines += [f"### {report.name}", "",
+                  "| check | worst slack (ns) | violations | worst path or pin |", "|---|---|---|---|"]
+        lines += [path_row(name, report.paths[name]) for name in PATH_SECTIONS]
+        lines += [limit_row(name, report.limits[name], unit) for name, unit in zip(LIMIT_SECTIONS, ("ns", "pF"))]
+        lines += [path_row(f"data check {name}", rows) for name, rows in report.checks.items()]
+        lines.append("")
+    return "\n".join(lines)
 
 
 # COMMAND LINE

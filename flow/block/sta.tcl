@@ -45,6 +45,9 @@ read_db $odb
 read_sdc $sdc
 set_propagated_clock [all_clocks]
 read_spef $spef
+# OpenSTA's default delay calculator drives the falling X and X_N of crdl_xor2_1, whose Liberty times
+# from 20 % and 80 % of the swing, with waveforms of 1e13 ns and more; Arnoldi stays finite.
+set_delay_calculator arnoldi
 
 # REPORT
 file mkdir $out_dir
