@@ -30,6 +30,14 @@ the ORFS platform's tracks and runs OpenROAD's detailed-router pin access on eac
 unless signoff/pending lists it as `layout:pin_access:CELL/PIN`, and a listed pin that has one fails
 too. `make` runs it, and its table goes into the report "Layout paths".
 
+`make block` places and routes a small block of kit cells and crdl_xor2_1 with OpenROAD-flow-scripts
+(`flow/block`, described in flow/README.md, section Routed block) into build/block/, after
+`python3 -m yacrdl.block check` has found every row cell in its netlist and views. Signoff's routed
+check judges its GDS. `make block-sta` times it with OpenSTA at both corners, and `python3 -m
+yacrdl.block sta` gives the table of the report "Routed block" and fails on a violation kind that
+signoff/pending does not list as `block:sta:CORNER:KIND`, or a listed kind that does not occur. `make`
+runs both.
+
 `python3 -m yacrdl.cli split CELL NETLIST [DIR]` splits the chain-state bench's energy per evaluation
 by node (X, X_N, EO, S, the CK and EI pins, with T and H inside X, X_N and EO) from ammeters in a copy of
 the netlist, and checks each node's charge against its capacitance times its swing.
@@ -186,7 +194,7 @@ one's own, and it measures no leakage, internal energy or pulse width.
   Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is a row of
   signoff/pending.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`; KLayout with its Python module, ngspice, Magic,
-  Netgen and OpenROAD on PATH.
+  Netgen and OpenROAD on PATH, and OpenROAD-flow-scripts at `$FLOW_HOME`.
 - Python 3.11 with the packages pinned in pyproject.toml (klayout, liberty-parser, pytest).
 
 ## Layout of the repository
@@ -194,9 +202,9 @@ one's own, and it measures no leakage, internal energy or pulse width.
 | path | holds |
 |---|---|
 | tech/ | `measure_template.py` and the row template it writes, `template.toml` (the kit's row, gate pitches and area per device) |
-| flow/ | the OpenROAD pin-access check |
+| flow/ | the OpenROAD pin-access check, and in flow/block the routed block's netlist, ORFS configuration, SDC and STA script |
 | cells/FAMILY/ | the hand CDL, the Verilog model (its specify block generated), `liberty.toml`, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), report, cli |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), block (the routed block's configuration check and STA table), report, cli |
 | benches/ | the chain-state bench settings, the generated precharge deck and the hand-check decks |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ lib/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |

@@ -63,3 +63,80 @@ offsets used out of those possible (`rows 2 8`, `phases 7 7`) and a `lef CELL PA
 Each placement has a line `place INSTANCE CELL ORIENTATION X Y` (in um) followed by a line
 `pin INSTANCE PIN ACCESS_POINTS` for each signal pin. The last line, `end N`, gives the number of pin
 lines.
+
+# Routed block
+
+`flow/block` holds an ORFS design on the ihp-sg13g2 platform that places and routes our row cells
+beside kit cells: y = a ^ b ^ c on 8 bits (`crdl_block.v`, written by hand). Each bit has three
+sg13g2_dfrbp_1 input registers, two gate pairs of sg13g2_nor2_1 that hold the gate rails low while
+ck is high, an sg13g2_or2_1 for the first rank's EI, two ranks of crdl_xor2_1 and two capture
+flip-flops on clk. The CRDL cells' CK (net ck) comes from clk through one sg13g2_dlygate4sd3_1
+(ck_lag), so the capture flip-flops are clocked ahead of the CK that equalises X and X_N.
+
+    make block        # the configuration check, then ORFS into build/block/orfs
+    make block-sta    # OpenSTA at both corners on the routed block, build/block/sta/CORNER.txt
+
+`make block` runs `python3 -m yacrdl.block check` first. The check fails where a row cell of
+signoff/yacrdl.toml [library] cells is not instantiated in the netlist that config.mk names, where
+a file named in ADDITIONAL_LEFS, ADDITIONAL_LIBS or ADDITIONAL_GDS does not exist, or where a row
+cell has no MACRO, Liberty cell or GDS structure in those files. It expands `$(NAME)`, `${NAME}` and
+substitution references such as `$(ROW_CELLS:%=...)`, with DESIGN_DIR set to the folder of config.mk
+as ORFS sets it, and refuses any other make function. ORFS then runs from its own Makefile in
+build/block/orfs with WORK_HOME there, on 2 cores (`BLOCK_CORES`), and the target copies
+`6_final.odb`, `6_final.gds` (the kit's and our cells' GDS merged) and `6_final.spef` to build/block/.
+A run starts clean, since ORFS does not follow changes of its configuration.
+
+## Flow settings
+
+- The row cells come in through ADDITIONAL_LEFS and ADDITIONAL_GDS (the built views in build/lef and
+  build/gds) and ADDITIONAL_LIBS (the committed typ Liberty). This platform builds its LIB_FILES from
+  ADDITIONAL_TYP_LIBS and never reads ADDITIONAL_LIBS, so config.mk sets the one to the other.
+- `synth.tcl` takes the place of ORFS's synthesis script. It elaborates and flattens the canonical
+  netlist that ORFS reads, checks that every cell is a library cell and writes it out, so every
+  instance reaches the floorplan as written (as `bit_[i].reg_a` and so on).
+- `keep.tcl` marks every instance and every net but clk and ck dont_touch after synthesis, so the
+  floorplan's buffer removal and timing repair, the placement's resizing and the antenna repair leave
+  the hand netlist alone. CTS must move clock pins, so `release.tcl` lifts the instances' mark for the
+  CTS step and `keep.tcl` sets it again after it. Port buffering, the repair after CTS and the global
+  route's incremental repair are off.
+- CTS builds two trees: clk, to the 40 flip-flops and ck_lag, and ck, from ck_lag to the 16 CK pins
+  and the 32 gate-pair NOR inputs. On ck_lag alone the 48 loads gave ck a 0.72 ns edge at the CK pins
+  (OpenSTA on the synthesised netlist without wires, typ), against CK's max_transition of 80 ps. Two of
+  the protocol checks compare ck's arrival at a gate-pair NOR with its arrival at the same cell's CK
+  pin, and a balanced tree keeps the two close. The tree is behind the delay cell, so it only lengthens
+  the capture lead. STA propagates ck through the gate pairs and the CRDL cells, so CTS is given
+  `-clk_nets {clk ck}`; without it CTS takes the gate rails for clock nets and tries to buffer them.
+
+## Protocol rules in the SDC
+
+OpenSTA can check four of the protocol's rules as data checks between pins, each on every cell that
+the rule applies to. `sta.tcl` reports each rule as a section of its own, named as below.
+
+| rule | SDC | section |
+|---|---|---|
+| the late pair drives sources | a source pair that another CRDL cell drives is that cell's late pair; the SDC finds it by its driver and leaves it out of `sources_settled` | none |
+| source pairs settle before CK falls | `set_data_check -fall_from CK -to A` (and A_N) `-setup 0` on every cell whose source pair a flip-flop drives | `sources_settled` |
+| gate rails rise only after CK has fallen at the cell | `set_data_check -rise_from B -fall_to CK -setup 0` (and B_N), and at each gate-pair NOR `set_data_check -rise_from A -to B -hold 0`, the data input changing after ck has risen | `gates_after_ck`, `gate_pair_window` |
+| data before EI | `set_data_check -rise_from EI -rise_to B -setup 0` (and B_N) | `data_before_ei` |
+| the capture lead | `set_data_check -rise_from CK -rise_to CLK -setup 0.31` from each cell to every flip-flop that samples its X or X_N | `capture_lead` |
+
+Notes on these checks:
+
+- The NOR's arc from its data input to its output is disabled, because the gate pair window makes the
+  data input change only while ck holds the output low. Every edge on a gate rail is then timed from
+  ck, and a breach of the window shows in `gate_pair_window` alone.
+- OpenSTA times a data check in zero cycles. That is right where both pins are timed from the same ck
+  edge, but it relates clk's rise to the ck edges of the cycle before. Two multicycle paths, from clk's
+  rise to ck's rise (hold, -1) and to ck's fall (setup, 1), move `gate_pair_window` and
+  `sources_settled` onto the same cycle.
+- 0.31 ns is the largest hold time of sg13g2_dfrbp_1 at D in the kit's slow Liberty (0.21 ns at typ).
+
+Some rules cannot be stated in SDC:
+
+- The late pair sits at the precharge level while CK is high and evaluates after CK falls. Liberty
+  has no arc from CK to X or X_N (`models:ck_fall_arcs`), so STA sees only the arcs from the first
+  rank's inputs and cannot tell the precharge from an evaluation.
+- A gate rail rises once per CK low and stays low through CK high. STA knows edges, not the level
+  held over a phase.
+- A gate pair that never leaves its precharge level (second-review case 1) is a question of values,
+  which no timing check sees.
