@@ -229,7 +229,10 @@ of commit 7d492dc's steps are read from its log and its build folder's file time
 | `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 216 s and 191 s | 373 s and 372 s |
 | all of `.ci/run` | 1611 s | 1772 s |
 
-The pin-access check added six minutes, and the faster layout took about five off the two loops.
+The pin-access check added six minutes, and the faster layout took about five off the two loops. `make`
+now also places and routes the block (`make block`), which took 1003 s and 1317 s pinned to two cores
+with an empty HOME, with the flow files of commits 29f3e8f and 350c3cd (report "Routed block"). A CI
+run takes that much longer than those in the table.
 The precharge bench judges the longest CK phases in its hold run since commit 0a50e37. The unit tests
 run one at a time and the spec check runs its two corners at once, so only the loops and `make
 lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state

@@ -95,7 +95,7 @@ A run starts clean, since ORFS does not follow changes of its configuration.
   netlist that ORFS reads, checks that every cell is a library cell and writes it out, so every
   instance reaches the floorplan as written (as `bit_[i].reg_a` and so on).
 - `keep.tcl` marks every instance and every net but clk and ck dont_touch after synthesis, so the
-  floorplan's buffer removal and timing repair, the placement's resizing and the antenna repair leave
+  floorplan's buffer removal and timing repair and the placement's resizing leave
   the hand netlist alone. CTS must move clock pins, so `release.tcl` lifts the instances' mark for the
   CTS step and `keep.tcl` sets it again after it. Port buffering, the repair after CTS and the global
   route's incremental repair are off.
@@ -106,6 +106,10 @@ A run starts clean, since ORFS does not follow changes of its configuration.
   pin, and a balanced tree keeps the two close. The tree is behind the delay cell, so it only lengthens
   the capture lead. STA propagates ck through the gate pairs and the CRDL cells, so CTS is given
   `-clk_nets {clk ck}`; without it CTS takes the gate rails for clock nets and tries to buffer them.
+- The detailed router stops after 10 iterations. On the current crdl_xor2_1 it leaves 23 Metal2
+  shorts at the cell's pins A and B. Two runs with ORFS's default of 64 stood at 24 to 27 violations
+  from the fourth iteration on and were stopped in the tenth, after a fifth iteration of 6 and about
+  10 minutes (report "Routed block").
 
 ## Protocol rules in the SDC
 
