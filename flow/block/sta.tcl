@@ -19,6 +19,26 @@ proc pins_of {master names} {
   return $pins
 }
 
+# Drivers of a net with loads that the SPEF leaves without parasitics
+proc unannotated_drivers {} {
+  sta::redirect_string_begin
+  report_parasitic_annotation -report_unannotated
+  set text [sta::redirect_string_end]
+  set drivers {}
+  foreach line [split $text "\n"] {
+    if {![string match " *" $line]} {
+      continue
+    }
+    set name [string trim $line]
+    set pin [get_pins -quiet $name]
+    set net [expr {$pin ne "" ? [get_nets -quiet -of_objects $pin] : [get_nets -quiet $name]}]
+    if {$net ne "" && $net ne "NULL" && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]]} {
+      lappend drivers $name
+    }
+  }
+  return $drivers
+}
+
 proc append_line {path line} {
   set stream [open $path a]
   puts $stream $line
@@ -45,6 +65,10 @@ read_db $odb
 read_sdc $sdc
 set_propagated_clock [all_clocks]
 read_spef $spef
+set unannotated [unannotated_drivers]
+if {[llength $unannotated]} {
+  fail "$spef has no parasitics for the nets of [llength $unannotated] drivers: [lrange $unannotated 0 4]"
+}
 # OpenSTA's default delay calculator drives the falling X and X_N of crdl_xor2_1, whose Liberty times
 # from 20 % and 80 % of the swing, with waveforms of 1e13 ns and more; Arnoldi stays finite.
 set_delay_calculator arnoldi
