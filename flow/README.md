@@ -95,10 +95,10 @@ A run starts clean, since ORFS does not follow changes of its configuration.
   netlist that ORFS reads, checks that every cell is a library cell and writes it out, so every
   instance reaches the floorplan as written (as `bit_[i].reg_a` and so on).
 - `keep.tcl` marks every instance and every net but clk and ck dont_touch after synthesis, so the
-  floorplan's buffer removal and timing repair and the placement's resizing leave
-  the hand netlist alone. CTS must move clock pins, so `release.tcl` lifts the instances' mark for the
-  CTS step and `keep.tcl` sets it again after it. Port buffering, the repair after CTS and the global
-  route's incremental repair are off.
+  floorplan's buffer removal and timing repair and the placement's resizing leave the hand netlist
+  alone. CTS must move clock pins, so `release.tcl` lifts the instances' mark for the CTS step and
+  `keep.tcl` sets it again after it. Port buffering, the repair after CTS and the global route's
+  incremental repair are off.
 - CTS builds two trees: clk, to the 40 flip-flops and ck_lag, and ck, from ck_lag to the 16 CK pins
   and the 32 gate-pair NOR inputs. On ck_lag alone the 48 loads gave ck a 0.72 ns edge at the CK pins
   (OpenSTA on the synthesised netlist without wires, typ), against CK's max_transition of 80 ps. Two of
