@@ -30,14 +30,21 @@ the ORFS platform's tracks and runs OpenROAD's detailed-router pin access on eac
 unless signoff/pending lists it as `layout:pin_access:CELL/PIN`, and a listed pin that has one fails
 too. `make` runs it, and its table goes into the report "Layout paths".
 
+`make block` places and routes a small block of kit cells and crdl_xor2_1 with OpenROAD-flow-scripts
+(`flow/block`, described in flow/README.md, section Routed block) into build/block/, after
+`python3 -m yacrdl.block check` has found every row cell in its netlist and views. Signoff's routed
+check judges its GDS. `make block-sta` times it with OpenSTA at both corners, and `python3 -m
+yacrdl.block sta` gives the table of the report "Routed block" and fails on a violation kind that
+signoff/pending does not list as `block:sta:CORNER:KIND`, or a listed kind that does not occur. `make`
+runs both.
+
 `make block-function` simulates the block's final netlist (`BLOCK_NETLIST`, by default
 build/block/6_final.v) at both corners with every cell as its extraction: eight words of the bench
 settings `benches/block_function.toml` through the block, the lead of the capture flip-flops against the
 kit's hold time, and the DR-26 case (`yacrdl.blocksim`). A mismatch or a lead below the hold fails
 unless signoff/pending lists it as `block:function:CORNER` or `block:lead:CORNER`.
 `make block-function BLOCK_NETLIST=build/blocksim/flat.v` runs it on the hand netlist, flattened by
-yosys. It is not part of `make test` yet. On two cores it takes about six minutes (the block's report,
-section "Function at transistor level").
+yosys. `make test` runs it on the routed block.
 
 `python3 -m yacrdl.cli split CELL NETLIST [DIR]` splits the chain-state bench's energy per evaluation
 by node (X, X_N, EO, S, the CK and EI pins, with T and H inside X, X_N and EO) from ammeters in a copy of
@@ -195,7 +202,7 @@ one's own, and it measures no leakage, internal energy or pulse width.
   Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is a row of
   signoff/pending.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`; KLayout with its Python module, ngspice, Magic,
-  Netgen and OpenROAD on PATH.
+  Netgen and OpenROAD on PATH, and OpenROAD-flow-scripts at `$FLOW_HOME`.
 - Python 3.11 with the packages pinned in pyproject.toml (klayout, liberty-parser, pytest).
 
 ## Layout of the repository
@@ -203,9 +210,9 @@ one's own, and it measures no leakage, internal energy or pulse width.
 | path | holds |
 |---|---|
 | tech/ | `measure_template.py` and the row template it writes, `template.toml` (the kit's row, gate pitches and area per device) |
-| flow/ | the OpenROAD pin-access check |
+| flow/ | the OpenROAD pin-access check, and in flow/block the routed block's netlist, ORFS configuration, SDC and STA script |
 | cells/FAMILY/ | the hand CDL, the Verilog model (its specify block generated), `liberty.toml`, the generated sized CDL of each drive, `layout.toml` (the committed layout path), the placement file, `ck_phases.toml`, the loop's `space.toml` and its generated `chosen.toml` |
-| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), blocksim (the block's function at transistor level), report, cli |
+| yacrdl/ | one module per step: netlist, template, layout/ (fallback generator, router), lef, bench (decks), sim (ngspice runs), chain (figures), precharge (signoff's post script), loop (the sizing loop), characterise (Liberty and the specify blocks), kit (the kit cells' Liberty figures), eo_gate (the EO gate's static bench), split (energy by node), pin_access (the pin-access report), block (the routed block's configuration check and STA table), blocksim (the block's function at transistor level), report, cli |
 | benches/ | the chain-state bench settings, the generated precharge deck, the hand-check decks and the block function check's settings |
 | signoff/ | `yacrdl.toml`, the locked `yacrdl.limits.toml`, `pending` |
 | lef/ lib/ reports/ | committed, generated, small; reports/loop/ holds the loop's committed records |
@@ -230,7 +237,10 @@ of commit 7d492dc's steps are read from its log and its build folder's file time
 | `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 216 s and 191 s | 373 s and 372 s |
 | all of `.ci/run` | 1611 s | 1772 s |
 
-The pin-access check added six minutes, and the faster layout took about five off the two loops.
+The pin-access check added six minutes, and the faster layout took about five off the two loops. `make`
+now also places and routes the block (`make block`), which took 1003 s and 1317 s pinned to two cores
+with an empty HOME, with the flow files of commits 29f3e8f and 350c3cd (report "Routed block"). A CI
+run takes that much longer than those in the table.
 The precharge bench judges the longest CK phases in its hold run since commit 0a50e37. The unit tests
 run one at a time and the spec check runs its two corners at once, so only the loops and `make
 lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state
