@@ -321,32 +321,44 @@ def test_every_table_value_has_a_line():
     assert all(line.startswith("pass ") for line in lines)
 
 
+def restore_sides():
+    """The output whose rising arc from B the committed typ Liberty holds, and the one the gated restore
+    lifts before the data, whose arc is left out."""
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    tables = ch.liberty_tables(TYP_LIB.read_text(), cell.name)
+    assert (("B", "X", True) in tables) != (("B", "X_N", True) in tables)
+    return ("X", "X_N") if ("B", "X", True) in tables else ("X_N", "X")
+
+
+KEPT, LEFT = restore_sides()
+
+
 def test_early_crossing_on_an_arc_of_the_liberty_is_a_miss():
-    # B rising with X_N starting at 90 % of VDD at 80 ps and 8 fF
+    # B rising with the kept output starting at 90 % of VDD at 80 ps and 8 fF
     cell, tables, fresh = checked()
-    del fresh[("B", "X_N", True, 3, 3)]
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
+    del fresh[("B", KEPT, True, 3, 3)]
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 3): EARLY})
     assert misses == 2
     assert len(lines) == len(tables) * 2 * 2
     missed = [line for line in lines if line.startswith("miss ")]
     assert len(missed) == 2
-    assert all("B->X_N rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
+    assert all(f"B->{KEPT} rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
     assert {"delay", "slew"} == {line.split()[4] for line in missed}
 
 
 def test_early_crossing_beside_a_fresh_value_passes():
     # another side state of the same arc and point gave a value
     cell, tables, fresh = checked()
-    assert ("B", "X_N", True) in tables
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X_N", True, 3, 3): EARLY})
+    assert ("B", KEPT, True) in tables
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 3): EARLY})
     assert misses == 0
     assert all(line.startswith("pass ") for line in lines)
 
 
 def test_early_crossing_on_an_arc_left_out_is_no_miss():
     cell, tables, fresh = checked()
-    assert ("B", "X", True) not in tables
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, 3, 3): EARLY})
+    assert ("B", LEFT, True) not in tables
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", LEFT, True, 3, 3): EARLY})
     assert misses == 0
     assert len(lines) == len(tables) * 2 * 2
 
@@ -362,20 +374,20 @@ def test_arc_of_the_liberty_without_a_run_is_a_miss_at_both_points():
 
 def test_fresh_arc_without_a_table_is_a_miss():
     cell, tables, fresh = checked()
-    fresh[("B", "X", True, 1, 1)] = (100e-12, 20e-12)
+    fresh[("B", LEFT, True, 1, 1)] = (100e-12, 20e-12)
     lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
     assert misses == 1
-    assert any(line.startswith("miss ") and "B->X rise: no table" in line for line in lines)
+    assert any(line.startswith("miss ") and f"B->{LEFT} rise: no table" in line for line in lines)
 
 
 def test_fresh_arc_left_out_for_a_point_with_no_delay_passes():
     # the characteriser leaves an arc out where a grid point gives no delay in any side state
     cell, tables, fresh = checked()
     (i1, j1), (i2, j2) = ch.check_points(cell)
-    fresh[("B", "X", True, i1, j1)] = (100e-12, 20e-12)
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", "X", True, i2, j2): EARLY})
+    fresh[("B", LEFT, True, i1, j1)] = (100e-12, 20e-12)
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", LEFT, True, i2, j2): EARLY})
     assert misses == 0
-    assert any(line.startswith("pass ") and "B->X rise: no table, and no delay at" in line for line in lines)
+    assert any(line.startswith("pass ") and f"B->{LEFT} rise: no table, and no delay at" in line for line in lines)
 
 
 # VECTOR HISTORY

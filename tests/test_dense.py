@@ -220,3 +220,13 @@ def test_a_dent_in_a_wire_is_filled():
     out = fallback._fill_notches(dented.merged(), SPACE + 30, [])
     assert out.notch_check(SPACE + 30).is_empty()
     assert out.area() == 1000 * 210
+
+
+@pytest.mark.parametrize("value", [120, "250", -100])
+def test_a_least_spread_not_among_the_widths_fails(project, value):
+    conf = Path("cells/crdl_xor2/layout.toml")
+    text = conf.read_text()
+    start = text.index("least_spread_nm")
+    conf.write_text(text[:start] + f"least_spread_nm = {value!r}\n".replace("'", '"'))
+    with pytest.raises(fallback.LayoutError, match="least_spread_nm is"):
+        fallback.build(SIZED, conf, Path("build/gds/t.gds"))

@@ -21,18 +21,21 @@ proc pin_of {cell name} {
 }
 
 # A gate pair's data input (C) changes only after clk has risen at its NOR, which then holds the rail
-# low until ck falls, so every edge on a gate rail comes from clk (falling) or ck (rising). The arc from
-# the data input is disabled, and the gate pair window below checks the premise.
+# low until ck falls. ck lags clk, so a rail rises on ck's fall (B) alone. The arcs from the data input
+# and from clk are disabled, since STA would otherwise time a rail's rise from clk's earlier fall, and
+# the gate pair window below checks the premise.
 set gate_pairs [cells_of sg13g2_nor3_1]
 set_disable_timing -from C -to Y $gate_pairs
+set_disable_timing -from A -to Y $gate_pairs
 
 # OpenSTA times a data check in zero cycles, which relates clk's rise to the ck edges of the cycle
 # before. The settled sources, which a flip-flop launches, are moved onto the same cycle.
 set_multicycle_path -setup 1 -rise_from [get_clocks clk] -fall_to [get_clocks ck]
 
-# Gate pair window: the data input changes after clk has risen at the NOR.
+# Gate pair window: the data input changes after clk has risen at the NOR, on the same clk edge.
 foreach gate $gate_pairs {
   set_data_check -rise_from [pin_of $gate A] -to [pin_of $gate C] -hold 0
+  set_multicycle_path -hold -1 -rise_from [get_clocks clk] -to [pin_of $gate C]
 }
 
 proc driver_master {pin} {

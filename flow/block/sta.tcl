@@ -99,7 +99,7 @@ report_check_types -max_capacitance -violators -digits 3 >> $partial
 
 # Each data check of the SDC ends at its own kind of pin.
 set data_checks [list \
-  gate_pair_window min [pins_of sg13g2_nor2_1 B] \
+  gate_pair_window min [pins_of sg13g2_nor3_1 C] \
   sources_settled max [pins_of crdl_xor2_1 {A A_N}] \
   gates_after_ck max [pins_of crdl_xor2_1 CK] \
   data_before_ei max [pins_of crdl_xor2_1 {B B_N}] \

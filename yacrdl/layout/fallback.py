@@ -802,8 +802,11 @@ def build(cdl, layout_toml, out_gds):
     out_gds = Path(out_gds)
     if out_gds.exists():
         out_gds.unlink()
+    least = _read_toml(layout_toml).get("least_spread_nm", 0)
+    if least not in SPREADS:
+        raise LayoutError(f"{layout_toml}: least_spread_nm is {least!r}, not one of {list(SPREADS)}")
     refusals = []
-    for spread in SPREADS:
+    for spread in (s for s in SPREADS if s >= least):
         try:
             gen, layout = _draw_long(cdl, layout_toml, spread)
             break
