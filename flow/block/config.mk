@@ -34,6 +34,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 
 # ROUTE
 export SKIP_INCREMENTAL_REPAIR = 1
-# A count keeps the run to minutes. On the LEF of commit d1967ee the shorts left after the fourth
-# iteration lie at crdl_xor2_1's pins A and B, and the iterations after it did not remove them.
+# A count keeps a failing run to minutes: on an earlier crdl_xor2_1 the router stood at 24 to 27
+# violations from the fourth iteration on. The cell with its Metal2 pin stubs routes clean.
 export DETAILED_ROUTE_END_ITERATION = 10

@@ -68,8 +68,8 @@ lines.
 
 `flow/block` holds an ORFS design on the ihp-sg13g2 platform that places and routes our row cells
 beside kit cells: y = a ^ b ^ c on 8 bits (`crdl_block.v`, written by hand). Each bit has three
-sg13g2_dfrbp_1 input registers, two gate pairs of sg13g2_nor2_1 that hold the gate rails low while
-ck is high, an sg13g2_or2_1 for the first rank's EI, two ranks of crdl_xor2_1 and two capture
+sg13g2_dfrbp_1 input registers, two gate pairs of sg13g2_nor3_1 that hold the gate rails low while
+clk or ck is high, an sg13g2_or2_1 for the first rank's EI, two ranks of crdl_xor2_1 and two capture
 flip-flops on clk. The CRDL cells' CK (net ck) comes from clk through one sg13g2_dlygate4sd3_1
 (ck_lag), so the capture flip-flops are clocked ahead of the CK that equalises X and X_N.
 
@@ -83,7 +83,8 @@ cell has no MACRO, Liberty cell or GDS structure in those files. It expands `$(N
 substitution references such as `$(ROW_CELLS:%=...)`, with DESIGN_DIR set to the folder of config.mk
 as ORFS sets it, and refuses any other make function. ORFS then runs from its own Makefile in
 build/block/orfs with WORK_HOME there, on 2 cores (`BLOCK_CORES`), and the target copies
-`6_final.odb`, `6_final.gds` (the kit's and our cells' GDS merged) and `6_final.spef` to build/block/.
+`6_final.odb`, `6_final.gds` (the kit's and our cells' GDS merged), `6_final.spef` and `6_final.v` to
+build/block/.
 A run starts clean, since ORFS does not follow changes of its configuration.
 
 ## Flow settings
@@ -94,22 +95,23 @@ A run starts clean, since ORFS does not follow changes of its configuration.
 - `synth.tcl` takes the place of ORFS's synthesis script. It elaborates and flattens the canonical
   netlist that ORFS reads, checks that every cell is a library cell and writes it out, so every
   instance reaches the floorplan as written (as `bit_[i].reg_a` and so on).
-- `keep.tcl` marks every instance and every net but clk and ck dont_touch after synthesis, so the
+- `keep.tcl` joins every supply pin to VDD and VSS with the platform's rules, then marks every instance
+  and every net but clk, ck and the supplies dont_touch after synthesis, so the
   floorplan's buffer removal and timing repair and the placement's resizing leave the hand netlist
   alone. CTS must move clock pins, so `release.tcl` lifts the instances' mark for the CTS step and
   `keep.tcl` sets it again after it. Port buffering, the repair after CTS and the global route's
   incremental repair are off.
-- CTS builds two trees: clk, to the 40 flip-flops and ck_lag, and ck, from ck_lag to the 16 CK pins
-  and the 32 gate-pair NOR inputs. On ck_lag alone the 48 loads gave ck a 0.72 ns edge at the CK pins
+- CTS builds two trees: clk, to the 40 flip-flops, ck_lag and the 32 gate-pair NORs, and ck, from
+  ck_lag to the 16 CK pins and the 32 gate-pair NORs. On ck_lag alone the 48 loads gave ck a 0.72 ns edge at the CK pins
   (OpenSTA on the synthesised netlist without wires, typ), against CK's max_transition of 80 ps. Two of
   the protocol checks compare ck's arrival at a gate-pair NOR with its arrival at the same cell's CK
   pin, and a balanced tree keeps the two close. The tree is behind the delay cell, so it only lengthens
   the capture lead. STA propagates ck through the gate pairs and the CRDL cells, so CTS is given
   `-clk_nets {clk ck}`; without it CTS takes the gate rails for clock nets and tries to buffer them.
-- The detailed router stops after 10 iterations. On the current crdl_xor2_1 it leaves 23 Metal2
-  shorts at the cell's pins A and B. Two runs with ORFS's default of 64 stood at 24 to 27 violations
-  from the fourth iteration on and were stopped in the tenth, after a fifth iteration of 6 and about
-  10 minutes (report "Routed block").
+- The detailed router stops after 10 iterations, which keeps a failing run to minutes. On the
+  16-site crdl_xor2_1 and the 18-site one of commit d1967ee, whose pins A and B ended on Metal2 pads
+  short of M2.d, it stood at 24 to 27 violations from the fourth iteration on. The 21-site cell with
+  its Metal2 pin stubs routes with none.
 
 ## Protocol rules in the SDC
 
@@ -120,19 +122,19 @@ the rule applies to. `sta.tcl` reports each rule as a section of its own, named 
 |---|---|---|
 | the late pair drives sources | a source pair that another CRDL cell drives is that cell's late pair; the SDC finds it by its driver and leaves it out of `sources_settled` | none |
 | source pairs settle before CK falls | `set_data_check -fall_from CK -to A` (and A_N) `-setup 0` on every cell whose source pair a flip-flop drives | `sources_settled` |
-| gate rails rise only after CK has fallen at the cell | `set_data_check -rise_from B -fall_to CK -setup 0` (and B_N), and at each gate-pair NOR `set_data_check -rise_from A -to B -hold 0`, the data input changing after ck has risen | `gates_after_ck`, `gate_pair_window` |
+| gate rails rise only after CK has fallen at the cell | `set_data_check -rise_from B -fall_to CK -setup 0` (and B_N), and at each gate-pair NOR `set_data_check -rise_from A -to C -hold 0`, the data input changing after clk has risen | `gates_after_ck`, `gate_pair_window` |
 | data before EI | `set_data_check -rise_from EI -rise_to B -setup 0` (and B_N) | `data_before_ei` |
 | the capture lead | `set_data_check -rise_from CK -rise_to CLK -setup 0.31` from each cell to every flip-flop that samples its X or X_N | `capture_lead` |
 
 Notes on these checks:
 
-- The NOR's arc from its data input to its output is disabled, because the gate pair window makes the
-  data input change only while ck holds the output low. Every edge on a gate rail is then timed from
-  ck, and a breach of the window shows in `gate_pair_window` alone.
-- OpenSTA times a data check in zero cycles. That is right where both pins are timed from the same ck
-  edge, but it relates clk's rise to the ck edges of the cycle before. Two multicycle paths, from clk's
-  rise to ck's rise (hold, -1) and to ck's fall (setup, 1), move `gate_pair_window` and
-  `sources_settled` onto the same cycle.
+- Both NOR inputs that clk and the data drive (A and C) have their arcs to the rail disabled. clk
+  takes the rail low before the input register's output changes, and ck, which lags clk, keeps it
+  low until ck falls, so a rail rises on ck's fall alone. With clk's arc, STA would time the rise from
+  clk's earlier fall. A breach of the window shows in `gate_pair_window` alone.
+- OpenSTA times a data check in zero cycles, which relates clk's rise to the edges of the cycle
+  before. The window check is moved onto the same clk edge (hold, -1), and `sources_settled` onto the
+  same cycle as ck's fall (setup, 1).
 - 0.31 ns is the largest hold time of sg13g2_dfrbp_1 at D in the kit's slow Liberty (0.21 ns at typ).
 
 Some rules cannot be stated in SDC:

@@ -289,6 +289,42 @@ on one terminal, with the cell's Metal2 kept Mn.b from a via's Metal2 pad there)
 width up to 10.08 um. The block issue will need one of them, or pins that the router places as
 terminals in their own right.
 
+## Pins
+
+Everything above is from the run of record, on the 16-site layout. That layout gave OpenROAD's
+detailed router an access point on X alone, so crdl_xor2_1 could not be routed in a block. Since
+commit 1d0668d the committed layout brings six ports (A, A_N, B, B_N, EI, EO) up to a Metal2 stub of
+Mn.d area on a column, and the LEF gives each pin its labelled Metal1 and all the Metal2 its net
+reaches, where a Via2 can land. The stubs route only with every contacted gap 250 nm wider, so the
+same sizes now take 21 sites (10.08 um, 38.10 um2, 2.01 um2 a device against the kit's 1.50 um2).
+We looked for a narrower way and kept none of these:
+
+- Reaching any Metal2 node (a bare via pad) routed at 8.64 um, and every pin had access in all 14
+  placements of `make pin-access`, but two pads were walled in short of M2.d. Routing the block on
+  that cell left 23 Metal2 shorts at those pads (report "Routed block" before this issue's last run).
+- Reserving the pad's room and routing again from the routes so far left 18 to 27 conflicting steps
+  at 8.64 um; routing again from scratch with the reservation routed at 10.08 um.
+- A stub of 0.20 um by 0.72 um or 0.38 um square did not route at any width up to 10.08 um.
+- The LEF with all of a net's Metal1 in its PIN gave OpenROAD no valid access pattern (DRT-0085) for
+  X or X_N at some track offsets; the LEF with the labelled Metal1 and the net's Metal2 gives one
+  everywhere but on B at 3 of 7 offsets in an MX row (`layout:pin_access:crdl_xor2_1/B`).
+
+The chain-state bench on the extraction of commit 1d0668d (`python3 -m yacrdl.cli chain crdl_xor2_1
+build/extracted/crdl_xor2_1.spice typ`, and `slow`) gives the cost of the wider cell against the
+run of record's figures for the same sizes:
+
+| figure | 16 sites, typ | 21 sites, typ | 16 sites, slow | 21 sites, slow |
+|---|---|---|---|---|
+| energy per evaluation | 32.2 fJ | 34.7 fJ | 25.6 fJ | 27.8 fJ |
+| stage delay, worst of the four vectors | 472 ps | 509 ps | 712 ps | 775 ps |
+| CK to EO | 1206 ps | 1177 to 1276 ps | 2062 ps | 2060 to 2218 ps |
+| precharge split, held inputs, 5 ns phases | | 4.33 mV | 32.4 mV | 49 mV |
+| area | 29.03 um2 | 38.10 um2 | | |
+
+The held split at slow is 1 mV inside the 50 mV row, so MN8 (d018, `design:ck_phase_range`) is now
+wanted at the claimed phases as well. The layout takes 25.8 s of one core, since the router needs 155
+of its 240 rounds at that width (`layout:time`). The loop has not run on the generator with stubs.
+
 ## Run time
 
 `timing.txt` of the run of record on this machine (8 cores, 6 workers, the pin-access check on a
