@@ -326,7 +326,12 @@ Findings
      - high
      - Until crdl_d2s takes the outputs, the capturing flip-flops are clocked from a branch that
        leads the CRDL cells' CK by a kit delay cell, a generated clock in the block's SDC.
-     - Not built (``yacrdl:routed``).
+     - The routed block (flow/block) clocks its capture flip-flops from clk, which leads the cells'
+       CK by one sg13g2_dlygate4sd3_1. The SDC's ``capture_lead`` data check (CK rising at the cell
+       at least 0.31 ns after the flip-flop's CLK) holds with 0.296 ns of slack at typ and 0.649 ns at
+       slow (``make block-sta`` on commit ebd52fb, report "Routed block"), and the transistor-level
+       check measures the lead against the kit's hold time at both corners (same report, section
+       Function at transistor level). The rule is in README and in the datasheet notes of crdl_xor2.
    * - DR-26
      - A source pair held at 0 V by kit gates while the gate pair rises pulls both outputs low, and
        EO rises before the data.
@@ -334,7 +339,11 @@ Findings
      - A kit gate that stands in for a CRDL driver makes only the gate pairs low while CK is high;
        the source pairs are static and settle before CK falls. The block's transistor-level check
        runs the case and reports it as the hazard it is.
-     - Not built (``yacrdl:routed``).
+     - The routed block drives every source pair from a flip-flop's Q and Q_N, and the SDC's
+       ``sources_settled`` check holds with 5.310 ns of slack at typ and 5.492 ns at slow (``make
+       block-sta`` on commit ebd52fb). ``make block-function`` runs the case on one extracted
+       crdl_xor2_1 at both corners: both outputs fall within about 60 ps of B and EO rises before A
+       (report "Routed block", section Function at transistor level).
    * - DR-27
      - Eight crdl_mcc with P high form a series pass ladder whose delay grows about as n(n+1)/2,
        while static timing adds the stages linearly.
@@ -342,7 +351,7 @@ Findings
      - The carry delay is measured for 2, 4 and 8 stages in the chain state, static timing is
        compared with the transistors on the routed block's worst ripple, and every output has a
        max_capacitance.
-     - Not built (``brief:cell:crdl_mcc_1``, ``yacrdl:routed``).
+     - Not built (``brief:cell:crdl_mcc_1``).
    * - DR-28
      - A constraint checked at 30 % short of a negative or zero value lies on the safe side, so the
        check fails on a correct cell.
@@ -442,6 +451,41 @@ Rules for parts not built yet
   during equalisation for a 2 to 1 load imbalance, not below the level at the end of precharge. A
   bench checks that Q holds through CK rising for both stored values and both imbalance directions at
   both corners.
+
+Protocol of the routed block
+----------------------------
+
+The routed block relies on these rules besides DR-25 and DR-26. Each is checked by the block's SDC
+as a data check between pins (flow/README.md, section Protocol rules in the SDC), with the slack of
+``make block-sta`` on commit ebd52fb at typ and slow, and the transistor-level check of the block
+runs eight words through them at both corners (report "Routed block").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - rule
+     - how the block keeps it
+     - check and run
+   * - the late pair drives sources
+     - The second rank's sources are the first rank's X and X_N; its gate pair comes from a
+       flip-flop through the gate-pair NORs.
+     - The netlist; the SDC finds a source pair driven by a CRDL cell and leaves it out of
+       ``sources_settled``. Every word matched in ``make block-function``.
+   * - source pairs settle before CK falls
+     - Flip-flops launch the source pairs on clk's rise, half a period before ck falls.
+     - ``sources_settled``: 5.310 ns and 5.492 ns.
+   * - gate rails rise only after CK has fallen at the cell
+     - Each gate rail is NOR3 of clk, ck and the register's output: clk takes it low before the
+       register changes, and ck keeps it low until it falls.
+     - ``gates_after_ck``: 0.127 ns and 0.196 ns; ``gate_pair_window`` (the data input changes
+       after clk has risen at the NOR): 0.150 ns and 0.246 ns.
+   * - data before EI
+     - The first rank's EI is OR of its own gate rails; the second rank's EI is the first rank's EO.
+     - ``data_before_ei``: 0.019 ns and 0.042 ns.
+   * - the capture lead
+     - As DR-25.
+     - ``capture_lead``: 0.296 ns and 0.649 ns.
 
 crdl_xor2_1 CK limits
 ---------------------

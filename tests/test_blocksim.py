@@ -368,3 +368,14 @@ def test_hazard_figures_are_reported(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| DR-26, crdl_xor2_1 | X (V) | X_N (V) | EO (V) |" in out
     assert re.search(r"\| A rising, 1 ns after B \| 0\.\d{3} \| 0\.\d{3} \| 1\.\d{3} \|", out)
+
+
+def test_needed_cells_come_from_the_netlist_before_any_extraction(tmp_path):
+    # the cells a run needs are known before signoff extract has written any of them
+    conf, libs = toy()
+    names = blocksim.needed_cells(CASES / "valid.v", conf, libs)
+    assert conf["hazard"]["cell"] in names
+    assert not any(blocksim.liberty_cell(libs, name).pins == {} for name in names)
+    assert set(names) <= {i.cell for i in blocksim.read_netlist(CASES / "valid.v").instances} | {conf["hazard"]["cell"]}
+    assert blocksim.main(["--settings", str(CASES / "settings.toml"), "cells", str(CASES / "valid.v"),
+                          "--liberty", str(CASES / "cells.lib"), "--extracted", str(tmp_path / "none")]) == 0

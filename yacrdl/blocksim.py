@@ -675,6 +675,14 @@ def deck(circuit, conf, corner_name, hazard_cell):
     return "\n".join(lines)
 
 
+def needed_cells(netlist_path, conf, libs):
+    """The cells whose extractions a run needs, from the netlist and Liberty alone: every cell with a
+    signal pin, and the DR-26 cell."""
+    names = dict.fromkeys(i.cell for i in read_netlist(netlist_path).instances)
+    kept = [name for name in names if liberty_cell(libs, name).pins]
+    return list(dict.fromkeys(kept + [conf["hazard"]["cell"]]))
+
+
 def prepare(netlist_path, conf, libs, extracted):
     built = circuit(read_netlist(netlist_path), libs, extracted)
     hazard = extraction(libs, conf["hazard"]["cell"], extracted)
@@ -1113,10 +1121,10 @@ def main(argv=None):
                 print(f"blocksim: {problem}", file=sys.stderr)
             return 1 if problems else 0
         libs = libraries(args.liberty)
-        built, hazard_cell = prepare(args.netlist, conf, libs, args.extracted)
         if args.command == "cells":
-            print(" ".join(dict.fromkeys(list(built.cells) + [hazard_cell.name])))
+            print(" ".join(needed_cells(args.netlist, conf, libs)))
             return 0
+        built, hazard_cell = prepare(args.netlist, conf, libs, args.extracted)
         corners = getattr(args, "corner", None) or list(CORNERS)
         decks = {key: deck(built, conf, key, hazard_cell) for key in corners}
         if args.command == "deck":

@@ -54,6 +54,20 @@ the netlist, and checks each node's charge against its capacitance times its swi
 `make update-decks` the built precharge deck over `benches/precharge.sp` after a change of the cells,
 their CK phases or the bench settings.
 
+## Using the cells in a block
+
+A block that places crdl_xor2_1 beside kit cells must keep its protocol (the datasheet notes of
+crdl_xor2, cells/crdl_xor2/datasheet_notes.md; flow/block shows each rule in a routed block):
+
+- The late pair of inputs drives A and A_N; every data rail is low while CK is high; a source pair
+  from kit gates is static and settles before CK falls; a gate rail rises only after CK has fallen
+  at the cell; EI rises after the data.
+- **No kit flip-flop may take X or X_N on the cells' own CK.** When CK rises, MN1 pulls both outputs
+  to the precharge level within tens of picoseconds, and the Liberty has no arc that shows it. A
+  capturing flip-flop is clocked from a branch that leads the cells' CK by a kit delay cell, declared
+  as a generated clock, and the gate rails that kit gates drive fall when that leading clock rises
+  (design review DR-25).
+
 ## Layout
 
 Each cell is drawn by the fallback generator (`yacrdl/layout/fallback.py`, DR-12) in two rows on the
@@ -63,9 +77,13 @@ diffusion wherever neighbours of one model share a net, at the gate pitches that
 is contacted only where its net leaves the chain, and unequal widths meet at a notch. Gate contacts
 lie in a line above each row. A small negotiated router (`yacrdl/layout/route.py`) joins the nets in
 Metal1 and Metal2, vertical Metal2 on the template's 0.48 um columns; where the kit's pitch does not
-route, the generator widens every contacted gap in fixed steps. `python3 -m yacrdl.cli gds CELL`
-draws a cell and records its width and router rounds in build/layout/CELL.toml; the report "Layout
-paths" gives each cell's sites and area per device beside the kit's.
+route, the generator widens every contacted gap in fixed steps, from the least one that
+`cells/FAMILY/layout.toml` names. The ports listed there as `metal2_pins` end on a Metal2 stub of
+M2.d area, and the LEF gives each pin its labelled Metal1 and all the Metal2 its net reaches, so that
+a block's detailed router can land a Via2 on it; crdl_xor2_1 takes 21 sites for them (report
+"crdl_xor2_1 sizing loop", section Pins). `python3 -m yacrdl.cli gds CELL` draws a cell and records
+its width and router rounds in build/layout/CELL.toml; the report "Layout paths" gives each cell's
+sites and area per device beside the kit's.
 
 ## Benches
 
