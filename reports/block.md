@@ -92,3 +92,88 @@ STA's hold paths run from the input registers through both ranks to the capture 
 silicon those paths are closed at clk's rise, since the gate-pair NORs take every gate rail low before
 a register changes, and STA, which does not know it, keeps them as a bound.
 
+## Function at transistor level
+
+We simulate the routed block's final netlist (build/block/6_final.v, 139 cells with the clock trees)
+with every cell as the netlist that `signoff extract` writes for it, the kit's cells as well, in one
+plain ngspice deck a corner with the project's model includes and options (`yacrdl.blocksim`). The
+deck holds each cell's own extracted capacitance and no wiring of the block. Run: `make block-function`
+on commit 20ca3e1, both corners at once on two cores, 15.5 min with the block's own rebuild.
+
+### Stimulus and reading
+
+- rst_n is low from the start and rises at 5 ns, in the clk low before clk's first rise at 10 ns.
+- clk has a 10 ns period, 5 ns high and 5 ns low, the shortest CK phases crdl_xor2_1 claims. Every
+  source has 100 ps edges.
+- Eight words (a, b, c), drawn once with `random.Random(32)` and kept in the bench settings, change 1 ns
+  after a clk rise, one a period.
+- A word is captured two clk rises after it is applied, and y and y_n are read 4 ns after that rise. A
+  bit below 20 % of VDD reads 0, one above 80 % reads 1, and one between fails its word. y must equal
+  a ^ b ^ c and y_n its complement.
+
+### Words
+
+Every word matched at both corners. The table is the typ corner's, and the slow corner captured the same words.
+
+| word | a | b | c | expected y | y | y_n | result |
+|---|---|---|---|---|---|---|---|
+| 1 | 00100111 | 01101101 | 01001010 | 00000000 | 00000000 | 11111111 | pass |
+| 2 | 10011011 | 01111001 | 11111110 | 00011100 | 00011100 | 11100011 | pass |
+| 3 | 00001100 | 00010011 | 00110011 | 00101100 | 00101100 | 11010011 | pass |
+| 4 | 10100110 | 10101001 | 00011101 | 00010010 | 00010010 | 11101101 | pass |
+| 5 | 11110000 | 10111101 | 00000000 | 01001101 | 01001101 | 10110010 | pass |
+| 6 | 01000000 | 00000100 | 11111000 | 10111100 | 10111100 | 01000011 | pass |
+| 7 | 01100111 | 10010011 | 01100111 | 10010011 | 10010011 | 01101100 | pass |
+| 8 | 11100100 | 00101001 | 10101011 | 01100110 | 01100110 | 10011001 | pass |
+
+### Lead of the capture
+
+On bit 0 at each of the eight capture edges, from clk's 50 % point at the capture flip-flop's CLK pin:
+to ck's 50 % point at the CK pin of rank 2, and to D of reg_y and reg_y_n leaving its evaluated level
+by 10 % of VDD. The hold time is that of the hold_rising arc from CLK to D of sg13g2_dfrbp_1 in the
+kit's Liberty at the corner, at the first related_pin_transition at or above the greatest CLK
+transition seen (so the 516.4 ps column), the greater of rise_constraint and fall_constraint.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| clk to ck at rank 2, least of 8 edges | 554.4 ps | 882.2 ps |
+| clk to D leaving its level, least of 16 | 570.5 ps | 908.6 ps |
+| CLK transition, 20 % to 80 %, greatest | 34.0 ps | 48.3 ps |
+| hold of sg13g2_dfrbp_1 at that table point (fall_constraint) | 69.6 ps | 99.6 ps |
+| lead less hold | 500.8 ps | 809.0 ps |
+
+D leaves its level 16 ps (typ) and 26 ps (slow) after ck reaches the cell, as MN1 starts to
+equalise X and X_N, so the delay cell sets the lead. On the hand netlist with sg13g2_nor2_1 gate pairs
+(commit 03988cb) a new word reached x2 174 ps after clk through rails that ck alone held, before ck
+rose; the NOR3 of clk, ck and the register takes the rails low first.
+
+### DR-26
+
+One more extracted crdl_xor2_1, off the block, runs in the same deck from ideal sources. CK falls at
+5 ns and rises 5 ns later. A_N and B_N stay at 0 V, and A is at 0 V while CK falls. B and EI rise
+100 ps after CK starts to fall, and A rises 1 ns after B. X and X_N carry 5 fF and EO 2 fF.
+
+| node | typ, A starts to rise | typ, end of CK low | slow, A starts to rise | slow, end of CK low |
+|---|---|---|---|---|
+| X | 0.039 V | 0.000 V | 0.034 V | 0.000 V |
+| X_N | 0.039 V | 1.200 V | 0.034 V | 1.080 V |
+| EO | 1.182 V | 1.200 V | 0.695 V | 1.080 V |
+
+| crossing, from B's 50 % point | typ | slow |
+|---|---|---|
+| X to 20 % of VDD | 59 ps | 84 ps |
+| X_N to 20 % of VDD | 61 ps | 88 ps |
+| EO to 80 % of VDD | 638 ps | 1153 ps |
+
+This is the hazard as DR-26 gives it. With the source pair at 0 V, B pulls both outputs low within
+about 60 ps at typ and 90 ps at slow, and EO rises on the two low outputs, at typ before A arrives. The
+outputs end CK low at the values A = B = 1 gives, but a stage enabled by this EO would evaluate while
+both its sources are low. The figures are reported and never judged.
+
+### Pending rows and failures
+
+A mismatch fails the check unless signoff/pending holds `block:function:CORNER`, and a lead below the
+hold time fails unless it holds `block:lead:CORNER`. A listed row under which nothing fails must go. A
+missing corner, a missing, failed or garbled measure, an ngspice error line, a log without its end marker
+or a transient that stopped short fails the check at once. A DR-26 crossing that never comes is printed
+as such.
