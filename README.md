@@ -239,11 +239,16 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit 7d492dc in a fresh clone as CI runs it, with an empty HOME and pinned to two
-cores with `taskset -c 0,1`, took 1611 s (27 min) on this machine, within the specification's 60
-minutes for a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. No other run
-shared those two cores. The second column is commit 9fcd8ff's run, also pinned to two cores; the times
-of commit 7d492dc's steps are read from its log and its build folder's file times.
+`.ci/run` of commit da590e5 in a fresh clone as CI runs it, with an empty HOME and pinned to two cores
+with `taskset -c 0,1`, took 2518 s (42 min) on this machine, within the specification's 60 minutes for
+a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. A second clone of the same
+commit ran at the same time on the other six cores (`taskset -c 2-7`) and took 2261 s. The block's
+flow (`make block`, ORFS on two cores, `BLOCK_CORES`) took 460 s of it in both, 199 s in global and
+240 s in detailed routing, by the flow's own log (build/block/flow.txt), and gave the same databases.
+`make block-function` simulates the block at both corners at once, one ngspice thread each.
+
+The rows below are older runs, pinned to two cores, before the routed block; the times of commit
+7d492dc's steps are read from its log and its build folder's file times.
 
 | step | commit 7d492dc | commit 9fcd8ff |
 |---|---|---|
@@ -255,10 +260,6 @@ of commit 7d492dc's steps are read from its log and its build folder's file time
 | `make loop-ci`, two loops of N 2, K 1, both phase ends at 5 ns | 216 s and 191 s | 373 s and 372 s |
 | all of `.ci/run` | 1611 s | 1772 s |
 
-The pin-access check added six minutes, and the faster layout took about five off the two loops. `make`
-now also places and routes the block (`make block`), which took 1003 s and 1317 s pinned to two cores
-with an empty HOME, with the flow files of commits 29f3e8f and 350c3cd (report "Routed block"). A CI
-run takes that much longer than those in the table.
 The precharge bench judges the longest CK phases in its hold run since commit 0a50e37. The unit tests
 run one at a time and the spec check runs its two corners at once, so only the loops and `make
 lib-check` gain from more cores. At commit 26c4386, with three copies of the cell in the chain-state
@@ -271,10 +272,10 @@ through the fallback path took 133 s to 280 s of worker time: layout, `signoff e
 chain-state bench at each corner, both phase ends. The run of record before it (commit cd5e15d, the
 old generator and the old decks) took 4436 s with 7 workers.
 
-One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes 6.6 s to 8.2 s of one core,
-pinned with taskset, on commit 5415ec6, against 67.7 s before the router built its grid from a shape
-index and the generator placed the devices at the kit's pitches. About half of it is a second try that
-draws two contact columns long enough for M1.d (`layout:time`).
+One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes 25.8 s of one core, pinned
+with taskset, on commit 1d0668d with its Metal2 pin stubs, against 6.6 s to 8.2 s for the 16-site
+layout on commit 5415ec6 and 67.7 s before the router built its grid from a shape index
+(`layout:time`).
 
 `make lib JOBS=3`, the run that wrote the committed Liberty, took 1524 s on this machine: 548 transient
 runs at each corner (770 s at typ and 678 s at slow, as the report "Liberty of crdl_xor2_1" gives),
