@@ -277,9 +277,10 @@ with taskset, on commit 1d0668d with its Metal2 pin stubs, against 6.6 s to 8.2 
 layout on commit 5415ec6 and 67.7 s before the router built its grid from a shape index
 (`layout:time`).
 
-`make lib JOBS=3`, the run that wrote the committed Liberty, took 1524 s on this machine: 548 transient
-runs at each corner (770 s at typ and 678 s at slow, as the report "Liberty of crdl_xor2_1" gives),
-the layout and `signoff extract`. `make lib-check JOBS=3` took 143 s, the layout and extraction
+`make lib JOBS=5`, the run that wrote the committed Liberty on the layout of commit 1d0668d, ran 548
+transient runs at each corner in 345 s at typ and 320 s at slow (report "Liberty of crdl_xor2_1"), with
+other work on the machine; the layout and `signoff extract` come on top. An earlier `make lib JOBS=3`
+took 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
 included: 40 runs a corner. `make extracted-check` took 57 s, its four ngspice runs one at a time.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the
