@@ -153,6 +153,27 @@ def test_the_hold_run_follows_the_short_periods():
     assert all(b.start == a.end for a, b in zip(periods, periods[1:]))
 
 
+@pytest.mark.parametrize("ends", [((5, 5), (50, 40)), ((10, 10),)])
+def test_precharge_is_read_after_each_idle_ck_low(ends):
+    # At the end of the CK high that follows each idle CK low, which the last pass reaches: 5 ns after
+    # the short idle period, 50 ns after the hold run's 40 ns idle CK low, which ends the run
+    conf = bench.settings()
+    periods = bench.schedule(stage(ends), conf)
+    deck = bench.chain_deck("crdl_xor2_1", ends, conf)
+    idle = [p for p in periods if p.key.endswith("idle")]
+    assert [p.key for p in idle] == ["idle", "lidle"][:len(ends)]
+    stop = float([line for line in deck.splitlines() if line.startswith("tran ")][-1].split()[2].rstrip("n"))
+    for q in idle:
+        at = q.end + (ends[-1][0] if q.key == "lidle" else ends[0][0])
+        assert bench.after_idle(q) == at
+        for name, node in (("lx", "x"), ("lxn", "xn"), ("hlx", "h_x"), ("hlxn", "h_xn")):
+            assert f".meas tran c1_{name}_a{q.key} find v(c1_{node}) at={at:g}n" in deck
+        assert stop >= at
+    # the CK high after the long idle CK low is the last edge of the clock
+    ck = next(line for line in deck.splitlines() if line.startswith("VCK_c1"))
+    assert ck.endswith(f"{periods[-1].end:g}n 0 {periods[-1].end + conf['ck_edge_ps'] / 1000:g}n {{vdd}})")
+
+
 def test_one_phase_end_has_no_hold_run():
     periods = bench.schedule(stage(((10, 10),)), bench.settings())
     assert bench.hold_start(periods) is None

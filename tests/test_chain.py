@@ -133,11 +133,40 @@ def precharge_of(text, end=1):
     return chain.figures(settled(text, end), CONF, full=False)["c1"]["ends"][end]["precharge"]
 
 
+def calm(text):
+    """The listing with each read after an idle CK low set to the read before it, as if the cell held its
+    precharge through the idle CK low; the committed cell does not (issue 40), and its after-idle reads
+    would be the worst of every pick."""
+    values = {f"{side}_a{idle}": measure(text, 1, f"c1_{side}_{idle}")
+              for idle in ("idle", "lidle") for side in ("lx", "lxn", "hlx", "hlxn")}
+    return edit(text, 1, **values)
+
+
 # X_N over X by 30 mV in one vector, X over X_N by 10 mV in the other
 @pytest.mark.parametrize("first, second", [((0.600, 0.630), (0.625, 0.615)), ((0.625, 0.615), (0.600, 0.630))])
 def test_split_is_the_widest_pair_of_any_sign(first, second):
-    pre = precharge_of(edit(TYP, 1, lx_1=first[0], lxn_1=first[1], lx_3=second[0], lxn_3=second[1]))
+    pre = precharge_of(edit(CALM, 1, lx_1=first[0], lxn_1=first[1], lx_3=second[0], lxn_3=second[1]))
     assert pre["split_mv"] == pytest.approx(30.0)
+
+
+# The read after the idle CK low against a vector's, each the wider in turn; in the hold run too
+@pytest.mark.parametrize("after, vector", [((0.600, 0.640), (0.630, 0.610)), ((0.630, 0.610), (0.600, 0.640))])
+@pytest.mark.parametrize("idle, key, end", [("aidle", "2", 1), ("alidle", "l2", 2)])
+def test_split_after_an_idle_ck_low_is_read(after, vector, idle, key, end):
+    text = edit(CALM, 1, **{f"lx_{idle}": after[0], f"lxn_{idle}": after[1],
+                            f"lx_{key}": vector[0], f"lxn_{key}": vector[1]})
+    pre = precharge_of(text, 1) if end == 1 else chain.figures(text, CONF, full=False)["c1"]["ends"][2]["precharge"]
+    assert pre["split_mv"] == pytest.approx(40.0)
+    assert pre["levels"][idle] == after
+
+
+@pytest.mark.parametrize("held", [False, True])
+@pytest.mark.parametrize("idle", ["aidle", "alidle"])
+def test_a_listing_without_a_read_after_an_idle_ck_low_fails(held, idle):
+    name = f"c1_{'h' if held else ''}lxn_{idle}"
+    lines = [line for line in TYP.splitlines() if line.split(" ")[0] != name]
+    with pytest.raises(chain.ChainError, match=name):
+        chain.figures("\n".join(lines) + "\n", CONF, full=False)
 
 
 @pytest.mark.parametrize("lx_2, lxn_idle", [(0.55, 0.57), (0.57, 0.55)])
@@ -148,7 +177,7 @@ def test_lowest_level_is_the_least_output(lx_2, lxn_idle):
 
 @pytest.mark.parametrize("lxn_1, lx_4", [(0.70, 0.68), (0.68, 0.70)])
 def test_highest_level_is_the_greatest_output(lxn_1, lx_4):
-    pre = precharge_of(edit(TYP, 1, lxn_1=lxn_1, lx_4=lx_4))
+    pre = precharge_of(edit(CALM, 1, lxn_1=lxn_1, lx_4=lx_4))
     assert pre["max_level_pct"] == pytest.approx(0.70 / VDD * 100)
 
 
@@ -156,7 +185,7 @@ def test_highest_level_is_the_greatest_output(lxn_1, lx_4):
 
 def test_ei_after_eo_gives_a_negative_figure():
     vec = vectors(edit(TYP, 1, ei_2=1.9e-9))[1]
-    assert vec["eieo"] == pytest.approx(1647.605 - 1900.0)
+    assert vec["eieo"] == pytest.approx(1276.691 - 1900.0)
     assert vec["errors"] == [] and vec["notes"] == []
 
 
@@ -204,11 +233,11 @@ def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one()
         chain.figures(text, CONF)
     pre = chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]
 
-    # last pass, short phases
-    assert pre["split_mv"] == pytest.approx((0.5978213 - 0.5978023) * 1e3)   # A B = 01
-    assert pre["min_level_pct"] == pytest.approx(0.5796082 / VDD * 100)     # X_N, A B = 11 with A a stage late
-    assert pre["max_level_pct"] == pytest.approx(0.5978213 / VDD * 100)     # X_N, A B = 01
-    assert pre["eo_idle_pct"] == pytest.approx(5.948592e-3 / VDD * 100)
+    # last pass, short phases: the widest pair and the highest level are after the idle CK low
+    assert pre["split_mv"] == pytest.approx((1.295482 - 0.8234258) * 1e3)   # X_N, X after the idle CK low
+    assert pre["min_level_pct"] == pytest.approx(0.6271973 / VDD * 100)     # X before the idle CK low
+    assert pre["max_level_pct"] == pytest.approx(1.295482 / VDD * 100)      # X_N after the idle CK low
+    assert pre["eo_idle_pct"] == pytest.approx(6.884165e-3 / VDD * 100)
 
 
 # VALUES THAT ARE NO NUMBER, AND MEASURES PRINTED TWICE
@@ -273,6 +302,9 @@ def measure(text, end, name):
     return [p for p in passes if p.end == end][-1].meas[name]
 
 
+CALM = calm(TYP)
+
+
 def test_skewed_vectors_read_from_the_listing():
     entry = chain.figures(TYP, CONF)["c1"]["ends"][1]
     assert [v["vector"] for v in entry["skewed"]] == ["01 with A a stage late", "11 with A a stage late"]
@@ -292,7 +324,7 @@ def test_a_listing_with_the_skewed_vector_missing_or_garbled_fails(name, says):
 
 def test_skewed_vector_unresolved_within_ck_low_drops_the_point():
     from yacrdl import loop
-    text = edit(TYP, 1, rise_s1=10.5e-9)
+    text = edit(CALM, 1, rise_s1=10.5e-9)
     figs = loop.summarise(chain.figures(text, CONF)["c1"], loop.phase_energy(text, CONF))
     reasons = loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS))
     assert reasons == ["typ, CK 10/10 ns: 01 with A a stage late: the rising output through 80 % is not reached "
@@ -302,7 +334,7 @@ def test_skewed_vector_unresolved_within_ck_low_drops_the_point():
 def test_skewed_vector_eo_before_its_falling_output_drops_the_point():
     from yacrdl import loop
     fall = measure(TYP, 1, "c1_fall_s2")
-    text = edit(TYP, 1, eo_s2=fall - 5e-12)
+    text = edit(CALM, 1, eo_s2=fall - 5e-12)
     figs = loop.summarise(chain.figures(text, CONF)["c1"], loop.phase_energy(text, CONF))
     reasons = loop.judge("typ", figs, loop.locked_rows(REPO / loop.LIMITS))
     assert reasons == ["typ, CK 10/10 ns: 11 with A a stage late: EO crosses 80 % 5 ps before the falling output "
@@ -313,21 +345,21 @@ def test_skewed_vector_eo_before_its_falling_output_drops_the_point():
 
 @pytest.mark.parametrize("first, second", [((0.600, 0.630), (0.625, 0.615)), ((0.625, 0.615), (0.600, 0.630))])
 def test_held_split_is_the_widest_pair_of_any_sign(first, second):
-    text = edit(TYP, 1, hlx_1=first[0], hlxn_1=first[1], hlx_s2=second[0], hlxn_s2=second[1])
+    text = edit(CALM, 1, hlx_1=first[0], hlxn_1=first[1], hlx_s2=second[0], hlxn_s2=second[1])
     assert chain.figures(text, CONF)["c1"]["ends"][1]["held"]["split_mv"] == pytest.approx(30.0)
 
 
-@pytest.mark.parametrize("low, high", [((0.55, 0.57), (0.71, 0.70)), ((0.57, 0.55), (0.70, 0.71))])
+@pytest.mark.parametrize("low, high", [((0.55, 0.57), (0.75, 0.74)), ((0.57, 0.55), (0.74, 0.75))])
 def test_held_levels_are_the_least_and_greatest_output(low, high):
-    text = edit(TYP, 1, hlx_l2=low[0], hlxn_lidle=low[1], hlxn_ls1=high[0], hlx_l4=high[1])
+    text = edit(CALM, 1, hlx_l2=low[0], hlxn_lidle=low[1], hlxn_ls1=high[0], hlx_l4=high[1])
     held = chain.figures(text, CONF)["c1"]["ends"][2]["held"]
     assert held["min_level_pct"] == pytest.approx(0.55 / VDD * 100)
-    assert held["max_level_pct"] == pytest.approx(0.71 / VDD * 100)
+    assert held["max_level_pct"] == pytest.approx(0.75 / VDD * 100)
 
 
 def test_held_figures_read_from_the_listing():
     held = chain.figures(TYP, CONF)["c1"]["ends"][1]["held"]
-    keys = [str(k) for k in range(1, 5)] + ["s1", "s2", "idle"]
+    keys = [str(k) for k in range(1, 5)] + ["s1", "s2", "idle", "aidle"]
     pairs = [(measure(TYP, 1, f"c1_hlx_{k}"), measure(TYP, 1, f"c1_hlxn_{k}")) for k in keys]
     assert held["split_mv"] == pytest.approx(max(abs(a - b) for a, b in pairs) * 1e3)
     assert held["min_level_pct"] == pytest.approx(min(min(p) for p in pairs) / VDD * 100)
@@ -353,7 +385,7 @@ def test_hazard_read_from_the_listing():
 def test_a_wrong_hazard_value_is_reported_and_drops_nothing():
     # both outputs low at the end of CK low, EO high: the value is wrong, and the point is judged as before
     from yacrdl import loop
-    text = edit(TYP, 1, zx_1=0.13, zxn_1=0.14)
+    text = edit(CALM, 1, zx_1=0.13, zxn_1=0.14)
     found = chain.figures(text, CONF)["c1"]
     assert not found["ends"][1]["hazard"][0]["right"]
     assert found["ends"][2]["hazard"] == []
@@ -412,7 +444,7 @@ def test_hold_run_is_the_long_end():
 
 def test_hold_run_levels_read_from_the_listing():
     pre = chain.figures(TYP, CONF)["c1"]["ends"][2]["precharge"]
-    keys = ["l1", "l2", "l3", "l4", "ls1", "ls2", "lidle"]
+    keys = ["l1", "l2", "l3", "l4", "ls1", "ls2", "lidle", "alidle"]
     levels = [measure(TYP, 1, f"c1_{side}_{k}") for k in keys for side in ("lx", "lxn")]
     assert pre["min_level_pct"] == pytest.approx(min(levels) / VDD * 100)
     assert pre["max_level_pct"] == pytest.approx(max(levels) / VDD * 100)

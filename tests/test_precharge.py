@@ -72,16 +72,26 @@ def test_values_past_limits_are_reported_unrounded(monkeypatch, capsys):
 
 # WHOLE LOGS
 
-# The listing's figures, read by hand from its lines (the last pass, with the hold run): the split of
-# the cell with held inputs in A B = 11 at 10 ns (X 616.4519 mV, X_N 616.4193 mV), the lowest level X_N
-# of A B = 11 with A a stage late at 10 ns (579.6082 mV), the highest level X_N of the cell with held
-# inputs before A B = 01 in the hold run (670.5363 mV), and the idle EO at 10 ns (5.948592 mV).
+# The listing's figures, read by hand from its lines (the last pass, with the hold run): the split at
+# the end of the CK high after the idle CK low at 10 ns (X 823.4258 mV, X_N 1295.482 mV), the lowest
+# level, X before that idle CK low (627.1973 mV), the highest, X_N after it (1295.482 mV), and the idle
+# EO at 10 ns (6.884165 mV).
 REPORTED = {
-    "worst_split_mv": ("0.0326", "crdl_xor2_1 with inputs held, CK high 10 ns, low 10 ns"),
-    "min_level_pct": ("48.30", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
-    "max_level_pct": ("55.88", "crdl_xor2_1 with inputs held, CK high 50 ns, low 50 ns"),
-    "worst_eo_idle_pct": ("0.4957", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "worst_split_mv": ("472.0562", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "min_level_pct": ("52.27", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "max_level_pct": ("107.96", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "worst_eo_idle_pct": ("0.5737", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
 }
+
+
+def calm(block):
+    """The last pass with each read after an idle CK low set to the read before it: the committed cell
+    does not hold its precharge through an idle CK low (issue 40), and those reads would be the worst."""
+    for idle in ("idle", "lidle"):
+        for side in ("lx", "lxn", "hlx", "hlxn"):
+            before = re.search(rf"^c1_{side}_{idle} +=\s+(\S+)", block, re.M).group(1)
+            block = re.sub(rf"^(c1_{side}_a{idle} +=\s+)\S+", rf"\g<1>{before}", block, count=1, flags=re.M)
+    return block
 
 
 def test_typ_log_prints_the_reported_figures(capsys):
@@ -100,7 +110,7 @@ def test_the_cell_with_held_inputs_is_judged_too(tmp_path, capsys):
     # A split of 30 mV in the held cell's first vector of end 1 is the worst of the log
     text = TYP.read_text()
     block_start = text.index("end 1 high 10n low 10n pass 3")
-    head, block = text[:block_start], text[block_start:]
+    head, block = text[:block_start], calm(text[block_start:])
     block = re.sub(r"^c1_hlxn_1 +=\s+\S+", "c1_hlxn_1           =  6.500000e-01", block, count=1, flags=re.M)
     block = re.sub(r"^c1_hlx_1 +=\s+\S+", "c1_hlx_1            =  6.200000e-01", block, count=1, flags=re.M)
     log = tmp_path / "run.log"

@@ -161,6 +161,17 @@ def schedule(st, conf):
     return out
 
 
+def after_idle(q):
+    """The end of the CK high that follows an idle period's CK low, in which nothing evaluated: the
+    precharge rows hold there too."""
+    return q.end + q.high
+
+
+def after_key(idle):
+    """The measure key of the read at after_idle: aidle, alidle."""
+    return f"a{idle}"
+
+
 def hold_start(periods):
     """Start of the hold run, or None."""
     return next((p.start for p in periods if p.hold), None)
@@ -422,6 +433,11 @@ def measures(st, conf, periods, full):
                   f".meas tran {p}_hlx_{k} find v({p}_h_x) at={m}",
                   f".meas tran {p}_hlxn_{k} find v({p}_h_xn) at={m}",
                   f".meas tran {p}_heo_{k} max v({p}_h_eo) from={m} to={b}"]
+        a, ka = _t(after_idle(q)), after_key(k)
+        lines += [f".meas tran {p}_lx_{ka} find v({p}_x) at={a}",
+                  f".meas tran {p}_lxn_{ka} find v({p}_xn) at={a}",
+                  f".meas tran {p}_hlx_{ka} find v({p}_h_x) at={a}",
+                  f".meas tran {p}_hlxn_{ka} find v({p}_h_xn) at={a}"]
         if full:
             lines += [f".meas tran {p}_ipre_{k} avg i(VDDC_{p}) from={_t(q.fall - window)} to={m}",
                       f".meas tran {p}_ieval_{k} avg i(VDDC_{p}) from={_t(q.end - window)} to={b}"]
@@ -462,7 +478,10 @@ def _control(stages, conf):
     pass's mean precharge level of the cell under test. A pass before the last stops after the legal
     vectors; the last runs every period and the hold run, and takes the measures over a window."""
     lines = [".control", "set num_threads=1"] + [f"let {st.prefix}_vpf = 0.5" for st in stages]
-    whole = max(st.periods[-1].end + st.ends[0][0] / 2 for st in stages)
+    # The last pass runs half a short CK high past the last period, or past the CK high that follows
+    # the last idle CK low, whichever is later
+    whole = max(max([st.periods[-1].end] + [after_idle(q) for q in st.periods if q.key.endswith("idle")])
+                + st.ends[0][0] / 2 for st in stages)
     # A pass before the last only sets the next one's driver level, from the legal vectors' levels,
     # so it may stop half a CK high after the last legal vector, where that vector's measures end
     short = max(next(q for q in st.periods if q.key == str(len(st.family.vectors))).end + st.ends[0][0] / 2

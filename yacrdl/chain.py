@@ -133,13 +133,14 @@ def _keys(family, hold):
 
 
 def precharge(p, prefix, family, settle_mv, hold=False):
-    """The precharge figures of one stage in one final pass. In the hold run the drivers' level is the
-    cell's own at the end of the CK high before, so there is no level to settle to."""
+    """The precharge figures of one stage in one final pass, over the ends of the CK highs before each
+    vector and before and after the idle CK low. In the hold run the drivers' level is the cell's own at
+    the end of the CK high before, so there is no level to settle to."""
     vdd = need(p, f"{prefix}_vdd")
     if vdd <= 0:
         raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")
     legal, vectors, idle = _keys(family, hold)
-    keys = vectors + [idle]
+    keys = vectors + [idle, bench.after_key(idle)]
     levels = {k: (need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")) for k in keys}
     vector_levels = [v for k in legal for v in levels[k]]
     mean = sum(vector_levels) / len(vector_levels)
@@ -171,7 +172,8 @@ def held(p, prefix, family, hold=False):
     """The precharge figures of the cell whose data inputs and EI come from ideal sources (DR-24)."""
     vdd = need(p, f"{prefix}_vdd")
     _, vectors, idle = _keys(family, hold)
-    levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}")) for k in vectors + [idle]}
+    levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}"))
+              for k in vectors + [idle, bench.after_key(idle)]}
     flat = [v for pair in levels.values() for v in pair]
     return {
         "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
