@@ -291,13 +291,15 @@ Findings
        none 25.6 fJ with 2.14 fF (run of record, commit 562cd9c). ``tests/test_report.py`` checks
        the ratio and the ranking in both orders; ``tests/test_hand.py`` checks the CK pin
        capacitance against the CK driver's energy.
-       Liberty gives CK 4.87 fF at typ, the charge of the CK ramp over the swing (``make lib``,
-       report "Liberty of crdl_xor2_1"); ``tests/test_liberty.py`` checks it against the gates' area
-       and against the record's 6.13 fF.
+       The committed point, d070, has no header: Liberty gives CK 2.55 fF at typ, the charge of the
+       CK ramp over the swing (``make lib``, report "Liberty of crdl_xor2_1");
+       ``tests/test_liberty.py`` checks it against the gates' area and
+       ``tests/extracted/test_ck_energy.py`` against the chain-state bench's CK charge on the same
+       extraction.
        A and A_N, which drive pass-transistor sources, take the plain capacitor that gives
-       sg13g2_buf_1 the delay the pin gives it in its worst state (a gate rail high, 8 fF on every
-       output): 4.86 fF at typ and 4.61 to 4.62 fF at slow, against 2.90 fF and 2.74 fF as a mean
-       charge before (report "Liberty of crdl_xor2_1", section Pin capacitance).
+       sg13g2_buf_1 the delay the pin gives it in its worst state (a gate rail high, the grid's
+       largest load, 16 fF, on every output): 10.33 fF and 10.24 fF at typ and 9.76 fF and 9.66 fF
+       at slow (report "Liberty of crdl_xor2_1", section Pin capacitance).
        ``tests/extracted/test_source_pin.py`` drives the pin and that capacitor from sg13g2_buf_1 on
        the extraction at both corners, and the delays agree within 3 %, where half the capacitor
        moves the delay by 19 %. Signoff's charge over swing still fails A_N at both corners
@@ -328,8 +330,8 @@ Findings
        leads the CRDL cells' CK by a kit delay cell, a generated clock in the block's SDC.
      - The routed block (flow/block) clocks its capture flip-flops from clk, which leads the cells'
        CK by one sg13g2_dlygate4sd3_1. The SDC's ``capture_lead`` data check (CK rising at the cell
-       at least 0.31 ns after the flip-flop's CLK) holds with 0.296 ns of slack at typ and 0.649 ns at
-       slow (``make block-sta`` on commit ebd52fb, report "Routed block"), and the transistor-level
+       at least 0.31 ns after the flip-flop's CLK) holds with 0.279 ns of slack at typ and 0.623 ns at
+       slow (``make block-sta`` on commit COMMIT_A, report "Routed block"), and the transistor-level
        check measures the lead against the kit's hold time at both corners (same report, section
        Function at transistor level). The rule is in README and in the datasheet notes of crdl_xor2.
    * - DR-26
@@ -340,10 +342,10 @@ Findings
        the source pairs are static and settle before CK falls. The block's transistor-level check
        runs the case and reports it as the hazard it is.
      - The routed block drives every source pair from a flip-flop's Q and Q_N, and the SDC's
-       ``sources_settled`` check holds with 5.310 ns of slack at typ and 5.492 ns at slow (``make
-       block-sta`` on commit ebd52fb). ``make block-function`` runs the case on one extracted
-       crdl_xor2_1 at both corners: both outputs fall within about 60 ps of B and EO rises before A
-       (report "Routed block", section Function at transistor level).
+       ``sources_settled`` check holds with 5.266 ns of slack at typ and 5.427 ns at slow (``make
+       block-sta`` on commit COMMIT_A). ``make block-function`` runs the case on one extracted
+       crdl_xor2_1 at both corners: both outputs fall within about 56 ps (typ) and 79 ps (slow) of B,
+       and EO rises before A at typ (report "Routed block", section Function at transistor level).
    * - DR-27
      - Eight crdl_mcc with P high form a series pass ladder whose delay grows about as n(n+1)/2,
        while static timing adds the stages linearly.
@@ -373,9 +375,15 @@ Findings
        figure within 0.5 % but those named in report "Chain-state and precharge benches", section
        Cost. One crdl_xor2_1 candidate through layout, ``signoff extract`` and the bench at both
        corners took 133 s to 280 s of worker time in the loop's run of record on commit 562cd9c, over
-       the 120 s aim; the layout now takes 6.6 s to 8.2 s of one core, against 67.7 s before, so the
-       benches hold most of it (``benches:chain_state_time``, ``benches:candidate_time``,
-       ``layout:time``).
+       the 120 s aim; the committed point's layout takes 1.5 s of one core, against 67.7 s before the
+       router's shape index, so the benches hold most of it (``benches:chain_state_time``,
+       ``benches:candidate_time``).
+   * - DR-30
+     - Thin-oxide MP5/MP6 lift an output to VDD in a CK low without evaluation; the next precharge
+       leaves it there.
+     - high
+     - The chosen drive leaves the restore out; both benches read the rows after every idle CK low.
+     - signoff's precharge bench, both corners.
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a
@@ -457,7 +465,7 @@ Protocol of the routed block
 
 The routed block relies on these rules besides DR-25 and DR-26. Each is checked by the block's SDC
 as a data check between pins (flow/README.md, section Protocol rules in the SDC), with the slack of
-``make block-sta`` on commit ebd52fb at typ and slow, and the transistor-level check of the block
+``make block-sta`` on commit COMMIT_A at typ and slow, and the transistor-level check of the block
 runs eight words through them at both corners (report "Routed block").
 
 .. list-table::
@@ -474,26 +482,27 @@ runs eight words through them at both corners (report "Routed block").
        ``sources_settled``. Every word matched in ``make block-function``.
    * - source pairs settle before CK falls
      - Flip-flops launch the source pairs on clk's rise, half a period before ck falls.
-     - ``sources_settled``: 5.310 ns and 5.492 ns.
+     - ``sources_settled``: 5.266 ns and 5.427 ns.
    * - gate rails rise only after CK has fallen at the cell
      - Each gate rail is NOR3 of clk, ck and the register's output: clk takes it low before the
        register changes, and ck keeps it low until it falls.
-     - ``gates_after_ck``: 0.127 ns and 0.196 ns; ``gate_pair_window`` (the data input changes
-       after clk has risen at the NOR): 0.150 ns and 0.246 ns.
+     - ``gates_after_ck``: 0.120 ns and 0.186 ns; ``gate_pair_window`` (the data input changes
+       after clk has risen at the NOR): 0.170 ns and 0.274 ns.
    * - data before EI
      - The first rank's EI is OR of its own gate rails; the second rank's EI is the first rank's EO.
-     - ``data_before_ei``: 0.019 ns and 0.042 ns.
+     - ``data_before_ei``: 0.024 ns and 0.052 ns.
    * - the capture lead
      - As DR-25.
-     - ``capture_lead``: 0.296 ns and 0.649 ns.
+     - ``capture_lead``: 0.279 ns and 0.623 ns.
 
 crdl_xor2_1 CK limits
 ---------------------
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
-benches. The loop wrote that range with its chosen point, which held every rule at both ends and
-both corners on the extraction (run of record on commit 562cd9c), and signoff's precharge bench holds
-the four locked rows there, in the chain state and with held inputs. In the loop's records its worst
-split is 32.4 mV (slow, 5 ns, held inputs), its levels 50.9 % to 61.5 % of VDD and its idle EO at most
-0.81 % of VDD. With 2.5 ns phases it holds every rule at typ, but at slow its split with held inputs
-is 83.1 mV (report "crdl_xor2_1 sizing loop", section Aim; ``design:ck_phase_range``).
+benches. The committed point, d070 of the loop's run of record (commit 562cd9c), held every rule at
+both ends and both corners there, and on the committed layout signoff's precharge bench holds the four
+locked rows at both ends, in the chain state and with held inputs, after the idle CK lows too: its
+worst split is 17.0 mV (slow, 5 ns, held inputs), its levels 49 % to 69 % of VDD and its idle EO at
+most 0.83 % of VDD (the chain-state bench on commit COMMIT_A, report "crdl_xor2_1 sizing loop",
+section Idle CK low). At slow its EO crosses 80 % up to 3180 ps after CK falls, so 2.5 ns phases do
+not serve it (``design:ck_phase_range``).

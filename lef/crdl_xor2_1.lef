@@ -14,11 +14,11 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.055 0.5 8.265 0.565 ;
-        RECT 7.94 0.565 8.265 0.79 ;
-        RECT 7.94 0.79 8.1 1.185 ;
+        RECT 8.535 0.51 8.745 0.575 ;
+        RECT 8.535 0.575 8.82 0.8 ;
+        RECT 8.66 0.8 8.82 1.22 ;
       LAYER Metal2 ;
-        RECT 7.91 0.5 8.41 0.79 ;
+        RECT 8.39 0.51 8.89 0.8 ;
     END
   END A
   PIN A_N
@@ -26,11 +26,11 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.42 0.585 6.58 0.955 ;
-        RECT 6.42 0.955 6.825 1.185 ;
-        RECT 6.615 1.185 6.825 1.245 ;
+        RECT 7.095 0.605 7.305 0.62 ;
+        RECT 6.98 0.62 7.305 0.895 ;
+        RECT 6.98 0.895 7.14 1.22 ;
       LAYER Metal2 ;
-        RECT 6.47 0.955 6.97 1.245 ;
+        RECT 6.95 0.605 7.45 0.895 ;
     END
   END A_N
   PIN B
@@ -38,16 +38,14 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.135 1.435 6.345 1.5 ;
-        RECT 5.655 1.475 5.865 1.54 ;
-        RECT 6.13 1.5 6.345 1.54 ;
-        RECT 5.655 1.54 6.345 1.7 ;
-        RECT 5.655 1.7 5.865 1.765 ;
-        RECT 6.135 1.7 6.345 1.725 ;
+        RECT 6.615 1.475 6.825 1.765 ;
+        RECT 8.08 1.52 8.24 2.06 ;
+        RECT 6.64 1.765 6.825 1.93 ;
+        RECT 6.64 1.93 7.14 2.06 ;
+        RECT 6.64 2.06 8.24 2.09 ;
+        RECT 6.98 2.09 8.24 2.22 ;
       LAYER Metal2 ;
-        RECT 5.51 1.475 6.01 1.48 ;
-        RECT 5.51 1.48 7.345 1.68 ;
-        RECT 5.51 1.68 6.01 1.765 ;
+        RECT 6.47 1.475 6.97 1.765 ;
     END
   END B
   PIN B_N
@@ -55,13 +53,13 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.64 1.45 6.8 1.905 ;
-        RECT 6.615 1.905 6.825 2.195 ;
+        RECT 7.385 1.505 7.785 1.665 ;
+        RECT 7.575 1.665 7.785 1.795 ;
       LAYER Metal2 ;
-        RECT 8.06 1.605 8.26 1.95 ;
-        RECT 6.47 1.905 6.97 1.95 ;
-        RECT 6.47 1.95 8.26 2.15 ;
-        RECT 6.47 2.15 6.97 2.195 ;
+        RECT 7.43 1.505 7.93 1.55 ;
+        RECT 7.43 1.55 8.74 1.75 ;
+        RECT 7.43 1.75 7.93 1.795 ;
+        RECT 8.54 1.75 8.74 1.895 ;
     END
   END B_N
   PIN CK
@@ -69,29 +67,18 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 1.435 1.735 1.595 ;
-        RECT 1.335 1.595 1.545 1.725 ;
+        RECT 3.28 1.02 4.4 1.15 ;
+        RECT 2.8 1.15 4.4 1.18 ;
+        RECT 2.8 1.18 3.44 1.31 ;
+        RECT 4.24 1.18 4.4 1.78 ;
+        RECT 2.8 1.31 2.96 2.005 ;
+        RECT 1.36 1.52 1.52 1.865 ;
+        RECT 1.335 1.865 1.545 1.93 ;
+        RECT 1.335 1.93 1.76 2.005 ;
+        RECT 1.335 2.005 2.96 2.155 ;
+        RECT 1.6 2.155 2.96 2.165 ;
       LAYER Metal2 ;
-        RECT 1.78 1 3.94 1.2 ;
-        RECT 1.78 1.2 1.98 1.48 ;
-        RECT 3.74 1.2 3.94 1.635 ;
-        RECT 1.295 1.48 1.98 1.68 ;
-        RECT 1.78 1.68 1.98 1.91 ;
-        RECT 1.78 1.91 2.02 2.04 ;
-        RECT 1.78 2.04 2.5 2.11 ;
-        RECT 1.82 2.11 2.5 2.24 ;
-        RECT 2.3 2.24 2.5 2.42 ;
-        RECT 2.3 2.42 2.98 2.47 ;
-        RECT 2.3 2.47 3.73 2.56 ;
-        RECT 2.3 2.56 5.47 2.62 ;
-        RECT 2.78 2.62 5.47 2.67 ;
-        RECT 3.53 2.67 5.47 2.76 ;
-        RECT 5.27 2.76 5.47 2.95 ;
-        RECT 7.1 2.905 7.3 2.95 ;
-        RECT 8.06 2.905 8.26 2.95 ;
-        RECT 5.27 2.95 8.26 3.15 ;
-        RECT 7.1 3.15 7.3 3.195 ;
-        RECT 8.06 3.15 8.26 3.195 ;
+        RECT 1.19 1.865 1.69 2.155 ;
     END
   END CK
   PIN EI
@@ -99,9 +86,12 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.665 1.435 2.985 1.725 ;
+        RECT 3.28 1.52 3.44 1.57 ;
+        RECT 3.22 1.57 3.44 1.83 ;
+        RECT 3.255 1.83 3.44 1.865 ;
+        RECT 3.255 1.865 3.465 2.155 ;
       LAYER Metal2 ;
-        RECT 2.63 1.435 3.13 1.725 ;
+        RECT 3.11 1.865 3.61 2.155 ;
     END
   END EI
   PIN EO
@@ -109,18 +99,13 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.735 0.5 3.945 0.515 ;
-        RECT 3.735 0.515 4.24 0.61 ;
-        RECT 3.735 0.61 4.465 0.79 ;
-        RECT 4.08 0.79 4.465 0.795 ;
-        RECT 4.175 0.795 4.465 0.82 ;
+        RECT 4.215 0.535 4.425 0.55 ;
+        RECT 4.215 0.55 4.64 0.81 ;
+        RECT 4.215 0.81 4.425 0.825 ;
       LAYER Metal2 ;
-        RECT 3.59 0.5 4.09 0.57 ;
-        RECT 3.59 0.57 4.42 0.79 ;
-        RECT 4.22 0.79 4.42 1.91 ;
-        RECT 4.06 1.91 4.42 1.95 ;
-        RECT 2.735 1.95 4.42 2.11 ;
-        RECT 2.735 2.11 4.26 2.15 ;
+        RECT 4.07 0.535 4.57 0.825 ;
+        RECT 4.22 0.825 4.42 2.43 ;
+        RECT 3.695 2.43 4.42 2.63 ;
     END
   END EO
   PIN VDD
@@ -129,9 +114,8 @@ MACRO crdl_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.99 2.39 2.15 3.56 ;
-        RECT 4.07 2.39 4.23 3.56 ;
-        RECT 7.65 2.495 7.81 3.56 ;
+        RECT 1.92 2.395 2.08 3.56 ;
+        RECT 4.52 2.395 4.68 3.56 ;
         RECT 0 3.56 10.08 4 ;
     END
   END VDD
@@ -142,8 +126,8 @@ MACRO crdl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 10.08 0.22 ;
-        RECT 3.32 0.22 3.48 0.77 ;
-        RECT 5.15 0.22 5.31 1.1 ;
+        RECT 3.64 0.22 3.8 0.81 ;
+        RECT 5.63 0.22 5.79 1.17 ;
     END
   END VSS
   PIN X
@@ -151,38 +135,20 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 1.45 1.04 1.645 ;
-        RECT 0.815 1.645 1.105 1.855 ;
+        RECT 0.88 1.52 1.04 2.505 ;
+        RECT 0.77 2.505 1.04 2.58 ;
+        RECT 1.335 2.515 1.545 2.58 ;
+        RECT 0.77 2.58 1.545 2.74 ;
+        RECT 0.77 2.74 0.93 2.765 ;
+        RECT 1.335 2.74 1.545 2.805 ;
       LAYER Metal2 ;
-        RECT 1.34 0.91 1.54 1 ;
-        RECT 0.86 1 1.54 1.2 ;
-        RECT 4.835 1 5.905 1.2 ;
-        RECT 0.86 1.2 1.06 2.47 ;
-        RECT 4.835 1.2 5.035 1.95 ;
-        RECT 8.54 1.735 8.74 2.43 ;
-        RECT 4.655 1.95 5.035 2.04 ;
-        RECT 4.655 2.04 5.84 2.15 ;
-        RECT 4.835 2.15 5.84 2.17 ;
-        RECT 4.835 2.17 6.085 2.24 ;
-        RECT 5.64 2.24 6.085 2.37 ;
-        RECT 5.885 2.37 6.085 2.42 ;
-        RECT 5.885 2.42 6.82 2.43 ;
-        RECT 5.885 2.43 8.74 2.62 ;
-        RECT 0.815 2.47 1.105 2.515 ;
-        RECT 0.815 2.515 1.465 2.56 ;
-        RECT 0.815 2.56 1.585 2.67 ;
-        RECT 6.62 2.62 8.74 2.63 ;
-        RECT 0.935 2.67 1.585 2.715 ;
-        RECT 1.295 2.715 1.585 2.76 ;
-        RECT 1.34 2.76 1.54 3.08 ;
-        RECT 4.7 3.025 4.9 3.07 ;
-        RECT 2.3 3.07 2.735 3.075 ;
-        RECT 3.01 3.07 4.9 3.08 ;
-        RECT 2.3 3.075 2.8 3.08 ;
-        RECT 1.34 3.08 4.9 3.27 ;
-        RECT 1.34 3.27 3.21 3.28 ;
-        RECT 4.7 3.27 4.9 3.315 ;
-        RECT 2.395 3.28 2.775 3.385 ;
+        RECT 1.775 0.58 2.5 0.78 ;
+        RECT 2.3 0.78 2.5 1.39 ;
+        RECT 3.74 1.345 3.94 1.39 ;
+        RECT 2.3 1.39 3.94 1.59 ;
+        RECT 2.3 1.59 2.5 2.56 ;
+        RECT 3.74 1.59 3.94 1.635 ;
+        RECT 1.295 2.56 2.545 2.76 ;
     END
   END X
   PIN X_N
@@ -190,149 +156,157 @@ MACRO crdl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.695 0.5 4.905 0.79 ;
-        RECT 1.04 0.52 1.2 0.57 ;
-        RECT 0.77 0.57 1.2 0.78 ;
-        RECT 0.77 0.78 0.93 0.975 ;
-        RECT 4.72 0.79 4.88 1.02 ;
-        RECT 0.4 0.975 0.93 1.135 ;
-        RECT 2.32 0.975 3.92 1.02 ;
-        RECT 2.32 1.02 4.88 1.135 ;
-        RECT 0.4 1.135 0.56 2.06 ;
-        RECT 2.32 1.135 2.48 1.5 ;
-        RECT 3.28 1.135 3.44 2.06 ;
-        RECT 3.76 1.135 4.88 1.18 ;
-        RECT 4.72 1.18 4.88 1.45 ;
-        RECT 4.72 1.45 5.015 1.54 ;
-        RECT 2.08 1.5 2.48 1.71 ;
-        RECT 4.72 1.54 5.45 1.66 ;
-        RECT 4.855 1.66 5.45 1.7 ;
-        RECT 4.855 1.7 5.015 1.71 ;
-        RECT 5.29 1.7 5.45 2.45 ;
-        RECT 2.08 1.71 2.24 1.8 ;
-        RECT 1.8 1.8 2.24 1.93 ;
-        RECT 1.36 1.93 2.24 1.96 ;
-        RECT 1.36 1.96 1.96 2.06 ;
-        RECT 0.4 2.06 1.96 2.09 ;
-        RECT 3.28 2.06 3.71 2.22 ;
-        RECT 0.4 2.09 1.52 2.22 ;
-        RECT 0.4 2.22 0.56 2.97 ;
-        RECT 3.55 2.22 3.71 3.3 ;
-        RECT 6.13 2.42 6.29 2.45 ;
-        RECT 5.29 2.45 6.29 2.61 ;
-        RECT 5.29 2.61 5.45 2.7 ;
-        RECT 6.13 2.61 6.29 2.68 ;
-        RECT 0.4 2.97 1.04 3.09 ;
-        RECT 1.36 3.04 1.52 3.09 ;
-        RECT 0.4 3.09 1.52 3.13 ;
-        RECT 0.88 3.13 1.52 3.25 ;
-        RECT 1.36 3.25 1.52 3.3 ;
+        RECT 1.775 1.385 2.065 1.54 ;
+        RECT 2.32 1.52 2.48 1.54 ;
+        RECT 1.775 1.54 2.48 1.595 ;
+        RECT 1.84 1.595 2.48 1.7 ;
+        RECT 2.32 1.7 2.48 1.78 ;
       LAYER Metal2 ;
-        RECT 7.1 0.435 7.3 0.48 ;
-        RECT 5.885 0.48 7.3 0.545 ;
-        RECT 4.655 0.545 7.3 0.68 ;
-        RECT 4.655 0.68 6.085 0.745 ;
-        RECT 7.1 0.68 7.3 0.725 ;
-        RECT 7.325 0.955 7.78 1.13 ;
-        RECT 7.325 1.13 9.22 1.155 ;
-        RECT 7.58 1.155 9.22 1.33 ;
-        RECT 9.02 1.33 9.22 3.07 ;
-        RECT 8.975 3.07 9.265 3.27 ;
+        RECT 1.34 0.525 1.54 0.99 ;
+        RECT 0.86 0.695 1.06 1 ;
+        RECT 1.34 0.99 2.02 1.19 ;
+        RECT 0.38 1 1.06 1.2 ;
+        RECT 8.015 1 8.305 1.13 ;
+        RECT 4.7 1.085 4.9 2.95 ;
+        RECT 8.015 1.13 9.22 1.2 ;
+        RECT 1.82 1.19 2.02 1.635 ;
+        RECT 0.38 1.2 0.58 3.09 ;
+        RECT 8.06 1.2 9.22 1.33 ;
+        RECT 9.02 1.33 9.22 2.535 ;
+        RECT 5.615 1.55 5.905 1.75 ;
+        RECT 5.66 1.75 5.86 2.43 ;
+        RECT 6.14 2.385 6.34 2.95 ;
+        RECT 5.615 2.43 5.905 2.63 ;
+        RECT 8.975 2.535 9.265 2.735 ;
+        RECT 3.695 2.95 4.9 3.02 ;
+        RECT 6.14 2.95 7.345 3.15 ;
+        RECT 3.31 3.02 4.9 3.09 ;
+        RECT 0.335 3.09 0.625 3.29 ;
+        RECT 1.295 3.09 4.9 3.15 ;
+        RECT 1.295 3.15 3.89 3.22 ;
+        RECT 1.295 3.22 3.505 3.29 ;
     END
   END X_N
   OBS
     LAYER Metal1 ;
-      RECT 0.375 0.465 0.585 0.52 ;
-      RECT 7.055 0.475 7.345 0.685 ;
-      RECT 2.56 0.51 2.72 0.535 ;
-      RECT 0.28 0.52 0.585 0.78 ;
-      RECT 1.8 0.52 1.96 0.635 ;
-      RECT 2.255 0.535 2.72 0.745 ;
-      RECT 5.66 0.585 5.82 0.955 ;
-      RECT 8.7 0.585 8.86 0.975 ;
-      RECT 1.58 0.635 1.96 0.795 ;
-      RECT 7.12 0.685 7.34 0.795 ;
-      RECT 2.56 0.745 2.72 0.77 ;
-      RECT 0.375 0.78 0.585 0.785 ;
-      RECT 1.58 0.795 1.74 0.89 ;
-      RECT 7.18 0.795 7.34 0.91 ;
-      RECT 1.36 0.89 1.74 0.95 ;
-      RECT 7.18 0.91 7.575 1.185 ;
-      RECT 1.295 0.95 1.74 1.05 ;
-      RECT 5.655 0.955 5.865 1.245 ;
-      RECT 8.7 0.975 9.2 1.185 ;
-      RECT 1.295 1.05 1.585 1.16 ;
-      RECT 7.365 1.185 7.575 1.2 ;
-      RECT 9.04 1.185 9.2 1.8 ;
+      RECT 0.28 0.525 0.44 1.02 ;
+      RECT 1.785 0.535 2.025 0.54 ;
+      RECT 1.12 0.54 1.28 0.565 ;
+      RECT 1.785 0.54 2.12 0.695 ;
+      RECT 1.12 0.565 1.585 0.67 ;
+      RECT 2.8 0.59 2.96 0.64 ;
+      RECT 6.14 0.62 6.3 2.005 ;
+      RECT 7.82 0.62 7.98 0.955 ;
+      RECT 9.5 0.62 9.66 2.005 ;
+      RECT 2.32 0.64 2.96 0.8 ;
+      RECT 0.88 0.67 1.585 0.735 ;
+      RECT 1.815 0.695 2.12 0.8 ;
+      RECT 0.815 0.735 1.585 0.775 ;
+      RECT 0.815 0.775 1.28 0.83 ;
+      RECT 1.815 0.8 2.025 0.825 ;
+      RECT 2.32 0.8 2.48 1.01 ;
+      RECT 2.8 0.8 2.96 0.85 ;
+      RECT 0.815 0.83 1.105 0.945 ;
+      RECT 7.82 0.955 8.265 1.22 ;
+      RECT 1.36 1.01 2.48 1.15 ;
+      RECT 0.28 1.02 0.56 1.15 ;
+      RECT 4.655 1.125 4.945 1.15 ;
+      RECT 0.28 1.15 2.48 1.17 ;
+      RECT 4.655 1.15 5.255 1.335 ;
+      RECT 0.28 1.17 1.52 1.18 ;
+      RECT 0.4 1.18 1.52 1.31 ;
+      RECT 8.055 1.22 8.265 1.245 ;
+      RECT 5.095 1.335 5.255 1.52 ;
       RECT 3.695 1.385 3.985 1.595 ;
-      RECT 7.12 1.41 7.76 1.435 ;
-      RECT 7.095 1.435 7.76 1.57 ;
-      RECT 4.24 1.45 4.4 1.97 ;
-      RECT 8.08 1.45 8.24 1.645 ;
-      RECT 7.095 1.57 7.305 1.725 ;
-      RECT 7.6 1.57 7.76 1.71 ;
-      RECT 3.76 1.595 3.92 1.78 ;
-      RECT 8.015 1.645 8.305 1.855 ;
-      RECT 8.495 1.775 8.785 1.8 ;
-      RECT 8.495 1.8 9.2 1.96 ;
-      RECT 2.775 1.905 2.985 2.19 ;
-      RECT 4.695 1.905 4.905 1.97 ;
-      RECT 8.495 1.96 8.785 1.985 ;
-      RECT 9.04 1.96 9.2 2.42 ;
-      RECT 4.24 1.97 4.905 2.13 ;
-      RECT 7.18 2.06 8.1 2.19 ;
-      RECT 4.48 2.13 4.905 2.195 ;
-      RECT 2.51 2.19 2.985 2.195 ;
-      RECT 7.12 2.19 8.72 2.22 ;
-      RECT 2.51 2.195 2.96 2.39 ;
-      RECT 4.48 2.195 4.88 2.48 ;
-      RECT 7.12 2.22 7.34 2.35 ;
-      RECT 7.94 2.22 8.72 2.35 ;
-      RECT 7.12 2.35 7.28 2.42 ;
-      RECT 8.41 2.35 8.72 2.63 ;
-      RECT 2.51 2.39 3.19 2.63 ;
-      RECT 6.89 2.42 7.28 2.6 ;
-      RECT 9.04 2.42 9.33 2.63 ;
-      RECT 0.855 2.425 1.065 2.44 ;
-      RECT 0.77 2.44 1.065 2.58 ;
-      RECT 4.72 2.48 4.88 2.49 ;
-      RECT 4.72 2.49 5.015 2.65 ;
-      RECT 1.335 2.515 1.545 2.58 ;
-      RECT 0.77 2.58 1.545 2.7 ;
-      RECT 6.89 2.6 7.05 2.68 ;
-      RECT 3.03 2.63 3.19 2.65 ;
-      RECT 8.41 2.63 8.57 2.68 ;
-      RECT 9.17 2.63 9.33 2.68 ;
-      RECT 4.855 2.65 5.015 2.97 ;
-      RECT 0.855 2.7 1.545 2.715 ;
-      RECT 0.88 2.715 1.545 2.74 ;
-      RECT 1.335 2.74 1.545 2.805 ;
-      RECT 7.055 2.945 7.345 3.155 ;
-      RECT 8.015 2.945 8.305 3.155 ;
-      RECT 4.855 2.97 6.8 3.04 ;
-      RECT 2.485 3.025 2.695 3.035 ;
-      RECT 9.015 3.025 9.225 3.09 ;
-      RECT 2.485 3.035 2.985 3.315 ;
-      RECT 4.72 3.04 6.8 3.065 ;
-      RECT 8.56 3.04 8.72 3.09 ;
-      RECT 4.655 3.065 6.8 3.13 ;
-      RECT 8.56 3.09 9.225 3.25 ;
-      RECT 4.655 3.13 5.015 3.26 ;
-      RECT 6.64 3.13 6.8 3.3 ;
-      RECT 7.12 3.155 7.28 3.34 ;
-      RECT 8.08 3.155 8.24 3.34 ;
-      RECT 8.56 3.25 8.72 3.3 ;
-      RECT 9.015 3.25 9.225 3.315 ;
-      RECT 4.655 3.26 4.945 3.275 ;
-      RECT 4.72 3.275 4.88 3.3 ;
-      RECT 2.775 3.315 2.985 3.325 ;
-    LAYER Metal2 ;
-      RECT 0.38 0.48 2.02 0.54 ;
-      RECT 2.3 0.495 2.5 0.54 ;
-      RECT 0.335 0.54 2.5 0.68 ;
-      RECT 0.335 0.68 0.625 0.74 ;
-      RECT 1.82 0.68 2.5 0.74 ;
-      RECT 2.3 0.74 2.5 0.785 ;
+      RECT 5.655 1.505 5.865 1.54 ;
+      RECT 4.72 1.52 4.88 2.005 ;
+      RECT 5.095 1.52 5.455 1.54 ;
+      RECT 9.04 1.52 9.2 1.57 ;
+      RECT 5.095 1.54 5.865 1.7 ;
+      RECT 8.66 1.57 9.2 1.645 ;
+      RECT 3.76 1.595 3.92 2.005 ;
+      RECT 8.495 1.645 9.2 1.73 ;
+      RECT 5.095 1.7 5.455 1.73 ;
+      RECT 5.655 1.7 5.865 1.795 ;
+      RECT 5.295 1.73 5.455 1.78 ;
+      RECT 8.495 1.73 8.82 1.83 ;
+      RECT 9.04 1.73 9.2 1.78 ;
+      RECT 8.495 1.83 8.785 1.855 ;
+      RECT 3.76 2.005 6.3 2.165 ;
+      RECT 9.04 2.005 9.66 2.06 ;
+      RECT 8.66 2.06 9.66 2.165 ;
+      RECT 5.095 2.165 5.36 2.22 ;
+      RECT 8.66 2.165 9.2 2.22 ;
+      RECT 5.2 2.22 5.36 2.97 ;
+      RECT 8.66 2.22 8.82 2.555 ;
+      RECT 3.735 2.385 3.945 2.45 ;
+      RECT 5.655 2.385 5.865 2.45 ;
+      RECT 3.22 2.395 3.38 2.445 ;
+      RECT 6.095 2.425 6.385 2.45 ;
+      RECT 3.22 2.445 3.44 2.45 ;
+      RECT 3.22 2.45 3.945 2.61 ;
+      RECT 5.655 2.45 6.385 2.61 ;
+      RECT 9.015 2.49 9.225 2.78 ;
+      RECT 2.295 2.515 2.505 2.805 ;
+      RECT 6.64 2.555 8.82 2.715 ;
+      RECT 3.22 2.61 3.38 2.655 ;
+      RECT 3.735 2.61 3.945 2.675 ;
+      RECT 5.655 2.61 5.865 2.675 ;
+      RECT 6.095 2.61 6.385 2.635 ;
+      RECT 5.67 2.675 5.83 2.765 ;
+      RECT 6.64 2.715 6.8 2.84 ;
+      RECT 9.04 2.78 9.2 2.97 ;
+      RECT 2.32 2.805 2.48 3.06 ;
+      RECT 6.16 2.84 6.8 2.97 ;
+      RECT 3.735 2.905 3.945 3.11 ;
+      RECT 7.095 2.905 7.305 2.97 ;
+      RECT 5.2 2.97 6.8 3 ;
+      RECT 7.095 2.97 9.2 3.13 ;
+      RECT 5.2 3 6.32 3.06 ;
+      RECT 0.375 3.045 0.585 3.11 ;
+      RECT 1.335 3.045 1.545 3.11 ;
+      RECT 3.255 3.045 3.465 3.11 ;
+      RECT 2.32 3.06 2.73 3.27 ;
+      RECT 5.095 3.06 6.32 3.13 ;
+      RECT 0.375 3.11 1.545 3.27 ;
+      RECT 3.255 3.11 3.945 3.195 ;
+      RECT 5.095 3.13 5.36 3.27 ;
+      RECT 7.095 3.13 7.305 3.195 ;
+      RECT 3.255 3.195 3.92 3.27 ;
+      RECT 0.375 3.27 0.585 3.335 ;
+      RECT 1.335 3.27 1.545 3.335 ;
+      RECT 2.57 3.27 2.73 3.32 ;
+      RECT 3.255 3.27 3.465 3.335 ;
+      RECT 3.76 3.27 3.92 3.32 ;
+      RECT 5.095 3.27 5.255 3.32 ;
+    LAYER Via1 ;
+      RECT 8.545 0.56 8.735 0.75 ;
+      RECT 1.345 0.575 1.535 0.765 ;
+      RECT 1.825 0.585 2.015 0.775 ;
+      RECT 4.225 0.585 4.415 0.775 ;
+      RECT 7.105 0.655 7.295 0.845 ;
+      RECT 0.865 0.745 1.055 0.935 ;
+      RECT 8.065 1.005 8.255 1.195 ;
+      RECT 4.705 1.135 4.895 1.325 ;
+      RECT 1.825 1.395 2.015 1.585 ;
+      RECT 3.745 1.395 3.935 1.585 ;
+      RECT 6.625 1.525 6.815 1.715 ;
+      RECT 5.665 1.555 5.855 1.745 ;
+      RECT 7.585 1.555 7.775 1.745 ;
+      RECT 8.545 1.655 8.735 1.845 ;
+      RECT 1.345 1.915 1.535 2.105 ;
+      RECT 3.265 1.915 3.455 2.105 ;
+      RECT 3.745 2.435 3.935 2.625 ;
+      RECT 5.665 2.435 5.855 2.625 ;
+      RECT 6.145 2.435 6.335 2.625 ;
+      RECT 9.025 2.54 9.215 2.73 ;
+      RECT 1.345 2.565 1.535 2.755 ;
+      RECT 2.305 2.565 2.495 2.755 ;
+      RECT 3.745 2.955 3.935 3.145 ;
+      RECT 7.105 2.955 7.295 3.145 ;
+      RECT 0.385 3.095 0.575 3.285 ;
+      RECT 1.345 3.095 1.535 3.285 ;
+      RECT 3.265 3.095 3.455 3.285 ;
   END
 END crdl_xor2_1
 

@@ -304,10 +304,19 @@ TYP_LIB = REPO / "lib/yacrdl_typ_1p20V_25C.lib"
 EARLY = "the output starts within 15 % of VDD of 0.96 V (1.08 V)"
 
 
-def checked():
-    """The committed typ tables and fresh values equal to them at both checked grid points."""
+# B to a rising X, which the committed typ Liberty holds, and B to a rising X_N, which a test takes out
+# of the tables, as the characteriser leaves out an arc whose output starts early in every side state
+# at some grid point (the thin-oxide restore lifted one output before the data arrived)
+KEPT, LEFT = "X", "X_N"
+
+
+def checked(left_out=False):
+    """The committed typ tables and fresh values equal to them at both checked grid points; with
+    left_out, the tables without B to a rising LEFT."""
     cell = ch.read_cell("crdl_xor2_1", root=REPO)
     tables = ch.liberty_tables(TYP_LIB.read_text(), cell.name)
+    if left_out:
+        del tables[("B", LEFT, True)]
     fresh = {(*arc, i, j): (delay[i][j], slew[i][j])
              for arc, (delay, slew) in tables.items() for i, j in ch.check_points(cell)}
     return cell, tables, fresh
@@ -321,28 +330,16 @@ def test_every_table_value_has_a_line():
     assert all(line.startswith("pass ") for line in lines)
 
 
-def restore_sides():
-    """The output whose rising arc from B the committed typ Liberty holds, and the one the gated restore
-    lifts before the data, whose arc is left out."""
-    cell = ch.read_cell("crdl_xor2_1", root=REPO)
-    tables = ch.liberty_tables(TYP_LIB.read_text(), cell.name)
-    assert (("B", "X", True) in tables) != (("B", "X_N", True) in tables)
-    return ("X", "X_N") if ("B", "X", True) in tables else ("X_N", "X")
-
-
-KEPT, LEFT = restore_sides()
-
-
 def test_early_crossing_on_an_arc_of_the_liberty_is_a_miss():
-    # B rising with the kept output starting at 90 % of VDD at 80 ps and 8 fF
+    # B rising with the kept output starting at 90 % of VDD at 80 ps and 16 fF, the largest load
     cell, tables, fresh = checked()
-    del fresh[("B", KEPT, True, 3, 3)]
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 3): EARLY})
+    del fresh[("B", KEPT, True, 3, 4)]
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 4): EARLY})
     assert misses == 2
     assert len(lines) == len(tables) * 2 * 2
     missed = [line for line in lines if line.startswith("miss ")]
     assert len(missed) == 2
-    assert all(f"B->{KEPT} rise" in line and "0.08 ns, 8 fF" in line and EARLY in line for line in missed)
+    assert all(f"B->{KEPT} rise" in line and "0.08 ns, 16 fF" in line and EARLY in line for line in missed)
     assert {"delay", "slew"} == {line.split()[4] for line in missed}
 
 
@@ -350,15 +347,15 @@ def test_early_crossing_beside_a_fresh_value_passes():
     # another side state of the same arc and point gave a value
     cell, tables, fresh = checked()
     assert ("B", KEPT, True) in tables
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 3): EARLY})
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", KEPT, True, 3, 4): EARLY})
     assert misses == 0
     assert all(line.startswith("pass ") for line in lines)
 
 
 def test_early_crossing_on_an_arc_left_out_is_no_miss():
-    cell, tables, fresh = checked()
+    cell, tables, fresh = checked(left_out=True)
     assert ("B", LEFT, True) not in tables
-    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", LEFT, True, 3, 3): EARLY})
+    lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", LEFT, True, 3, 4): EARLY})
     assert misses == 0
     assert len(lines) == len(tables) * 2 * 2
 
@@ -373,7 +370,7 @@ def test_arc_of_the_liberty_without_a_run_is_a_miss_at_both_points():
 
 
 def test_fresh_arc_without_a_table_is_a_miss():
-    cell, tables, fresh = checked()
+    cell, tables, fresh = checked(left_out=True)
     fresh[("B", LEFT, True, 1, 1)] = (100e-12, 20e-12)
     lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {})
     assert misses == 1
@@ -382,7 +379,7 @@ def test_fresh_arc_without_a_table_is_a_miss():
 
 def test_fresh_arc_left_out_for_a_point_with_no_delay_passes():
     # the characteriser leaves an arc out where a grid point gives no delay in any side state
-    cell, tables, fresh = checked()
+    cell, tables, fresh = checked(left_out=True)
     (i1, j1), (i2, j2) = ch.check_points(cell)
     fresh[("B", LEFT, True, i1, j1)] = (100e-12, 20e-12)
     lines, misses = ch.compare(cell, "typ_1p20V_25C", tables, fresh, {("B", LEFT, True, i2, j2): EARLY})

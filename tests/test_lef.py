@@ -63,7 +63,8 @@ def test_clean_cell_text(tmp_path):
     assert "    DIRECTION OUTPUT ;\n    USE SIGNAL ;" in text
     assert "    DIRECTION INOUT ;\n    USE POWER ;" in text
     assert ("  OBS\n    LAYER Metal1 ;\n      RECT 0.33 2.2 0.59 3.3 ;\n"
-            "    LAYER Metal2 ;\n      RECT 0.2 2.5 1.3 2.7 ;\n  END\nEND crdl_t\n\nEND LIBRARY\n") in text
+            "    LAYER Metal2 ;\n      RECT 0.2 2.5 1.3 2.7 ;\n"
+            "    LAYER Via1 ;\n      RECT 0.365 2.505 0.555 2.695 ;\n  END\nEND crdl_t\n\nEND LIBRARY\n") in text
 
 
 def test_rebuild_is_byte_identical(tmp_path):
@@ -108,7 +109,19 @@ def test_pin_holds_the_metal2_its_net_reaches_through_via1(tmp_path):
     gds = build(tmp_path / "t.gds", variant("pin_y_through_via1.toml"))
     shapes = lef_shapes(write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text())
     assert shapes["PIN Y"] == {"Metal1": [(855, 610, 1085, 3175)], "Metal2": [(200, 2500, 1300, 2700)]}
-    assert shapes["OBS"] == {"Metal1": [(330, 2200, 590, 3300)]}
+    assert shapes["OBS"] == {"Metal1": [(330, 2200, 590, 3300)]} | VIAS_Y
+
+
+# The cut under the Metal2 strip and Y's second one
+VIAS_Y = {"Via1": [(365, 2505, 555, 2695), (885, 2505, 1075, 2695)]}
+
+
+def test_every_via1_cut_is_obs(tmp_path):
+    # a block's router must keep its own Via1 at V1.b from the cell's, those of a pin's net too
+    gds = build(tmp_path / "t.gds", variant("pin_y_through_via1.toml"))
+    shapes = lef_shapes(write_lef(gds, "crdl_t", PINS, tmp_path / "t.lef").read_text())
+    assert {k: v for k, v in shapes["OBS"].items() if k == "Via1"} == VIAS_Y
+    assert all("Via1" not in layers for block, layers in shapes.items() if block.startswith("PIN"))
 
 
 def test_l_shaped_pin_decomposes_exactly(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from test_hand import gate_farads
-from yacrdl import characterise as ch, report, sim
+from yacrdl import characterise as ch, sim
 from yacrdl.netlist import read
 
 REPO = Path(__file__).resolve().parents[1]
@@ -44,16 +44,11 @@ def test_thresholds_are_twenty_and_eighty(corner):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_edges_of_the_data_arcs(corner):
     # B rising falls each output where its source is low and raises it where its source is high; with
-    # B high and A, A_N low both outputs fall, and A_N rising then raises X. One output's rise from its
-    # level is left out, since the restore lifts it before any data arrive (signoff/pending); which one
-    # follows the layout.
+    # B high and A, A_N low both outputs fall, and A_N rising then raises X.
     _, cell = cell_group(corner)
     x = arcs(cell, "X")
-    rising = {out for out in ("X", "X_N") if "cell_rise" in arcs(cell, out)["B"]}
-    assert len(rising) == 1
     for out in ("X", "X_N"):
-        both = {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
-        assert arcs(cell, out)["B"] == (both if out in rising else {"cell_fall", "fall_transition"})
+        assert arcs(cell, out)["B"] == {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
     assert x["A_N"] == {"cell_rise", "rise_transition"}
     assert arcs(cell, "X_N")["A"] == {"cell_rise", "rise_transition"}
     assert arcs(cell, "EO")["CK"] == {"cell_fall", "fall_transition"}
@@ -80,27 +75,13 @@ def test_ck_pulse_widths_are_the_claimed_phases():
 # CK CAPACITANCE AGAINST GATE AREA
 def test_ck_capacitance_against_gate_area():
     gates = [d for d in read(SIZED).devices if d.g == "CK"]
-    assert sorted(d.name for d in gates) == ["XMN1", "XMN5", "XMP7A", "XMP7B"]
+    assert sorted(d.name for d in gates) == ["XMN1", "XMN5"]
     hand_ff = gate_farads(gates) * 1e15
     _, cell = cell_group("typ")
     lib_ff = float(pin(cell, "CK")["capacitance"]) * 1e3
     # About 0.85: the gates take some 0.6 of Cox W L (tests/test_hand.py), and the extraction adds
     # about 3 fF of wiring on CK
     assert 0.6 <= lib_ff / hand_ff <= 1.3
-
-
-# CK ENERGY AGAINST THE CHAIN-STATE BENCH
-def test_ck_energy_against_chain_state():
-    # The loop's record of the chosen point holds the CK driver's energy as a charge over the swing
-    # (ck_ff_typ), from the chain-state bench on the same extraction. The bench counts the charge
-    # while CK rises and stays high; Liberty only that of the ramp, so it reads about 0.8 of it as X,
-    # X_N and EO move after the edge and draw charge through the gate overlaps of MN1 and MN5.
-    record = report.row_of(report.read_records(CELL, REPO / "reports/loop"), "chosen")
-    _, cell = cell_group("typ")
-    vdd = sim.CORNERS["typ"]["vdd"]
-    lib_fj = float(pin(cell, "CK")["capacitance"]) * 1e3 * vdd ** 2
-    bench_fj = report.fnum(record, "ck_ff_typ") * vdd ** 2
-    assert 0.7 <= lib_fj / bench_fj <= 1.1
 
 
 # DELAY AGAINST A FINER STEP

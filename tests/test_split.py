@@ -9,7 +9,8 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "split"
 HAND = CASES / "hand_cell.sp"
 LISTING = (CASES / "hand_typ.txt").read_text()
-SIZED = REPO / "cells/crdl_xor2/crdl_xor2_1.cdl"
+# A sized crdl_xor2_1 with the gated restore, so that every role of a branch is there
+SIZED = CASES / "gated_restore.cdl"
 CELL = "crdl_xor2_1"
 CONF = bench.settings(REPO / bench.SETTINGS)
 VDD = 1.2

@@ -2,7 +2,7 @@
 
 Each port's PIN is the merged shape under its label and every piece of
 Metal2 that its net reaches through Via1; every other Metal1 and Metal2
-shape is OBS, the rest of the net's Metal1 too.  The text follows the
+shape is OBS, the rest of the net's Metal1 too, and so is every Via1 cut.  The text follows the
 kit's cell LEF: no UNITS (the kit's tech LEF holds DATABASE MICRONS 1000),
 microns with at most 3 decimals and trailing zeros dropped.
 
@@ -231,6 +231,12 @@ def lef_text(gds_path, cell_name, directions, template_path="tech/template.toml"
         if rest:
             obs.append(f"    LAYER {name} ;")
             obs += ["      " + r for r in _rects(rest)]
+    # Every Via1 cut, so that a block's router keeps its own Via1 at V1.b from the cell's and never
+    # lands one over them (a merged cut breaks V1.a)
+    cuts = list(_region(layout, cell, VIA1).merged().each())
+    if cuts:
+        obs.append("    LAYER Via1 ;")
+        obs += ["      " + r for r in _rects(cuts)]
     if obs:
         lines += ["  OBS", *obs, "  END"]
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]

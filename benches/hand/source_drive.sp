@@ -1,8 +1,8 @@
 * sg13g2_buf_1 driving pin A of crdl_xor2_1 in its worst state and plain capacitors, by a deck written apart from yacrdl.characterise
 * Vector step 39 of signoff's cell entry: A rises while B_N is high, after steps 33 to 38 (A_N and B
-* high, CK rising, A_N and B falling, CK falling, B_N rising) at 10 ns a step, with 8 fF on every
-* output. The same input ramp (the 0.03 ns slew) drives three more buffers into cpin, half of it and
-* twice it. The test gives cpin and includes the kit's standard cells.
+* high, CK rising, A_N and B falling, CK falling, B_N rising) at 10 ns a step, with 16 fF on every
+* output, the largest load of the grid. The same input ramp (the 0.03 ns slew) drives three more
+* buffers into cpin, half of it and twice it. The test gives cpin and includes the kit's standard cells.
 .param cpin=4.8f rs=50p re=16.7p
 
 VVDD vdd 0 {vdd}
@@ -14,9 +14,9 @@ VEI ei 0 0
 VDRIVE drive 0 PWL(0 0 60n 0 {60n+rs} {vdd})
 Xpin a drive vdd 0 sg13g2_buf_1
 Xdut a an b bn ck ei eo x xn vdd 0 crdl_xor2_1
-CX x 0 8f
-CXN xn 0 8f
-CEO eo 0 8f
+CX x 0 16f
+CXN xn 0 16f
+CEO eo 0 16f
 
 Xcap c1 drive vdd 0 sg13g2_buf_1
 C1 c1 0 {cpin}

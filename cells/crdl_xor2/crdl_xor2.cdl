@@ -5,8 +5,11 @@
 *   pass     CPL pass network; every source is an input signal, never VSS (DR-3)
 *   pair     MP1/MP2 cross-coupled PMOS with a raised threshold (sg13_hv_pmos, or a long sg13_lv_pmos),
 *            so the precharge stops near VDD/2
-*   restore  MP5/MP6 cross-coupled sg13_lv_pmos on X and X_N, fed from S: they restore the rising output
-*            with thin-oxide current while CK is low (plan, section 1, gated restore; DR-20 to DR-24)
+*   restore  MP5/MP6 cross-coupled PMOS on X and X_N, fed from S: they restore the rising output while
+*            CK is low (plan, section 1, gated restore; DR-20 to DR-24). In thin oxide they conduct at
+*            the precharge level: in a CK low in which nothing evaluates they lift an output to VDD,
+*            and the next precharge does not bring it back, so the chosen drive leaves them out and
+*            the pair alone restores the rising output (DR-30)
 *   header   MP7A/MP7B, VDD to S with gate CK, two devices that share S: the restore pair has current
 *            only while CK is low, so it cannot regenerate during precharge (DR-15) and the level
 *            stays the pair's; each device's W lies inside the PMOS row's window beside a

@@ -20,7 +20,7 @@ from yacrdl.layout.route import Box, Router, Rules, Shapes, RouteError, around
 
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 # Widening of every contacted gap in nm, tried in turn until the cell routes: the kit's own pitch first
-SPREADS = (0, 100, 170, 250)
+SPREADS = (0, 100, 170, 250, 330)
 # Tries of a layout in which the contact columns that its routes left short of M1.d are drawn long enough
 LONG_TRIES = 3
 Y_STEP = 130   # nm between the router's rows: a third of a Metal2 pitch, so tracks can land on either side

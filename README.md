@@ -181,9 +181,9 @@ replayed after their last evaluation and precharge, which is why the vectors mus
 start in. With the data inputs at their rails through CK high the cell does not precharge. Delays run
 from an input's 80 % (rising) or 20 % (falling) point to an output's 80 % or 20 % point, and the
 Liberty header says so (DR-2). An output that crosses before its input does is an error.
-`cells/FAMILY/liberty.toml` holds the grids (four input slews by four loads), the functions, the
-leakage states and the source pins' bisection, so the run count is fixed: 548 transient runs a corner
-for crdl_xor2_1. The tables hold the slowest side state that the vectors show. An output that leaves
+`cells/FAMILY/liberty.toml` holds the grids (four input slews by five loads, 1 fF to 16 fF), the
+functions, the leakage states and the source pins' bisection, so the run count is fixed: 628 transient
+runs a corner for crdl_xor2_1. The tables hold the slowest side state that the vectors show. An output that leaves
 the precharge level within 15 % of VDD of its threshold has no delay or slew to give; such an arc is
 left out where that holds at every grid point, and the report lists it. The report "Liberty of
 crdl_xor2_1" gives the energy convention (section Energy) and the source pins' capacitance (section Pin
@@ -191,7 +191,7 @@ capacitance).
 
 | pin | in Liberty |
 |---|---|
-| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N to X_N (both edges) and to X (falling) |
+| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N (both edges) |
 | EO | function `!CK&(B\|B_N)`, arcs from B and B_N (rising) and from CK (falling) |
 | A, A_N | capacitance (the plain capacitor that gives sg13g2_buf_1 the delay the pin gives it in its worst state), rise and fall energy, max_transition |
 | B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
@@ -272,15 +272,14 @@ through the fallback path took 133 s to 280 s of worker time: layout, `signoff e
 chain-state bench at each corner, both phase ends. The run of record before it (commit cd5e15d, the
 old generator and the old decks) took 4436 s with 7 workers.
 
-One layout of crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`) takes 25.8 s of one core, pinned
-with taskset, on commit 1d0668d with its Metal2 pin stubs, against 6.6 s to 8.2 s for the 16-site
-layout on commit 5415ec6 and 67.7 s before the router built its grid from a shape index
-(`layout:time`).
+One layout of the committed crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`, d070 without the
+restore, seven Metal2 pin stubs) takes 1.5 s of one core, pinned with taskset, in three runs; the
+layout of commit 1d0668d, with the restore and six stubs, took 25.8 s, since its router needed 155
+rounds against 9 now.
 
-`make lib JOBS=5`, the run that wrote the committed Liberty on the layout of commit 1d0668d, ran 548
-transient runs at each corner in 345 s at typ and 320 s at slow (report "Liberty of crdl_xor2_1"), with
-other work on the machine; the layout and `signoff extract` come on top. An earlier `make lib JOBS=3`
-took 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
+`make lib JOBS=6`, the run that wrote the committed Liberty, ran 628 transient runs at each corner in
+123 s at typ and 125 s at slow (report "Liberty of crdl_xor2_1") and took 251 s in all, `signoff
+extract` included, with other work on the machine. An earlier `make lib JOBS=3` took 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
 included: 40 runs a corner. `make extracted-check` took 57 s, its four ngspice runs one at a time.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the

@@ -3,7 +3,8 @@
 The block of flow/block computes y = a ^ b ^ c on 8 bits through two ranks of crdl_xor2_1 between
 sg13g2_dfrbp_1 registers, with sg13g2_nor3_1 gate pairs and the CRDL CK (ck) behind one
 sg13g2_dlygate4sd3_1 (flow/README.md, section Routed block). Every figure of the first three sections
-comes from one run on commit ebd52fb, with crdl_xor2_1 drawn on 21 sites with its Metal2 pin stubs:
+comes from one run on commit COMMIT_A, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
+with seven Metal2 pin stubs:
 
     make block BLOCK_CORES=2
     make block-sta
@@ -17,9 +18,9 @@ The block of an earlier run with the same flow files gave the same STA tables.
 |---|---|
 | die | 129.02 um by 129.02 um |
 | core | 93.60 um by 90.72 um, 24 rows of 195 CoreSite sites, 8491.4 um2 |
-| cell area | 3720 um2, 44 % of the core (fill and decap cells aside) |
-| wire length after detailed routing | 4932 um: Metal2 1978 um, Metal3 2527 um, Metal4 419 um, Metal5 7 um |
-| vias | 1072 |
+| cell area | 3658 um2, 43 % of the core (fill and decap cells aside) |
+| wire length after detailed routing | 5196 um: Metal2 2285 um, Metal3 2567 um, Metal4 306 um, Metal5 36 um |
+| vias | 1018 |
 | detailed-route violations | 0 |
 | signoff's routed check | passes: the block uses every row cell as drawn, and its GDS passes the kit's DRC and LVS |
 
@@ -35,10 +36,11 @@ All 97 instances of the hand netlist reach the final netlist with their own name
 | CTS buffers and dummy loads (sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1) | 22, 10, 7, 2, 1 |
 | fill and decap cells | 454 |
 
-The detailed router reaches every pin of every crdl_xor2_1. Before this run the cell was 18 sites wide
-with bare Metal2 via pads on A and B, and the router left 23 Metal2 shorts at those pads, which LVS
-also saw. Those pads were short of M2.d and walled in by the cell's own Metal2, so the cell now ends six
-ports on a Metal2 stub of Mn.d area (report "crdl_xor2_1 sizing loop", section Pins).
+The detailed router reaches every pin of every crdl_xor2_1. An 18-site cell with bare Metal2 via pads
+on A and B left 23 Metal2 shorts at those pads, which LVS also saw: they were short of M2.d and walled
+in by the cell's own Metal2, so the cell ends seven ports on a Metal2 stub of Mn.d area (report
+"crdl_xor2_1 sizing loop", section Pins). The LEF's OBS holds every Via1 cut of the cell: without them
+the router dropped its own Via1 onto two of the cell's, and the block's DRC failed V1.a, V1.b and M2.c1.
 
 The first LVS of the block failed on its supplies. keep.tcl marks the hand netlist's instances
 dont_touch, and OpenROAD's global_connect skips such an instance (ODB-0383), so no supply pin was
@@ -58,39 +60,40 @@ path.
 
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
-| setup | 3.995 | 0 | ck_lag/X to bit_[6].reg_y/D |
-| hold | 0.334 | 0 | bit_[1].reg_a/Q_N to bit_[1].reg_y/D |
-| max_slew | -0.854 | 104 | 0.934 ns at bit_[7].rank_1/EO, limit 0.080 ns |
+| setup | 3.844 | 0 | ck_lag/X to bit_[4].reg_y/D |
+| hold | 0.644 | 0 | ck_lag/X to bit_[2].reg_y/D |
+| max_slew | -2.556 | 104 | 2.636 ns at bit_[2].rank_1/X, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
-| data check gate_pair_window | 0.150 | 0 | bit_[7].reg_c/Q_N to bit_[7].gate_c/C |
-| data check sources_settled | 5.310 | 0 | bit_[2].reg_a/Q to bit_[2].rank_1/A |
-| data check gates_after_ck | 0.127 | 0 | ck_lag/X to bit_[4].rank_2/CK |
-| data check data_before_ei | 0.019 | 0 | ck_lag/X to bit_[4].rank_1/B |
-| data check capture_lead | 0.296 | 0 | clk to bit_[4].reg_y/CLK |
+| data check gate_pair_window | 0.170 | 0 | bit_[4].reg_c/Q_N to bit_[4].gate_c/C |
+| data check sources_settled | 5.266 | 0 | bit_[3].reg_a/Q to bit_[3].rank_1/A |
+| data check gates_after_ck | 0.120 | 0 | ck_lag/X to bit_[7].rank_2/CK |
+| data check data_before_ei | 0.024 | 0 | ck_lag/X to bit_[5].rank_1/B_N |
+| data check capture_lead | 0.279 | 0 | clk to bit_[2].reg_y/CLK |
 
 ### slow_1p08V_125C
 
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
-| setup | 3.364 | 0 | ck_lag/X to bit_[6].reg_y/D |
-| hold | 0.564 | 0 | bit_[1].reg_a/Q_N to bit_[1].reg_y/D |
-| max_slew | -1.597 | 114 | 1.677 ns at bit_[7].rank_1/EO, limit 0.080 ns |
+| setup | 2.918 | 0 | ck_lag/X to bit_[4].reg_y/D |
+| hold | 1.037 | 0 | ck_lag/X to bit_[2].reg_y/D |
+| max_slew | -4.271 | 122 | 4.351 ns at bit_[2].rank_1/X, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
-| data check gate_pair_window | 0.246 | 0 | bit_[7].reg_c/Q_N to bit_[7].gate_c/C |
-| data check sources_settled | 5.492 | 0 | bit_[2].reg_a/Q to bit_[2].rank_1/A |
-| data check gates_after_ck | 0.196 | 0 | ck_lag/X to bit_[4].rank_2/CK |
-| data check data_before_ei | 0.042 | 0 | ck_lag/X to bit_[4].rank_1/B |
-| data check capture_lead | 0.649 | 0 | clk to bit_[4].reg_y/CLK |
+| data check gate_pair_window | 0.274 | 0 | bit_[1].reg_c/Q_N to bit_[1].gate_c/C |
+| data check sources_settled | 5.427 | 0 | bit_[3].reg_a/Q to bit_[3].rank_1/A |
+| data check gates_after_ck | 0.186 | 0 | ck_lag/X to bit_[7].rank_2/CK |
+| data check data_before_ei | 0.052 | 0 | ck_lag/X to bit_[5].rank_1/B_N |
+| data check capture_lead | 0.623 | 0 | clk to bit_[2].reg_y/CLK |
 
 Every protocol check holds at both corners. The one kind of violation is max_slew, a row of
 signoff/pending at each corner: every crdl_xor2_1 input pin has a max_transition of 80 ps, the slowest
 slew of its grid, while the cell's own outputs drive the next rank, the capture flip-flops and EI with
-slower edges (`models:data_slew_range`). The worst pin is the first rank's EO, which drives the second
-rank's EI.
+slower edges (`models:data_slew_range`). The worst pin is a first-rank X, which the thick-oxide pair
+alone takes to VDD and which drives the second rank's A.
 
-STA's hold paths run from the input registers through both ranks to the capture flip-flops. In
-silicon those paths are closed at clk's rise, since the gate-pair NORs take every gate rail low before
-a register changes, and STA, which does not know it, keeps them as a bound.
+STA's hold paths run through the gate-pair NORs and both ranks to the capture flip-flops, from ck
+(the worst) or from the input registers. In silicon those paths are closed at clk's rise, since the
+gate-pair NORs take every gate rail low before a register changes, and STA, which does not know it,
+keeps them as a bound.
 
 ## Function at transistor level
 
@@ -98,7 +101,7 @@ We simulate the routed block's final netlist (build/block/6_final.v, 139 cells w
 with every cell as the netlist that `signoff extract` writes for it, the kit's cells as well, in one
 plain ngspice deck a corner with the project's model includes and options (`yacrdl.blocksim`). The
 deck holds each cell's own extracted capacitance and no wiring of the block. Run: `make block-function`
-on commit 20ca3e1, both corners at once on two cores, 15.5 min with the block's own rebuild.
+on commit COMMIT_A, both corners at once on two cores, 224 s.
 
 ### Stimulus and reading
 
@@ -136,13 +139,13 @@ transition seen (so the 516.4 ps column), the greater of rise_constraint and fal
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| clk to ck at rank 2, least of 8 edges | 554.4 ps | 882.2 ps |
-| clk to D leaving its level, least of 16 | 570.5 ps | 908.6 ps |
+| clk to ck at rank 2, least of 8 edges | 542.8 ps | 865.6 ps |
+| clk to D leaving its level, least of 16 | 574.3 ps | 919.1 ps |
 | CLK transition, 20 % to 80 %, greatest | 34.0 ps | 48.3 ps |
 | hold of sg13g2_dfrbp_1 at that table point (fall_constraint) | 69.6 ps | 99.6 ps |
-| lead less hold | 500.8 ps | 809.0 ps |
+| lead less hold | 504.7 ps | 819.6 ps |
 
-D leaves its level 16 ps (typ) and 26 ps (slow) after ck reaches the cell, as MN1 starts to
+D leaves its level 31.5 ps (typ) and 53.5 ps (slow) after ck reaches the cell, as MN1 starts to
 equalise X and X_N, so the delay cell sets the lead. On the hand netlist with sg13g2_nor2_1 gate pairs
 (commit 03988cb) a new word reached x2 174 ps after clk through rails that ck alone held, before ck
 rose; the NOR3 of clk, ck and the register takes the rails low first.
@@ -155,18 +158,18 @@ One more extracted crdl_xor2_1, off the block, runs in the same deck from ideal 
 
 | node | typ, A starts to rise | typ, end of CK low | slow, A starts to rise | slow, end of CK low |
 |---|---|---|---|---|
-| X | 0.039 V | 0.000 V | 0.034 V | 0.000 V |
-| X_N | 0.039 V | 1.200 V | 0.034 V | 1.080 V |
-| EO | 1.182 V | 1.200 V | 0.695 V | 1.080 V |
+| X | 0.007 V | 0.000 V | 0.006 V | 0.000 V |
+| X_N | 0.007 V | 1.200 V | 0.006 V | 1.069 V |
+| EO | 1.048 V | 1.200 V | 0.437 V | 1.081 V |
 
 | crossing, from B's 50 % point | typ | slow |
 |---|---|---|
-| X to 20 % of VDD | 59 ps | 84 ps |
-| X_N to 20 % of VDD | 61 ps | 88 ps |
-| EO to 80 % of VDD | 638 ps | 1153 ps |
+| X to 20 % of VDD | 56 ps | 79 ps |
+| X_N to 20 % of VDD | 56 ps | 78 ps |
+| EO to 80 % of VDD | 864 ps | 1771 ps |
 
 This is the hazard as DR-26 gives it. With the source pair at 0 V, B pulls both outputs low within
-about 60 ps at typ and 90 ps at slow, and EO rises on the two low outputs, at typ before A arrives. The
+about 56 ps at typ and 79 ps at slow, and EO rises on the two low outputs, at typ before A arrives. The
 outputs end CK low at the values A = B = 1 gives, but a stage enabled by this EO would evaluate while
 both its sources are low. The figures are reported and never judged.
 

@@ -13,7 +13,8 @@ vectors (A a stage late) and B's driver in a hazard vector (B a stage late), and
 data inputs and EI come from sources held at the drivers' level, for which the precharge rows hold
 too (DR-20, DR-24; README, section Benches). The passes before the last stop after the legal vectors.
 The longest CK phases are judged by a hold run at the end of the last pass (DR-29, section Cost below).
-The figures of the chosen point with the gated restore are in report "crdl_xor2_1 sizing loop".
+The figures of the committed point are in report "crdl_xor2_1 sizing loop", section Idle CK low. Both
+benches also read X and X_N at the end of the CK high after each idle CK low.
 
 ## The bench
 

@@ -76,4 +76,12 @@ We read the table as follows:
   pair held its split. With a thick-oxide pair d047 (lv MP3/MP4) let an idle EO rise to 21.4 % at
   typ and 16.5 % at slow.
 
+These tables predate the reads after an idle CK low. There the gated restore fails both rows: on the
+21-site layout of commit bea652d the committed point of this table split 489 mV at typ and 398 mV at
+slow, with X_N at 108 % of VDD, because MP5/MP6 lift one output in the CK low and MN1 does not bring
+it back. The committed point is now d070, the restore none, on 21 sites with seven pin stubs; over
+every read of both benches, after the idle CK lows included, it splits at most 3.58 mV at typ and
+17.0 mV at slow (inputs held, 5 ns), with its highest level at 69.1 % of VDD (report "crdl_xor2_1
+sizing loop", section Idle CK low).
+
 The other cells' tables come with them.

@@ -18,6 +18,10 @@ The committed point and d053 hold the same sizes and the same layout, which is t
 
 ## Chosen point beside the kit
 
+This section and the ones after it, up to section Pins, are the run of record's. Its chosen point, with
+the thin-oxide restore, fails the precharge rows after an idle CK low, and the committed point is now
+d070 (section "Idle CK low").
+
 Made by `python3 -m yacrdl.report loop crdl_xor2_1` from the committed records. The kit cells' figures
 come from their Liberty at 5 fF and 100 ps input slew (the bench's output load and input ramp), with
 energy counted as the bench counts it: the internal energy, half of C V^2 for the load and half of
@@ -295,8 +299,9 @@ Everything above is from the run of record, on the 16-site layout. That layout g
 detailed router an access point on X alone, so crdl_xor2_1 could not be routed in a block. Since
 commit 1d0668d the committed layout brings six ports (A, A_N, B, B_N, EI, EO) up to a Metal2 stub of
 Mn.d area on a column, and the LEF gives each pin its labelled Metal1 and all the Metal2 its net
-reaches, where a Via2 can land. The stubs route only with every contacted gap 250 nm wider, so the
-same sizes now take 21 sites (10.08 um, 38.10 um2, 2.01 um2 a device against the kit's 1.50 um2).
+reaches, where a Via2 can land. The stubs routed only with every contacted gap 250 nm wider, so the
+loop's chosen sizes took 21 sites (10.08 um, 38.10 um2, 2.01 um2 a device against the kit's 1.50 um2).
+The committed point of section "Idle CK low" takes the same 21 sites with a seventh stub, on CK.
 We looked for a narrower way and kept none of these:
 
 - Reaching any Metal2 node (a bare via pad) routed at 8.64 um, and every pin had access in all 14
@@ -306,8 +311,9 @@ We looked for a narrower way and kept none of these:
   at 8.64 um; routing again from scratch with the reservation routed at 10.08 um.
 - A stub of 0.20 um by 0.72 um or 0.38 um square did not route at any width up to 10.08 um.
 - The LEF with all of a net's Metal1 in its PIN gave OpenROAD no valid access pattern (DRT-0085) for
-  X or X_N at some track offsets; the LEF with the labelled Metal1 and the net's Metal2 gives one
-  everywhere but on B at 3 of 7 offsets in an MX row (`layout:pin_access:crdl_xor2_1/B`).
+  X or X_N at some track offsets; the LEF with the labelled Metal1 and the net's Metal2 gave one
+  everywhere but on B at 3 of 7 offsets in an MX row. On the committed layout there is none in MX at
+  offsets 2 to 4 (`layout:pin_access_offsets:crdl_xor2_1`).
 
 The chain-state bench on the extraction of commit 1d0668d (`python3 -m yacrdl.cli chain crdl_xor2_1
 build/extracted/crdl_xor2_1.spice typ`, and `slow`) gives the cost of the wider cell against the
@@ -321,9 +327,44 @@ run of record's figures for the same sizes:
 | precharge split, held inputs, 5 ns phases | | 4.33 mV | 32.4 mV | 49 mV |
 | area | 29.03 um2 | 38.10 um2 | | |
 
-The held split at slow is 1 mV inside the 50 mV row, so MN8 (d018, `design:ck_phase_range`) is now
-wanted at the claimed phases as well. The layout takes 25.8 s of one core, since the router needs 155
-of its 240 rounds at that width (`layout:time`). The loop has not run on the generator with stubs.
+The held split at slow was 1 mV inside the 50 mV row. That layout took 25.8 s of one core, since the
+router needed 155 of its 240 rounds at that width. The loop has not run on the generator with stubs.
+
+## Idle CK low (DR-30)
+
+The chain-state and precharge benches read X and X_N at the end of the CK high that follows each CK low
+in which nothing evaluates (EI low, every data input at the drivers' level). There the loop's chosen
+point, with the thin-oxide restore, fails both precharge rows: MP5/MP6 conduct at the precharge level,
+lift one output to VDD while the other stays near the level, and MN1 does not equalise them in the next
+CK high. On the 21-site layout of commit bea652d the split after the short idle CK low is 489 mV at typ
+and 398 mV at slow, with X_N at 108 % and 103 % of VDD. A thick-oxide restore (MP5/MP6 sg13_hv_pmos,
+W 0.53 um to 0.535 um, L 0.4 um, through the same header) held the rows on two of six layouts tried and split 78 mV
+to 278 mV after the 50 ns idle CK low on the other four, for a stage delay near 1.0 ns at typ. Any PMOS
+pair that conducts at the precharge level amplifies the split it starts the CK low with, and only the
+pair alone leaves that gain small.
+
+The committed point is therefore d070 of the run of record, its front point of least energy times
+delay with the restore none (cells/crdl_xor2/chosen.toml), drawn on 21 sites with stubs on A, A_N, B,
+B_N, CK, EI and EO (10.08 um, 38.10 um2, 15 devices). The chain-state bench on its extraction
+(`python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ`, and `slow`, with the
+claimed 5 ns and 50 ns ends), against the kit's figures of section "Chosen point beside the kit":
+
+| figure | typ | slow | sg13g2_xor2_1, typ / slow |
+|---|---|---|---|
+| stage delay, worst of the four vectors, 5 ns phases | 1541 ps | 2580 ps | 134 / 192 ps |
+| stage delay with A a stage late | 1571 ps | 2615 ps | |
+| CK to the falling output through 20 % | 414 to 432 ps | 687 to 708 ps | |
+| drivers' crossing | 1016 to 1075 ps | 1671 to 1765 ps | |
+| CK to EO through 80 % | 1677 to 1822 ps | 2923 to 3180 ps | |
+| energy per evaluation | 28.5 fJ | 23.2 fJ | 26.6 fJ with sg13g2_xnor2_1, typ |
+| worst precharge split, every read, chain state / inputs held | 3.58 / 1.78 mV | 13.5 / 17.0 mV | |
+| highest precharge level | 65.1 % of VDD | 69.1 % of VDD | |
+| highest idle EO | 0.43 % of VDD | 0.83 % of VDD | |
+
+Without the restore the rising output is pulled up by the pass network to about VDD less an NMOS
+threshold and from there by the thick-oxide pair MP1/MP2 alone, so it crosses 80 % of VDD about 1.1 ns
+after the falling output crosses 20 % at typ; the stage delay is three times the 509 ps of the
+thin-oxide restore on the same site count (`design:stage_delay`).
 
 ## Run time
 

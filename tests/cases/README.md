@@ -17,7 +17,7 @@ A file's name says what is wrong with it. Files taken from elsewhere belong in t
 | layout (dense) | test_dense.py | `layout/garbled_gate_pitch.toml`, the values the test puts in place of `[gate_pitch.thick] contacted_gap` in a copy of tech/template.toml (a quoted number, zero, 9 um, a boolean), each of which must fail with the key's name; the other tests of the file draw the committed sized CDL with the kit's rules or with one rule changed |
 | route | test_route.py | `xor2_grid.json`, the router's inputs for crdl_xor2_1 as the committed sized CDL and placement draw it (grid lines, rules and fixed shapes in nm) with the blocked resources and conflict sets that the router of commit ae46e22, the last one with the x-binned shape index, builds from them. It is written by `PYTHONPATH=. python3 tests/cases/route/write_grid.py`, which takes that router from git, and a later commit can be given as its argument. Resources are numbered in sorted order. Each conflict set is kept as its size and the first 16 hex digits of the SHA-256 of its sorted numbers, because the sets hold 861614 entries in all. The garbled copies that the test reads are made from it in a temporary folder |
 | report | test_report.py | `records.csv`, a hand-written excerpt of a loop record with the columns the option ranking reads, and `hand_point.csv`, the hand point's row copied whole from the committed record of crdl_xor2_1 for the option tables, whose levels the test replaces |
-| split | test_split.py | `hand_cell.sp`, a cell with crdl_xor2's ports whose X, X_N, S and EO are CK inverters loaded with 50 fF, 50 fF, 50 fF and 10 fF (X_N is filled from S through a restore device), for the hand check of yacrdl.split; `no_node_h.sp`, that cell without H; `with_resistor.sp`, that cell with X's capacitor behind a resistor; `restore_none.sp`, that cell with no S and X_N filled from VDD; `hand_typ.txt`, the measure listing of `python3 -m yacrdl.cli split crdl_xor2_1 tests/cases/split/hand_cell.sp build/split/hand` with the deck of the commit that added it, cut from its log by `awk '/^chain: c1 .* pass 3 /{last=1} /^chain: done/{last=0} /^chain: /{print; next} last && /^(c[0-9]+_[a-z0-9_]+ *=\|[ \t]*\.meas .*failed)/' run.log`, which keeps every `chain:` marker line and the measure lines of the last pass. Its measure names can fill the 20 columns that ngspice gives them, so no space need come before the `=` |
+| split | test_split.py | `gated_restore.cdl`, the sized CDL of crdl_xor2_1 at commit bea652d (d053's sizes with the gated restore), copied whole, whose branches hold every role; `hand_cell.sp`, a cell with crdl_xor2's ports whose X, X_N, S and EO are CK inverters loaded with 50 fF, 50 fF, 50 fF and 10 fF (X_N is filled from S through a restore device), for the hand check of yacrdl.split; `no_node_h.sp`, that cell without H; `with_resistor.sp`, that cell with X's capacitor behind a resistor; `restore_none.sp`, that cell with no S and X_N filled from VDD; `hand_typ.txt`, the measure listing of `python3 -m yacrdl.cli split crdl_xor2_1 tests/cases/split/hand_cell.sp build/split/hand` with the deck of the commit that added it, cut from its log by `awk '/^chain: c1 .* pass 3 /{last=1} /^chain: done/{last=0} /^chain: /{print; next} last && /^(c[0-9]+_[a-z0-9_]+ *=\|[ \t]*\.meas .*failed)/' run.log`, which keeps every `chain:` marker line and the measure lines of the last pass. Its measure names can fill the 20 columns that ngspice gives them, so no space need come before the `=` |
 | pin_access | test_pin_access.py | `cell.lef`, a made-up cell crdl_test_1, 1.44 um wide, with the signal pins A and X (X without a USE line) beside VDD and VSS; `valid.txt`, a report of flow/pin_access.tcl written by hand for it, four placements in R0 and MX whose counts differ between the two R0 placements in opposite order for A and X, the lesser at 1 access point; `reversed.txt`, the same report with the placements and the pin lines of each in reverse order; each other `.txt` but the logs is `valid.txt` with the one fault its name gives (`zero_access` puts A at 0, `missing_pin` drops a pin line of the MX placement, `unknown_pin` adds a pin Y, `garbled_count` has a letter O for a count, `garbled_line` lacks the space before a count, `truncated` stops before its end line, `end_count` counts one pin too many, `empty` is empty, `no_placement` has the header alone, `no_rows` lacks its rows line, `missing_lef` names a LEF that is not there); `log_clean.txt`, a short openroad log without errors, and `log_drt_0073.txt`, the same with a DRT-0073 line; `no_pattern.txt`, `zero_access.txt` with A at 3 in its second R0 placement and X without a valid access pattern in the first MX placement, and `log_drt_0085.txt`, a log whose DRT-0085 falls in that X's run; `xor2_16_sites.lef`, crdl_xor2_1's LEF of commit 60efcb8, before its ports reached Metal2, for the flow's own run |
 | blocksim | test_blocksim.py | `cells.lib`, a made-up Liberty library in ps with an inverter, a buffer, a filler without pins, a cell with crdl_xor2's pins and two flip-flops whose hold tables hold their greatest value in the rise table at one related transition and in the fall table at the next (`toy_dff_2` gives the same tables with the axes swapped); `extracted/`, made-up subcircuits of three of those cells (none of the buffer), one with its ports on a continuation line; `valid.v`, a flat netlist of the cells in the form yosys and OpenROAD write (bus bits, escaped names, unconnected pins, an assign, two fillers), and each other `.v` is that netlist with the one fault its name gives (`garbled_line` lacks a closing parenthesis, `no_extraction` places the buffer, `unconnected_input` leaves RESET_B empty, `bit_outside_range` connects a bit its vector lacks); `settings.toml`, the block check's settings for that netlist with 2-bit words; `typ.txt` and `slow.txt`, the listings of `python3 -m yacrdl.blocksim run build/blocksim/flat.v` on the hand netlist with the deck of the commit that added them, cut from each corner's log by `grep -E '^(blocksim: \|(w[0-9]+_o[0-9]_b[0-9]+\|(tran\|lead\|level)[0-9]_[0-9]+\|cklead_[0-9]+\|hz_[a-z0-9_]+) +=\|\s*\.meas .*failed)' run.log`. The garbled and failing logs that the tests read are made from these two in a temporary folder |
 | block | test_block.py | configurations of the block for `yacrdl.block check`, each the committed flow/block/config.mk cut down to the variables the check reads, with the one fault its name gives (`garbled_line` lacks the `=` of ADDITIONAL_LEFS, `function_call` sets PROJECT_HOME with `$(abspath ...)`, which the check does not expand, `no_gds` lacks ADDITIONAL_GDS, `extra_lef` names the LEF of a second cell that is not built); `typ_1p20V_25C.txt` and `slow_1p08V_125C.txt`, reports of flow/block/sta.tcl written by hand in OpenSTA's summary and check-type formats, the typ one with a hold slack of -0.001 ns beside one of 0.000 ns and the two corners with two max_slew and two gate_pair_window violations in opposite orders; `pending`, the pending rows those violations need, and `pending_*`, that list with the one fault its name gives (a missing row, an extra row, a key without its kind); each folder holds the two reports with the one fault its name gives in the typ one (`missing_section` lacks max_capacitance, `garbled_line` has a letter O for a zero in a slew slack, `cut_short` stops before its capture_lead section, `wrong_corner` is the slow report under the typ name) |
