@@ -331,7 +331,7 @@ Findings
      - The routed block (flow/block) clocks its capture flip-flops from clk, which leads the cells'
        CK by one sg13g2_dlygate4sd3_1. The SDC's ``capture_lead`` data check (CK rising at the cell
        at least 0.31 ns after the flip-flop's CLK) holds with 0.279 ns of slack at typ and 0.623 ns at
-       slow (``make block-sta`` on commit COMMIT_A, report "Routed block"), and the transistor-level
+       slow (``make block-sta`` on commit 57624e7, report "Routed block"), and the transistor-level
        check measures the lead against the kit's hold time at both corners (same report, section
        Function at transistor level). The rule is in README and in the datasheet notes of crdl_xor2.
    * - DR-26
@@ -343,7 +343,7 @@ Findings
        runs the case and reports it as the hazard it is.
      - The routed block drives every source pair from a flip-flop's Q and Q_N, and the SDC's
        ``sources_settled`` check holds with 5.266 ns of slack at typ and 5.427 ns at slow (``make
-       block-sta`` on commit COMMIT_A). ``make block-function`` runs the case on one extracted
+       block-sta`` on commit 57624e7). ``make block-function`` runs the case on one extracted
        crdl_xor2_1 at both corners: both outputs fall within about 56 ps (typ) and 79 ps (slow) of B,
        and EO rises before A at typ (report "Routed block", section Function at transistor level).
    * - DR-27
@@ -465,7 +465,7 @@ Protocol of the routed block
 
 The routed block relies on these rules besides DR-25 and DR-26. Each is checked by the block's SDC
 as a data check between pins (flow/README.md, section Protocol rules in the SDC), with the slack of
-``make block-sta`` on commit COMMIT_A at typ and slow, and the transistor-level check of the block
+``make block-sta`` on commit 57624e7 at typ and slow, and the transistor-level check of the block
 runs eight words through them at both corners (report "Routed block").
 
 .. list-table::
@@ -500,9 +500,9 @@ crdl_xor2_1 CK limits
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
 benches. The committed point, d070 of the loop's run of record (commit 562cd9c), held every rule at
-both ends and both corners there, and on the committed layout signoff's precharge bench holds the four
+both ends and both corners there, and on its layout (commit 57624e7) signoff's precharge bench holds the four
 locked rows at both ends, in the chain state and with held inputs, after the idle CK lows too: its
 worst split is 17.0 mV (slow, 5 ns, held inputs), its levels 49 % to 69 % of VDD and its idle EO at
-most 0.83 % of VDD (the chain-state bench on commit COMMIT_A, report "crdl_xor2_1 sizing loop",
+most 0.83 % of VDD (the chain-state bench on commit 57624e7, report "crdl_xor2_1 sizing loop",
 section Idle CK low). At slow its EO crosses 80 % up to 3180 ps after CK falls, so 2.5 ns phases do
 not serve it (``design:ck_phase_range``).

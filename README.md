@@ -273,13 +273,14 @@ chain-state bench at each corner, both phase ends. The run of record before it (
 old generator and the old decks) took 4436 s with 7 workers.
 
 One layout of the committed crdl_xor2_1 (`python3 -m yacrdl.cli gds crdl_xor2_1`, d070 without the
-restore, seven Metal2 pin stubs) takes 1.5 s of one core, pinned with taskset, in three runs; the
-layout of commit 1d0668d, with the restore and six stubs, took 25.8 s, since its router needed 155
-rounds against 9 now.
+restore, seven Metal2 pin stubs, commit 57624e7) takes 1.5 s of one core, pinned with taskset, in
+three runs; the layout of commit 1d0668d, with the restore and six stubs, took 25.8 s, since its router
+needed 155 rounds against 9 now.
 
-`make lib JOBS=6`, the run that wrote the committed Liberty, ran 628 transient runs at each corner in
-123 s at typ and 125 s at slow (report "Liberty of crdl_xor2_1") and took 251 s in all, `signoff
-extract` included, with other work on the machine. An earlier `make lib JOBS=3` took 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
+`make lib JOBS=6`, the run that wrote the committed Liberty on commit 57624e7, ran 628 transient runs
+at each corner in 123 s at typ and 125 s at slow (report "Liberty of crdl_xor2_1") and took 251 s in
+all, `signoff extract` included, with other work on the machine. An earlier `make lib JOBS=3` took
+1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
 included: 40 runs a corner. `make extracted-check` took 57 s, its four ngspice runs one at a time.
 
 The first-cell probes (removed, see "First-cell probes") took 11 min on the hand CDL and 12 min on the

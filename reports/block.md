@@ -3,7 +3,7 @@
 The block of flow/block computes y = a ^ b ^ c on 8 bits through two ranks of crdl_xor2_1 between
 sg13g2_dfrbp_1 registers, with sg13g2_nor3_1 gate pairs and the CRDL CK (ck) behind one
 sg13g2_dlygate4sd3_1 (flow/README.md, section Routed block). Every figure of the first three sections
-comes from one run on commit COMMIT_A, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
+comes from one run on commit 57624e7, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
 with seven Metal2 pin stubs:
 
     make block BLOCK_CORES=2
@@ -101,7 +101,7 @@ We simulate the routed block's final netlist (build/block/6_final.v, 139 cells w
 with every cell as the netlist that `signoff extract` writes for it, the kit's cells as well, in one
 plain ngspice deck a corner with the project's model includes and options (`yacrdl.blocksim`). The
 deck holds each cell's own extracted capacitance and no wiring of the block. Run: `make block-function`
-on commit COMMIT_A, both corners at once on two cores, 224 s.
+on commit 57624e7, both corners at once on two cores, 224 s.
 
 ### Stimulus and reading
 

@@ -312,7 +312,7 @@ We looked for a narrower way and kept none of these:
 - A stub of 0.20 um by 0.72 um or 0.38 um square did not route at any width up to 10.08 um.
 - The LEF with all of a net's Metal1 in its PIN gave OpenROAD no valid access pattern (DRT-0085) for
   X or X_N at some track offsets; the LEF with the labelled Metal1 and the net's Metal2 gave one
-  everywhere but on B at 3 of 7 offsets in an MX row. On the committed layout there is none in MX at
+  everywhere but on B at 3 of 7 offsets in an MX row. On the layout of commit 57624e7 there is none in MX at
   offsets 2 to 4 (`layout:pin_access_offsets:crdl_xor2_1`).
 
 The chain-state bench on the extraction of commit 1d0668d (`python3 -m yacrdl.cli chain crdl_xor2_1
@@ -347,7 +347,7 @@ The committed point is therefore d070 of the run of record, its front point of l
 delay with the restore none (cells/crdl_xor2/chosen.toml), drawn on 21 sites with stubs on A, A_N, B,
 B_N, CK, EI and EO (10.08 um, 38.10 um2, 15 devices). The chain-state bench on its extraction
 (`python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ`, and `slow`, with the
-claimed 5 ns and 50 ns ends), against the kit's figures of section "Chosen point beside the kit":
+claimed 5 ns and 50 ns ends, on commit 57624e7), against the kit's figures of section "Chosen point beside the kit":
 
 | figure | typ | slow | sg13g2_xor2_1, typ / slow |
 |---|---|---|---|
