@@ -55,6 +55,31 @@ def test_edges_of_the_data_arcs(corner):
     assert arcs(cell, "EO")["B"] == {"cell_rise", "rise_transition"}
 
 
+# A source pair that comes from a CRDL stage leaves the precharge level one rail up and one down, after
+# the stage it feeds has opened a gate rail (DR-20), so each source pin falls, as well as rises, to the
+# output that it passes with each gate rail high.
+def passed_output(cell, source, gate):
+    """The output that a falling source pulls low with the gate rail high: the one the function gives
+    0 with the source at 0, its complement at 1, the gate at 1 and the other gate at 0."""
+    other = {source: 0, cell.sources.pins[1 - cell.sources.pins.index(source)]: 1,
+             gate: 1, cell.sources.gates[1 - cell.sources.gates.index(gate)]: 0}
+    state = {p: 0 for p in cell.inputs} | other
+    low = [out for out in ("X", "X_N") if ch.output_value(cell, out, state) == 0]
+    assert len(low) == 1
+    return low[0]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_each_source_pin_falls_to_the_output_it_passes(corner):
+    _, group = cell_group(corner)
+    cell = ch.read_cell(CELL, root=REPO)
+    passed = {(p, g): passed_output(cell, p, g) for p in cell.sources.pins for g in cell.sources.gates}
+    assert passed == {("A", "B"): "X_N", ("A", "B_N"): "X", ("A_N", "B"): "X", ("A_N", "B_N"): "X_N"}
+    missing = [f"{p} to {out}" for (p, g), out in passed.items()
+               if not {"cell_fall", "fall_transition"} <= arcs(group, out).get(p, set())]
+    assert not missing, f"{corner}: no falling arc from " + ", ".join(sorted(set(missing)))
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_ei_has_a_capacitance_and_no_arc(corner):
     _, cell = cell_group(corner)
