@@ -384,6 +384,12 @@ Findings
      - high
      - The chosen drive leaves the restore out; both benches read the rows after every idle CK low.
      - signoff's precharge bench, both corners.
+   * - DR-31
+     - Liberty had no arc from a falling A or A_N, so static timing missed the late pair's falling
+       edge.
+     - high
+     - Runs of their own: the source falls from the precharge level after a gate rail opened.
+     - ``tests/test_liberty.py``; ``tests/extracted/test_source_fall.py``.
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a

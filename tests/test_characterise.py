@@ -180,7 +180,7 @@ def sense_in_liberty(order):
                    energy_load_pf=0.002, max_step_ps=1.0, specify_point=[0, 0], function={"X": "B"},
                    x_function={}, leakage=[], hold_steps=1, area_um2=1.0,
                    sources=ch.Sources(pins=[], gates=[], driver="sg13g2_buf_1", low_pf=0.0005, high_pf=0.032,
-                                      steps=12))
+                                      steps=12, level_pct=50))
     tables = ch.Tables(charge={"B": [(None, 1e-15)]}, leakage=[({"B": 0}, 1e-9)])
     for n, rising in enumerate(order):
         e = ch.Event(index=n, start=0, pin="B", rising=rising, before={"B": int(not rising)}, after={})
@@ -465,7 +465,7 @@ def test_worst_state_needs_a_state():
 
 
 SOURCES = {"pins": ["A", "A_N"], "gates": ["B", "B_N"], "driver": "sg13g2_buf_1", "low_pf": 0.0005,
-           "high_pf": 0.032, "steps": 12}
+           "high_pf": 0.032, "steps": 12, "level_pct": 50}
 INPUTS = ["A", "A_N", "B", "B_N", "CK", "EI"]
 
 
@@ -494,10 +494,56 @@ def test_sources_missing_key_fails(key):
     ({"gates": []}, "must name input pins"),
     ({"gates": ["B", "A"]}, "both a source and a gate"),
     ({"step": 12}, "unknown keys step"),
+    ({"level_pct": 0}, "level_pct must lie between 0 and 100"),
+    ({"level_pct": 100}, "level_pct must lie between 0 and 100"),
+    ({"level_pct": "50"}, "wrong kind"),
+    ({"pins": ["A"]}, "sources.pins must name one dual-rail pair"),
+    ({"gates": ["B", "B_N", "CK"]}, "sources.gates must name one dual-rail pair"),
 ])
 def test_garbled_sources_fail(change, match):
     with pytest.raises(ch.CharError, match=match):
         ch.read_sources({"sources": dict(SOURCES, **change)}, "liberty.toml", INPUTS)
+
+
+@pytest.mark.parametrize("level", [0.1, 99.9])
+def test_a_level_just_inside_its_limits_reads(level):
+    assert ch.read_sources({"sources": dict(SOURCES, level_pct=level)}, "liberty.toml", INPUTS).level_pct == level
+
+
+# FALLING SOURCES: each source pin falls from the precharge level with each gate rail high
+def test_each_falling_source_moves_the_output_it_passes():
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    found = {(e.pin, next(g for g in ("B", "B_N") if e.after[g])): e for e in ch.source_falls(cell)}
+    assert {k: list(e.edges.items()) for k, e in found.items()} == {
+        ("A", "B"): [("X_N", (False, True))], ("A", "B_N"): [("X", (False, True))],
+        ("A_N", "B"): [("X", (False, True))], ("A_N", "B_N"): [("X_N", (False, True))]}
+    for (pin, gate), e in found.items():
+        assert not e.rising and e.index == 0 and e.before[pin] == 1 and e.after[pin] == 0
+
+
+def pwl_of(text, source):
+    line = next(l for l in text.splitlines() if l.startswith(f"v{source} "))
+    words = line[line.index("pwl(") + 4:-1].split()
+    return [(float(t.rstrip("n")), float(v)) for t, v in zip(words[::2], words[1::2])]
+
+
+def test_falling_source_stimulus():
+    # at 1.2 V and the 0.03 ns slew: the rails sit at 0.6 V while CK is high, an evaluation at the rails
+    # in the first CK low, the gate B up a step after the second CK fall, then A from 0.6 V to 0 V in
+    # 25 ps (the slope of a 50 ns full swing whose 20 % to 80 % time is 30 ps) and A_N to 1.2 V in 25 ps
+    cell = ch.read_cell("crdl_xor2_1", root=REPO)
+    event = next(e for e in ch.source_falls(cell) if e.pin == "A" and e.after["B"])
+    text, t_edge, ramp = ch.fall_deck(cell, event, 1.2, 0.03, 0.004, 10)
+    step = cell.step_ns
+    assert t_edge == 6 * step and ramp == pytest.approx(0.025)
+    a, a_n, b, ck = (pwl_of(text, n) for n in ("a", "a_n", "b", "ck"))
+    assert a[0] == (0, 0.6) and a[-2:] == [(6 * step, 0.6), (pytest.approx(6 * step + 0.025), 0.0)]
+    assert a_n[-2:] == [(6 * step, 0.6), (pytest.approx(6 * step + 0.025), 1.2)]
+    assert [v for _, v in b] == [0.6, 0.6, 1.2, 1.2, 0.6, 0.6, 1.2]
+    assert b[-1][0] == pytest.approx(5 * step + ch.STEP_EDGE_NS / 2)
+    assert [v for _, v in ck] == [1.2, 1.2, 0, 0, 1.2, 1.2, 0]
+    assert pwl_of(text, "ei") == [(0, 0)]
+    assert f"tran 1p {7 * step:g}n" in text and "cload_x_n X_N 0 0.004p" in text
 
 
 def test_cell_without_sources_fails(tmp_path):

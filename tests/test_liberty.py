@@ -44,13 +44,15 @@ def test_thresholds_are_twenty_and_eighty(corner):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_edges_of_the_data_arcs(corner):
     # B rising falls each output where its source is low and raises it where its source is high; with
-    # B high and A, A_N low both outputs fall, and A_N rising then raises X.
+    # B high and A, A_N low both outputs fall, and A_N rising then raises X; a source falling from the
+    # precharge level takes down the output it passes.
     _, cell = cell_group(corner)
     x = arcs(cell, "X")
     for out in ("X", "X_N"):
         assert arcs(cell, out)["B"] == {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
-    assert x["A_N"] == {"cell_rise", "rise_transition"}
-    assert arcs(cell, "X_N")["A"] == {"cell_rise", "rise_transition"}
+    both = {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}
+    assert x["A_N"] == both and x["A"] == both
+    assert arcs(cell, "X_N")["A"] == both and arcs(cell, "X_N")["A_N"] == both
     assert arcs(cell, "EO")["CK"] == {"cell_fall", "fall_transition"}
     assert arcs(cell, "EO")["B"] == {"cell_rise", "rise_transition"}
 

@@ -66,6 +66,7 @@ class Sources:
     low_pf: float
     high_pf: float
     steps: int
+    level_pct: float    # the precharge level a source falls from, % of VDD
 
 
 def _load(path):
@@ -130,7 +131,7 @@ def read_sources(own, path, inputs):
     if not isinstance(table, dict):
         raise CharError(f"{path}: no sources table")
     keys = {"pins": list, "gates": list, "driver": str, "low_pf": (int, float), "high_pf": (int, float),
-            "steps": int}
+            "steps": int, "level_pct": (int, float)}
     for key, kind in keys.items():
         if key not in table:
             raise CharError(f"{path}: sources has no {key}")
@@ -148,8 +149,14 @@ def read_sources(own, path, inputs):
         raise CharError(f"{path}: sources needs 0 < low_pf < high_pf")
     if table["steps"] < 1:
         raise CharError(f"{path}: sources.steps must be a count of at least 1")
+    if not 0 < table["level_pct"] < 100:
+        raise CharError(f"{path}: sources.level_pct must lie between 0 and 100")
+    for key in ("pins", "gates"):
+        if len(table[key]) != 2:
+            raise CharError(f"{path}: sources.{key} must name one dual-rail pair")
     return Sources(pins=list(table["pins"]), gates=list(table["gates"]), driver=table["driver"],
-                   low_pf=float(table["low_pf"]), high_pf=float(table["high_pf"]), steps=table["steps"])
+                   low_pf=float(table["low_pf"]), high_pf=float(table["high_pf"]), steps=table["steps"],
+                   level_pct=float(table["level_pct"]))
 
 
 # LOGIC
@@ -210,6 +217,14 @@ class Event:
     after: dict
     edges: dict = field(default_factory=dict)   # output -> (rising, from_precharge)
     lead: list = field(default_factory=list)    # steps replayed ahead of start
+
+
+def where_of(cell, event):
+    """Where a run's edge lies, for messages: its vector step, or the falling-source stimulus."""
+    if event.index:
+        return f"step {event.index}"
+    gate = next(g for g in cell.sources.gates if event.after[g])
+    return f"the falling-source run with {gate} high"
 
 
 def rise_before(seq, k):
@@ -324,6 +339,79 @@ def leakage_deck(cell, state_text, vdd, load_pf, max_step_ps):
                  before=seq[k], after=seq[k])
     text, t_edge, _ = deck(cell, hold, vdd, 0.1, load_pf, max_step_ps, extra_steps=cell.hold_steps)
     return text, t_edge, seq[k], hold
+
+
+# FALLING SOURCES
+# A source pair that a CRDL stage drives sits at the precharge level while CK is high and after CK
+# falls, and leaves it one rail up and one down once that stage evaluates, after the stage it feeds has
+# opened a gate rail (DR-20). The vectors raise data rails from 0 V only, so these runs set their
+# own stimulus: the source rails at the level, a gate rail up, then one source down and the other up.
+
+def source_falls(cell):
+    """An event for each source pin and gate rail: the source falls with the gate high, and the output
+    it passes, the one the function gives 0, falls with it."""
+    pins, gates = cell.sources.pins, cell.sources.gates
+    found = []
+    for pin in pins:
+        for gate in gates:
+            after = {p: 0 for p in cell.inputs} | {pin: 0, pins[1 - pins.index(pin)]: 1, gate: 1}
+            low = [out for out in cell.outputs if output_value(cell, out, after) == 0
+                   and output_value(cell, out, after | {pin: 1, pins[1 - pins.index(pin)]: 0}) == 1]
+            if len(low) != 1:
+                raise CharError(f"{cell.name}: {pin} falling with {gate} high moves {len(low)} outputs, "
+                                "not one")
+            before = dict(after, **{pin: 1})
+            found.append(Event(index=0, start=0, pin=pin, rising=False, before=before, after=after,
+                               edges={low[0]: (False, True)}))
+    return found
+
+
+def fall_deck(cell, event, vdd, slew_ns, load_pf, max_step_ps):
+    """A falling source from the precharge level, a step after its gate rail rose. Steps of
+    cell.step_ns: CK high with every data rail at the level; CK low; an evaluation of the same vector at
+    the rails; CK high with the rails back at the level, as a CRDL driver gives them; CK low; the gate
+    rail up and the other gate rail down; then the measured edge: the source falls from the level to 0 V
+    and its complement rises to VDD, both at the slope of a full swing whose 20 % to 80 % time is the
+    slew. Returns the deck, the edge's start and the source's ramp, in ns."""
+    pins, gates = cell.sources.pins, cell.sources.gates
+    pin = event.pin
+    comp = pins[1 - pins.index(pin)]
+    gate = next(g for g in gates if event.after[g])
+    level = vdd * cell.sources.level_pct / 100
+    rails = {gate: vdd, gates[1 - gates.index(gate)]: 0.0, pin: 0.0, comp: vdd}
+    at_level = {p: level for p in pins + gates}
+    steps = [{"CK": vdd, **at_level}, {"CK": 0.0, **at_level}, {"CK": 0.0, **rails},
+             {"CK": vdd, **at_level}, {"CK": 0.0, **at_level},
+             {"CK": 0.0, **at_level, gate: vdd, gates[1 - gates.index(gate)]: 0.0}]
+    t_edge = len(steps) * cell.step_ns
+    full = slew_ns / ((RISE_PCT - FALL_PCT) / 100)
+    ramp = full * cell.sources.level_pct / 100
+    lines = [f"* {cell.name}: {pin} falls from {cell.sources.level_pct:g} % of VDD with {gate} high"]
+    lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
+    lines.append(f"vvdd VDD 0 {vdd}")
+    lines.append("vvss VSS 0 0")
+    for p in cell.inputs:
+        value = steps[0].get(p, 0.0)
+        points = [(0, value)]
+        for n, st in enumerate(steps[1:], start=1):
+            new = st.get(p, 0.0)
+            if new != value:
+                t = n * cell.step_ns
+                points += [(t - STEP_EDGE_NS / 2, value), (t + STEP_EDGE_NS / 2, new)]
+                value = new
+        if p == pin:
+            points += [(t_edge, value), (t_edge + ramp, 0.0)]
+        elif p == comp:
+            points += [(t_edge, value), (t_edge + full - ramp, vdd)]
+        lines.append(f"v{p.lower()} {p} 0 pwl({pwl(points)})")
+    for out in cell.outputs:
+        lines.append(f"cload_{out.lower()} {out} 0 {load_pf}p")
+    probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
+             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {t_edge + cell.step_ns:.6g}n 0 {max_step_ps}p",
+              f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_edge, ramp
 
 
 # LISTINGS AND MEASURES
@@ -512,6 +600,12 @@ def characterise(cell, netlist, corner, out_dir, jobs=1):
                 text, t_edge, _ = deck(cell, e, vdd, s, load, cell.max_step_ps)
                 work.append((text, netlist, out_dir / f"arc{n:02d}_{i}{j}", key))
                 where.append(("arc", e, i, j, t_edge))
+    for n, e in enumerate(source_falls(cell)):
+        for i, s in enumerate(cell.slews_ns):
+            for j, load in enumerate(cell.loads_pf):
+                text, t_edge, _ = fall_deck(cell, e, vdd, s, load, cell.max_step_ps)
+                work.append((text, netlist, out_dir / f"fall{n:02d}_{i}{j}", key))
+                where.append(("arc", e, i, j, t_edge))
     for n, e in enumerate(evs):
         for i, s in enumerate(cell.slews_ns):
             text, t_edge, _ = deck(cell, e, vdd, s, cell.energy_load_pf, cell.max_step_ps)
@@ -530,24 +624,24 @@ def characterise(cell, netlist, corner, out_dir, jobs=1):
         t = data["time"]
         if kind == "arc":
             for out, (rising, from_x) in e.edges.items():
-                # While the data rails are low in CK low, the gated restore lifts X_N towards VDD
-                # before any data arrive, so X_N may start at or just below its 80 % point. Such an
-                # arc has no delay from the input's 80 % point; it is left out where that holds at
-                # every grid point, and its start levels go to the report.
+                # An output that leaves the precharge level may start at or near its threshold (a
+                # restore that lifts it before the data arrive leaves it there). Such an arc has no
+                # delay from the input's threshold; it is left out where that holds at every grid
+                # point, and its start levels go to the report.
                 start = value_at(t, data[f"v({out.lower()})"], t_edge * 1e-9)
                 try:
                     d, s = delay(t, data[f"v({e.pin.lower()})"], data[f"v({out.lower()})"], vdd,
                                  e.rising, rising, t_edge * 1e-9)
                 except EarlyCrossing as err:
-                    if not from_x:
-                        raise CharError(f"{cell.name} {corner}: {e.pin} to {out} at step {e.index}, "
+                    if not from_x or not e.index:
+                        raise CharError(f"{cell.name} {corner}: {e.pin} to {out} at {where_of(cell, e)}, "
                                         f"slew {cell.slews_ns[i]} ns, load {cell.loads_pf[j]} pF: {err}")
                     tables.early.setdefault((e.pin, out, rising), []).append((e.index, i, j, str(err)))
                     tables.from_precharge.setdefault((e.pin, out), []).append(start)
                     continue
                 except CharError as err:
                     raise CharError(f"{cell.name} {corner}: {e.pin} {'rise' if e.rising else 'fall'} "
-                                    f"to {out} at step {e.index}, slew {cell.slews_ns[i]} ns, load "
+                                    f"to {out} at {where_of(cell, e)}, slew {cell.slews_ns[i]} ns, load "
                                     f"{cell.loads_pf[j]} pF: {err}")
                 keep_worst(tables, (e.pin, out, rising), e, i, j, d, s, (ns, nl))
         elif kind == "edge":
@@ -903,6 +997,14 @@ def report(path, cell, rows, command):
         f"the loads {', '.join(f'{1e3 * v:g}' for v in cell.loads_pf)} fF.",
         "The slowest rising data input of the grid is also each input pin's max_transition, because a",
         "slower gate edge lets a falling output pass 20 % of VDD before the input reaches 80 %.", "",
+        f"The arcs from a falling {pins} have runs of their own, since the vectors raise data rails from",
+        f"0 V only. A source pair that a CRDL stage drives sits at the precharge level while CK is high,",
+        "and leaves it one rail up and one down after the stage it feeds has opened a gate rail. Each run",
+        f"holds every data rail at {src.level_pct:g} % of VDD while CK is high, evaluates the same vector once at the",
+        "rails and precharges again with the rails at the level, then raises the gate rail a step after CK",
+        "falls and, a step later, takes the source from the level to 0 V and its complement to VDD, both at",
+        "the slope of a full swing whose 20 % to 80 % time is the slew, with EI low. The output that the",
+        "source passes falls with it.", "",
         "| corner | runs | seconds | arcs written | arcs left out |", "|---|---|---|---|---|", *rows["runs"], "",
         "## Energy", "",
         "The energy of an input edge is counted over one vector step. The window opens when the input's",
@@ -914,10 +1016,7 @@ def report(path, cell, rows, command):
         "An internal_power entry is the mean of that energy over the vector steps that move its pin alone",
         "in its sense, at each input slew of the grid, with the energy load of "
         f"{1e3 * cell.energy_load_pf:g} fF on every output.",
-        "The steps of an entry differ in their history, so their energies spread about the mean. Where B",
-        "or B_N rises while both A rails are low, the pass devices pull X and X_N to those rails against",
-        "the restore, which draws a static current until A or A_N rises. The static power taken out of",
-        "such a step is then many times its own energy.",
+        "The steps of an entry differ in their history, so their energies spread about the mean.",
         f"The entries at the input slew of {slew:g} ns, in fJ:", "",
         "| corner | pin | edge | steps | entry | spread |", "|---|---|---|---|---|---|", *rows["energy"], "",
         "## Pin capacitance", "",
@@ -943,8 +1042,7 @@ def report(path, cell, rows, command):
         "## Arcs left out", "",
         "An arc whose output leaves the precharge level is left out where, at every grid point, the output",
         f"starts within {NEAR_PCT} % of VDD of its threshold or past it, or crosses it before the input does.",
-        "While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data",
-        "arrive. The arcs left out, with the output's level at the input edge in % of VDD:", "",
+        "The arcs left out, with the output's level at the input edge in % of VDD:", "",
         "| corner | input | output | start level |", "|---|---|---|---|", *rows["left"], "",
         "An arc kept in the Liberty may still start early in some side states at some grid points. Its",
         "table holds the side states that gave a delay, each later than the early crossing. The outputs'",
@@ -999,6 +1097,11 @@ def check(cell, netlist, corner, lib_text, out_dir, jobs=1):
             text, t_edge, _ = deck(cell, e, vdd, cell.slews_ns[i], cell.loads_pf[j], cell.max_step_ps)
             work.append((text, netlist, Path(out_dir) / key / f"check{n:02d}_{i}{j}", key))
             where.append((e, i, j, t_edge))
+    for n, e in enumerate(source_falls(cell)):
+        for i, j in check_points(cell):
+            text, t_edge, _ = fall_deck(cell, e, vdd, cell.slews_ns[i], cell.loads_pf[j], cell.max_step_ps)
+            work.append((text, netlist, Path(out_dir) / key / f"fall{n:02d}_{i}{j}", key))
+            where.append((e, i, j, t_edge))
     fresh, early = {}, {}
     for (e, i, j, t_edge), data in zip(where, run_all(work, jobs)):
         for out, (rising, from_x) in e.edges.items():
@@ -1006,7 +1109,7 @@ def check(cell, netlist, corner, lib_text, out_dir, jobs=1):
                 d, s = delay(data["time"], data[f"v({e.pin.lower()})"], data[f"v({out.lower()})"], vdd,
                              e.rising, rising, t_edge * 1e-9)
             except EarlyCrossing as err:
-                if not from_x:
+                if not from_x or not e.index:
                     raise
                 early.setdefault((e.pin, out, rising, i, j), str(err))
                 continue

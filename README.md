@@ -182,16 +182,17 @@ start in. With the data inputs at their rails through CK high the cell does not 
 from an input's 80 % (rising) or 20 % (falling) point to an output's 80 % or 20 % point, and the
 Liberty header says so (DR-2). An output that crosses before its input does is an error.
 `cells/FAMILY/liberty.toml` holds the grids (four input slews by five loads, 1 fF to 16 fF), the
-functions, the leakage states and the source pins' bisection, so the run count is fixed: 628 transient
-runs a corner for crdl_xor2_1. The tables hold the slowest side state that the vectors show. An output that leaves
-the precharge level within 15 % of VDD of its threshold has no delay or slew to give; such an arc is
-left out where that holds at every grid point, and the report lists it. The report "Liberty of
+functions, the leakage states, the source pins' bisection and the level a source falls from, so the
+run count is fixed: 708 transient runs a corner for crdl_xor2_1. The tables hold the slowest side
+state that the vectors show. An output that leaves the precharge level within 15 % of VDD of its
+threshold has no delay or slew to give; such an arc is left out where that holds at every grid point,
+and the report lists it. The report "Liberty of
 crdl_xor2_1" gives the energy convention (section Energy) and the source pins' capacitance (section Pin
 capacitance).
 
 | pin | in Liberty |
 |---|---|
-| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (rising output), from B and B_N (both edges) |
+| X, X_N | function, x_function (CK, or no B rail high), arcs from A and A_N (both edges: a falling source from the precharge level has runs of its own) and from B and B_N (both edges) |
 | EO | function `!CK&(B\|B_N)`, arcs from B and B_N (rising) and from CK (falling) |
 | A, A_N | capacitance (the plain capacitor that gives sg13g2_buf_1 the delay the pin gives it in its worst state), rise and fall energy, max_transition |
 | B, B_N | capacitance (charge during a rising ramp over the swing), rise and fall energy, max_transition |
@@ -277,8 +278,8 @@ restore, seven Metal2 pin stubs, commit 57624e7) takes 1.5 s of one core, pinned
 three runs; the layout of commit 1d0668d, with the restore and six stubs, took 25.8 s, since its router
 needed 155 rounds against 9 now.
 
-`make lib JOBS=6`, the run that wrote the committed Liberty on commit 57624e7, ran 628 transient runs
-at each corner in 123 s at typ and 125 s at slow (report "Liberty of crdl_xor2_1") and took 251 s in
+`make lib JOBS=6`, the run that wrote the committed Liberty, ran 708 transient runs
+at each corner in 166 s at typ and 166 s at slow (report "Liberty of crdl_xor2_1") and took 337 s in
 all, `signoff extract` included, with other work on the machine. An earlier `make lib JOBS=3` took
 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction
 included: 40 runs a corner. `make extracted-check` took 57 s, its four ngspice runs one at a time.

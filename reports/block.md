@@ -4,7 +4,7 @@ The block of flow/block computes y = a ^ b ^ c on 8 bits through two ranks of cr
 sg13g2_dfrbp_1 registers, with sg13g2_nor3_1 gate pairs and the CRDL CK (ck) behind one
 sg13g2_dlygate4sd3_1 (flow/README.md, section Routed block). Every figure of the first three sections
 comes from one run on commit 57624e7, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
-with seven Metal2 pin stubs:
+with seven Metal2 pin stubs, but for the STA tables, of the same block with the Liberty that holds the falling-source arcs:
 
     make block BLOCK_CORES=2
     make block-sta
@@ -61,7 +61,7 @@ path.
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
 | setup | 3.844 | 0 | ck_lag/X to bit_[4].reg_y/D |
-| hold | 0.644 | 0 | ck_lag/X to bit_[2].reg_y/D |
+| hold | 0.274 | 0 | bit_[2].reg_a/Q to bit_[2].reg_y/D |
 | max_slew | -2.556 | 104 | 2.636 ns at bit_[2].rank_1/X, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
 | data check gate_pair_window | 0.170 | 0 | bit_[4].reg_c/Q_N to bit_[4].gate_c/C |
@@ -75,7 +75,7 @@ path.
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
 | setup | 2.918 | 0 | ck_lag/X to bit_[4].reg_y/D |
-| hold | 1.037 | 0 | ck_lag/X to bit_[2].reg_y/D |
+| hold | 0.445 | 0 | bit_[2].reg_a/Q_N to bit_[2].reg_y/D |
 | max_slew | -4.271 | 122 | 4.351 ns at bit_[2].rank_1/X, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
 | data check gate_pair_window | 0.274 | 0 | bit_[1].reg_c/Q_N to bit_[1].gate_c/C |
@@ -90,10 +90,13 @@ slew of its grid, while the cell's own outputs drive the next rank, the capture 
 slower edges (`models:data_slew_range`). The worst pin is a first-rank X, which the thick-oxide pair
 alone takes to VDD and which drives the second rank's A.
 
-STA's hold paths run through the gate-pair NORs and both ranks to the capture flip-flops, from ck
-(the worst) or from the input registers. In silicon those paths are closed at clk's rise, since the
-gate-pair NORs take every gate rail low before a register changes, and STA, which does not know it,
-keeps them as a bound.
+STA's hold paths run from the input registers, or from ck through the gate-pair NORs, through both
+ranks to the capture flip-flops; the worst now takes the first rank's source falling from the
+precharge level, an arc Liberty now holds. In silicon those paths are closed at clk's rise,
+since the gate-pair NORs take every gate rail low before a register changes, and STA, which does not
+know it, keeps them as a bound. The late pair's falling edge is timed: `report_checks -through
+bit_[0].rank_2/A -fall_to bit_[0].reg_y/D`, and the same through A_N, find a path at both corners,
+with the arcs of falling A and A_N.
 
 ## Function at transistor level
 

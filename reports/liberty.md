@@ -10,10 +10,19 @@ evaluation. The tables hold the input slews 0.01, 0.03, 0.055, 0.08 ns and the l
 The slowest rising data input of the grid is also each input pin's max_transition, because a
 slower gate edge lets a falling output pass 20 % of VDD before the input reaches 80 %.
 
+The arcs from a falling A and A_N have runs of their own, since the vectors raise data rails from
+0 V only. A source pair that a CRDL stage drives sits at the precharge level while CK is high,
+and leaves it one rail up and one down after the stage it feeds has opened a gate rail. Each run
+holds every data rail at 50 % of VDD while CK is high, evaluates the same vector once at the
+rails and precharges again with the rails at the level, then raises the gate rail a step after CK
+falls and, a step later, takes the source from the level to 0 V and its complement to VDD, both at
+the slope of a full swing whose 20 % to 80 % time is the slew, with EI low. The output that the
+source passes falls with it.
+
 | corner | runs | seconds | arcs written | arcs left out |
 |---|---|---|---|---|
-| typ_1p20V_25C | 628 | 123 | 15 | 0 |
-| slow_1p08V_125C | 628 | 125 | 15 | 0 |
+| typ_1p20V_25C | 708 | 166 | 19 | 0 |
+| slow_1p08V_125C | 708 | 166 | 19 | 0 |
 
 ## Energy
 
@@ -27,10 +36,7 @@ described above. From the energy that the VDD source delivers in the window we t
 
 An internal_power entry is the mean of that energy over the vector steps that move its pin alone
 in its sense, at each input slew of the grid, with the energy load of 2 fF on every output.
-The steps of an entry differ in their history, so their energies spread about the mean. Where B
-or B_N rises while both A rails are low, the pass devices pull X and X_N to those rails against
-the restore, which draws a static current until A or A_N rises. The static power taken out of
-such a step is then many times its own energy.
+The steps of an entry differ in their history, so their energies spread about the mean.
 The entries at the input slew of 0.03 ns, in fJ:
 
 | corner | pin | edge | steps | entry | spread |
@@ -83,8 +89,7 @@ figure: its mean over the steps that raise the pin was their capacitance before.
 
 An arc whose output leaves the precharge level is left out where, at every grid point, the output
 starts within 15 % of VDD of its threshold or past it, or crosses it before the input does.
-While the data rails are low in CK low, the gated restore lifts X_N towards VDD before any data
-arrive. The arcs left out, with the output's level at the input edge in % of VDD:
+The arcs left out, with the output's level at the input edge in % of VDD:
 
 | corner | input | output | start level |
 |---|---|---|---|
