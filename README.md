@@ -240,13 +240,13 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit da590e5 in a fresh clone as CI runs it, with an empty HOME and pinned to two cores
-with `taskset -c 0,1`, took 2518 s (42 min) on this machine, within the specification's 60 minutes for
-a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. A second clone of the same
-commit ran at the same time on the other six cores (`taskset -c 2-7`) and took 2261 s. The block's
-flow (`make block`, ORFS on two cores, `BLOCK_CORES`) took 460 s of it in both, 199 s in global and
-240 s in detailed routing, by the flow's own log (build/block/flow.txt), and gave the same databases.
-`make block-function` simulates the block at both corners at once, one ngspice thread each.
+`.ci/run` of commit b44d990 in a fresh clone as CI runs it, with an empty HOME and pinned to two cores
+with `taskset -c 0,1`, took 1136 s (19 min) on this machine, within the specification's 60 minutes for
+a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. In the block's flow (`make
+block`, ORFS on two cores, `BLOCK_CORES`) on the same tree, global routing took 49 s and detailed
+routing 59 s by the flow's own logs, against 199 s and 240 s for the cell with the restore (commit
+da590e5, whose `.ci/run` took 2518 s on two cores). `make block-function` simulates the block at both
+corners at once, one ngspice thread each.
 
 The rows below are older runs, pinned to two cores, before the routed block; the times of commit
 7d492dc's steps are read from its log and its build folder's file times.
@@ -278,7 +278,7 @@ restore, seven Metal2 pin stubs, commit 57624e7) takes 1.5 s of one core, pinned
 three runs; the layout of commit 1d0668d, with the restore and six stubs, took 25.8 s, since its router
 needed 155 rounds against 9 now.
 
-`make lib JOBS=6`, the run that wrote the committed Liberty, ran 708 transient runs
+`make lib JOBS=6`, the run that wrote the committed Liberty on commit a8ea897, ran 708 transient runs
 at each corner in 166 s at typ and 166 s at slow (report "Liberty of crdl_xor2_1") and took 337 s in
 all, `signoff extract` included, with other work on the machine. An earlier `make lib JOBS=3` took
 1524 s in all. `make lib-check JOBS=3` took 143 s, the layout and extraction

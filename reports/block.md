@@ -4,7 +4,7 @@ The block of flow/block computes y = a ^ b ^ c on 8 bits through two ranks of cr
 sg13g2_dfrbp_1 registers, with sg13g2_nor3_1 gate pairs and the CRDL CK (ck) behind one
 sg13g2_dlygate4sd3_1 (flow/README.md, section Routed block). Every figure of the first three sections
 comes from one run on commit 57624e7, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
-with seven Metal2 pin stubs, but for the STA tables, of the same block with the Liberty that holds the falling-source arcs:
+with seven Metal2 pin stubs, but for the STA tables, of the same block with the Liberty of commit a8ea897:
 
     make block BLOCK_CORES=2
     make block-sta
@@ -92,7 +92,7 @@ alone takes to VDD and which drives the second rank's A.
 
 STA's hold paths run from the input registers, or from ck through the gate-pair NORs, through both
 ranks to the capture flip-flops; the worst now takes the first rank's source falling from the
-precharge level, an arc Liberty now holds. In silicon those paths are closed at clk's rise,
+precharge level, an arc Liberty holds since commit a8ea897. In silicon those paths are closed at clk's rise,
 since the gate-pair NORs take every gate rail low before a register changes, and STA, which does not
 know it, keeps them as a bound. The late pair's falling edge is timed: `report_checks -through
 bit_[0].rank_2/A -fall_to bit_[0].reg_y/D`, and the same through A_N, find a path at both corners,
