@@ -23,10 +23,11 @@ the thin-oxide restore, fails the precharge rows after an idle CK low, and the c
 d070 (section "Idle CK low").
 
 Made by `python3 -m yacrdl.report loop crdl_xor2_1` from the committed records. The kit cells' figures
-come from their Liberty at 5 fF and 100 ps input slew (the bench's output load and input ramp), with
-energy counted as the bench counts it: the internal energy, half of C V^2 for the load and half of
-C V^2 for the switching input, averaged over the four single-input arcs. The router refused the hand
-point (section Layout), so its column is empty.
+come from their Liberty at 5 fF and 100 ps input slew (the bench's load on X and X_N, with 2 fF on EO,
+and its input ramp), with energy counted as the bench counts it: the internal energy, half of C V^2
+for the load and half of C V^2 for the switching input, averaged over the four single-input arcs. The
+CK to EO and EI to EO figures hold for 2 fF on EO. The router refused the hand point (section Layout),
+so its column is empty.
 
 | figure | hand point | chosen point (committed) | sg13g2_xor2_1 | sg13g2_xnor2_1 |
 |---|---|---|---|---|
