@@ -135,8 +135,8 @@ def precharge_of(text, end=1):
 
 def calm(text):
     """The listing with each read after an idle CK low set to the read before it, as if the cell held its
-    precharge through the idle CK low; the committed cell does not (issue 40), and its after-idle reads
-    would be the worst of every pick."""
+    precharge through the idle CK low; the listing's cell, the layout of commit bea652d with the
+    thin-oxide restore, does not (DR-30), and its after-idle reads would be the worst of every pick."""
     values = {f"{side}_a{idle}": measure(text, 1, f"c1_{side}_{idle}")
               for idle in ("idle", "lidle") for side in ("lx", "lxn", "hlx", "hlxn")}
     return edit(text, 1, **values)

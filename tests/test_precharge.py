@@ -85,8 +85,9 @@ REPORTED = {
 
 
 def calm(block):
-    """The last pass with each read after an idle CK low set to the read before it: the committed cell
-    does not hold its precharge through an idle CK low (issue 40), and those reads would be the worst."""
+    """The last pass with each read after an idle CK low set to the read before it: the listing's cell,
+    the layout of commit bea652d with the thin-oxide restore, does not hold its precharge through an
+    idle CK low (DR-30), and those reads would be the worst."""
     for idle in ("idle", "lidle"):
         for side in ("lx", "lxn", "hlx", "hlxn"):
             before = re.search(rf"^c1_{side}_{idle} +=\s+(\S+)", block, re.M).group(1)

@@ -288,6 +288,29 @@ def pwl(points):
     return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
 
 
+def held(values, step_ns):
+    """PWL points of a source that holds values[n] through step n and moves between steps in
+    STEP_EDGE_NS; returns them and the last value."""
+    level = values[0]
+    points = [(0, level)]
+    for n, new in enumerate(values[1:], start=1):
+        if new != level:
+            t = n * step_ns
+            points += [(t - STEP_EDGE_NS / 2, level), (t + STEP_EDGE_NS / 2, new)]
+            level = new
+    return points, level
+
+
+def run_lines(cell, load_pf, stop_ns, max_step_ps, probes=()):
+    """The loads on every output, the transient and the listing of a characterisation run."""
+    lines = [f"cload_{out.lower()} {out} 0 {load_pf}p" for out in cell.outputs]
+    probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
+             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"] + list(probes)
+    return lines + [".control", "set wr_singlescale", "set wr_vecnames",
+                    f"tran 1p {stop_ns:.6g}n 0 {max_step_ps}p",
+                    f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+
+
 def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1, driver=None):
     """A run that replays steps event.lead, event.start .. event.index - 1 and then the measured edge.
     With a driver (a kit cell's name), the event's pin is driven by it from the node DRIVE."""
@@ -301,14 +324,7 @@ def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1, driver=
     lines.append(f"vvdd VDD 0 {vdd}")
     lines.append("vvss VSS 0 0")
     for p in cell.inputs:
-        level = seq[steps[0]][p] * vdd
-        points = [(0, level)]
-        for n, k in enumerate(steps[1:], start=1):
-            new = seq[k][p] * vdd
-            if new != level:
-                t = n * cell.step_ns
-                points += [(t - STEP_EDGE_NS / 2, level), (t + STEP_EDGE_NS / 2, new)]
-                level = new
+        points, level = held([seq[k][p] * vdd for k in steps], cell.step_ns)
         if p == event.pin:
             new = event.after[p] * vdd
             points += [(t_edge, level), (t_edge + ramp, new)]
@@ -316,13 +332,7 @@ def deck(cell, event, vdd, slew_ns, load_pf, max_step_ps, extra_steps=1, driver=
         lines.append(f"v{p.lower()} {node} 0 pwl({pwl(points)})")
     if driver:
         lines.append(driver_line(driver, "DRIVE", event.pin))
-    for out in cell.outputs:
-        lines.append(f"cload_{out.lower()} {out} 0 {load_pf}p")
-    probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
-             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"] + (["v(DRIVE)"] if driver else [])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6g}n 0 {max_step_ps}p",
-              f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    lines += run_lines(cell, load_pf, stop, max_step_ps, ["v(DRIVE)"] if driver else [])
     return "\n".join(lines) + "\n", t_edge, ramp
 
 
@@ -391,26 +401,13 @@ def fall_deck(cell, event, vdd, slew_ns, load_pf, max_step_ps):
     lines.append(f"vvdd VDD 0 {vdd}")
     lines.append("vvss VSS 0 0")
     for p in cell.inputs:
-        value = steps[0].get(p, 0.0)
-        points = [(0, value)]
-        for n, st in enumerate(steps[1:], start=1):
-            new = st.get(p, 0.0)
-            if new != value:
-                t = n * cell.step_ns
-                points += [(t - STEP_EDGE_NS / 2, value), (t + STEP_EDGE_NS / 2, new)]
-                value = new
+        points, value = held([st.get(p, 0.0) for st in steps], cell.step_ns)
         if p == pin:
             points += [(t_edge, value), (t_edge + ramp, 0.0)]
         elif p == comp:
             points += [(t_edge, value), (t_edge + full - ramp, vdd)]
         lines.append(f"v{p.lower()} {p} 0 pwl({pwl(points)})")
-    for out in cell.outputs:
-        lines.append(f"cload_{out.lower()} {out} 0 {load_pf}p")
-    probes = [f"v({p})" for p in cell.inputs + cell.outputs] + \
-             [f"i(v{p.lower()})" for p in cell.inputs] + ["i(vvdd)"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_edge + cell.step_ns:.6g}n 0 {max_step_ps}p",
-              f"wrdata run.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    lines += run_lines(cell, load_pf, t_edge + cell.step_ns, max_step_ps)
     return "\n".join(lines) + "\n", t_edge, ramp
 
 
