@@ -138,6 +138,11 @@ def test_the_hold_run_follows_the_short_periods():
     fam = bench.FAMILIES["crdl_xor2"]
     short = conf["warmup"] + len(fam.vectors) + len(fam.skewed) + 1 + len(fam.hazard)
     assert all((p.high, p.low) == (5, 5) for p in periods[:short])
+    # then the short CK highs, each before a long idle CK low
+    wide = periods[short:short + len(bench.WIDE_IDLE)]
+    assert [p.key for p in wide] == ["widle", "w2idle"]
+    assert all((p.high, p.low, p.evaluate, p.hold) == (5, 40, False, False) for p in wide)
+    short += len(wide)
     hold = periods[short:]
     assert all(p.hold for p in hold) and not any(p.hold for p in periods[:short])
     # a first long CK high with the last warm-up vector sets the level of the next
@@ -155,14 +160,20 @@ def test_the_hold_run_follows_the_short_periods():
 
 @pytest.mark.parametrize("ends", [((5, 5), (50, 40)), ((10, 10),)])
 def test_precharge_is_read_after_each_idle_ck_low(ends):
-    # At the end of the CK high that follows each idle CK low, which the last pass reaches: 5 ns after
-    # the short idle period, 50 ns after the hold run's 40 ns idle CK low, which ends the run
+    # At the end of the CK high that follows each idle CK low, which the last pass reaches: a short CK
+    # high after the short idle period and after each long idle CK low of the short run, 50 ns after the
+    # hold run's 40 ns idle CK low, which ends the run
     conf = bench.settings()
     periods = bench.schedule(stage(ends), conf)
     deck = bench.chain_deck("crdl_xor2_1", ends, conf)
     idle = [p for p in periods if p.key.endswith("idle")]
-    assert [p.key for p in idle] == ["idle", "lidle"][:len(ends)]
+    assert [p.key for p in idle] == (["idle", "widle", "w2idle", "lidle"] if len(ends) > 1 else ["idle"])
     stop = float([line for line in deck.splitlines() if line.startswith("tran ")][-1].split()[2].rstrip("n"))
+    # one long idle CK low and a short CK high, then a second long idle CK low after that short CK high
+    if len(ends) > 1:
+        widle, w2idle = idle[1:3]
+        assert (widle.low, w2idle.low) == (ends[1][1], ends[1][1]) and w2idle.start == widle.end
+        assert bench.after_idle(widle) == w2idle.fall
     for q in idle:
         at = q.end + (ends[-1][0] if q.key == "lidle" else ends[0][0])
         assert bench.after_idle(q) == at
@@ -178,6 +189,7 @@ def test_one_phase_end_has_no_hold_run():
     periods = bench.schedule(stage(((10, 10),)), bench.settings())
     assert bench.hold_start(periods) is None
     assert not any(p.key.startswith("l") for p in periods)
+    assert [p.key for p in periods if p.key.endswith("idle")] == ["idle"]
     deck = bench.chain_deck("crdl_xor2_1", ((10, 10),))
     assert " hold " not in deck and "u(time" not in deck
 

@@ -137,8 +137,13 @@ def calm(text):
     """The listing with each read after an idle CK low set to the read before it, as if the cell held its
     precharge through the idle CK low; the listing's cell, the layout of commit bea652d with the
     thin-oxide restore, does not (DR-30), and its after-idle reads would be the worst of every pick."""
-    values = {f"{side}_a{idle}": measure(text, 1, f"c1_{side}_{idle}")
-              for idle in ("idle", "lidle") for side in ("lx", "lxn", "hlx", "hlxn")}
+    # The read at the start of the second long idle CK low is the read after the first
+    calmed = {"aidle": "idle", "awidle": "widle", "w2idle": "widle", "aw2idle": "widle", "alidle": "lidle"}
+    values = {f"{side}_{after}": measure(text, 1, f"c1_{side}_{before}")
+              for after, before in calmed.items() for side in ("lx", "lxn", "hlx", "hlxn")}
+    # With held inputs that cell still splits 77 mV at the hold run's first read, which follows the
+    # long idle CK lows; it is set to the second's
+    values.update({f"{side}_l1": measure(text, 1, f"c1_{side}_l2") for side in ("hlx", "hlxn")})
     return edit(text, 1, **values)
 
 
@@ -151,7 +156,8 @@ def test_split_is_the_widest_pair_of_any_sign(first, second):
 
 # The read after the idle CK low against a vector's, each the wider in turn; in the hold run too
 @pytest.mark.parametrize("after, vector", [((0.600, 0.640), (0.630, 0.610)), ((0.630, 0.610), (0.600, 0.640))])
-@pytest.mark.parametrize("idle, key, end", [("aidle", "2", 1), ("alidle", "l2", 2)])
+@pytest.mark.parametrize("idle, key, end", [("aidle", "2", 1), ("awidle", "3", 1), ("aw2idle", "s1", 1),
+                                            ("alidle", "l2", 2)])
 def test_split_after_an_idle_ck_low_is_read(after, vector, idle, key, end):
     text = edit(CALM, 1, **{f"lx_{idle}": after[0], f"lxn_{idle}": after[1],
                             f"lx_{key}": vector[0], f"lxn_{key}": vector[1]})
@@ -161,12 +167,23 @@ def test_split_after_an_idle_ck_low_is_read(after, vector, idle, key, end):
 
 
 @pytest.mark.parametrize("held", [False, True])
-@pytest.mark.parametrize("idle", ["aidle", "alidle"])
+@pytest.mark.parametrize("idle", ["aidle", "awidle", "aw2idle", "alidle"])
 def test_a_listing_without_a_read_after_an_idle_ck_low_fails(held, idle):
     name = f"c1_{'h' if held else ''}lxn_{idle}"
     lines = [line for line in TYP.splitlines() if line.split(" ")[0] != name]
     with pytest.raises(chain.ChainError, match=name):
         chain.figures("\n".join(lines) + "\n", CONF, full=False)
+
+
+# The idle EO of the short run is the highest over its idle CK lows, the short one and the two long
+# ones each the highest in turn; in the chain state and with held inputs
+@pytest.mark.parametrize("highest", ["idle", "widle", "w2idle"])
+@pytest.mark.parametrize("held", [False, True])
+def test_idle_eo_is_the_highest_over_the_idle_ck_lows(highest, held):
+    eo = "heo" if held else "eo"
+    values = {f"{eo}_{k}": (0.030 if k == highest else 0.010) for k in ("idle", "widle", "w2idle")}
+    end = chain.figures(settled(edit(TYP, 1, **values), 1), CONF, full=False)["c1"]["ends"][1]
+    assert end["held" if held else "precharge"]["eo_idle_pct"] == pytest.approx(0.030 / VDD * 100)
 
 
 @pytest.mark.parametrize("lx_2, lxn_idle", [(0.55, 0.57), (0.57, 0.55)])
@@ -233,10 +250,11 @@ def test_missing_first_delay_fails_the_chain_reading_but_not_the_precharge_one()
         chain.figures(text, CONF)
     pre = chain.figures(text, CONF, full=False)["c1"]["ends"][1]["precharge"]
 
-    # last pass, short phases: the widest pair and the highest level are after the idle CK low
+    # last pass, short phases: the widest pair is after the short idle CK low, the highest level after
+    # the second long one
     assert pre["split_mv"] == pytest.approx((1.295482 - 0.8234258) * 1e3)   # X_N, X after the idle CK low
     assert pre["min_level_pct"] == pytest.approx(0.6271973 / VDD * 100)     # X before the idle CK low
-    assert pre["max_level_pct"] == pytest.approx(1.295482 / VDD * 100)      # X_N after the idle CK low
+    assert pre["max_level_pct"] == pytest.approx(1.299595 / VDD * 100)      # X_N after the second long one
     assert pre["eo_idle_pct"] == pytest.approx(6.884165e-3 / VDD * 100)
 
 
@@ -359,11 +377,12 @@ def test_held_levels_are_the_least_and_greatest_output(low, high):
 
 def test_held_figures_read_from_the_listing():
     held = chain.figures(TYP, CONF)["c1"]["ends"][1]["held"]
-    keys = [str(k) for k in range(1, 5)] + ["s1", "s2", "idle", "aidle"]
+    idle = ["idle", "widle", "w2idle"]
+    keys = [str(k) for k in range(1, 5)] + ["s1", "s2"] + idle + [f"a{k}" for k in idle]
     pairs = [(measure(TYP, 1, f"c1_hlx_{k}"), measure(TYP, 1, f"c1_hlxn_{k}")) for k in keys]
     assert held["split_mv"] == pytest.approx(max(abs(a - b) for a, b in pairs) * 1e3)
     assert held["min_level_pct"] == pytest.approx(min(min(p) for p in pairs) / VDD * 100)
-    assert held["eo_idle_pct"] == pytest.approx(measure(TYP, 1, "c1_heo_idle") / VDD * 100)
+    assert held["eo_idle_pct"] == pytest.approx(max(measure(TYP, 1, f"c1_heo_{k}") for k in idle) / VDD * 100)
 
 
 @pytest.mark.parametrize("full", [True, False])

@@ -400,7 +400,14 @@ def test_summary_of_the_hand_point_before_layout():
     assert s["stage_ps"] == max(stages)
     assert s["ends"][1]["high_ns"] == 2.5 and s["ends"][2]["high_ns"] == 50
     assert s["energy_fj"] == pytest.approx(sum(v["energy"] for v in found["ends"][1]["vectors"]) / 4)
-    assert loop.judge("typ", s, ROWS) == []
+    # The hand point (the gated restore) holds every row but the precharge rows after the short run's
+    # 50 ns idle CK lows: X and X_N split 211 mV after the second, X_N at 93 % of VDD
+    assert loop.judge("typ", s, ROWS) == [
+        "typ, CK 2.5/2.5 ns: precharge_split 211.4 over 50", "typ, CK 2.5/2.5 ns: precharge_level_high 93.27 over 80",
+        "typ, CK 2.5/2.5 ns, inputs held: precharge_split 218.1 over 50",
+        "typ, CK 2.5/2.5 ns, inputs held: precharge_level_high 93.45 over 80"]
+    pre = found["ends"][1]["precharge"]["levels"]
+    assert max(abs(a - b) for a, b in pre.values()) == pytest.approx(abs(pre["aw2idle"][0] - pre["aw2idle"][1]))
 
 
 @pytest.mark.parametrize("values, pick, want", [

@@ -74,12 +74,12 @@ def test_values_past_limits_are_reported_unrounded(monkeypatch, capsys):
 
 # The listing's figures, read by hand from its lines (the last pass, with the hold run): the split at
 # the end of the CK high after the idle CK low at 10 ns (X 823.4258 mV, X_N 1295.482 mV), the lowest
-# level, X before that idle CK low (627.1973 mV), the highest, X_N after it (1295.482 mV), and the idle
-# EO at 10 ns (6.884165 mV).
+# level, X before that idle CK low (627.1973 mV), the highest, X_N after the second 50 ns idle CK low
+# (1299.595 mV), and the idle EO at 10 ns (6.884165 mV).
 REPORTED = {
     "worst_split_mv": ("472.0562", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
     "min_level_pct": ("52.27", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
-    "max_level_pct": ("107.96", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
+    "max_level_pct": ("108.30", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
     "worst_eo_idle_pct": ("0.5737", "crdl_xor2_1, CK high 10 ns, low 10 ns"),
 }
 
@@ -87,11 +87,14 @@ REPORTED = {
 def calm(block):
     """The last pass with each read after an idle CK low set to the read before it: the listing's cell,
     the layout of commit bea652d with the thin-oxide restore, does not hold its precharge through an
-    idle CK low (DR-30), and those reads would be the worst."""
-    for idle in ("idle", "lidle"):
-        for side in ("lx", "lxn", "hlx", "hlxn"):
-            before = re.search(rf"^c1_{side}_{idle} +=\s+(\S+)", block, re.M).group(1)
-            block = re.sub(rf"^(c1_{side}_a{idle} +=\s+)\S+", rf"\g<1>{before}", block, count=1, flags=re.M)
+    idle CK low (DR-30), and those reads would be the worst. The read at the start of the second long
+    idle CK low is the read after the first; with held inputs the cell still splits 77 mV at the hold
+    run's first read, which follows the long idle CK lows, and it is set to the second's."""
+    calmed = {"aidle": "idle", "awidle": "widle", "w2idle": "widle", "aw2idle": "widle", "alidle": "lidle"}
+    reads = [(side, after, before) for after, before in calmed.items() for side in ("lx", "lxn", "hlx", "hlxn")]
+    for side, after, before in reads + [("hlx", "l1", "l2"), ("hlxn", "l1", "l2")]:
+        value = re.search(rf"^c1_{side}_{before} +=\s+(\S+)", block, re.M).group(1)
+        block = re.sub(rf"^(c1_{side}_{after} +=\s+)\S+", rf"\g<1>{value}", block, count=1, flags=re.M)
     return block
 
 

@@ -129,11 +129,23 @@ class Period:
         return self.start + self.high + self.low
 
 
+# Where a stage has a long phase end, its short run ends with two idle periods of a short CK high and a
+# long CK low: the read after the first follows one long idle CK low, the read after the second two in a
+# row with a short CK high between them. The hold run's first long CK high starts after the second.
+WIDE_IDLE = ("widle", "w2idle")
+
+
+def idle_keys(hold, long):
+    """The idle periods' keys of the short run, where long is whether the stage has a long end, or of
+    the hold run."""
+    return ["lidle"] if hold else ["idle"] + (list(WIDE_IDLE) if long else [])
+
+
 def schedule(st, conf):
     """The periods of a stage's run: at the short phases the warm-up, the legal vectors, the skewed ones,
     an idle period (no driver evaluates, EI stays low) and the hazard vectors; then, where the stage has
-    a long phase end, the hold run: a first long CK high, each legal and skewed vector after a long CK
-    high, and a long idle period."""
+    a long phase end, two idle periods of a short CK high and a long CK low, and the hold run: a first
+    long CK high, each legal and skewed vector after a long CK high, and a long idle period."""
     fam = st.family
     (high, low), long_ = st.ends[0], (st.ends[1] if len(st.ends) > 1 else None)
     if len(fam.warmup) < conf["warmup"]:
@@ -149,6 +161,9 @@ def schedule(st, conf):
         out.append(Period(t, high, low, key, tuple(bits), late, qbit, evaluate))
         t += high + low
     if long_:
+        for key in WIDE_IDLE:
+            out.append(Period(t, high, long_[1], key, idle_bits, evaluate=False))
+            t += high + long_[1]
         # A first long CK high sets the level of the next; it evaluates the last warm-up vector, as the
         # short run does before the first legal vector
         hold = [("", fam.warmup[max(conf["warmup"], 1) - 1], -1, 0)]

@@ -124,23 +124,26 @@ def maybe(p, name):
     return p.meas[name]
 
 
-def _keys(family, hold):
-    """The vector keys and the idle key of the short phases, or of the hold run."""
+def _keys(family, hold, long):
+    """The legal vectors' keys, every vector's keys and the idle keys of the short phases, or of the hold
+    run; long is whether the stage has a long end."""
     if hold:
-        return bench.hold_keys(family), bench.hold_keys(family) + bench.hold_skew_keys(family), "lidle"
+        legal = bench.hold_keys(family)
+        return legal, legal + bench.hold_skew_keys(family), bench.idle_keys(True, long)
     legal = [str(k) for k in range(1, len(family.vectors) + 1)]
-    return legal, legal + bench.skew_keys(family), "idle"
+    return legal, legal + bench.skew_keys(family), bench.idle_keys(False, long)
 
 
 def precharge(p, prefix, family, settle_mv, hold=False):
     """The precharge figures of one stage in one final pass, over the ends of the CK highs before each
-    vector and before and after the idle CK low. In the hold run the drivers' level is the cell's own at
-    the end of the CK high before, so there is no level to settle to."""
+    vector and before and after each idle CK low (the short run's long idle CK lows among them). In the
+    hold run the drivers' level is the cell's own at the end of the CK high before, so there is no level
+    to settle to."""
     vdd = need(p, f"{prefix}_vdd")
     if vdd <= 0:
         raise ChainError(f"end {p.end}: VDD of {prefix} is {vdd}")
-    legal, vectors, idle = _keys(family, hold)
-    keys = vectors + [idle, bench.after_key(idle)]
+    legal, vectors, idles = _keys(family, hold, prefix in p.hold)
+    keys = vectors + idles + [bench.after_key(k) for k in idles]
     levels = {k: (need(p, f"{prefix}_lx_{k}"), need(p, f"{prefix}_lxn_{k}")) for k in keys}
     vector_levels = [v for k in legal for v in levels[k]]
     mean = sum(vector_levels) / len(vector_levels)
@@ -161,8 +164,8 @@ def precharge(p, prefix, family, settle_mv, hold=False):
         "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
         "min_level_pct": min(flat) / vdd * 100,
         "max_level_pct": max(flat) / vdd * 100,
-        "eo_idle_pct": need(p, f"{prefix}_eo_{idle}") / vdd * 100,
-        "ei_idle_pct": need(p, f"{prefix}_ei_{idle}") / vdd * 100,
+        "eo_idle_pct": max(need(p, f"{prefix}_eo_{k}") for k in idles) / vdd * 100,
+        "ei_idle_pct": max(need(p, f"{prefix}_ei_{k}") for k in idles) / vdd * 100,
         "level_mv": mean * 1e3,
         "settle_mv": settle,
     }
@@ -171,15 +174,15 @@ def precharge(p, prefix, family, settle_mv, hold=False):
 def held(p, prefix, family, hold=False):
     """The precharge figures of the cell whose data inputs and EI come from ideal sources (DR-24)."""
     vdd = need(p, f"{prefix}_vdd")
-    _, vectors, idle = _keys(family, hold)
+    _, vectors, idles = _keys(family, hold, prefix in p.hold)
     levels = {k: (need(p, f"{prefix}_hlx_{k}"), need(p, f"{prefix}_hlxn_{k}"))
-              for k in vectors + [idle, bench.after_key(idle)]}
+              for k in vectors + idles + [bench.after_key(k) for k in idles]}
     flat = [v for pair in levels.values() for v in pair]
     return {
         "split_mv": max(abs(a - b) for a, b in levels.values()) * 1e3,
         "min_level_pct": min(flat) / vdd * 100,
         "max_level_pct": max(flat) / vdd * 100,
-        "eo_idle_pct": need(p, f"{prefix}_heo_{idle}") / vdd * 100,
+        "eo_idle_pct": max(need(p, f"{prefix}_heo_{k}") for k in idles) / vdd * 100,
         "level_mv": sum(flat) / len(flat) * 1e3,
     }
 
