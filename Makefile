@@ -61,7 +61,8 @@ build/verilog/crdl_xor2.v: cells/crdl_xor2/crdl_xor2.v cells/crdl_xor2/liberty.t
 pin-access: build/pin_access/report.txt
 
 # Two of the seven x offsets to the platform's tracks in an R0 and an MX row keep CI's run to minutes;
-# every offset, PIN_ACCESS_PHASES=7, took 27 min on crdl_xor2_1.
+# every offset, PIN_ACCESS_PHASES=7, took 27 min on an earlier LEF of crdl_xor2_1 and 28 s on the 23-site
+# cell with MP8.
 PIN_ACCESS_PHASES ?= 2
 export PIN_ACCESS_PHASES
 
@@ -93,7 +94,7 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
 
 block: $(BLOCK_FINAL)
 
-BLOCK_SOURCES := $(addprefix flow/block/,config.mk crdl_block.v constraint.sdc synth.tcl keep.tcl release.tcl)
+BLOCK_SOURCES := $(addprefix flow/block/,config.mk crdl_block.v constraint.sdc synth.tcl keep.tcl release.tcl delay_calc.tcl)
 
 $(BLOCK_FINAL) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(BLOCK_SOURCES) $(LIBS)
 	$(PYTHON) -m yacrdl.block check

@@ -26,11 +26,11 @@ def chains(gen, kind):
 
 
 def test_unequal_widths_share_a_diffusion_through_a_notch(project):
-    # d053's NMOS sense chain holds 0.34, 0.57, 0.32, 0.33 and 0.64 um devices; only the two nets that do
-    # not meet (MN8's S and MNA's X) part the row.
+    # The committed point's NMOS sense chain holds 0.69, 0.38, 0.69, 0.48, 0.4, 0.78, 0.78 and 0.3 um
+    # devices; only the two nets that do not meet (MN9's CKB and MNA's X) part the row.
     gen = fallback.generator(SIZED, "cells/crdl_xor2/layout.toml")
     fallback.place(gen)
-    assert chains(gen, "n") == [["XMN3", "XMN1", "XMN2", "XMN4", "XMN5", "XMN6", "XMN7"],
+    assert chains(gen, "n") == [["XMN2", "XMN1", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7", "XMN9"],
                                 ["XMNA", "XMND", "XMNC", "XMNB"]]
     widths = {nm for (layer, b) in gen.fixed if layer == "Activ" for nm in [b.y2 - b.y1]}
     assert len(widths) > 3

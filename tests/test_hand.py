@@ -106,15 +106,15 @@ def test_energy_of_capacitor_cell(cap_bench, term):
 # CK ENERGY AGAINST GATE CHARGE
 def test_ck_energy_against_gate_charge(hand_bench):
     gates = [d for d in read(HAND).devices if d.g == "CK" and d.group not in ("header", "s_clear")]
-    assert sorted(d.name for d in gates) == ["XMN1", "XMN5"]
+    assert sorted(d.name for d in gates) == ["XMN1", "XMN5", "XMN9", "XMP9"]
     farads = gate_farads(gates)
     vdd = hand_bench["precharge"]["vdd"]
     hand = farads * vdd ** 2 * 1e15
 
-    # The bench reads about 0.6 of the hand value, because neither channel takes Cox W L VDD. MN5
-    # inverts with its source at VSS, but only by VDD less its threshold. MN1 has source and drain at
-    # the precharge level, so CK at VDD leaves it near threshold and its gate takes little beyond
-    # overlap and depletion charge.
+    # The bench reads about 0.64 of the hand value, because no channel takes Cox W L VDD. MN5 and the
+    # CK inverter's MN9 and MP9 invert with their sources at a rail, but only by VDD less their
+    # threshold. MN1 has source and drain at the precharge level, so CK at VDD leaves it near threshold
+    # and its gate takes little beyond overlap and depletion charge.
     ratio = hand_bench["vectors"][0]["e_ck"] / hand
     assert 0.45 <= ratio <= 0.85
     # The CK pin capacitance of the record is the same charge over the swing

@@ -77,7 +77,7 @@ BAD = {
     # The header is thin-oxide, but it shares the PMOS row with the thick-oxide devices (DR-21)
     "header_past_row_limit": (["header_past_row_limit.sizes.toml", "one_route_round.placement.toml"],
                               "cannot place XMP7A: W 0.54 um is over the 0.535 um the row allows"),
-    "unknown_device": (["unknown_device.placement.toml"], "placement names XMP9, which is not a device"),
+    "unknown_device": (["unknown_device.placement.toml"], "placement names XMP10, which is not a device"),
 }
 
 

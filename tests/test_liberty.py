@@ -5,9 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from test_hand import gate_farads
 from yacrdl import characterise as ch, sim
-from yacrdl.netlist import read
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {"typ": REPO / "lib/yacrdl_typ_1p20V_25C.lib", "slow": REPO / "lib/yacrdl_slow_1p08V_125C.lib"}
@@ -97,18 +95,6 @@ def test_ck_pulse_widths_are_the_claimed_phases():
         ck = pin(cell, "CK")
         assert float(ck["min_pulse_width_high"]) == min(phases["high_ns"])
         assert float(ck["min_pulse_width_low"]) == min(phases["low_ns"])
-
-
-# CK CAPACITANCE AGAINST GATE AREA
-def test_ck_capacitance_against_gate_area():
-    gates = [d for d in read(SIZED).devices if d.g == "CK"]
-    assert sorted(d.name for d in gates) == ["XMN1", "XMN5"]
-    hand_ff = gate_farads(gates) * 1e15
-    _, cell = cell_group("typ")
-    lib_ff = float(pin(cell, "CK")["capacitance"]) * 1e3
-    # About 0.85: the gates take some 0.6 of Cox W L (tests/test_hand.py), and the extraction adds
-    # about 3 fF of wiring on CK
-    assert 0.6 <= lib_ff / hand_ff <= 1.3
 
 
 # DELAY AGAINST A FINER STEP

@@ -38,8 +38,9 @@ def test_valid_space_reads_at_every_row_limit(tmp_path):
     # combination is listed once
     restore = [("none", "none"), ("gated", "none"), ("gated", "nmos")]
     assert [tuple(c.values()) for c in space.combos()] == [
-        (pair, eo_p) + r for pair, eo_p in [("lv_long", "lv"), ("lv_long", "lv_long"), ("lv_long", "hv"),
-                                            ("hv", "lv"), ("hv", "lv_long"), ("hv", "hv")] for r in restore]
+        (pair, eo_p) + r + (eq_p,) for pair, eo_p in [("lv_long", "lv"), ("lv_long", "lv_long"), ("lv_long", "hv"),
+                                                     ("hv", "lv"), ("hv", "lv_long"), ("hv", "hv")]
+        for r in restore for eq_p in ("none", "lv")]
 
 
 def test_a_space_without_thick_oxide_takes_the_thin_rows_pmos_window(tmp_path):
@@ -142,7 +143,7 @@ def test_draws_lie_inside_their_ranges_on_the_grid_and_fit_a_thick_oxide_row():
 def test_hand_point_takes_the_options_of_its_models():
     space = loop.read_space(CELL)
     hand = loop.hand_point(space, REPO / "cells/crdl_xor2/crdl_xor2.cdl")
-    assert hand["options"] == {"pair": "hv", "eo_p": "hv", "restore": "gated", "s_clear": "nmos"}
+    assert hand["options"] == {"pair": "hv", "eo_p": "hv", "restore": "gated", "s_clear": "nmos", "eq_p": "lv"}
     assert hand["sizes"]["pair"] == ("sg13_hv_pmos", 0.5, 0.45)
     assert hand["sizes"]["header"] == ("sg13_lv_pmos", 0.5, 0.13)
 
@@ -331,8 +332,10 @@ def test_chosen_sizes_reach_the_sized_cdl(tmp_path):
     text = sized_from(tmp_path, "chosen.toml")
     assert "XMP1 X X_N VDD VDD sg13_lv_pmos w=0.5u l=0.3u" in text
     assert "XMN1 X CK X_N VSS sg13_lv_nmos w=0.9u l=0.13u" in text
-    # the restore is none: its devices, their internal node S and their group lines are left out
+    # the restore is none: its devices, their internal node S and their group lines are left out; so
+    # are MP8 and its CK inverter, with CKB
     assert " S " not in text and "XMP7A" not in text and "group restore" not in text
+    assert "CKB" not in text and "XMN9" not in text and "group eq_p" not in text
 
 
 def test_a_chosen_gated_restore_keeps_its_devices_and_leaves_mn8_out(tmp_path):
@@ -342,6 +345,10 @@ def test_a_chosen_gated_restore_keeps_its_devices_and_leaves_mn8_out(tmp_path):
     assert "XMP7B S CK VDD VDD sg13_lv_pmos w=0.35u l=0.13u" in text
     assert "XMN8" not in text and "group s_clear" not in text
     assert "* group header: XMP7A XMP7B" in text
+    # MP8 and its CK inverter, each at its own size
+    assert "XMP8 X CKB X_N VDD sg13_lv_pmos w=0.32u l=0.13u" in text
+    assert "XMN9 CKB CK VSS VSS sg13_lv_nmos w=0.31u l=0.13u" in text
+    assert "XMP9 CKB CK VDD VDD sg13_lv_pmos w=0.33u l=0.13u" in text
 
 
 @pytest.mark.parametrize("case, words", [

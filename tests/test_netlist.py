@@ -27,7 +27,7 @@ def test_sized_cdl_reproduces(monkeypatch):
 def test_hand_cdl_reads_whole():
     cell = read(HAND)
     assert cell.ports == PORTS
-    assert len(cell.devices) == 20
+    assert len(cell.devices) == 23
     assert all(d.group for d in cell.devices)
     assert cell.directions == {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "CK": "INPUT",
                                "EI": "INPUT", "EO": "OUTPUT", "X": "OUTPUT", "X_N": "OUTPUT",

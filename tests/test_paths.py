@@ -37,8 +37,8 @@ def test_area_per_device_beside_the_kit_mean(project):
     cli.paths(CELL)
     got = row(project)
     assert got["cell"] == CELL and got["width (um)"] == "12.48" and got["iterations used"] == "7 of 120 router rounds"
-    assert (got["sites"], got["area (um2)"], got["devices"]) == ("26", "47.174", "15")
-    assert got["area per device (um2)"] == f"{12.48 * 3.78 / 15:.3f}"
+    assert (got["sites"], got["area (um2)"], got["devices"]) == ("26", "47.174", "18")
+    assert got["area per device (um2)"] == f"{12.48 * 3.78 / 18:.3f}"
     assert got["kit area per device (um2)"] == f"{KIT_MEAN:.3f}"
 
 
@@ -48,7 +48,7 @@ def test_the_built_cdl_comes_first(project):
     (project / "build/cdl" / f"{CELL}.cdl").write_text(
         "".join(line + "\n" for line in sized.splitlines() if not line.startswith("XMN5 ")))
     cli.paths(CELL)
-    assert row(project)["devices"] == "14"
+    assert row(project)["devices"] == "17"
 
 
 def test_a_width_off_the_site_grid_fails(project):

@@ -176,3 +176,27 @@ def test_compare_of_a_missing_or_garbled_summary_fails(tmp_path, text):
         bad.write_text(text)
     with pytest.raises(cli.StepError):
         cli.compare(str(good), str(bad))
+
+
+# A record written before the group eq_p (MP8 and its CK inverter) was added to the space has none of
+# its columns: its points leave the three devices out. A record that lacks only the option column, or
+# holds it empty, is garbled and fails.
+def test_a_record_older_than_a_group_leaves_it_out(monkeypatch):
+    from yacrdl import loop
+    monkeypatch.chdir(REPO)
+    space = loop.read_space("crdl_xor2_1")
+    hand = dict(report.read_records("hand_point", CASES)[0])
+    assert not {"eq_p", "eq_p_w", "ck_inv_n_w"} & set(hand)
+    sizes = report.sizes_of(hand, space)
+    assert (sizes["eq_p"], sizes["ck_inv_n"], sizes["ck_inv_p"]) == (None, None, None)
+    assert sizes["pair"] == ("sg13_hv_pmos", 0.5, 0.45)
+
+
+@pytest.mark.parametrize("columns", [{"eq_p_w": "0.3", "eq_p_l": "0.13"}, {"eq_p": ""}])
+def test_a_record_with_part_of_a_groups_columns_fails(monkeypatch, columns):
+    from yacrdl import loop
+    monkeypatch.chdir(REPO)
+    space = loop.read_space("crdl_xor2_1")
+    hand = dict(report.read_records("hand_point", CASES)[0], **columns)
+    with pytest.raises(report.ReportError, match="group eq_p has no option ''"):
+        report.sizes_of(hand, space)

@@ -126,14 +126,29 @@ def best_of_options(rows, options):
     return min(mine, key=rank)
 
 
-def sizes_of(row, space):
+def options_of(row, space):
+    """The option of each group that has options. A record written before a group with an option none
+    was added to the space has none of its columns (option, W and L), and its points leave that group
+    out; a record that lacks only some of them is garbled, and its option reads as ''."""
     out = {}
     for g, opts in space.groups.items():
-        option = row.get(g, "") if len(opts) > 1 else ""
+        if len(opts) > 1:
+            none = next((o for o, v in opts.items() if v.none), None)
+            older = none is not None and not {g, f"{g}_w", f"{g}_l"} & set(row)
+            out[g] = none if older else row.get(g, "")
+    return out
+
+
+def sizes_of(row, space):
+    out = {}
+    options = options_of(row, space)
+    for g, opts in space.groups.items():
+        option = options.get(g, "")
         if option not in opts:
             raise ReportError(f"candidate {row['id']}: group {g} has no option '{option}'")
-        w, l = fnum(row, f"{g}_w"), fnum(row, f"{g}_l")
-        left_out = space.left_out({k: row.get(k, "") for k, o in space.groups.items() if len(o) > 1}, g)
+        left_out = space.left_out(options, g)
+        absent = left_out and f"{g}_w" not in row and f"{g}_l" not in row
+        w, l = (None, None) if absent else (fnum(row, f"{g}_w"), fnum(row, f"{g}_l"))
         if ((w, l) != (None, None)) if left_out else (None in (w, l)):
             raise ReportError(f"candidate {row['id']}: group {g} has W '{row.get(f'{g}_w')}' and L "
                               f"'{row.get(f'{g}_l')}', which its options {'leave out' if left_out else 'need'}")

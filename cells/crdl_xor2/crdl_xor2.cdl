@@ -17,6 +17,10 @@
 *   s_clear  MN8, S to VSS with gate CK: empties S while CK is high, so that MP5/MP6 hold no split
 *            against MN1 through a short CK high (DR-24)
 *   eq       MN1 equalises X and X_N while CK is high
+*   eq_p     MP8, X to X_N with gate CKB, equalises beside MN1 while CK is high: after a CK low in which
+*            nothing evaluates X and X_N sit well above half VDD, where MN1 has too little gate drive
+*            to equalise them within a short CK high and a PMOS has the most
+*   ck_inv   MN9/MP9, the inverter that makes CKB from CK for MP8 (groups ck_inv_n and ck_inv_p)
 *   sense    MN2/MN3 cross-coupled NMOS sense pair
 *   tail     MN4 on EI enables the sense pair
 *   eo_p     MP3/MP4 pull EO up once X or X_N has fallen
@@ -35,8 +39,8 @@
 * one output has fallen.
 * A is the late pair: it drives pass-transistor sources only, never gates, so an A that arrives a stage
 * after B only delays the cell (DR-20). A B that arrives after A is a hazard: both outputs fall together.
-* The restore, its header and MN8 are options of the loop (restore none or gated, s_clear none or nmos);
-* a sized CDL whose option is none leaves their devices out.
+* The restore, its header, MN8 and MP8 with its inverter are options of the loop (restore none or gated,
+* s_clear none or nmos, eq_p none or lv); a sized CDL whose option is none leaves their devices out.
 * These are the hand sizes, the loop's hand point. The loop (cells/crdl_xor2/space.toml) chooses the
 * sizes and the device options of the pair and of MP3/MP4 that the drives take (chosen.toml), and each
 * drive's CK phases are stated in ck_phases.toml.
@@ -52,6 +56,9 @@
 * group restore: XMP5 XMP6
 * group header: XMP7A XMP7B
 * group s_clear: XMN8
+* group eq_p: XMP8
+* group ck_inv_n: XMN9
+* group ck_inv_p: XMP9
 .SUBCKT crdl_xor2 A A_N B B_N CK EI EO X X_N VDD VSS
 XMNA X B A_N VSS sg13_lv_nmos w=0.5u l=0.13u
 XMNB X B_N A VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -73,4 +80,7 @@ XMP6 X_N X S VDD sg13_lv_pmos w=0.5u l=0.13u
 XMP7A S CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMP7B S CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMN8 S CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP8 X CKB X_N VDD sg13_lv_pmos w=0.3u l=0.13u
+XMN9 CKB CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP9 CKB CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ENDS crdl_xor2

@@ -19,8 +19,21 @@ export ADDITIONAL_GDS = $(ROW_CELLS:%=$(PROJECT_HOME)/build/gds/%.gds)
 # The ihp-sg13g2 platform builds LIB_FILES from ADDITIONAL_TYP_LIBS and never reads ADDITIONAL_LIBS.
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 
+# TIMING IN THE FLOW
+# Each step that reports timing uses the delay calculator of sta.tcl; CTS's is sourced by release.tcl.
+export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_GLOBAL_PLACE_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_RESIZE_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_DETAIL_PLACE_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/delay_calc.tcl
+export PRE_FINAL_REPORT_TCL = $(DESIGN_DIR)/delay_calc.tcl
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
+# The ports stay off the left and right edges, where each Metal1 rail meets the core ring through a via
+# stack: the placer once put b[2] beside one, and its Metal3 route broke M3.b against VDD there.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.60
 export DONT_BUFFER_PORTS = 1
 

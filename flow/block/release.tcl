@@ -3,3 +3,5 @@
 foreach instance [get_cells *] {
   unset_dont_touch $instance
 }
+
+source [file join [file dirname [info script]] delay_calc.tcl]

@@ -9,8 +9,8 @@ from yacrdl import characterise as ch, sim
 REPO = Path(__file__).resolve().parents[2]
 DECK = REPO / "benches/hand/source_drive.sp"
 LIBS = {"typ": REPO / "lib/yacrdl_typ_1p20V_25C.lib", "slow": REPO / "lib/yacrdl_slow_1p08V_125C.lib"}
-# Near 10 fF half the capacitor takes 29 % off the buffer's 92 ps delay at typ and 27 % off its 142 ps
-# at slow, and twice it adds 57 % and 54 % (the deck on the extraction of the 21-site d070 layout).
+# Near 10 fF half the capacitor takes 29 % off the buffer's 93 ps delay at typ and 28 % off its 143 ps
+# at slow, and twice it adds 57 % and 54 % (the deck on the extraction of the 23-site layout with MP8).
 # A 3 % band is a ninth of the smaller step; the deck checks that at each corner.
 TOLERANCE = 0.03
 

@@ -4,6 +4,7 @@ pair = "lv_long"
 eo_p = "hv"
 restore = "none"
 s_clear = "none"
+eq_p = "none"
 
 [crdl_xor2_1.sizes]
 pass = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
@@ -17,3 +18,6 @@ eo_hold = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
 restore = "none"
 header = "none"
 s_clear = "none"
+eq_p = "none"
+ck_inv_n = "none"
+ck_inv_p = "none"

@@ -4,6 +4,7 @@ pair = "lv_long"
 eo_p = "hv"
 restore = "gated"
 s_clear = "none"
+eq_p = "lv"
 
 [crdl_xor2_1.sizes]
 pass = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
@@ -17,3 +18,6 @@ eo_hold = { model = "sg13_lv_nmos", w = 0.5, l = 0.13 }
 restore = { model = "sg13_lv_pmos", w = 0.4, l = 0.13 }
 header = { model = "sg13_lv_pmos", w = 0.35, l = 0.13 }
 s_clear = "none"
+eq_p = { model = "sg13_lv_pmos", w = 0.32, l = 0.13 }
+ck_inv_n = { model = "sg13_lv_nmos", w = 0.31, l = 0.13 }
+ck_inv_p = { model = "sg13_lv_pmos", w = 0.33, l = 0.13 }

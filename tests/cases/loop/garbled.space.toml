@@ -8,7 +8,7 @@
 # where group G is not left out.
 
 seed = 1
-n = 36            # points drawn, a count, taken in turn from each of the 18 combinations of the device options
+n = 36            # points drawn, a count, taken in turn from each combination of the device options
 k = 18            # points taken through layout: the best of each combination first, then the best left
 
 # CK phases the cell is to claim, shortest and longest (DR-15); the benches run at both ends.
@@ -111,4 +111,25 @@ model = "none"
 [group.s_clear.nmos]
 model = "sg13_lv_nmos"
 w = [0.3, 0.6]
+l = [0.13, 0.13]
+
+# MP8, a PMOS beside MN1 on CKB, and its CK inverter MN9/MP9.
+[group.eq_p.none]
+model = "none"
+
+[group.eq_p.lv]
+model = "sg13_lv_pmos"
+w = [0.3, 0.535]
+l = [0.13, 0.13]
+
+[group.ck_inv_n]
+with = "eq_p"
+model = "sg13_lv_nmos"
+w = [0.3, 0.96]
+l = [0.13, 0.13]
+
+[group.ck_inv_p]
+with = "eq_p"
+model = "sg13_lv_pmos"
+w = [0.3, 0.535]
 l = [0.13, 0.13]

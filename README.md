@@ -80,8 +80,9 @@ Metal1 and Metal2, vertical Metal2 on the template's 0.48 um columns; where the 
 route, the generator widens every contacted gap in fixed steps, from the least one that
 `cells/FAMILY/layout.toml` names. The ports listed there as `metal2_pins` end on a Metal2 stub of
 M2.d area, and the LEF gives each pin its labelled Metal1 and all the Metal2 its net reaches, so that
-a block's detailed router can land a Via2 on it; crdl_xor2_1 takes 21 sites for them (report
-"crdl_xor2_1 sizing loop", section Pins). The LEF's OBS holds the rest of the metal and every Via1 cut,
+a block's detailed router can land a Via2 on it; crdl_xor2_1 took 21 sites with them (report
+"crdl_xor2_1 sizing loop", section Pins) and takes 23 with MP8 and its CK inverter (same report,
+section Idle CK low). The LEF's OBS holds the rest of the metal and every Via1 cut,
 so that the router keeps its own Via1 clear of the cell's. `python3 -m yacrdl.cli gds CELL` draws a cell and records
 its width and router rounds in build/layout/CELL.toml; the report "Layout paths" gives each cell's
 sites and area per device beside the kit's.

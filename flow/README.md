@@ -108,10 +108,18 @@ A run starts clean, since ORFS does not follow changes of its configuration.
   pin, and a balanced tree keeps the two close. The tree is behind the delay cell, so it only lengthens
   the capture lead. STA propagates ck through the gate pairs and the CRDL cells, so CTS is given
   `-clk_nets {clk ck}`; without it CTS takes the gate rails for clock nets and tries to buffer them.
+- The ports are placed on the top and bottom edges only (PLACE_PINS_ARGS). On the left and right
+  edges each Metal1 rail meets the core ring through a via stack, and with the 23-site crdl_xor2_1 the
+  placer put b[2] beside one: its Metal3 route broke M3.b against VDD, the one violation the detailed
+  router left, which the kit's DRC of the block found too.
+- Every step that reports timing sets OpenSTA's Arnoldi delay calculator first (`delay_calc.tcl`), as
+  `sta.tcl` does: with the default one the flow's own reports on crdl_xor2_1's follower arcs reached a
+  critical path of 1e26 ns at CTS and an infinite one at global routing, where ORFS's metrics stopped
+  on a domain error.
 - The detailed router stops after 10 iterations, which keeps a failing run to minutes. On the
   16-site crdl_xor2_1 and the 18-site one of commit d1967ee, whose pins A and B ended on Metal2 pads
   short of M2.d, it stood at 24 to 27 violations from the fourth iteration on. The 21-site cell with
-  its Metal2 pin stubs routes with none.
+  its Metal2 pin stubs routed with none.
 
 ## Protocol rules in the SDC
 

@@ -7,7 +7,7 @@ sg13g2_stdcell cells of 10 devices or more (tech/template.toml, kit_density).
 
 | cell | path | placement file | iterations used | width (um) | sites | area (um2) | devices | area per device (um2) | kit area per device (um2) | why lclayout did not serve |
 |---|---|---|---|---|---|---|---|---|---|---|
-| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 9 of 240 router rounds | 10.08 | 21 | 38.102 | 15 | 2.540 | 1.499 | hv PMOS (ThickGateOx, L 0.44 um and 0.59 um) that lclayout cannot draw |
+| crdl_xor2_1 | fallback | cells/crdl_xor2/placement.toml | 54 of 240 router rounds | 11.04 | 23 | 41.731 | 18 | 2.318 | 1.499 | hv PMOS (ThickGateOx, L 0.44 um and 0.59 um) that lclayout cannot draw |
 
 ## Pin access
 
@@ -15,21 +15,21 @@ Access points that the detailed router found on each signal pin (`make pin-acces
 
 | cell | pin | orientation | access points | placements without access | of them without a valid pattern |
 |---|---|---|---|---|---|
-| crdl_xor2_1 | A | R0 | 3 to 7 | 0 of 2 | 0 |
+| crdl_xor2_1 | A | R0 | 4 to 7 | 0 of 2 | 0 |
 | crdl_xor2_1 | A | MX | 3 to 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | A_N | R0 | 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | A_N | MX | 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | B | R0 | 3 to 4 | 0 of 2 | 0 |
-| crdl_xor2_1 | B | MX | 3 to 4 | 0 of 2 | 0 |
-| crdl_xor2_1 | B_N | R0 | 3 to 4 | 0 of 2 | 0 |
-| crdl_xor2_1 | B_N | MX | 4 | 0 of 2 | 0 |
-| crdl_xor2_1 | CK | R0 | 3 | 0 of 2 | 0 |
-| crdl_xor2_1 | CK | MX | 3 | 0 of 2 | 0 |
-| crdl_xor2_1 | EI | R0 | 3 to 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | EI | MX | 4 to 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | EO | R0 | 4 to 5 | 0 of 2 | 0 |
-| crdl_xor2_1 | EO | MX | 4 | 0 of 2 | 0 |
-| crdl_xor2_1 | X | R0 | 4 to 6 | 0 of 2 | 0 |
-| crdl_xor2_1 | X | MX | 3 to 5 | 0 of 2 | 0 |
-| crdl_xor2_1 | X_N | R0 | 6 to 7 | 0 of 2 | 0 |
-| crdl_xor2_1 | X_N | MX | 11 to 12 | 0 of 2 | 0 |
+| crdl_xor2_1 | A_N | R0 | 3 to 7 | 0 of 2 | 0 |
+| crdl_xor2_1 | A_N | MX | 3 to 7 | 0 of 2 | 0 |
+| crdl_xor2_1 | B | R0 | 4 | 0 of 2 | 0 |
+| crdl_xor2_1 | B | MX | 5 | 0 of 2 | 0 |
+| crdl_xor2_1 | B_N | R0 | 9 | 0 of 2 | 0 |
+| crdl_xor2_1 | B_N | MX | 3 | 0 of 2 | 0 |
+| crdl_xor2_1 | CK | R0 | 3 to 4 | 0 of 2 | 0 |
+| crdl_xor2_1 | CK | MX | 5 to 6 | 0 of 2 | 0 |
+| crdl_xor2_1 | EI | R0 | 4 to 7 | 0 of 2 | 0 |
+| crdl_xor2_1 | EI | MX | 4 to 6 | 0 of 2 | 0 |
+| crdl_xor2_1 | EO | R0 | 3 to 6 | 0 of 2 | 0 |
+| crdl_xor2_1 | EO | MX | 4 to 5 | 0 of 2 | 0 |
+| crdl_xor2_1 | X | R0 | 3 to 6 | 0 of 2 | 0 |
+| crdl_xor2_1 | X | MX | 6 to 8 | 0 of 2 | 0 |
+| crdl_xor2_1 | X_N | R0 | 4 to 7 | 0 of 2 | 0 |
+| crdl_xor2_1 | X_N | MX | 4 to 5 | 0 of 2 | 0 |

@@ -21,8 +21,8 @@ source passes falls with it.
 
 | corner | runs | seconds | arcs written | arcs left out |
 |---|---|---|---|---|
-| typ_1p20V_25C | 708 | 166 | 19 | 0 |
-| slow_1p08V_125C | 708 | 166 | 19 | 0 |
+| typ_1p20V_25C | 708 | 186 | 19 | 0 |
+| slow_1p08V_125C | 708 | 179 | 19 | 0 |
 
 ## Energy
 
@@ -41,26 +41,26 @@ The entries at the input slew of 0.03 ns, in fJ:
 
 | corner | pin | edge | steps | entry | spread |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A | rise | 4 | 1.74 | -0.10 to 3.66 |
-| typ_1p20V_25C | A | fall | 4 | 0.38 | 0.35 to 0.40 |
-| typ_1p20V_25C | A_N | rise | 4 | 1.77 | -0.04 to 3.65 |
-| typ_1p20V_25C | A_N | fall | 4 | 0.34 | 0.32 to 0.38 |
-| typ_1p20V_25C | B | rise | 4 | 8.27 | 6.06 to 10.65 |
-| typ_1p20V_25C | B | fall | 4 | 13.07 | 11.14 to 14.98 |
-| typ_1p20V_25C | B_N | rise | 4 | 8.30 | 6.08 to 10.75 |
-| typ_1p20V_25C | B_N | fall | 4 | 13.09 | 11.18 to 15.01 |
-| typ_1p20V_25C | CK | rise | 8 | 0.93 | 0.90 to 0.96 |
-| typ_1p20V_25C | CK | fall | 8 | 1.65 | 1.35 to 1.93 |
-| slow_1p08V_125C | A | rise | 4 | 1.47 | -0.07 to 3.03 |
-| slow_1p08V_125C | A | fall | 4 | 0.43 | 0.40 to 0.48 |
-| slow_1p08V_125C | A_N | rise | 4 | 1.48 | -0.02 to 3.02 |
-| slow_1p08V_125C | A_N | fall | 4 | 0.41 | 0.34 to 0.48 |
-| slow_1p08V_125C | B | rise | 4 | 6.91 | 5.15 to 8.83 |
-| slow_1p08V_125C | B | fall | 4 | 9.28 | 7.68 to 10.88 |
-| slow_1p08V_125C | B_N | rise | 4 | 6.93 | 5.16 to 8.93 |
-| slow_1p08V_125C | B_N | fall | 4 | 9.31 | 7.70 to 10.91 |
-| slow_1p08V_125C | CK | rise | 8 | 0.99 | 0.97 to 1.02 |
-| slow_1p08V_125C | CK | fall | 8 | 1.30 | 1.02 to 1.57 |
+| typ_1p20V_25C | A | rise | 4 | 1.43 | -0.03 to 3.09 |
+| typ_1p20V_25C | A | fall | 4 | 0.38 | 0.32 to 0.50 |
+| typ_1p20V_25C | A_N | rise | 4 | 1.41 | -0.06 to 3.08 |
+| typ_1p20V_25C | A_N | fall | 4 | 0.39 | 0.35 to 0.51 |
+| typ_1p20V_25C | B | rise | 4 | 8.46 | 6.58 to 10.35 |
+| typ_1p20V_25C | B | fall | 4 | 13.82 | 11.55 to 15.80 |
+| typ_1p20V_25C | B_N | rise | 4 | 8.42 | 6.53 to 10.32 |
+| typ_1p20V_25C | B_N | fall | 4 | 13.64 | 11.37 to 15.64 |
+| typ_1p20V_25C | CK | rise | 8 | 1.06 | 0.84 to 1.27 |
+| typ_1p20V_25C | CK | fall | 8 | 4.95 | 4.75 to 5.14 |
+| slow_1p08V_125C | A | rise | 4 | 1.20 | -0.03 to 2.60 |
+| slow_1p08V_125C | A | fall | 4 | 0.44 | 0.34 to 0.59 |
+| slow_1p08V_125C | A_N | rise | 4 | 1.17 | -0.05 to 2.59 |
+| slow_1p08V_125C | A_N | fall | 4 | 0.45 | 0.37 to 0.59 |
+| slow_1p08V_125C | B | rise | 4 | 7.06 | 5.58 to 8.56 |
+| slow_1p08V_125C | B | fall | 4 | 9.81 | 7.92 to 11.46 |
+| slow_1p08V_125C | B_N | rise | 4 | 7.02 | 5.54 to 8.52 |
+| slow_1p08V_125C | B_N | fall | 4 | 9.66 | 7.77 to 11.32 |
+| slow_1p08V_125C | CK | rise | 8 | 1.20 | 1.03 to 1.38 |
+| slow_1p08V_125C | CK | fall | 8 | 4.10 | 3.90 to 4.29 |
 
 ## Pin capacitance
 
@@ -80,10 +80,10 @@ figure: its mean over the steps that raise the pin was their capacitance before.
 
 | corner | pin | capacitance (fF) | worst state | driver delay (ps) | charge mean (fF) | gate rails low (fF) | a gate rail high (fF) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A | 10.32 | step 39 (B_N=1) | 92.2 | 3.71 | 1.67 to 1.67 | 5.71 to 5.77 |
-| typ_1p20V_25C | A_N | 10.24 | step 45 (B_N=1) | 91.8 | 3.65 | 1.60 to 1.60 | 5.69 to 5.70 |
-| slow_1p08V_125C | A | 9.76 | step 39 (B_N=1) | 142.3 | 3.37 | 1.75 to 1.75 | 4.97 to 5.03 |
-| slow_1p08V_125C | A_N | 9.66 | step 33 (B=1) | 141.5 | 3.31 | 1.67 to 1.67 | 4.95 to 4.95 |
+| typ_1p20V_25C | A | 10.46 | step 39 (B_N=1) | 92.9 | 3.74 | 1.69 to 1.69 | 5.72 to 5.88 |
+| typ_1p20V_25C | A_N | 10.45 | step 33 (B=1) | 92.8 | 3.73 | 1.68 to 1.68 | 5.70 to 5.86 |
+| slow_1p08V_125C | A | 9.89 | step 39 (B_N=1) | 143.3 | 3.41 | 1.76 to 1.76 | 5.00 to 5.11 |
+| slow_1p08V_125C | A_N | 9.87 | step 33 (B=1) | 143.1 | 3.40 | 1.76 to 1.76 | 4.98 to 5.09 |
 
 ## Arcs left out
 

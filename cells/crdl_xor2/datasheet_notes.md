@@ -12,8 +12,8 @@ These notes go into the datasheet of every drive of crdl_xor2.
 - EI rises after the data. In a chain it is the previous stage's EO.
 
 ## Capturing X and X_N
-- When CK rises, MN1 pulls X and X_N to the precharge level within tens of picoseconds, and the Liberty
-  has no arc from CK to the outputs. A kit flip-flop must never take X or X_N on the cells' own CK.
+- When CK rises, MN1 and MP8 pull X and X_N to the precharge level within tens of picoseconds, and the
+  Liberty has no arc from CK to the outputs. A kit flip-flop must never take X or X_N on the cells' own CK.
 - Clock the capturing flip-flop from a branch that leads the cells' CK by a kit delay cell, declared in
   the SDC as a generated clock, so that the lead exceeds the flip-flop's hold plus the clock skew
   (design review DR-25). The routed block in flow/block does this with one sg13g2_dlygate4sd3_1.

@@ -12,7 +12,7 @@ A file's name says what is wrong with it. Files taken from elsewhere belong in t
 | bench | test_chain.py, test_precharge.py, test_bench.py, test_hand.py | measure listings of the chain-state deck, bad CK-phase claims and bench settings, and a switched-capacitor cell. `xor2_1_typ.txt` is taken from the ngspice log of `python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ DIR --phases 10 10 50 50` with the deck of the commit that added it, on the extraction by `signoff extract` of crdl_xor2_1 of the layout of commit bea652d (the gated restore, 21 sites), which does not hold its precharge through an idle CK low, so the reads after each idle CK low are the worst of the listing, by `grep -E "^(chain: |c[0-9]+_[a-z0-9_]+ +=|\s*\.meas .*failed)" run.log`, which keeps its `chain:` marker lines, its measure lines and any failed-measure lines (the passes before the last stop after the legal vectors, so their later measures fail; the last pass holds the short phases' measures and the hold run's). Each other `.txt` is that listing with the one fault its name gives, in the last pass: `failed_ei`, `failed_rise` (`c1_ei_2`, `c1_rise_3`) and `failed_level` (the hold run's `c1_lxn_lidle`) as failed measures; `missing_first_delay` (`c1_fall_1`), `missing_skewed` (`c1_fall_s1`), `missing_held` (`c1_hlxn_2`), `missing_driver` (`c1_drise1_2`) and `missing_hazard` (`c1_zx_1`) lack a line of the short phases, `missing_level` (`c1_lx_l2`) and `missing_measure` (`c1_rise_l2`) a line of the hold run; `garbled_number` (`c1_lxn_3`) and `garbled_skewed` (`c1_rise_s2`) have a letter O for a zero in a number; `truncated` stops before the hold run's `c1_fall_l3`, and `two_passes` lacks the last pass. `ck_phases_*.toml` and `settings_*.toml` are read by test_bench.py, and `cap_cell.sp` is the cell of the energy hand check in test_hand.py |
 | kit | test_kit.py | a made-up Liberty library in ps, fF and nW with three cells; `valid.lib` reads, and each other `.lib` is that library with the one fault its name gives |
 | eo_gate | test_eo_gate.py | faulty copies of crdl_xor2 for the EO-gate bench, each with its comment lines dropped (`no_eo_hold.cdl` lacks MN6, MN7 and their group, `eo_p_source_off_vdd.cdl` has the sources of MP3/MP4 on an unconnected net P, `hold_gate_on_ei.cdl` has MN7's gate on EI), and ngspice logs. `typ_600mv.txt` is the log of `python3 -m yacrdl.eo_gate cells/crdl_xor2/crdl_xor2.cdl typ 600`, and each other `.txt` but one is that log with the fault its name gives. `op_failed.txt` is the log of the same deck with a second source on VSS, so the operating point fails and nothing is printed |
-| loop | test_loop.py, test_loop_picks.py | `valid_space.toml`, a copy of cells/crdl_xor2/space.toml with CK phases of 2.5 ns to 50 ns and every range at the row's limit (every PMOS at 0.535 um, the window beside a thick-oxide device), `thin_row_space.toml`, that file without its thick-oxide options, so the PMOS window is the thin-oxide row's 0.845 um, and `*.space.toml`, each one of these with the one fault its name gives (a range just past a row limit, the header's among them, loads unlike the bench's, an unknown choice rule, a missing reason, a missing or extra group, k over n, a reversed range, a model of the wrong kind or unknown, a seed that is no integer, no draws, broken TOML, an option none with a size, a group drawn with an unknown group or with one that has no option none, a group drawn with another whose own options lack none); `chosen.toml`, a chosen point of crdl_xor2_1 with the restore none, `chosen_gated.toml`, one with the restore gated and MN8 left out, and `chosen_*.toml`, the first with one fault; `hand_typ_2p5_50.txt`, the measure listing of the chain-state bench on the hand sizes (the restore gated, MN8 drawn) before layout at typ with 2.5 ns phases and a hold run at 50 ns, cut from the log as `xor2_1_typ.txt` is: `python3 -m yacrdl.cli chain crdl_xor2_1 build/hand/crdl_xor2_1.cdl typ build/chain/hand_2p5/typ --phases 2.5 2.5 50 50` with the deck of the commit that added it, with build/hand/crdl_xor2_1.cdl written by `python3 -c "from yacrdl import netlist; print(netlist.sized_text('cells/crdl_xor2/crdl_xor2.cdl', 'crdl_xor2_1'), end='')"` |
+| loop | test_loop.py, test_loop_picks.py | `valid_space.toml`, a copy of cells/crdl_xor2/space.toml with CK phases of 2.5 ns to 50 ns and every range at the row's limit (every PMOS at 0.535 um, the window beside a thick-oxide device), `thin_row_space.toml`, that file without its thick-oxide options, so the PMOS window is the thin-oxide row's 0.845 um, and `*.space.toml`, each one of these with the one fault its name gives (a range just past a row limit, the header's among them, loads unlike the bench's, an unknown choice rule, a missing reason, a missing or extra group, k over n, a reversed range, a model of the wrong kind or unknown, a seed that is no integer, no draws, broken TOML, an option none with a size, a group drawn with an unknown group or with one that has no option none, a group drawn with another whose own options lack none); `chosen.toml`, a chosen point of crdl_xor2_1 with the restore none and eq_p none, `chosen_gated.toml`, one with the restore gated, MN8 left out and MP8 with its CK inverter drawn, and `chosen_*.toml`, the first with one fault; `hand_typ_2p5_50.txt`, the measure listing of the chain-state bench on the hand sizes (the restore gated, MN8 drawn) before layout at typ with 2.5 ns phases and a hold run at 50 ns, cut from the log as `xor2_1_typ.txt` is: `python3 -m yacrdl.cli chain crdl_xor2_1 build/hand/crdl_xor2_1.cdl typ build/chain/hand_2p5/typ --phases 2.5 2.5 50 50` with the deck of the commit that added it, with build/hand/crdl_xor2_1.cdl written by `python3 -c "from yacrdl import netlist; print(netlist.sized_text('cells/crdl_xor2/crdl_xor2.cdl', 'crdl_xor2_1'), end='')"` |
 | characterise | test_characterise.py | `no_grid.toml`, `falling_grid.toml`, `point_outside.toml` and `no_sources.toml`, each a cells/crdl_xor2/liberty.toml with small grids and the one fault its name gives (no slew grid, a slew grid that falls, a specify point past the grid, no table of source pins); `buffers.spice`, two made-up buffer subcircuits, one with a buffer's ports and one whose output is not named X; `small.lib`, a made-up Liberty cell with a rise and a fall table on one arc and a rise table on another, none with its transition table, for the specify block and the check that refuses a delay without its transition; `both_edges.lib`, one arc with all four tables |
 | layout (dense) | test_dense.py | `layout/garbled_gate_pitch.toml`, the values the test puts in place of `[gate_pitch.thick] contacted_gap` in a copy of tech/template.toml (a quoted number, zero, 9 um, a boolean), each of which must fail with the key's name; the other tests of the file draw the committed sized CDL with the kit's rules or with one rule changed |
 | route | test_route.py | `xor2_grid.json`, the router's inputs for crdl_xor2_1 as the committed sized CDL and placement draw it (grid lines, rules and fixed shapes in nm) with the blocked resources and conflict sets that the router of commit ae46e22, the last one with the x-binned shape index, builds from them. It is written by `PYTHONPATH=. python3 tests/cases/route/write_grid.py`, which takes that router from git, and a later commit can be given as its argument. Resources are numbered in sorted order. Each conflict set is kept as its size and the first 16 hex digits of the SHA-256 of its sorted numbers, because the sets hold 861614 entries in all. The garbled copies that the test reads are made from it in a temporary folder |
