@@ -375,9 +375,9 @@ Findings
        figure within 0.5 % but those named in report "Chain-state and precharge benches", section
        Cost. One crdl_xor2_1 candidate through layout, ``signoff extract`` and the bench at both
        corners took 133 s to 280 s of worker time in the loop's run of record on commit 562cd9c, over
-       the 120 s aim; the committed point's layout takes 1.5 s of one core, against 67.7 s before the
-       router's shape index, so the benches hold most of it (``benches:chain_state_time``,
-       ``benches:candidate_time``).
+       the 120 s aim; the committed point's layout takes 7.7 s of one core (1.5 s before MP8),
+       against 67.7 s before the router's shape index, so the benches hold most of it
+       (``benches:chain_state_time``, ``benches:candidate_time``).
    * - DR-30
      - Thin-oxide MP5/MP6 lift an output to VDD in a CK low without evaluation; the next precharge
        leaves it there.
@@ -390,6 +390,12 @@ Findings
      - high
      - Runs of their own: the source falls from the precharge level after a gate rail opened.
      - ``tests/test_liberty.py``; ``tests/extracted/test_source_fall.py``.
+   * - DR-32
+     - After a 50 ns idle CK low, MN1 leaves X and X_N split up to 127 mV at the end of a 5 ns CK
+       high.
+     - high
+     - MP8, a PMOS equaliser on CKB from the inverter MN9/MP9.
+     - signoff's precharge bench, both corners.
    * - case 1
      - crdl_fas takes A and B from crdl_s2d, CI from a carry chain and EI from A's driver. EI rises
        while CI is still at its precharge level, the sense pair latches on offset, and EO reports a
@@ -505,10 +511,11 @@ crdl_xor2_1 CK limits
 ---------------------
 
 CK high and CK low must each last 5 ns to 50 ns, as ``cells/crdl_xor2/ck_phases.toml`` states for the
-benches. The committed point, d070 of the loop's run of record (commit 562cd9c), held every rule at
-both ends and both corners there, and on its layout (commit 57624e7) signoff's precharge bench holds the four
-locked rows at both ends, in the chain state and with held inputs, after the idle CK lows too: its
-worst split is 17.0 mV (slow, 5 ns, held inputs), its levels 49 % to 69 % of VDD and its idle EO at
-most 0.83 % of VDD (the chain-state bench on commit 57624e7, report "crdl_xor2_1 sizing loop",
-section Idle CK low). At slow its EO crosses 80 % up to 3180 ps after CK falls, so 2.5 ns phases do
-not serve it (``design:ck_phase_range``).
+benches. The committed point is d070 of the loop's run of record (commit 562cd9c) with MP8, a PMOS
+equaliser on CKB, and its CK inverter MN9/MP9 (DR-32). On its layout (commit 7a59de9) signoff's
+precharge bench holds the four locked rows at both ends, in the chain state and with held inputs,
+after every idle CK low, the 50 ns ones that a 5 ns CK high follows among them: its worst split is
+0.21 mV (slow, 5 ns, held inputs), its levels 48 % to 67 % of VDD and its idle EO at most 0.57 % of
+VDD (the chain-state bench on commit 7a59de9, report "crdl_xor2_1 sizing loop", section Idle CK low).
+At slow its EO crosses 80 % up to 3067 ps after CK falls, so 2.5 ns phases do not serve it
+(``design:ck_phase_range``).

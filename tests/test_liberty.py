@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from test_hand import gate_farads
 from yacrdl import characterise as ch, sim
+from yacrdl.netlist import read
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {"typ": REPO / "lib/yacrdl_typ_1p20V_25C.lib", "slow": REPO / "lib/yacrdl_slow_1p08V_125C.lib"}
@@ -95,6 +97,18 @@ def test_ck_pulse_widths_are_the_claimed_phases():
         ck = pin(cell, "CK")
         assert float(ck["min_pulse_width_high"]) == min(phases["high_ns"])
         assert float(ck["min_pulse_width_low"]) == min(phases["low_ns"])
+
+
+# CK CAPACITANCE AGAINST GATE AREA
+def test_ck_capacitance_against_gate_area():
+    gates = [d for d in read(SIZED).devices if d.g == "CK"]
+    assert sorted(d.name for d in gates) == ["XMN1", "XMN5", "XMN9", "XMP9"]
+    hand_ff = gate_farads(gates) * 1e15
+    _, cell = cell_group("typ")
+    lib_ff = float(pin(cell, "CK")["capacitance"]) * 1e3
+    # About 1.16: the gates take some 0.64 of Cox W L (tests/test_hand.py), the extraction adds about
+    # 2.9 fF of wiring on CK and Liberty counts the ramp's charge alone (tests/extracted/test_ck_capacitance.py)
+    assert 0.6 <= lib_ff / hand_ff <= 1.3
 
 
 # DELAY AGAINST A FINER STEP

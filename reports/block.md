@@ -3,24 +3,22 @@
 The block of flow/block computes y = a ^ b ^ c on 8 bits through two ranks of crdl_xor2_1 between
 sg13g2_dfrbp_1 registers, with sg13g2_nor3_1 gate pairs and the CRDL CK (ck) behind one
 sg13g2_dlygate4sd3_1 (flow/README.md, section Routed block). Every figure of the first three sections
-comes from one run on commit 57624e7, with crdl_xor2_1 (d070, without the restore) drawn on 21 sites
-with seven Metal2 pin stubs, but for the STA tables, of the same block with the Liberty of commit a8ea897:
+comes from one run on commit 7a59de9, with crdl_xor2_1 (d070 with MP8 and its CK inverter) drawn on 23
+sites with seven Metal2 pin stubs:
 
     make block BLOCK_CORES=2
     make block-sta
     signoff run signoff/yacrdl.toml --only routed
 
-The block of an earlier run with the same flow files gave the same STA tables.
-
 ## Placement and routing
 
 | figure | value |
 |---|---|
-| die | 129.02 um by 129.02 um |
-| core | 93.60 um by 90.72 um, 24 rows of 195 CoreSite sites, 8491.4 um2 |
-| cell area | 3658 um2, 43 % of the core (fill and decap cells aside) |
-| wire length after detailed routing | 5196 um: Metal2 2285 um, Metal3 2567 um, Metal4 306 um, Metal5 36 um |
-| vias | 1018 |
+| die | 129.89 um by 129.89 um |
+| core | 94.56 um by 90.72 um, 24 rows of 197 CoreSite sites, 8578.5 um2 |
+| cell area | 3718 um2, 43 % of the core (fill and decap cells aside) |
+| wire length after detailed routing | 5471 um: Metal2 2789 um, Metal3 1924 um, Metal4 757 um |
+| vias | 1096 |
 | detailed-route violations | 0 |
 | signoff's routed check | passes: the block uses every row cell as drawn, and its GDS passes the kit's DRC and LVS |
 
@@ -30,11 +28,11 @@ All 97 instances of the hand netlist reach the final netlist with their own name
 |---|---|
 | sg13g2_dfrbp_1 | 40 |
 | sg13g2_nor3_1 | 32 |
-| crdl_xor2_1 | 16 (38.10 um2 each) |
+| crdl_xor2_1 | 16 (41.73 um2 each) |
 | sg13g2_or2_1 | 8 |
 | sg13g2_dlygate4sd3_1 | 1 |
-| CTS buffers and dummy loads (sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1) | 22, 10, 7, 2, 1 |
-| fill and decap cells | 454 |
+| CTS buffers and dummy loads (sg13g2_buf_4, sg13g2_buf_8, sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1) | 22, 8, 4, 3, 2 |
+| fill and decap cells | 461 |
 
 The detailed router reaches every pin of every crdl_xor2_1. An 18-site cell with bare Metal2 via pads
 on A and B left 23 Metal2 shorts at those pads, which LVS also saw: they were short of M2.d and walled
@@ -60,35 +58,35 @@ path.
 
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
-| setup | 3.844 | 0 | ck_lag/X to bit_[4].reg_y/D |
-| hold | 0.274 | 0 | bit_[2].reg_a/Q to bit_[2].reg_y/D |
-| max_slew | -2.556 | 104 | 2.636 ns at bit_[2].rank_1/X, limit 0.080 ns |
+| setup | 3.876 | 0 | ck_lag/X to bit_[2].reg_y_n/D |
+| hold | 0.274 | 0 | bit_[7].reg_a/Q to bit_[7].reg_y_n/D |
+| max_slew | -2.499 | 104 | 2.579 ns at bit_[3].rank_1/X_N, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
-| data check gate_pair_window | 0.170 | 0 | bit_[4].reg_c/Q_N to bit_[4].gate_c/C |
-| data check sources_settled | 5.266 | 0 | bit_[3].reg_a/Q to bit_[3].rank_1/A |
-| data check gates_after_ck | 0.120 | 0 | ck_lag/X to bit_[7].rank_2/CK |
-| data check data_before_ei | 0.024 | 0 | ck_lag/X to bit_[5].rank_1/B_N |
-| data check capture_lead | 0.279 | 0 | clk to bit_[2].reg_y/CLK |
+| data check gate_pair_window | 0.163 | 0 | bit_[0].reg_b/Q_N to bit_[0].gate_b/C |
+| data check sources_settled | 5.281 | 0 | bit_[4].reg_a/Q to bit_[4].rank_1/A |
+| data check gates_after_ck | 0.130 | 0 | ck_lag/X to bit_[0].rank_2/CK |
+| data check data_before_ei | 0.023 | 0 | ck_lag/X to bit_[5].rank_1/B |
+| data check capture_lead | 0.299 | 0 | clk to bit_[1].reg_y_n/CLK |
 
 ### slow_1p08V_125C
 
 | check | worst slack (ns) | violations | worst path or pin |
 |---|---|---|---|
-| setup | 2.918 | 0 | ck_lag/X to bit_[4].reg_y/D |
-| hold | 0.445 | 0 | bit_[2].reg_a/Q_N to bit_[2].reg_y/D |
-| max_slew | -4.271 | 122 | 4.351 ns at bit_[2].rank_1/X, limit 0.080 ns |
+| setup | 3.010 | 0 | ck_lag/X to bit_[2].reg_y_n/D |
+| hold | 0.452 | 0 | bit_[7].reg_a/Q_N to bit_[7].reg_y_n/D |
+| max_slew | -4.156 | 139 | 4.236 ns at bit_[3].rank_1/X_N, limit 0.080 ns |
 | max_capacitance |  | 0 |  |
-| data check gate_pair_window | 0.274 | 0 | bit_[1].reg_c/Q_N to bit_[1].gate_c/C |
-| data check sources_settled | 5.427 | 0 | bit_[3].reg_a/Q to bit_[3].rank_1/A |
-| data check gates_after_ck | 0.186 | 0 | ck_lag/X to bit_[7].rank_2/CK |
-| data check data_before_ei | 0.052 | 0 | ck_lag/X to bit_[5].rank_1/B_N |
-| data check capture_lead | 0.623 | 0 | clk to bit_[2].reg_y/CLK |
+| data check gate_pair_window | 0.266 | 0 | bit_[0].reg_b/Q_N to bit_[0].gate_b/C |
+| data check sources_settled | 5.447 | 0 | bit_[4].reg_a/Q to bit_[4].rank_1/A |
+| data check gates_after_ck | 0.202 | 0 | ck_lag/X to bit_[0].rank_2/CK |
+| data check data_before_ei | 0.049 | 0 | ck_lag/X to bit_[5].rank_1/B |
+| data check capture_lead | 0.650 | 0 | clk to bit_[7].reg_y_n/CLK |
 
 Every protocol check holds at both corners. The one kind of violation is max_slew, a row of
 signoff/pending at each corner: every crdl_xor2_1 input pin has a max_transition of 80 ps, the slowest
 slew of its grid, while the cell's own outputs drive the next rank, the capture flip-flops and EI with
-slower edges (`models:data_slew_range`). The worst pin is a first-rank X, which the thick-oxide pair
-alone takes to VDD and which drives the second rank's A.
+slower edges (`models:data_slew_range`). The worst pin is a first-rank X_N, which the thick-oxide pair
+alone takes to VDD and which drives the second rank's A_N.
 
 STA's hold paths run from the input registers, or from ck through the gate-pair NORs, through both
 ranks to the capture flip-flops; the worst now takes the first rank's source falling from the
@@ -100,11 +98,11 @@ with the arcs of falling A and A_N.
 
 ## Function at transistor level
 
-We simulate the routed block's final netlist (build/block/6_final.v, 139 cells with the clock trees)
+We simulate the routed block's final netlist (build/block/6_final.v, 136 cells with the clock trees)
 with every cell as the netlist that `signoff extract` writes for it, the kit's cells as well, in one
 plain ngspice deck a corner with the project's model includes and options (`yacrdl.blocksim`). The
 deck holds each cell's own extracted capacitance and no wiring of the block. Run: `make block-function`
-on commit 57624e7, both corners at once on two cores, 224 s.
+on commit 7a59de9, both corners at once on two cores, 226 s.
 
 ### Stimulus and reading
 
@@ -142,14 +140,14 @@ transition seen (so the 516.4 ps column), the greater of rise_constraint and fal
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| clk to ck at rank 2, least of 8 edges | 542.8 ps | 865.6 ps |
-| clk to D leaving its level, least of 16 | 574.3 ps | 919.1 ps |
+| clk to ck at rank 2, least of 8 edges | 548.6 ps | 873.9 ps |
+| clk to D leaving its level, least of 16 | 583.5 ps | 932.7 ps |
 | CLK transition, 20 % to 80 %, greatest | 34.0 ps | 48.3 ps |
 | hold of sg13g2_dfrbp_1 at that table point (fall_constraint) | 69.6 ps | 99.6 ps |
-| lead less hold | 504.7 ps | 819.6 ps |
+| lead less hold | 513.9 ps | 833.1 ps |
 
-D leaves its level 31.5 ps (typ) and 53.5 ps (slow) after ck reaches the cell, as MN1 starts to
-equalise X and X_N, so the delay cell sets the lead. On the hand netlist with sg13g2_nor2_1 gate pairs
+D leaves its level 34.9 ps (typ) and 58.8 ps (slow) after ck reaches the cell, as MN1 and MP8 start
+to equalise X and X_N, so the delay cell sets the lead. On the hand netlist with sg13g2_nor2_1 gate pairs
 (commit 03988cb) a new word reached x2 174 ps after clk through rails that ck alone held, before ck
 rose; the NOR3 of clk, ck and the register takes the rails low first.
 
@@ -162,17 +160,17 @@ One more extracted crdl_xor2_1, off the block, runs in the same deck from ideal 
 | node | typ, A starts to rise | typ, end of CK low | slow, A starts to rise | slow, end of CK low |
 |---|---|---|---|---|
 | X | 0.007 V | 0.000 V | 0.006 V | 0.000 V |
-| X_N | 0.007 V | 1.200 V | 0.006 V | 1.069 V |
-| EO | 1.048 V | 1.200 V | 0.437 V | 1.081 V |
+| X_N | 0.007 V | 1.200 V | 0.005 V | 1.071 V |
+| EO | 1.080 V | 1.200 V | 0.480 V | 1.080 V |
 
 | crossing, from B's 50 % point | typ | slow |
 |---|---|---|
-| X to 20 % of VDD | 56 ps | 79 ps |
-| X_N to 20 % of VDD | 56 ps | 78 ps |
-| EO to 80 % of VDD | 864 ps | 1771 ps |
+| X to 20 % of VDD | 60 ps | 85 ps |
+| X_N to 20 % of VDD | 57 ps | 80 ps |
+| EO to 80 % of VDD | 828 ps | 1744 ps |
 
 This is the hazard as DR-26 gives it. With the source pair at 0 V, B pulls both outputs low within
-about 56 ps at typ and 79 ps at slow, and EO rises on the two low outputs, at typ before A arrives. The
+about 60 ps at typ and 85 ps at slow, and EO rises on the two low outputs, at typ before A arrives. The
 outputs end CK low at the values A = B = 1 gives, but a stage enabled by this EO would evaluate while
 both its sources are low. The figures are reported and never judged.
 

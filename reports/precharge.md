@@ -79,9 +79,12 @@ We read the table as follows:
 These tables predate the reads after an idle CK low. There the gated restore fails both rows: on the
 21-site layout of commit bea652d the committed point of this table split 489 mV at typ and 398 mV at
 slow, with X_N at 108 % of VDD, because MP5/MP6 lift one output in the CK low and MN1 does not bring
-it back. The committed point is now d070, the restore none, on 21 sites with seven pin stubs; over
-every read of both benches, after the idle CK lows included, it splits at most 3.58 mV at typ and
-17.0 mV at slow (inputs held, 5 ns), with its highest level at 69.1 % of VDD (report "crdl_xor2_1
-sizing loop", section Idle CK low).
+it back. d070, the restore none, held the short idle CK low but split 88.2 mV (typ) and 67.3 mV
+(slow) after a 50 ns idle CK low that a 5 ns CK high follows, and 127.1 mV and 114.9 mV after two in
+a row, since MN1 has little gate drive over outputs that leakage has lifted to 0.74 V to 0.89 V (layout
+of commit 25a35bd). The committed point is now d070 with MP8, a PMOS equaliser on CKB, and its CK
+inverter, on 23 sites; over every read of both benches, after every idle CK low, it splits at most
+0.08 mV at typ and 0.21 mV at slow, with its levels at 48 % to 67 % of VDD (commit 7a59de9, report
+"crdl_xor2_1 sizing loop", section Idle CK low).
 
 The other cells' tables come with them.

@@ -7,7 +7,9 @@ pair alone restores the rising output) or `gated` (the thin-oxide pair MP5/MP6 f
 MP7A/MP7B, whose gate is CK), with MN8 emptying the header node S while CK is high (`s_clear` `nmos`)
 or not (`none`). That is 18 combinations. It chose the committed point, whose sizes are those of d053
 of the run before: hv pair, hv MP3/MP4, the gated restore without MN8. Every figure below is from the
-extracted netlist of a drawn cell unless it says "before layout".
+extracted netlist of a drawn cell unless it says "before layout". The space has since gained a
+twelfth option group, `eq_p` (`none`, or MP8 with its CK inverter MN9/MP9; section "Idle CK low"),
+which the run of record did not have; its points read as `eq_p` `none`.
 
 The run of record is `yacrdl loop crdl_xor2_1 --commit --jobs 6` on commit 562cd9c (seed 1, N 72,
 K 18, CK phases 5 ns to 50 ns), the first on the denser fallback layout. Its records are
@@ -20,7 +22,7 @@ The committed point and d053 hold the same sizes and the same layout, which is t
 
 This section and the ones after it, up to section Pins, are the run of record's. Its chosen point, with
 the thin-oxide restore, fails the precharge rows after an idle CK low, and the committed point is now
-d070 (section "Idle CK low").
+d070 with MP8 and its CK inverter (section "Idle CK low").
 
 Made by `python3 -m yacrdl.report loop crdl_xor2_1` from the committed records. The kit cells' figures
 come from their Liberty at 5 fF and 100 ps input slew (the bench's load on X and X_N, with 2 fF on EO,
@@ -313,8 +315,10 @@ We looked for a narrower way and kept none of these:
 - A stub of 0.20 um by 0.72 um or 0.38 um square did not route at any width up to 10.08 um.
 - The LEF with all of a net's Metal1 in its PIN gave OpenROAD no valid access pattern (DRT-0085) for
   X or X_N at some track offsets; the LEF with the labelled Metal1 and the net's Metal2 gave one
-  everywhere but on B at 3 of 7 offsets in an MX row. On the layout of commit 57624e7 there is none in MX at
-  offsets 2 to 4 (`layout:pin_access_offsets:crdl_xor2_1`).
+  everywhere but on B at 3 of 7 offsets in an MX row. On the layout of commit 57624e7 there was none in MX at
+  offsets 2 to 4; on the 23-site layout with MP8 (commit 7a59de9) every pin has access points and the
+  cell a valid pattern at all 7 offsets in both rows (`flow/pin_access.tcl` with PIN_ACCESS_PHASES=7,
+  28 s of one core).
 
 The chain-state bench on the extraction of commit 1d0668d (`python3 -m yacrdl.cli chain crdl_xor2_1
 build/extracted/crdl_xor2_1.spice typ`, and `slow`) gives the cost of the wider cell against the
@@ -331,41 +335,78 @@ run of record's figures for the same sizes:
 The held split at slow was 1 mV inside the 50 mV row. That layout took 25.8 s of one core, since the
 router needed 155 of its 240 rounds at that width. The loop has not run on the generator with stubs.
 
-## Idle CK low (DR-30)
+## Idle CK low (DR-30, DR-32)
 
 The chain-state and precharge benches read X and X_N at the end of the CK high that follows each CK low
-in which nothing evaluates (EI low, every data input at the drivers' level). There the loop's chosen
-point, with the thin-oxide restore, fails both precharge rows: MP5/MP6 conduct at the precharge level,
-lift one output to VDD while the other stays near the level, and MN1 does not equalise them in the next
-CK high. On the 21-site layout of commit bea652d the split after the short idle CK low is 489 mV at typ
-and 398 mV at slow, with X_N at 108 % and 103 % of VDD. A thick-oxide restore (MP5/MP6 sg13_hv_pmos,
-W 0.53 um to 0.535 um, L 0.4 um, through the same header) held the rows on two of six layouts tried and split 78 mV
-to 278 mV after the 50 ns idle CK low on the other four, for a stage delay near 1.0 ns at typ. Any PMOS
-pair that conducts at the precharge level amplifies the split it starts the CK low with, and only the
-pair alone leaves that gain small.
+in which nothing evaluates (EI low, every data input at the drivers' level): the short one, and, where
+the cell claims a long end, a 50 ns one after a 5 ns CK high and a second one after the 5 ns CK high
+that follows it. There the loop's chosen point, with the thin-oxide restore, fails both precharge
+rows: MP5/MP6 conduct at the precharge level, lift one output to VDD while the other stays near the
+level, and MN1 does not equalise them in the next CK high. On the 21-site layout of commit bea652d
+the split after the short idle CK low is 489 mV at typ and 398 mV at slow, with X_N at 108 % and
+103 % of VDD. A thick-oxide restore (MP5/MP6 sg13_hv_pmos, W 0.53 um to 0.535 um, L 0.4 um, through
+the same header) held the rows on two of six layouts tried and split 78 mV to 278 mV after the 50 ns
+idle CK low on the other four, for a stage delay near 1.0 ns at typ. Any PMOS pair that conducts at
+the precharge level amplifies the split it starts the CK low with, and only the pair alone leaves
+that gain small.
 
-The committed point is therefore d070 of the run of record, its front point of least energy times
-delay with the restore none (cells/crdl_xor2/chosen.toml), drawn on 21 sites with stubs on A, A_N, B,
-B_N, CK, EI and EO (10.08 um, 38.10 um2, 15 devices). The chain-state bench on its extraction
-(`python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ`, and `slow`, with the
-claimed 5 ns and 50 ns ends, on commit 57624e7), against the kit's figures of section "Chosen point beside the kit":
+d070 of the run of record, its front point of least energy times delay with the restore none, holds
+the rows after the short idle CK low, but not after a 50 ns one that a 5 ns CK high follows: on the
+21-site layout of commit 25a35bd X and X_N split 88.2 mV (typ) and 67.3 mV (slow) after one, and
+127.1 mV and 114.9 mV after two in a row. In the idle CK low both outputs float near the precharge
+level and leakage lifts and parts them, to 0.74 V and 0.89 V at typ; when CK rises, MN1 has 0.32 V
+to 0.46 V of gate drive over them and removes little of the split in 5 ns. Edited copies of that
+extraction (`python3 -m yacrdl.cli chain` on each, before a new layout) gave:
 
-| figure | typ | slow | sg13g2_xor2_1, typ / slow |
+| change | after one 50 ns idle CK low, typ / slow | after two | stage delay, typ |
 |---|---|---|---|
-| stage delay, worst of the four vectors, 5 ns phases | 1541 ps | 2580 ps | 134 / 192 ps |
-| stage delay with A a stage late | 1571 ps | 2615 ps | |
-| CK to the falling output through 20 % | 414 to 432 ps | 687 to 708 ps | |
-| drivers' crossing | 1016 to 1075 ps | 1671 to 1765 ps | |
-| CK to EO through 80 % | 1677 to 1822 ps | 2923 to 3180 ps | |
-| energy per evaluation | 28.5 fJ | 23.2 fJ | 26.6 fJ with sg13g2_xnor2_1, typ |
-| worst precharge split, every read, chain state / inputs held | 3.58 / 1.78 mV | 13.5 / 17.0 mV | |
-| highest precharge level | 65.1 % of VDD | 69.1 % of VDD | |
-| highest idle EO | 0.43 % of VDD | 0.83 % of VDD | |
+| none | 88.2 / 67.3 mV | 127.1 / 114.9 mV | 1541 ps |
+| MN1 at W 0.96 um | 102.4 / 76.1 mV | 132.3 / 122.8 mV | 1600 ps |
+| a second NMOS of W 1.5 um beside MN1 | 147.2 / 87.3 mV | 200.8 / 143.6 mV | 1735 ps |
+| MP8 (sg13_lv_pmos, W 0.3 um) on CKB, CKB from an inverter on CK | 0.0 / 0.0 mV | 0.0 / 0.0 mV | 1548 ps |
 
-Without the restore the rising output is pulled up by the pass network to about VDD less an NMOS
-threshold and from there by the thick-oxide pair MP1/MP2 alone, so it crosses 80 % of VDD about 1.1 ns
-after the falling output crosses 20 % at typ; the stage delay is three times the 509 ps of the
-thin-oxide restore on the same site count (`design:stage_delay`).
+A wider MN1 couples more of CK's rise into X and X_N, so they sit higher still (up to 85 % of VDD)
+and MN1's gate drive falls further. A PMOS on CKB has the most drive where the outputs sit high, and
+CKB's fall pulls them down. The committed point is therefore d070 with MP8 and its CK inverter MN9 and
+MP9 (each sg13_lv_pmos or sg13_lv_nmos at W 0.3 um, L 0.13 um; group `eq_p` `lv`,
+cells/crdl_xor2/chosen.toml), drawn on 23 sites with stubs on A, A_N, B, B_N, CK, EI and EO
+(11.04 um, 41.73 um2, 18 devices). The chain-state bench on its extraction
+(`python3 -m yacrdl.cli chain crdl_xor2_1 build/extracted/crdl_xor2_1.spice typ`, and `slow`, with
+the claimed 5 ns and 50 ns ends, on commit 7a59de9), against d070 without MP8 on its 21-site layout
+(commit 25a35bd) and the kit's figures of section "Chosen point beside the kit":
+
+| figure | typ | slow | without MP8, typ / slow | sg13g2_xor2_1, typ / slow |
+|---|---|---|---|---|
+| stage delay, worst of the four vectors, 5 ns phases | 1507 ps | 2515 ps | 1541 / 2580 ps | 134 / 192 ps |
+| stage delay with A a stage late | 1521 ps | 2537 ps | 1571 / 2615 ps | |
+| CK to the falling output through 20 % | 430 to 445 ps | 700 to 736 ps | 414 to 432 / 687 to 708 ps | |
+| drivers' crossing | 1079 to 1109 ps | 1784 to 1815 ps | 1016 to 1075 / 1671 to 1765 ps | |
+| CK to EO through 80 % | 1707 to 1763 ps | 2962 to 3067 ps | 1677 to 1822 / 2923 to 3180 ps | |
+| energy per evaluation | 35.9 fJ | 29.3 fJ | 28.5 / 23.2 fJ | 26.6 fJ with sg13g2_xnor2_1, typ |
+| CK driver's share of it | 8.0 to 8.4 fJ | | 4.0 to 4.3 fJ, typ | |
+| worst precharge split, every read, chain state / inputs held | 0.08 / 0.05 mV | 0.19 / 0.21 mV | 127.1 / 114.9 mV | |
+| highest precharge level | 63.2 % of VDD | 66.7 % of VDD | 73.8 / 76.0 % | |
+| highest idle EO | 0.25 % of VDD | 0.57 % of VDD | 0.45 / 0.84 % | |
+
+Twelve device orders were drawn for it (`yacrdl.layout.fallback.build` on a copy of placement.toml,
+then `flow/pin_access.tcl` at 2 offsets). Eight routed at 23 sites, and five of those gave every pin
+an access pattern (the other three left EI or B_N without one in some placement); four (the inverter
+at either end of both rows, or MN9 between MN4 and MN5) took 24 sites. Four of the five were
+extracted (`signoff extract` in a copy of the project) and run through the characteriser's decks of
+every arc whose output leaves the precharge level, at 1 fF and 0.01 ns. Where CK's route runs beside
+one output more than the other, CK's fall pulls that output further down than its complement, and the
+complement starts those runs high: in the device order of the cell without MP8, with MN9 after MN7
+and MP9 and MP8 after the thick-oxide devices, X takes 0.99 fF from CK and X_N 0.48 fF, and X_N starts at up to 67.9 % of VDD when B rises,
+within 15 % of VDD of the 80 % threshold, so the characteriser leaves B to a rising X_N out. The
+committed order (cells/crdl_xor2/placement.toml) couples the two alike (0.67 fF and 0.39 fF from CK,
+0.45 fF and 0.20 fF from CKB), and no rising output starts above 58.7 %.
+
+MP8 costs 7.4 fJ an evaluation at typ: CK's charge over its swing in the bench rises from 2.88 fF to
+5.69 fF (the CK inverter's two gates and CK's longer route to them, 2.94 fF of extracted wiring against 1.60 fF), and CKB, with
+1.60 fF of wiring and MP8's gate, swings every cycle (`design:energy`). Without the restore the rising
+output is pulled up by the pass network to about VDD less an NMOS threshold and from there by the
+thick-oxide pair MP1/MP2 alone, so it crosses 80 % of VDD about 1.1 ns after the falling output
+crosses 20 % at typ (`design:stage_delay`).
 
 ## Run time
 
