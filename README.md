@@ -242,12 +242,12 @@ one's own, and it measures no leakage, internal energy or pulse width.
 
 ## Measured times
 
-`.ci/run` of commit b44d990 in a fresh clone as CI runs it, with an empty HOME and pinned to two cores
-with `taskset -c 0,1`, took 1136 s (19 min) on this machine, within the specification's 60 minutes for
+`.ci/run` of commit ed62d47 in a fresh clone as CI runs it, with an empty HOME and pinned to two cores
+with `taskset -c 0,1`, took 1154 s (19 min) on this machine, within the specification's 60 minutes for
 a 2-core machine. It passed, with the last signoff line `SIGNOFF OPEN`. In the block's flow (`make
-block`, ORFS on two cores, `BLOCK_CORES`) on the same tree, global routing took 49 s and detailed
-routing 59 s by the flow's own logs, against 199 s and 240 s for the cell with the restore (commit
-da590e5, whose `.ci/run` took 2518 s on two cores). `make block-function` simulates the block at both
+block`, ORFS on two cores, `BLOCK_CORES`) in that run, global routing took 59 s and detailed routing
+65 s by the flow's own logs, against 199 s and 240 s for the cell with the restore (commit da590e5,
+whose `.ci/run` took 2518 s on two cores). `make block-function` simulates the block at both
 corners at once, one ngspice thread each.
 
 The rows below are older runs, pinned to two cores, before the routed block; the times of commit

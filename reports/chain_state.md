@@ -14,7 +14,9 @@ data inputs and EI come from sources held at the drivers' level, for which the p
 too (DR-20, DR-24; README, section Benches). The passes before the last stop after the legal vectors.
 The longest CK phases are judged by a hold run at the end of the last pass (DR-29, section Cost below).
 The figures of the committed point are in report "crdl_xor2_1 sizing loop", section Idle CK low. Both
-benches also read X and X_N at the end of the CK high after each idle CK low.
+benches also read X and X_N at the end of the CK high after each idle CK low. Where the cell claims a
+long end, the short run ends with two idle periods of a short CK high and a long CK low, so that a
+short CK high follows one long idle CK low and then two in a row (DR-32).
 
 ## The bench
 
