@@ -200,3 +200,16 @@ def test_a_record_with_part_of_a_groups_columns_fails(monkeypatch, columns):
     hand = dict(report.read_records("hand_point", CASES)[0], **columns)
     with pytest.raises(report.ReportError, match="group eq_p has no option ''"):
         report.sizes_of(hand, space)
+
+
+# A group the record is not older than keeps its W and L columns even where its option leaves it out
+def test_a_record_without_an_older_groups_columns_fails(monkeypatch):
+    from yacrdl import loop
+    monkeypatch.chdir(REPO)
+    space = loop.read_space("crdl_xor2_1")
+    hand = dict(report.read_records("hand_point", CASES)[0], restore="none", s_clear="none",
+                restore_w="", restore_l="", header_w="", header_l="", s_clear_w="", s_clear_l="")
+    assert report.sizes_of(hand, space)["restore"] is None
+    del hand["restore_w"], hand["restore_l"]
+    with pytest.raises(report.ReportError, match="no column restore_w"):
+        report.sizes_of(hand, space)

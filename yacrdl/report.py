@@ -127,28 +127,31 @@ def best_of_options(rows, options):
 
 
 def options_of(row, space):
-    """The option of each group that has options. A record written before a group with an option none
-    was added to the space has none of its columns (option, W and L), and its points leave that group
-    out; a record that lacks only some of them is garbled, and its option reads as ''."""
-    out = {}
+    """The option of each group that has options, and the groups the record is older than. A record
+    written before a group with an option none was added to the space has none of its columns (option,
+    W and L), and its points leave that group out, with every group drawn with it; a record that lacks
+    only some of them is garbled, and its option reads as ''."""
+    out, older = {}, set()
     for g, opts in space.groups.items():
         if len(opts) > 1:
             none = next((o for o, v in opts.items() if v.none), None)
-            older = none is not None and not {g, f"{g}_w", f"{g}_l"} & set(row)
-            out[g] = none if older else row.get(g, "")
-    return out
+            if none is not None and not {g, f"{g}_w", f"{g}_l"} & set(row):
+                older.add(g)
+            out[g] = none if g in older else row.get(g, "")
+    return out, older
 
 
 def sizes_of(row, space):
     out = {}
-    options = options_of(row, space)
+    options, older = options_of(row, space)
     for g, opts in space.groups.items():
         option = options.get(g, "")
         if option not in opts:
             raise ReportError(f"candidate {row['id']}: group {g} has no option '{option}'")
         left_out = space.left_out(options, g)
-        absent = left_out and f"{g}_w" not in row and f"{g}_l" not in row
-        w, l = (None, None) if absent else (fnum(row, f"{g}_w"), fnum(row, f"{g}_l"))
+        # Only a group the record is older than, or one drawn with it, may lack its W and L columns
+        newer = g in older or space.within.get(g) in older
+        w, l = (None, None) if newer else (fnum(row, f"{g}_w"), fnum(row, f"{g}_l"))
         if ((w, l) != (None, None)) if left_out else (None in (w, l)):
             raise ReportError(f"candidate {row['id']}: group {g} has W '{row.get(f'{g}_w')}' and L "
                               f"'{row.get(f'{g}_l')}', which its options {'leave out' if left_out else 'need'}")
